@@ -1,0 +1,21 @@
+ASHREF output against temperature
+
+.include benches/nominal.param
+.include benches/fixtures.inc
+.include spice/ashref.spice
+
+* supply, enable high, midscale trim (10000)
+Vsupply SUPPLY 0 {vdd}
+Xbench SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
+
+* start from the live state, the post-script rejects a sweep that leaves it
+.nodeset v(xbench.xdut.xip.vgn)={vref_nom} v(xbench.xdut.xip.vgp)={vdd - 0.55}
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(vref) v(xbench.xdut.xip.xcore.rtop) v(xbench.xdut.xip.rb)
+dc temp 85 -20 -2.5
+wrdata drift.txt v(vref) v(xbench.xdut.xip.xcore.rtop)-v(xbench.xdut.xip.rb)
+.endc
+.end

@@ -1,0 +1,50 @@
+"""Settling time and leftover start-up current of a start-up run."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.params import param, read_params
+from measure.settle import kick_percent, startup_figures, worst
+from measure.sweep import MeasureError, interpolate, read_columns
+
+KICK_TIME = 50e-6
+PARTS = ("mid", "trimmed")
+
+
+def part_figures(path, nominal):
+    """Settling time and kick of one part, the kick None when the part is dead."""
+    times, vref, vr0, vsu = read_columns(path, 4)
+    print(f"{path.stem}: {len(times)} samples to {times[-1] * 1e6:g} us, VREF ends at {vref[-1]:.4f} V")
+    settle, alive = startup_figures(times, vref, vr0, param(nominal, "vr0_typ"))
+    if not alive:
+        print(f"{path.stem}: the part did not come up, its settle time is the run's length")
+        return settle, None
+
+    # leftover start-up current 40 us after the ramp
+    kick = kick_percent(interpolate(times, vsu, KICK_TIME), param(nominal, "rsu_len"),
+                        interpolate(times, vr0, KICK_TIME), param(nominal, "r0_len"))
+    print(f"{path.stem}: settles in {settle * 1e6:.3f} us, kick {kick:.3g} %")
+    return settle, kick
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    nominal = read_params(ROOT / "benches" / "nominal.param")
+    settle, kick = worst([part_figures(folder / f"startup_{part}.txt", nominal) for part in PARTS])
+    print(f"settle_us = {settle * 1e6:.4g}")
+    if kick is None:
+        print("no kick figure, because a part did not come up")
+    else:
+        print(f"kick_pct = {kick:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

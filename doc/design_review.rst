@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, and each fault below comes with the case that shows it.
+The first eight were found before any design work and were folded into the plan.
+The last three came from a second reading of the plan and are kept here with their state in the first circuit.
+The column "Covered by" names the bench, row or run that shows the fault closed, and "State" says whether that has been done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - 1
+     - With the kit's mobility exponent of about 1.8 the overdrive cancels near 0.15 V. A core of 0.18 um gates lands near 0.56 V at typical and 0.52 V at the fast corner, outside 0.55 to 0.75 V.
+     - high
+     - Stack short gates so that the threshold stays the short-channel one, and place the nominal so that the fast corner keeps above 0.55 V.
+     - core_ztc bench at typical, slow and fast; row vref_corners
+     - FILLED_LATER
+   * - 2
+     - The slow corner is about 10% high at 27 C, and the resistor crossings about 13%, against a ladder of 8%, so 2 to 3% is left after trim.
+     - high
+     - Graded ladder of equal VREF steps, wide enough for the crossings and three sigma of mismatch, with every core-fed block working over the current range it brings.
+     - row trim_accuracy; trim search on 40 samples at slow and fast (outside CI)
+     - FILLED_LATER
+   * - 3
+     - At ss with rppd at bcs, 1.08 V and -20 C, VREF of 0.74 V plus a strong-inversion PMOS pair needs 1.16 V, so the mirror's cascode leaves saturation.
+     - high
+     - PMOS mirror in moderate inversion with a cascode bias about 50 mV above saturation.
+     - row line_regulation at every corner; line bench at the crossing (outside CI)
+     - FILLED_LATER
+   * - 4
+     - A 2 uA weak-inversion tail with 3 pF of Miller capacitance puts the unity-gain frequency above the output pole at 20 pF, for about 35 degrees of margin.
+     - high
+     - Size the Miller capacitor from the pair's g_m, give the second stage about 30 uA in moderate inversion and put the nulling zero near the output pole.
+     - row phase_margin at 2, 6.3 and 20 pF at every corner
+     - FILLED_LATER
+   * - 5
+     - The start-up budget left out the buffer's slew at the slow corner, which takes it to 19 to 20.5 us against 20 us.
+     - medium
+     - Miller capacitor of about 4.5 pF for about 0.3 V/us at the slow corner.
+     - row startup (40 samples at slow)
+     - FILLED_LATER
+   * - 6
+     - The mismatch budget counted M1's threshold twice and gave 0.8% where the loop gain of the core gives 1.3%.
+     - medium
+     - M1 of at least 6 um2 and PMOS mirror devices of at least 20 um2.
+     - row mismatch (40 samples at slow)
+     - FILLED_LATER
+   * - 7
+     - A part stuck at zero current ends near 0 V and meets "within 1% of final" at once, and a kick read as a tiny negative number meets a lone maximum.
+     - medium
+     - A run counts as settled only if VREF ends in 0.55 to 0.75 V and R0 carries more than a quarter of its typical drop, otherwise it reports its own length. The kick is printed as an absolute value.
+     - startup bench and its measurement tests (dead trace, starved core, negative kick)
+     - done; the planted fault that disables the start-up device is not built yet
+   * - 8
+     - Once the core is drawn, the ends of R0 and of the start-up resistor become unnamed nets and the kick can't be read.
+     - medium
+     - Label those nets in the layout with their schematic names (rtop, RB, sua, sub).
+     - startup bench on the extracted core
+     - not built yet (no layout)
+   * - 9
+     - The ladder's span is taken from the resistor crossings, but a code scales the corner's own overdrive. At ff with rppd at wcs the overdrive is 0.128 V and the end code adds only 71 mV of the 83 mV needed.
+     - high
+     - Set the span from ff with wcs and ss with bcs plus three sigma of mismatch, grading the steps for the overdrive there.
+     - row trim_accuracy; trim search at the crossings (outside CI)
+     - FILLED_LATER
+   * - 10
+     - A slow-corner part trimmed down to nominal runs at about a quarter of the typical current, and its buffer then slews for about 10 us, for 22 to 27 us of start-up.
+     - medium
+     - FILLED_LATER
+     - FILLED_LATER
+     - FILLED_LATER
+   * - 11
+     - A drift or line sweep that converges in the zero-current state prints about 0 ppm/C or 0 mV and passes.
+     - medium
+     - The drift and line benches reject a sweep in which any point has VREF under 0.3 V or R0's drop under a quarter of typical, and then give no figure.
+     - tests of the live check (a dead point, a starved point); drift and line rows
+     - done

@@ -1,0 +1,1 @@
+"""ASHREF measurements: figures from simulated waveforms and sweeps."""

@@ -1,0 +1,101 @@
+"""Phase margin of a loop gain."""
+
+import math
+
+
+class PhaseError(ValueError):
+    """A loop gain that can't give a phase margin."""
+
+
+def read_loop_gain(path):
+    """Read a wrdata file of a complex loop gain into frequency, real and imaginary lists."""
+    freqs, reals, imags = [], [], []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise PhaseError(f"cannot read {path}: {error}") from error
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise PhaseError(f"{path}:{number}: {len(fields)} columns, expected 3")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as error:
+                raise PhaseError(f"{path}:{number}: {error}") from error
+            freqs.append(values[0])
+            reals.append(values[1])
+            imags.append(values[2])
+    if not freqs:
+        raise PhaseError(f"{path}: no data")
+    return freqs, reals, imags
+
+
+def unwrapped_phase(reals, imags):
+    """Phase in degrees, unwrapped from the first sample on."""
+    phases = []
+    for real, imag in zip(reals, imags):
+        phase = math.degrees(math.atan2(imag, real))
+        if phases:
+            while phase - phases[-1] > 180:
+                phase -= 360
+            while phase - phases[-1] < -180:
+                phase += 360
+        phases.append(phase)
+    return phases
+
+
+def _check(freqs, reals, imags):
+    if not len(freqs) == len(reals) == len(imags):
+        raise PhaseError("columns differ in length")
+    if len(freqs) < 2:
+        raise PhaseError("fewer than two frequencies")
+    for value in list(freqs) + list(reals) + list(imags):
+        if not math.isfinite(value):
+            raise PhaseError("value is not finite")
+    if freqs[0] <= 0:
+        raise PhaseError("frequency is not positive")
+    if any(later <= earlier for earlier, later in zip(freqs, freqs[1:])):
+        raise PhaseError("frequency is not increasing")
+
+
+def unity_crossings(freqs, reals, imags):
+    """Every downward unity crossing as (frequency, phase margin in degrees), lowest first.
+
+    The magnitude in dB and the unwrapped phase are interpolated linearly in log frequency.
+    The loop must have a gain above unity and a phase within 90 degrees of zero at its first
+    sample, as a negative-feedback loop written as T = -v(return)/v(injected) has.
+    """
+    _check(freqs, reals, imags)
+    magnitudes = [math.hypot(real, imag) for real, imag in zip(reals, imags)]
+    if min(magnitudes) <= 0:
+        raise PhaseError("loop gain is zero at some frequency")
+    gains_db = [20 * math.log10(magnitude) for magnitude in magnitudes]
+    phases = unwrapped_phase(reals, imags)
+
+    if gains_db[0] <= 0:
+        raise PhaseError(f"loop gain starts at {gains_db[0]:.2f} dB, not above unity")
+    if abs(phases[0]) > 90:
+        raise PhaseError(f"loop phase starts at {phases[0]:.1f} deg, so the feedback is not negative")
+
+    crossings = []
+    for index in range(1, len(freqs)):
+        above, below = gains_db[index - 1], gains_db[index]
+        if above > 0 >= below:
+            share = above / (above - below)
+            log_low, log_high = math.log10(freqs[index - 1]), math.log10(freqs[index])
+            frequency = 10 ** (log_low + share * (log_high - log_low))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            crossings.append((frequency, 180 + phase))
+    return crossings
+
+
+def phase_margin(freqs, reals, imags):
+    """Phase margin in degrees and frequency in Hz at the first downward unity crossing."""
+    crossings = unity_crossings(freqs, reals, imags)
+    if not crossings:
+        raise PhaseError("loop gain never crosses unity")
+    frequency, margin = crossings[0]
+    return margin, frequency

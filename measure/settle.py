@@ -1,0 +1,57 @@
+"""Start-up figures: settling time and leftover start-up current."""
+
+from measure.sweep import MeasureError
+
+
+def settle_time(times, vref, band=0.01):
+    """Time after which VREF stays within band of its last value."""
+    if len(times) < 2 or len(times) != len(vref):
+        raise MeasureError("too few or unequal samples")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError("time is not increasing")
+    final = vref[-1]
+    if final <= 0:
+        raise MeasureError("final value is not positive")
+    limit = band * final
+    for index in range(len(times) - 1, -1, -1):
+        if abs(vref[index] - final) > limit:
+            if index == len(times) - 1:
+                return times[-1]
+            # interpolate the last exit from the band
+            t0, t1 = times[index], times[index + 1]
+            v0, v1 = vref[index], vref[index + 1]
+            edge = final + limit if v0 > final else final - limit
+            if v1 == v0:
+                return t1
+            return t0 + (edge - v0) / (v1 - v0) * (t1 - t0)
+    return times[0]
+
+
+def startup_figures(times, vref, vr0, vr0_typ, window=(0.55, 0.75), band=0.01):
+    """Settling time, or the run's length when the part ends dead or out of its window."""
+    if not len(times) == len(vref) == len(vr0):
+        raise MeasureError("columns differ in length")
+    final = vref[-1]
+    alive = window[0] <= final <= window[1] and vr0[-1] > 0.25 * vr0_typ
+    if not alive:
+        return times[-1], False
+    return settle_time(times, vref, band), True
+
+
+def kick_percent(v_startup, startup_length, v_core, core_length):
+    """Start-up current in percent of the core branch current, from two equal-width rppd drops."""
+    if startup_length <= 0 or core_length <= 0:
+        raise MeasureError("resistor lengths must be positive")
+    if v_core <= 0:
+        raise MeasureError("no current in the core branch")
+    return abs((v_startup / startup_length) / (v_core / core_length)) * 100
+
+
+def worst(results):
+    """Largest settling time and largest kick over several parts, each (settle, kick or None)."""
+    if not results:
+        raise MeasureError("no part to judge")
+    settle = max(result[0] for result in results)
+    kicks = [result[1] for result in results]
+    kick = None if any(value is None for value in kicks) else max(kicks)
+    return settle, kick

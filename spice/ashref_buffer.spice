@@ -1,0 +1,56 @@
+* ASHREF unity-gain buffer
+
+.subckt ashref_buffer VDD VSS EN INP INN OUT IBUF
+
+* enable complement
+* minimum inverter, static pin
+XMinvn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* minimum inverter, static pin
+XMinvp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* bias diode and mirrors
+* unit of 2u/2u, saturated at 0.15 V with 2.6 times the bias
+XMbias IBUF IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+* one unit for a 2 uA tail
+XMtail TAIL IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+* 13 units give 30 uA, because this drain sits 0.3 V above the diode
+XMsink OUT IBUF VSS VSS sg13_lv_nmos w=26u l=2u ng=13
+
+* input pair, weak inversion
+* 10 um2 each for a 1.7 mV offset sigma, 1 um long for gain
+XMinn MIRROR INN TAIL VSS sg13_lv_nmos w=10u l=1u ng=2
+* same as its partner
+XMinp STAGE1 INP TAIL VSS sg13_lv_nmos w=10u l=1u ng=2
+
+* mirror load
+* W/L of 4 keeps the drain of the pair high at the slow corner, 16 um2 for matching
+XMload1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=8u l=2u
+* same as its partner
+XMload2 STAGE1 MIRROR VDD VDD sg13_lv_pmos w=8u l=2u
+
+* second stage
+* current density of the mirror load, for low systematic offset, and g_m near 0.6 mS
+XMdrive OUT STAGE1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8
+
+* Miller compensation
+* about 6 kOhm, which puts the zero between the output poles at 6.3 and 20 pF
+XRnull STAGE1 ZERO VSS rppd w=1u l=24u
+* 55 um square, 4.5 pF for 1 MHz with a 30 uS pair
+XCmiller ZERO OUT cap_cmim w=55u l=55u
+
+* power-down switches
+* Minimum length keeps these off at 85 C, where the longer channels of this kit leak more.
+* sinks the bias source while EN is low
+XMoffbias IBUF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* discharges 20 pF in well under 1 us
+XMoffout OUT ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* holds the second stage off
+XMoffgate STAGE1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* estimated wire loads
+Cwire_ibuf IBUF VSS 15f
+Cwire_tail TAIL VSS 5f
+Cwire_stage1 STAGE1 VSS 10f
+Cwire_out OUT VSS 20f
+
+.ends ashref_buffer
