@@ -21,18 +21,15 @@ XC1 IB VSS cap_cmim w=57.7u l=57.7u
 X1 OUT IN VDDL VSS sg13g2_buf_1
 .ends logic_drive
 
-* top cell with its supply resistor, logic drivers and loads
-.subckt ashref_testbed SUPPLY VSS ENIN TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN VREF cload=6.3p
-Rsupply SUPPLY VDD 1
-
+* logic drivers and loads around the IP
+.subckt ashref_periphery VDD VSS ENIN TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ VREF IB0 IB1 IB2 IB3 cload=6.3p
 Xdrive_en ENIN EN VDD VSS logic_drive
 Xdrive_t0 TRIM0IN TRIM0 VDD VSS logic_drive
 Xdrive_t1 TRIM1IN TRIM1 VDD VSS logic_drive
 Xdrive_t2 TRIM2IN TRIM2 VDD VSS logic_drive
 Xdrive_t3 TRIM3IN TRIM3 VDD VSS logic_drive
 Xdrive_t4 TRIM4IN TRIM4 VDD VSS logic_drive
-
-Xdut VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IB0 IB1 IB2 IB3 ashref
 
 Xramp VREF VSS ramp_input cload={cload}
 
@@ -45,4 +42,20 @@ Xsink0 VDD LOAD0 VSS sink_load
 Xsink1 VDD LOAD1 VSS sink_load
 Xsink2 VDD LOAD2 VSS sink_load
 Xsink3 VDD LOAD3 VSS sink_load
+.ends ashref_periphery
+
+* top cell with its supply resistor, drivers and loads
+.subckt ashref_testbed SUPPLY VSS ENIN TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN VREF cload=6.3p
+Rsupply SUPPLY VDD 1
+Xdut VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IB0 IB1 IB2 IB3 ashref
+Xaround VDD VSS ENIN TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ VREF IB0 IB1 IB2 IB3 ashref_periphery cload={cload}
 .ends ashref_testbed
+
+* the same with the buffer's inverting input brought out
+.subckt ashref_loopbed SUPPLY VSS ENIN TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN VREF INN cload=6.3p
+Rsupply SUPPLY VDD 1
+Xdut VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF INN IB0 IB1 IB2 IB3 ashref_open
+Xaround VDD VSS ENIN TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ VREF IB0 IB1 IB2 IB3 ashref_periphery cload={cload}
+.ends ashref_loopbed

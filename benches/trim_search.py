@@ -2,10 +2,7 @@
 # ASHREF trim search bench
 import os
 import pathlib
-import re
-import subprocess
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -13,11 +10,7 @@ sys.path.insert(0, str(ROOT))
 from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError, read_columns  # noqa: E402
 from measure.trim import CODES, check_inside, check_values, sample_at, search, steps  # noqa: E402
-
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = [f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi"
-        for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+from benches.command_deck import preamble, signoff_paths, simulate, spiceinit  # noqa: E402
 
 EN_RISE = 1e-6             # s
 START = 20e-6               # s, untrimmed start-up at midscale
@@ -53,50 +46,20 @@ def bit_source(bit, order):
     return "PWL(" + " ".join(points) + ")"
 
 
-def leaf_cells(netlist, config=ROOT / "signoff/ashref.toml"):
-    """Schematics of the listed cells that the netlist signoff passed does not define."""
-    settings = tomllib.loads(config.read_text())
-    library = settings["library"]
-    paths = {cell: library["schematic"].format(cell=cell) for cell in library["cells"]}
-    for entry in settings.get("cell", []):
-        if entry["name"] in paths and "schematic" in entry:
-            paths[entry["name"]] = entry["schematic"]
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
-    missing = []
-    for cell, path in paths.items():
-        if cell.lower() not in {name.lower() for name in defined}:
-            if not (ROOT / path).exists():
-                raise MeasureError(f"no schematic for {cell} at {path}")
-            missing.append(ROOT / path)
-    return missing
-
-
 def circuit(header, netlist, order):
-    includes = [header, netlist] + leaf_cells(netlist)
-    if STDCELLS not in header.read_text():
-        includes.append(STDCELLS)
-    includes += [ROOT / "benches/nominal.param", ROOT / "benches/fixtures.inc", ROOT / "spice/ashref.spice"]
-    lines = ["ASHREF trim search"] + [f'.include "{path}"' for path in includes]
+    lines = preamble("ASHREF trim search", header, netlist)
     lines += [
         "",
-        "* supply through 1 ohm, logic from its own rail",
+        "* supply, enable rising at 1 us, trim bits stepping through the run's codes",
         "Vsupply SUPPLY 0 {vdd}",
-        "Rsupply SUPPLY VDD 1",
-        "Vlogic VDDL 0 {vdd}",
-        "",
-        "* enable and trim through kit buffers",
         f"Ven ENIN 0 PWL(0 0 {EN_RISE:g} 0 {EN_RISE + EDGE:.9g} {{vdd}})",
-        "Xen ENIN EN VDDL 0 logic_drive",
     ]
-    for bit in range(5):
-        lines += [f"Vtrim{bit} TRIMIN{bit} 0 {bit_source(bit, order)}",
-                  f"Xtrim{bit} TRIMIN{bit} TRIM{bit} VDDL 0 logic_drive"]
+    lines += [f"Vtrim{bit} TRIMIN{bit} 0 {bit_source(bit, order)}" for bit in range(5)]
     lines += [
         "",
-        "* IP with its loads",
-        "Xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IB0 IB1 IB2 IB3 ashref",
-        "Xramp VREF 0 ramp_input cload=6.3p",
-    ] + [f"Xsink{index} VDD IB{index} 0 sink_load" for index in range(4)]
+        "* IP with its drivers and loads",
+        "Xbench SUPPLY 0 ENIN TRIMIN0 TRIMIN1 TRIMIN2 TRIMIN3 TRIMIN4 VREF ashref_testbed cload=6.3p",
+    ]
     return lines
 
 
@@ -115,36 +78,10 @@ def deck(lines, order):
     ]) + "\n"
 
 
-def spiceinit(folder):
-    lines = [f"osdi '{path}'" for path in OSDI] + ["set num_threads=1"]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line or "source stepping failed" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice {name} run failed (exit {done.returncode}): {'; '.join(bad[:3])}")
-    return log
-
-
 def main():
     try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except KeyError as missing:
-        print(f"trim search: {missing} is not set", file=sys.stderr)
-        return 2
+        header, netlist, folder = signoff_paths()
 
-    try:
         # read the corner and the target
         values = read_params(header)
         vdd = param(values, "vdd")

@@ -11,7 +11,7 @@ Xbench SUPPLY 0 ENIN 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
 
 .control
 set num_threads=1
-save v(vref) i(vsupply) i(v.xbench.vsink0) i(v.xbench.vsink1) i(v.xbench.vsink2) i(v.xbench.vsink3)
+save v(vref) i(vsupply) i(v.xbench.xaround.vsink0) i(v.xbench.xaround.vsink1) i(v.xbench.xaround.vsink2) i(v.xbench.xaround.vsink3)
 tran 100n 60u
 
 * read the settled point at 60 us
@@ -21,10 +21,10 @@ let dev_pct = (vref - vref_nom) / vref_nom * 100
 let idd_ua = -i(vsupply)[last] * 1e6
 
 * worst sink against 5 uA
-let e0 = abs(i(v.xbench.vsink0)[last] - 5u) / 5u * 100
-let e1 = abs(i(v.xbench.vsink1)[last] - 5u) / 5u * 100
-let e2 = abs(i(v.xbench.vsink2)[last] - 5u) / 5u * 100
-let e3 = abs(i(v.xbench.vsink3)[last] - 5u) / 5u * 100
+let e0 = abs(i(v.xbench.xaround.vsink0)[last] - 5u) / 5u * 100
+let e1 = abs(i(v.xbench.xaround.vsink1)[last] - 5u) / 5u * 100
+let e2 = abs(i(v.xbench.xaround.vsink2)[last] - 5u) / 5u * 100
+let e3 = abs(i(v.xbench.xaround.vsink3)[last] - 5u) / 5u * 100
 compose errors values $&e0 $&e1 $&e2 $&e3
 let ibias_err_pct = vecmax(errors)
 

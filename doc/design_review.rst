@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was read against the specification by reviewers who had no part in it, and each fault below comes with the case that shows it.
-The first eight were found before any design work and were folded into the plan.
-The last three came from a second reading of the plan and are kept here with their state in the first circuit.
+Findings 1 to 8 were found before any design work and were folded into the plan.
+Findings 9 to 11 came from a second reading of the plan.
+Finding 12 came from a review of the one change that the first circuit made to the plan, the gate length of the core's unit stacks.
 The column "Covered by" names the bench, row or run that shows the fault closed, and "State" says whether that has been done.
+Figures in this table come from the schematic, from the runs that the results table of the README names, or from the block notes under doc/notes where the README has no row for them.
 
 .. list-table::
    :header-rows: 1
@@ -21,37 +23,37 @@ The column "Covered by" names the bench, row or run that shows the fault closed,
      - high
      - Stack short gates so that the threshold stays the short-channel one, and place the nominal so that the fast corner keeps above 0.55 V.
      - core_ztc bench at typical, slow and fast; row vref_corners
-     - FILLED_LATER
+     - done. Stacks of 0.13 um gates put the zero-TC point at 0.83 V, so the core uses 0.2 um gates (finding 12). VREF is 0.647, 0.690 and 0.614 V at typical, slow and fast
    * - 2
      - The slow corner is about 10% high at 27 C, and the resistor crossings about 13%, against a ladder of 8%, so 2 to 3% is left after trim.
      - high
      - Graded ladder of equal VREF steps, wide enough for the crossings and three sigma of mismatch, with every core-fed block working over the current range it brings.
      - row trim_accuracy; trim search on 40 samples at slow and fast (outside CI)
-     - FILLED_LATER
+     - done at the three corners (0.06, 0.21 and 0.43% after trim). The 40-sample searches are not run yet
    * - 3
      - At ss with rppd at bcs, 1.08 V and -20 C, VREF of 0.74 V plus a strong-inversion PMOS pair needs 1.16 V, so the mirror's cascode leaves saturation.
      - high
      - PMOS mirror in moderate inversion with a cascode bias about 50 mV above saturation.
      - row line_regulation at every corner; line bench at the crossing (outside CI)
-     - FILLED_LATER
+     - done at the three corners (line 1.15 to 1.30 mV). M3C is 144 mV above saturation at slow and 85 mV at ss with rppd at bcs. The line bench at the crossing is not run yet
    * - 4
      - A 2 uA weak-inversion tail with 3 pF of Miller capacitance puts the unity-gain frequency above the output pole at 20 pF, for about 35 degrees of margin.
      - high
      - Size the Miller capacitor from the pair's g_m, give the second stage about 30 uA in moderate inversion and put the nulling zero near the output pole.
      - row phase_margin at 2, 6.3 and 20 pF at every corner
-     - FILLED_LATER
+     - done. Worst margin 84.2 degrees (fast, 20 pF)
    * - 5
      - The start-up budget left out the buffer's slew at the slow corner, which takes it to 19 to 20.5 us against 20 us.
      - medium
      - Miller capacitor of about 4.5 pF for about 0.3 V/us at the slow corner.
      - row startup (40 samples at slow)
-     - FILLED_LATER
+     - done. Worst of 40 samples at slow is 15.5 us
    * - 6
      - The mismatch budget counted M1's threshold twice and gave 0.8% where the loop gain of the core gives 1.3%.
      - medium
      - M1 of at least 6 um2 and PMOS mirror devices of at least 20 um2.
-     - row mismatch (40 samples at slow)
-     - FILLED_LATER
+     - row mismatch (40 samples at slow); 300 samples and a run with +10 mV on M1's threshold (outside CI)
+     - row met, 0.66% sigma. The 300-sample run and the threshold run are not done yet
    * - 7
      - A part stuck at zero current ends near 0 V and meets "within 1% of final" at once, and a kick read as a tiny negative number meets a lone maximum.
      - medium
@@ -69,16 +71,22 @@ The column "Covered by" names the bench, row or run that shows the fault closed,
      - high
      - Set the span from ff with wcs and ss with bcs plus three sigma of mismatch, grading the steps for the overdrive there.
      - row trim_accuracy; trim search at the crossings (outside CI)
-     - FILLED_LATER
+     - done in the ladder. At 27 C ff with rppd at wcs reaches +3.2% of nominal at code 31 and ss with rppd at bcs reaches -6.5% at code 0. The 40-sample searches at the crossings are not run yet
    * - 10
      - A slow-corner part trimmed down to nominal runs at about a quarter of the typical current, and its buffer then slews for about 10 us, for 22 to 27 us of start-up.
      - medium
-     - FILLED_LATER
-     - FILLED_LATER
-     - FILLED_LATER
+     - The startup bench ramps a second part, set to code 01010 (the code that the trim search picks at the slow corner), beside the midscale part and prints the worse of the two. The stacked core's overdrive goes as R to the power -0.71, not as 1/R, so the trimmed part keeps more current than the plan's estimate.
+     - row startup (40 samples at slow, two parts each)
+     - done. Trimmed parts settle in 10.8 to 13.6 us, midscale parts in up to 15.5 us
    * - 11
      - A drift or line sweep that converges in the zero-current state prints about 0 ppm/C or 0 mV and passes.
      - medium
      - The drift and line benches reject a sweep in which any point has VREF under 0.3 V or R0's drop under a quarter of typical, and then give no figure.
      - tests of the live check (a dead point, a starved point); drift and line rows
      - done
+   * - 12
+     - With the core's gates at 0.2 um a ladder of 10 to 175 um of rppd leaves ff with rppd at wcs at 0.646 V on its highest setting, so about 30% of such parts can't reach nominal within 0.6% once mismatch (5.2 mV sigma) is counted.
+     - high
+     - Grade the ladder from the crossings plus three sigma of mismatch. The generated ladder reaches +16.1% and -17.2% of nominal at typical, with 6.9 mV steps.
+     - row trim_accuracy; trim search on 40 samples at the crossings (outside CI)
+     - done in the ladder. The 40-sample searches are not run yet

@@ -2,35 +2,21 @@
 
 import math
 
+from measure.sweep import MeasureError, read_columns
 
-class PhaseError(ValueError):
+
+class PhaseError(MeasureError):
     """A loop gain that can't give a phase margin."""
 
 
 def read_loop_gain(path):
     """Read a wrdata file of a complex loop gain into frequency, real and imaginary lists."""
-    freqs, reals, imags = [], [], []
     try:
-        handle = open(path)
-    except OSError as error:
-        raise PhaseError(f"cannot read {path}: {error}") from error
-    with handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3:
-                raise PhaseError(f"{path}:{number}: {len(fields)} columns, expected 3")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError as error:
-                raise PhaseError(f"{path}:{number}: {error}") from error
-            freqs.append(values[0])
-            reals.append(values[1])
-            imags.append(values[2])
-    if not freqs:
-        raise PhaseError(f"{path}: no data")
-    return freqs, reals, imags
+        return tuple(read_columns(path, 3, exact=True))
+    except PhaseError:
+        raise
+    except MeasureError as error:
+        raise PhaseError(str(error)) from error
 
 
 def unwrapped_phase(reals, imags):

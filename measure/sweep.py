@@ -7,8 +7,8 @@ class MeasureError(ValueError):
     """A sweep that can't give a figure."""
 
 
-def read_columns(path, count):
-    """Read a wrdata file into `count` columns of floats."""
+def read_columns(path, count, exact=False):
+    """Read a wrdata file into `count` columns of floats, refusing more where exact."""
     columns = [[] for _ in range(count)]
     try:
         handle = open(path)
@@ -19,7 +19,7 @@ def read_columns(path, count):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) < count:
+            if len(fields) < count or (exact and len(fields) != count):
                 raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {count}")
             try:
                 values = [float(field) for field in fields[:count]]

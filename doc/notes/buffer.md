@@ -54,9 +54,9 @@ A transient outside signoff at ss, 1.08 V, −20 °C, with IBUF at 1.28 µA (0.6
 
 ## Stability bench
 
-The stability bench runs on the top cell (ashref_open) with its loop broken at INN by a series source, EN held high and the trim code at 10000. The operating point starts from a .nodeset on VGN and VGP, as in the other DC benches, and the loop gain is written to loop_gain.txt only if VREF is above 0.3 V and R0 carries more than a quarter of its typical drop there. benches/stability_post.py reads the file and prints pm_deg, the margin at the first downward unity crossing (measure/phase.py). It exits non-zero and prints no figure when the file is missing or garbled or the gain never crosses unity.
+The stability bench (benches/stability_run.py) is a command bench on the top cell (ashref_open, in `ashref_loopbed` of benches/fixtures.inc) with its loop broken at INN by a series source and the trim code at 10000. It runs ngspice twice. The first run brings the part up with a 20 µs transient from EN and writes every node voltage at its end (wrnodev). The second run takes those voltages as .nodeset values, solves the operating point with EN held high, and writes the loop gain to loop_gain.txt only if VREF is above 0.3 V and R0 carries more than a quarter of its typical drop. The script rejects an operating point more than 5 mV from the settled VREF, and then benches/stability_post.py prints pm_deg, the margin at the first downward unity crossing (measure/phase.py). Each step fails with no figure when a file is missing or garbled, ngspice reports an error or the gain never crosses unity.
 
-A first version brought the part up with a 20 us transient and then solved the operating point with gmin stepping switched off. At the slow corner that operating point did not converge (source stepping failed), so the row had no figure there. With the .nodeset and the default stepping the operating point converges at every corner.
+A plain operating point of the whole IP does not converge at the slow corner (ss, 1.08 V, −20 °C) once the graded ladder is in place, not even from a .nodeset on a dozen analog nodes, while a .nodeset on every node converges at once. That is why the bench takes its starting guess from its own transient.
 
 ## Design problems met
 
@@ -66,5 +66,5 @@ A first version brought the part up with a 20 us transient and then solved the o
 | Pair drain-source voltage of 0.15 V at ss, 1.08 V, −20 °C, INP = 0.74 V | The PMOS mirror load (W/L of 2) dropped 0.55 V, and a longer or shorter pair barely moves its gate-source voltage in weak inversion. | Mirror load and second stage widened together (W/L of 4 and 160), 0.19 V. |
 | Second stage took 34 µA instead of 30 µA | Channel-length modulation in the 2 µm sink with 0.3 V more drain voltage than the diode. | 13 units instead of 15. |
 | A crossing that is not found would report the previous copy's value | A failed meas in ngspice keeps its old value. | The bench clears each result before its meas and prints no pm_deg if any copy fails. |
-| The operating point of the top cell failed at the slow corner | Without a starting point, gmin and source stepping could not reach the live state at ss, 1.08 V, −20 °C. | A .nodeset on VGN and VGP, with the live check before the AC analysis. |
+| The operating point of the top cell failed at the slow corner | Gmin stepping, source stepping and the transient operating point all fail at ss, 1.08 V, −20 °C, even from a .nodeset on VGN and VGP or on a dozen analog nodes. | Two runs, the second starting from every node voltage at the end of a start-up transient, with the live check before the AC analysis. |
 | Settling after EN takes 5 µs at the slow corner | The second-stage gate starts at VDD and is pulled down by the tail current through the Miller capacitor. | Open. The startup bench at the slow corner decides whether it matters. |

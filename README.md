@@ -1,0 +1,75 @@
+# ASHREF
+
+ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS image sensor on IHP SG13G2. It runs from the 1.2 V core supply (1.08 to 1.32 V, −20 to 85 °C) with sg13_lv devices only. A beta-multiplier core, sized so that the threshold's fall with temperature cancels the rise of its overdrive, sets a raw reference at the gate of its unit NMOS. A two-stage Miller buffer in unity gain drives the column ramp generator with it, and a mirror of the core current feeds four 5 µA bias sinks. A 5-bit rppd ladder in series with the core resistor trims VREF, and it sits at midscale (TRIM = 10000) when untrimmed.
+
+```
+ VDD ─┬──────────────┬───────────────────┬──────────────────┐
+      │              │                   │                  │
+  ┌───┴─────────┐ VGP,VCP ┌───────────┐  │ IBUF   ┌────────┴─────┐
+  │ ashref_core ├────────►│ ashref_   ├──┴───────►│ ashref_buffer├──► VREF
+  │ mirror,     │         │ biasout   ├──► IB[3:0]│ (unity gain) │
+  │ cascode bias│         └───────────┘           └──────▲───────┘
+  │ start-up    │ VGN (raw reference) ───────────────────┘
+  │ M1 : M2=K   │
+  │ R0          │  RB    ┌─────────────┐ SEL[31:0] ┌────────────────┐
+  └─────────────┴───────►│ ashref_trim ├◄──────────┤ ashref_trimdec │◄── TRIM[4:0], EN
+                          │ rppd ladder │           │ (SystemVerilog)│
+                          └──────┬──────┘           └────────────────┘
+                                VSS
+```
+
+## Results
+
+Every figure below comes from the schematic of the whole IP (no block is drawn yet) at the corners of the specification: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). Each was made by the command in its row, `signoff sim signoff/ashref.toml BENCH --corner CORNER`, with `--samples 0` except in the two rows with 40 mismatch samples. `make test` runs the same benches at the same corners and seeds through `signoff run`. A row marked pending stands in signoff/pending with its reason.
+
+| Row | Limit | Typical | Slow | Fast | Bench | State |
+|---|---|---|---|---|---|---|
+| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6466 V | 0.6901 V | 0.6141 V | vref | met |
+| bias_typical | ≤ 10% | 0.90% | | | vref | met |
+| supply_current | ≤ 100 µA | 88.9 µA | | | vref | met |
+| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.66% | | vref | met |
+| drift | ≤ 250 ppm/°C | 55.0 | 42.6 | 122.2 | drift | met, schematic only |
+| drift_typical (stretch) | ≤ 120 ppm/°C | 55.0 | | | drift | met |
+| line_regulation | ≤ 8 mV | 1.17 | 1.15 | 1.30 | line | met, schematic only |
+| trim_accuracy (27 °C) | ≤ 0.6% | 0.057% | 0.21% | 0.43% | trim | met |
+| startup (worst of 40 samples) | ≤ 20 µs | | 15.5 µs | | startup | met |
+| startup_off | ≤ 1% | 7.6e-5% | 7.3e-5% | 1.3e-4% | startup | met |
+| phase_margin (2, 6.3, 20 pF) | ≥ 55° | 85.8° | 87.5° | 84.2° | stability | met (worst load, 20 pF) |
+| noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 105.6 µV | | | noise | unmet, pending |
+| model_agreement | ≤ 2 mV | | | | model | pending, no model yet |
+| logic_bench, logic_reset | 0 | | | | logic | pending, not built |
+| logic_setup_slack, logic_hold_slack, logic_routing | ≥ 0 ns, 0 | | | | flow | pending, not built |
+
+The specification holds drift and line regulation on the extracted core, which is not drawn yet, so those two rows are schematic figures until it is. The core, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
+
+## Running it
+
+You need the tools below on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+```
+make sim     # build, then VREF, its drift and the supply current at typical
+make test    # build, unit tests, then signoff run on every configuration in signoff/
+```
+
+`make sim` synthesises the trim decoder and runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. The whole of `.ci/run` took TIME_FILLED on 8 cores.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command (required). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. |
+| ngspice 45 | every bench, through signoff |
+| Yosys with read_slang | synthesis of the trim decoder to the kit's standard cells |
+| Python 3.11 and pytest | measurement scripts and their tests |
+| GNU make | the targets above |
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit per block, and the top cell ashref.spice |
+| rtl/ | the trim decoder in SystemVerilog |
+| scripts/ | decoder synthesis and its pin-order check, and the generator of the trim ladder (spice/ashref_trim.spice is its output) |
+| benches/ | ngspice decks, their post-scripts, the nominal values (nominal.param) and the shared loads (fixtures.inc) |
+| measure/ | the measurement code that turns waveforms and sweeps into figures |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review and the design notes of each block |
