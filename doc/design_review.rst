@@ -47,13 +47,13 @@ Figures in this table come from the schematic, from the runs that the results ta
      - medium
      - Miller capacitor of about 4.5 pF for about 0.3 V/us at the slow corner.
      - row startup (40 samples at slow)
-     - done. Worst of 40 samples at slow is 15.5 us
+     - done. Worst of 40 samples at slow is 15.3 us
    * - 6
      - The mismatch budget counted M1's threshold twice and gave 0.8% where the loop gain of the core gives 1.3%.
      - medium
      - M1 of at least 6 um2 and PMOS mirror devices of at least 20 um2.
      - row mismatch (40 samples at slow); 300 samples and a run with +10 mV on M1's threshold (outside CI)
-     - row met, 0.66% sigma. The 300-sample run and the threshold run are not done yet
+     - row met, 0.59% sigma. The 300-sample run and the threshold run are not done yet
    * - 7
      - A part stuck at zero current ends near 0 V and meets "within 1% of final" at once, and a kick read as a tiny negative number meets a lone maximum.
      - medium
@@ -77,7 +77,7 @@ Figures in this table come from the schematic, from the runs that the results ta
      - medium
      - The startup bench ramps a second part, set to code 01010 (the code that the trim search picks at the slow corner), beside the midscale part and prints the worse of the two. The stacked core's overdrive goes as R to the power -0.71, not as 1/R, so the trimmed part keeps more current than the plan's estimate.
      - row startup (40 samples at slow, two parts each)
-     - done. Trimmed parts settle in 10.8 to 13.6 us, midscale parts in up to 15.5 us
+     - done. Of 40 samples at slow, trimmed parts settle in 10.3 to 12.6 us and midscale parts in 10.5 to 15.3 us
    * - 11
      - A drift or line sweep that converges in the zero-current state prints about 0 ppm/C or 0 mV and passes.
      - medium

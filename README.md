@@ -20,19 +20,19 @@ ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS im
 
 ## Results
 
-Every figure below comes from the schematic of the whole IP (no block is drawn yet) at the corners of the specification: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). Each was made by the command in its row, `signoff sim signoff/ashref.toml BENCH --corner CORNER`, with `--samples 0` except in the two rows with 40 mismatch samples. `make test` runs the same benches at the same corners and seeds through `signoff run`. A row marked pending stands in signoff/pending with its reason.
+Every figure below comes from the schematic of the whole IP (no block is drawn yet) at the corners of the specification: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). All of them come from one run of `.ci/run` (that is, `make test` and its `signoff run signoff/ashref.toml`) on a clean clone of this revision, which writes them to build/signoff/ashref/spec/values.csv. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`, noting that `signoff sim` draws other mismatch seeds than `signoff run`. A row marked pending stands in signoff/pending with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Bench | State |
 |---|---|---|---|---|---|---|
 | vref_typical, vref_corners | 0.55 to 0.75 V | 0.6466 V | 0.6901 V | 0.6141 V | vref | met |
 | bias_typical | ≤ 10% | 0.90% | | | vref | met |
 | supply_current | ≤ 100 µA | 88.9 µA | | | vref | met |
-| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.66% | | vref | met |
-| drift | ≤ 250 ppm/°C | 55.0 | 42.6 | 122.2 | drift | met, schematic only |
+| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.59% | | vref | met |
+| drift | ≤ 250 ppm/°C | 55.0 | 42.6 | 122.1 | drift | met, schematic only |
 | drift_typical (stretch) | ≤ 120 ppm/°C | 55.0 | | | drift | met |
 | line_regulation | ≤ 8 mV | 1.17 | 1.15 | 1.30 | line | met, schematic only |
 | trim_accuracy (27 °C) | ≤ 0.6% | 0.057% | 0.21% | 0.43% | trim | met |
-| startup (worst of 40 samples) | ≤ 20 µs | | 15.5 µs | | startup | met |
+| startup (worst of 40 samples) | ≤ 20 µs | | 15.3 µs | | startup | met |
 | startup_off | ≤ 1% | 7.6e-5% | 7.3e-5% | 1.3e-4% | startup | met |
 | phase_margin (2, 6.3, 20 pF) | ≥ 55° | 85.8° | 87.5° | 84.2° | stability | met (worst load, 20 pF) |
 | noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 105.6 µV | | | noise | unmet, pending |
@@ -51,7 +51,7 @@ make sim     # build, then VREF, its drift and the supply current at typical
 make test    # build, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` synthesises the trim decoder and runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. The whole of `.ci/run` took TIME_FILLED on 8 cores.
+`make sim` synthesises the trim decoder and runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. The whole of `.ci/run` took about 4 minutes on 8 cores (245 s for `make test`).
 
 | Tool | Use |
 |---|---|
