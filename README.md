@@ -20,7 +20,7 @@ ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS im
 
 ## Results
 
-Every figure below comes from the schematic of the whole IP (no block is drawn yet) at the corners of the specification: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). All of them come from one run of `.ci/run` (that is, `make test` and its `signoff run signoff/ashref.toml`) on a clean clone of this revision, which writes them to build/signoff/ashref/spec/values.csv. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`, noting that `signoff sim` draws other mismatch seeds than `signoff run`. A row marked pending stands in signoff/pending with its reason.
+Every figure below comes from the schematic of the whole IP (no block is drawn yet) at the corners of the specification: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). All of them come from one run of `.ci/run` (that is, `make test` and its `signoff run signoff/ashref.toml`) on a clean clone at commit 842a752 (circuits, benches and configuration unchanged since), which writes them to build/signoff/ashref/spec/values.csv. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`, noting that `signoff sim` draws other mismatch seeds than `signoff run`. A row marked pending stands in signoff/pending with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Bench | State |
 |---|---|---|---|---|---|---|
