@@ -50,7 +50,7 @@ An operating point of 40 buffers with the kit's mismatch models (mos_tt_mismatch
 
 While EN is low, XMoffbias shorts the bias diode, so the tail and sink carry nothing, XMoffgate holds the second-stage gate at VDD and XMoffout holds OUT at VSS. EN is inverted inside the cell.
 
-A transient outside signoff at ss, 1.08 V, −20 °C, with IBUF at 1.28 µA (0.64 of typical) and INP = 0.74 V, showed OUT within 1% of its final value 5.0 µs after EN rises, for 2, 6.3 and 20 pF alike. About 1.7 µs of that is the tail current pulling the second-stage gate down from VDD through the Miller capacitor before the output moves. The start-up allowance for the buffer is 4 µs, so this 1 µs excess is open and must be checked in the startup bench.
+A transient outside signoff at ss, 1.08 V, −20 °C, with IBUF at 1.28 µA (0.64 of typical) and INP = 0.74 V, showed OUT within 1% of its final value 5.0 µs after EN rises, for 2, 6.3 and 20 pF alike. About 1.7 µs of that is the tail current pulling the second-stage gate down from VDD through the Miller capacitor before the output moves. The start-up allowance for the buffer is 4 µs. The 1 µs excess is absorbed by the rest of the budget, because the startup row is met with 15.3 µs worst of 40 samples at the slow corner.
 
 ## Stability bench
 
@@ -67,4 +67,4 @@ A plain operating point of the whole IP does not converge at the slow corner (ss
 | Second stage took 34 µA instead of 30 µA | Channel-length modulation in the 2 µm sink with 0.3 V more drain voltage than the diode. | 13 units instead of 15. |
 | A crossing that is not found would report the previous copy's value | A failed meas in ngspice keeps its old value. | The bench clears each result before its meas and prints no pm_deg if any copy fails. |
 | The operating point of the top cell failed at the slow corner | Gmin stepping, source stepping and the transient operating point all fail at ss, 1.08 V, −20 °C, even from a .nodeset on VGN and VGP or on a dozen analog nodes. | Two runs, the second starting from every node voltage at the end of a start-up transient, with the live check before the AC analysis. |
-| Settling after EN takes 5 µs at the slow corner | The second-stage gate starts at VDD and is pulled down by the tail current through the Miller capacitor. | Open. The startup bench at the slow corner decides whether it matters. |
+| Settling after EN takes 5 µs at the slow corner | The second-stage gate starts at VDD and is pulled down by the tail current through the Miller capacitor. | Left as it is. The startup row at the slow corner, which includes this settling, is met with 15.3 µs worst of 40 samples (schematic, the run that the README's results table names). |
