@@ -9,36 +9,41 @@ sys.path.insert(0, str(ROOT))
 
 from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError, read_columns  # noqa: E402
-from measure.trim import CODES, check_inside, check_values, sample_at, search, steps  # noqa: E402
+from measure.trim import (CODES, check_inside, check_settled, check_values, movement, sample_at,  # noqa: E402
+                          search, steps)
 from benches.command_deck import preamble, signoff_paths, simulate, spiceinit  # noqa: E402
 
 EN_RISE = 1e-6             # s
 START = 20e-6               # s, untrimmed start-up at midscale
-DWELL = 1e-6                # s per code, settles to 0.1 mV in 0.5 us at typical
 FIRST_DWELL = 3e-6          # s, first code of a run, up to nine codes from midscale
 EDGE = 1e-9                 # s
+READ_BEFORE = 10e-9         # s, before each code change
 LIVE = (0.4, 0.95)          # V, a dead core or a railed buffer falls outside
 MIDSCALE = 16
 
 # Codes run outwards from midscale in four runs of at most eight codes each, so that most
-# changes move few bits and no run exceeds 30 s. Each code change costs about a second.
-RUNS = [list(range(17, 25)), list(range(25, 32)), list(range(15, 7, -1)), list(range(7, -1, -1))]
+# changes move few bits. Low codes starve the core and settle slowest, so they dwell longest.
+RUNS = [(list(range(17, 25)), 1e-6), (list(range(25, 32)), 1e-6),
+        (list(range(15, 7, -1)), 1e-6), (list(range(7, -1, -1)), 2e-6)]
 
 
-def code_times(order):
-    """Start of each code's dwell."""
-    times = {MIDSCALE: 0.0}
+def code_times(order, dwell):
+    """Start and end of each code's dwell, midscale being the start-up from EN."""
+    times = {MIDSCALE: (0.0, START)}
+    begin = START
     for index, code in enumerate(order):
-        times[code] = START + (FIRST_DWELL - DWELL if index else 0.0) + index * DWELL
+        length = FIRST_DWELL if index == 0 else dwell
+        times[code] = (begin, begin + length)
+        begin += length
     return times
 
 
-def bit_source(bit, order):
+def bit_source(bit, order, dwell):
     """PWL source for one TRIM bit over the whole run."""
-    sequence = sorted(code_times(order).items(), key=lambda item: item[1])
+    sequence = sorted(code_times(order, dwell).items(), key=lambda item: item[1])
     level = (MIDSCALE >> bit) & 1
     points = [f"0 {{{level}*vdd}}"]
-    for code, begin in sequence[1:]:
+    for code, (begin, _) in sequence[1:]:
         new = (code >> bit) & 1
         if new != level:
             points.append(f"{begin:.9g} {{{level}*vdd}} {begin + EDGE:.9g} {{{new}*vdd}}")
@@ -46,7 +51,7 @@ def bit_source(bit, order):
     return "PWL(" + " ".join(points) + ")"
 
 
-def circuit(header, netlist, order):
+def circuit(header, netlist, order, dwell):
     lines = preamble("ASHREF trim search", header, netlist)
     lines += [
         "",
@@ -54,7 +59,7 @@ def circuit(header, netlist, order):
         "Vsupply SUPPLY 0 {vdd}",
         f"Ven ENIN 0 PWL(0 0 {EN_RISE:g} 0 {EN_RISE + EDGE:.9g} {{vdd}})",
     ]
-    lines += [f"Vtrim{bit} TRIMIN{bit} 0 {bit_source(bit, order)}" for bit in range(5)]
+    lines += [f"Vtrim{bit} TRIMIN{bit} 0 {bit_source(bit, order, dwell)}" for bit in range(5)]
     lines += [
         "",
         "* IP with its drivers and loads",
@@ -63,9 +68,9 @@ def circuit(header, netlist, order):
     return lines
 
 
-def deck(lines, order):
+def deck(lines, order, dwell):
     """Start-up from EN at midscale, then each code of the run in turn, in one transient."""
-    end = START + FIRST_DWELL + (len(order) - 1) * DWELL
+    end = code_times(order, dwell)[order[-1]][1]
     return "\n".join(lines + [
         "",
         ".control",
@@ -92,34 +97,39 @@ def main():
         # start from EN at midscale, then step through each run's codes
         spiceinit(folder)
         vrefs = [None] * CODES
-        drift = 0.0
-        for number, order in enumerate(RUNS):
+        movements = [None] * CODES
+        for number, (order, dwell) in enumerate(RUNS):
             name = f"trim{number}"
-            print(f"run {number}: codes {order[0]} to {order[-1]}")
-            simulate(folder, name, deck(circuit(header, netlist, order), order).replace("vref.txt", f"{name}.txt"))
+            print(f"run {number}: codes {order[0]} to {order[-1]}, {dwell * 1e6:g} us each")
+            text = deck(circuit(header, netlist, order, dwell), order, dwell)
+            simulate(folder, name, text.replace("vref.txt", f"{name}.txt"))
             times, vref = read_columns(folder / f"{name}.txt", 2)
 
-            # read every code at the end of its dwell, and once earlier to see it settled
-            begins = code_times(order)
-            codes = [MIDSCALE] + order
-            ends = [begins[order[0]] if code == MIDSCALE
-                    else begins[code] + (FIRST_DWELL if code == order[0] else DWELL) for code in codes]
-            late = sample_at(times, vref, [end - 10e-9 for end in ends])
-            early = sample_at(times, vref, [end - 0.3 * DWELL for end in ends])
-            check_values([late[0]], *LIVE, codes=1)
-            print(f"started at midscale, VREF {late[0]:.5f} V")
-            drift = max([drift] + [abs(a - b) for a, b in zip(late, early)])
-            for code, value in zip(codes, late):
-                if code != MIDSCALE or vrefs[MIDSCALE] is None:
-                    vrefs[code] = value
-        print(f"largest change over the last 30% of a dwell: {drift * 1e3:.3f} mV")
+            # read every code just before it changes, and how far it moved over its last 30%
+            dwells = code_times(order, dwell)
+            for code in [MIDSCALE] + order:
+                begin, end = dwells[code]
+                (value,) = sample_at(times, vref, [end - READ_BEFORE])
+                moved = movement(times, vref, begin, end - READ_BEFORE)
+                if code == MIDSCALE:
+                    check_values([value], *LIVE, codes=1)
+                    print(f"started at midscale, VREF {value:.5f} V, moving {moved * 1e3:.3f} mV")
+                    if vrefs[MIDSCALE] is None:
+                        vrefs[MIDSCALE] = value
+                    movements[MIDSCALE] = max(moved, movements[MIDSCALE] or 0.0)
+                else:
+                    vrefs[code], movements[code] = value, moved
 
         # read each code
         check_values(vrefs, *LIVE)
-        for code, value in enumerate(vrefs):
-            print(f"code {code:2d}  VREF {value:.5f} V")
+        for code, (value, moved) in enumerate(zip(vrefs, movements)):
+            print(f"code {code:2d}  VREF {value:.5f} V  moved {moved * 1e3:.3f} mV at the end of its dwell")
         differences = steps(vrefs)
         print(f"steps from {min(differences) * 1e3:.2f} to {max(differences) * 1e3:.2f} mV")
+
+        # refuse codes read before they settled
+        worst, limit = check_settled(movements, vrefs)
+        print(f"every dwell settled: largest movement {worst * 1e3:.3f} mV, limit {limit * 1e3:.3f} mV")
 
         # choose the code
         code, error = search(vrefs, nominal)

@@ -8,18 +8,6 @@ from measure.sweep import MeasureError
 CODES = 32
 
 
-def read_start(text):
-    """VREF at the end of the start-up run, from the bench's startpoint line."""
-    found = [line.split() for line in text.splitlines() if line.startswith("startpoint")]
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} start points in the log, expected 1")
-    try:
-        (value,) = found[0][1:]
-        return float(value)
-    except ValueError as error:
-        raise MeasureError(f"garbled start point: {' '.join(found[0])!r}") from error
-
-
 def sample_at(times, values, instants):
     """Linear interpolation of a waveform at each instant."""
     if len(times) != len(values) or len(times) < 2:
@@ -36,41 +24,6 @@ def sample_at(times, values, instants):
         samples.append(values[index] + weight * (values[index + 1] - values[index]))
     return samples
 
-
-def read_points(text):
-    """Codes and VREF values from the bench's trimpoint lines, in the order run."""
-    codes, values = [], []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "trimpoint":
-            continue
-        try:
-            code, value = fields[1:]
-            codes.append(float(int(code)))
-            values.append(float(value))
-        except ValueError as error:
-            raise MeasureError(f"garbled trim point: {line.strip()!r}") from error
-    if not codes:
-        raise MeasureError("no trim points in the log")
-    return codes, values
-
-
-def by_code(codes, values, count=CODES):
-    """VREF indexed by code, from a sweep of the code in any order."""
-    if len(codes) != len(values):
-        raise MeasureError("codes and values differ in length")
-    table = [None] * count
-    for code, value in zip(codes, values):
-        index = round(code)
-        if abs(code - index) > 1e-3 or not 0 <= index < count:
-            raise MeasureError(f"sweep point {code!r} is not a code")
-        if table[index] is not None:
-            raise MeasureError(f"code {index} read twice")
-        table[index] = value
-    missing = [code for code, value in enumerate(table) if value is None]
-    if missing:
-        raise MeasureError(f"no VREF for codes {missing}")
-    return table
 
 
 def check_values(values, low, high, codes=CODES):
@@ -115,3 +68,33 @@ def check_inside(code, codes=CODES):
 def steps(values):
     """VREF change from each code to the next."""
     return [later - earlier for earlier, later in zip(values, values[1:])]
+
+
+def movement(times, values, begin, end, share=0.3):
+    """Largest change of a waveform over the last share of the span from begin to end."""
+    if not begin < end:
+        raise MeasureError(f"dwell from {begin:g} to {end:g} s is empty")
+    start = end - share * (end - begin)
+    points = sample_at(times, values, [start, end])
+    points += [value for time, value in zip(times, values) if start < time < end]
+    for value in points:
+        if not math.isfinite(value):
+            raise MeasureError(f"waveform is not a number between {start:g} and {end:g} s")
+    return max(points) - min(points)
+
+
+def check_settled(movements, values, share=0.1):
+    """Every dwell must move by at most share of the smallest step, else the codes were read too early."""
+    if len(movements) != len(values) or len(values) < 2:
+        raise MeasureError(f"{len(movements)} dwell movements for {len(values)} codes")
+    for code, value in enumerate(list(movements) + list(values)):
+        if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"dwell movement or VREF missing at code {code % len(values)}")
+    if min(movements) < 0:
+        raise MeasureError("a dwell movement is negative")
+    limit = share * min(abs(step) for step in steps(values))
+    code = max(range(len(movements)), key=lambda index: movements[index])
+    if movements[code] > limit:
+        raise MeasureError(f"code {code} still moves {movements[code] * 1e3:.3f} mV over the end of its dwell, "
+                           f"more than {limit * 1e3:.3f} mV ({share:g} of the smallest step)")
+    return movements[code], limit

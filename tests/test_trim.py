@@ -1,12 +1,12 @@
 # Trim search and ladder tests
 import importlib.util
+import math
 import pathlib
 
 import pytest
 
 from measure.sweep import MeasureError, read_columns
-from measure.trim import (by_code, check_inside, check_values, error_pct, read_points, read_start,
-                          sample_at, search, steps)
+from measure.trim import check_inside, check_settled, check_values, error_pct, movement, sample_at, search, steps
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -105,59 +105,6 @@ def test_steps_sign():
 
 
 # bench output
-def test_read_start():
-    assert read_start("note\nstartpoint 0.646512\ntrimpoint\n") == pytest.approx(0.646512)
-
-
-def test_read_start_missing_or_garbled_fails():
-    with pytest.raises(MeasureError):
-        read_start("no start here\n")
-    with pytest.raises(MeasureError):
-        read_start("startpoint 0.6x\n")
-    with pytest.raises(MeasureError):
-        read_start("startpoint\n")
-    with pytest.raises(MeasureError):
-        read_start("startpoint 0.6\nstartpoint 0.6\n")
-
-
-def test_read_points_in_run_order():
-    text = "trimpoint 16 0.6466\nnoise\ntrimpoint 0 0.5357\ntrimpoint 31 0.7516\n"
-    codes, values = read_points(text)
-    assert codes == [16.0, 0.0, 31.0]
-    assert values == pytest.approx([0.6466, 0.5357, 0.7516])
-
-
-def test_read_points_missing_or_garbled_fails():
-    with pytest.raises(MeasureError):
-        read_points("nothing\n")
-    with pytest.raises(MeasureError):
-        read_points("trimpoint 3 0.6x\n")
-    with pytest.raises(MeasureError):
-        read_points("trimpoint 3\n")
-    with pytest.raises(MeasureError):
-        read_points("trimpoint 3.5 0.6\n")
-
-
-def test_by_code_from_a_downward_sweep():
-    codes = [float(code) for code in range(31, -1, -1)]
-    values = [0.5 + 0.01 * code for code in range(31, -1, -1)]
-    table = by_code(codes, values)
-    assert table[0] == pytest.approx(0.5)
-    assert table[31] == pytest.approx(0.81)
-
-
-def test_by_code_missing_repeated_or_odd_points_fail():
-    codes = [float(code) for code in range(32)]
-    values = [0.6] * 32
-    with pytest.raises(MeasureError):
-        by_code(codes[:-1], values[:-1])
-    with pytest.raises(MeasureError):
-        by_code(codes[:-1] + [30.0], values)
-    with pytest.raises(MeasureError):
-        by_code(codes[:-1] + [30.5], values)
-    with pytest.raises(MeasureError):
-        by_code(codes, values[:-1])
-
 
 def test_sample_at_interpolates():
     times = [0.0, 1e-6, 3e-6]
@@ -191,6 +138,77 @@ def test_garbled_waveform_file_fails(tmp_path):
         read_columns(path, 2)
     with pytest.raises(MeasureError):
         read_columns(tmp_path / "absent.txt", 2)
+
+
+# settling of each dwell
+def exponential(amplitude, tau, begin=0.0, end=1e-6, count=2001):
+    times = [begin + (end - begin) * index / (count - 1) for index in range(count)]
+    return times, [0.6 + amplitude * math.exp(-(time - begin) / tau) for time in times]
+
+
+def test_movement_of_an_exponential():
+    print("1 mV decaying with tau 0.2 us, read over 0.7 to 1 us")
+    times, values = exponential(1e-3, 0.2e-6)
+    expected = 1e-3 * (math.exp(-3.5) - math.exp(-5.0))
+    assert movement(times, values, 0.0, 1e-6) == pytest.approx(expected, rel=1e-3)
+    falling = [1.2 - value for value in values]
+    assert movement(times, falling, 0.0, 1e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_movement_sees_a_late_bump_between_the_ends():
+    print("flat ends with a 0.5 mV bump inside the window")
+    times = [0.0, 0.5e-6, 0.8e-6, 0.85e-6, 0.9e-6, 1e-6]
+    values = [0.6, 0.6, 0.6, 0.6005, 0.6, 0.6]
+    assert movement(times, values, 0.0, 1e-6) == pytest.approx(0.5e-3)
+    with pytest.raises(MeasureError):
+        movement(times, values, 0.0, 2e-6)
+    with pytest.raises(MeasureError):
+        movement(times, values, 1e-6, 1e-6)
+
+
+def test_settled_dwells_pass():
+    print("0.1 mV of movement against 7.7 mV steps")
+    values = ladder()
+    movements = [0.1e-3] * 32
+    worst, limit = check_settled(movements, values)
+    assert worst == pytest.approx(0.1e-3)
+    assert limit == pytest.approx(0.77e-3)
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_unsettled_dwell_at_the_edge(code):
+    print(f"one 6 mV step sets a 0.6 mV limit, the slow dwell at code {code}")
+    values = ladder()
+    for index in range(11, 32):
+        values[index] -= 1.7e-3
+    assert min(steps(values)) == pytest.approx(6.0e-3)
+    movements = [0.05e-3] * 32
+    movements[code] = 0.6e-3 * (1 - 1e-6)
+    assert check_settled(movements, values)[0] == pytest.approx(0.6e-3)
+    movements[code] = 0.6e-3 * (1 + 1e-6)
+    with pytest.raises(MeasureError, match=f"code {code} "):
+        check_settled(movements, values)
+    movements[code] = -0.6e-3 * (1 - 1e-6)
+    with pytest.raises(MeasureError, match="negative"):
+        check_settled(movements, values)
+
+
+def test_settle_check_with_missing_input_fails():
+    print("missing, garbled or short movement lists")
+    values = ladder()
+    with pytest.raises(MeasureError):
+        check_settled([], [])
+    with pytest.raises(MeasureError):
+        check_settled([0.1e-3] * 31, values)
+    for bad in (None, float("nan"), "0.1m"):
+        movements = [0.1e-3] * 32
+        movements[7] = bad
+        with pytest.raises(MeasureError):
+            check_settled(movements, values)
+    broken = values[:]
+    broken[3] = None
+    with pytest.raises(MeasureError):
+        check_settled([0.1e-3] * 32, broken)
 
 
 # generated ladder
