@@ -8,8 +8,17 @@ ASHREF start-up on a supply ramp
 Vsupply SUPPLY 0 PWL(0 0 10u {vdd})
 
 * one part at midscale (10000), one at the code that trims the slow corner (01010)
+* Set trimcode from the command line (--at trimcode=0) to ramp the second part at another code.
+.param trimcode = 10
 Xmid SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREFMID ashref_testbed cload=6.3p
-Xtrimmed SUPPLY 0 SUPPLY 0 SUPPLY 0 SUPPLY 0 VREFTRIM ashref_testbed cload=6.3p
+Xtrimmed SUPPLY 0 SUPPLY TBIT0 TBIT1 TBIT2 TBIT3 TBIT4 VREFTRIM ashref_testbed cload=6.3p
+
+* trim pins of the second part, tied high or low with the supply
+Vtbit0 TBIT0 0 PWL(0 0 10u {vdd*(trimcode - 2*floor(trimcode/2))})
+Vtbit1 TBIT1 0 PWL(0 0 10u {vdd*(floor(trimcode/2) - 2*floor(trimcode/4))})
+Vtbit2 TBIT2 0 PWL(0 0 10u {vdd*(floor(trimcode/4) - 2*floor(trimcode/8))})
+Vtbit3 TBIT3 0 PWL(0 0 10u {vdd*(floor(trimcode/8) - 2*floor(trimcode/16))})
+Vtbit4 TBIT4 0 PWL(0 0 10u {vdd*(floor(trimcode/16) - 2*floor(trimcode/32))})
 
 .control
 set num_threads=1

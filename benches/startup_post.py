@@ -12,14 +12,14 @@ from measure.settle import kick_percent, startup_figures, worst
 from measure.sweep import MeasureError, interpolate, read_columns
 
 KICK_TIME = 50e-6
-PARTS = ("mid", "trimmed")
+PARTS = {"mid": True, "trimmed": False}
 
 
-def part_figures(path, nominal):
+def part_figures(path, nominal, midscale):
     """Settling time and kick of one part, the kick None when the part is dead."""
     times, vref, vr0, vsu = read_columns(path, 4)
     print(f"{path.stem}: {len(times)} samples to {times[-1] * 1e6:g} us, VREF ends at {vref[-1]:.4f} V")
-    settle, alive = startup_figures(times, vref, vr0, param(nominal, "vr0_typ"))
+    settle, alive = startup_figures(times, vref, vr0, param(nominal, "vr0_typ"), midscale)
     if not alive:
         print(f"{path.stem}: the part did not come up, its settle time is the run's length")
         return settle, None
@@ -34,7 +34,8 @@ def part_figures(path, nominal):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     nominal = read_params(ROOT / "benches" / "nominal.param")
-    settle, kick = worst([part_figures(folder / f"startup_{part}.txt", nominal) for part in PARTS])
+    settle, kick = worst([part_figures(folder / f"startup_{part}.txt", nominal, midscale)
+                          for part, midscale in PARTS.items()])
     print(f"settle_us = {settle * 1e6:.4g}")
     if kick is None:
         print("no kick figure, because a part did not come up")

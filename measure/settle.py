@@ -27,13 +27,25 @@ def settle_time(times, vref, band=0.01):
     return times[0]
 
 
-def startup_figures(times, vref, vr0, vr0_typ, window=(0.55, 0.75), band=0.01):
-    """Settling time, or the run's length when the part ends dead or out of its window."""
+def is_alive(final_vref, final_vr0, vr0_typ, midscale=True, window=(0.55, 0.75), floor=0.3):
+    """A live core carries a quarter of its typical R0 drop, and VREF sits in the window at midscale.
+
+    A trimmed part may end anywhere in the ladder's span, so it only has to end above floor.
+    """
+    if not final_vr0 > 0.25 * vr0_typ:
+        return False
+    if midscale:
+        return window[0] <= final_vref <= window[1]
+    return final_vref > floor
+
+
+def startup_figures(times, vref, vr0, vr0_typ, midscale=True, band=0.01):
+    """Settling time, or the run's length when the part ends dead or, at midscale, out of its window."""
     if not len(times) == len(vref) == len(vr0):
         raise MeasureError("columns differ in length")
-    final = vref[-1]
-    alive = window[0] <= final <= window[1] and vr0[-1] > 0.25 * vr0_typ
-    if not alive:
+    if not len(times):
+        raise MeasureError("empty run")
+    if not is_alive(vref[-1], vr0[-1], vr0_typ, midscale):
         return times[-1], False
     return settle_time(times, vref, band), True
 

@@ -2,13 +2,15 @@
 
 import math
 import os
+import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.settle import kick_percent, settle_time, startup_figures, worst
+from measure.settle import is_alive, kick_percent, settle_time, startup_figures, worst
 from measure.sweep import MeasureError
 
 TIMES = [step * 0.1e-6 for step in range(601)]
@@ -86,3 +88,93 @@ def test_dead_part_removes_the_kick():
     assert worst([(12e-6, 0.1), (60e-6, None)]) == (60e-6, None)
     with pytest.raises(MeasureError):
         worst([])
+
+
+# trimmed part, judged by its core current and a floor on VREF
+def test_alive_trimmed_part_below_the_window():
+    print("trimmed part ending at 0.526 V with 98 mV on R0, settled near 10.3 us")
+    vref = first_order(1e-6, 5.7e-6, final=0.526)
+    vr0 = [0.098] * len(TIMES)
+    expected = 5.7e-6 + 1e-6 * math.log(100)
+    figure, alive = startup_figures(TIMES, vref, vr0, 0.130, midscale=False)
+    assert alive
+    assert figure == pytest.approx(expected, abs=0.05e-6)
+    figure, alive = startup_figures(TIMES, vref, vr0, 0.130, midscale=True)
+    assert not alive and figure == pytest.approx(60e-6)
+
+
+def test_dead_trimmed_part():
+    print("trimmed part stuck near zero, and one with VREF up but R0 starved")
+    dead = [2e-3] * len(TIMES)
+    figure, alive = startup_figures(TIMES, dead, [1e-4] * len(TIMES), 0.130, midscale=False)
+    assert not alive and figure == pytest.approx(60e-6)
+    starved = first_order(1e-6, 5.7e-6, final=0.526)
+    figure, alive = startup_figures(TIMES, starved, [0.030] * len(TIMES), 0.130, midscale=False)
+    assert not alive and figure == pytest.approx(60e-6)
+
+
+def test_trimmed_floor_and_quarter_current_edges():
+    print("VREF floor 0.3 V and R0 drop above a quarter of 0.130 V, from both sides")
+    assert is_alive(0.301, 0.098, 0.130, midscale=False)
+    assert not is_alive(0.299, 0.098, 0.130, midscale=False)
+    assert is_alive(0.526, 0.0326, 0.130, midscale=False)
+    assert not is_alive(0.526, 0.0324, 0.130, midscale=False)
+    assert is_alive(0.549 + 0.002, 0.098, 0.130, midscale=True)
+    assert not is_alive(0.549, 0.098, 0.130, midscale=True)
+    assert not is_alive(0.751, 0.098, 0.130, midscale=True)
+
+
+# post-script on both parts
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def write_part(path, vref, vr0, vsu):
+    with open(path, "w") as handle:
+        for time, value in zip(TIMES, vref):
+            handle.write(f" {time:.8e} {value:.8e} {vr0:.8e} {vsu:.8e}\n")
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        name, sign, value = line.partition(" = ")
+        if sign:
+            found[name] = float(value)
+    return found
+
+
+def test_post_keeps_a_trimmed_part_at_0526(tmp_path):
+    print("midscale part settles at 12 us, trimmed part at 0.526 V settles at 10.3 us")
+    write_part(tmp_path / "startup_mid.txt", first_order(1.2e-6, 6.5e-6), 0.130, 1e-4)
+    write_part(tmp_path / "startup_trimmed.txt", first_order(1e-6, 5.7e-6, final=0.526), 0.098, 1e-4)
+    result = run_post(tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    found = figures(result.stdout)
+    assert found["settle_us"] == pytest.approx(6.5 + 1.2 * math.log(100), abs=0.05)
+    assert found["kick_pct"] == pytest.approx(1e-4 / 20 / (0.098 / 98) * 100, rel=1e-3)
+
+
+def test_post_reports_a_dead_trimmed_part(tmp_path):
+    print("trimmed part dead: run length and no kick")
+    write_part(tmp_path / "startup_mid.txt", first_order(1.2e-6, 6.5e-6), 0.130, 1e-4)
+    write_part(tmp_path / "startup_trimmed.txt", [2e-3] * len(TIMES), 1e-4, 0.0)
+    result = run_post(tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0
+    found = figures(result.stdout)
+    assert found["settle_us"] == pytest.approx(60.0)
+    assert "kick_pct" not in found
+
+
+def test_post_without_files_fails(tmp_path):
+    print("no waveform files")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout
