@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.phase import PhaseError, read_loop_gain, unity_crossings
+from measure.phase import PhaseError, phase_margin, read_loop_gain, unity_crossings
 
 LOOP_FILE = "loop_gain.txt"
 
@@ -20,14 +20,14 @@ def main():
     freqs, reals, imags = read_loop_gain(path)
     print(f"stability: {len(freqs)} frequencies, {freqs[0]:g} to {freqs[-1]:g} Hz")
 
-    # report the first crossing, and list any later one
+    # judge the worst of every downward crossing
     crossings = unity_crossings(freqs, reals, imags)
     if not crossings:
         raise PhaseError("loop gain never crosses unity")
-    frequency, margin = crossings[0]
-    for later, later_margin in crossings[1:]:
-        print(f"note: loop gain crosses unity again at {later:.4g} Hz, margin {later_margin:.1f} deg")
-    print(f"unity-gain frequency {frequency:.4g} Hz")
+    for frequency, margin in crossings:
+        print(f"loop gain crosses unity at {frequency:.4g} Hz, margin {margin:.1f} deg")
+    margin, frequency = phase_margin(freqs, reals, imags)
+    print(f"worst of {len(crossings)} crossings at {frequency:.4g} Hz")
     print(f"pm_deg = {margin:.4g}")
 
 

@@ -79,9 +79,9 @@ def unity_crossings(freqs, reals, imags):
 
 
 def phase_margin(freqs, reals, imags):
-    """Phase margin in degrees and frequency in Hz at the first downward unity crossing."""
+    """Smallest phase margin in degrees over every downward unity crossing, with its frequency in Hz."""
     crossings = unity_crossings(freqs, reals, imags)
     if not crossings:
         raise PhaseError("loop gain never crosses unity")
-    frequency, margin = crossings[0]
+    frequency, margin = min(crossings, key=lambda crossing: crossing[1])
     return margin, frequency

@@ -68,18 +68,24 @@ def test_crossing_between_samples():
     assert margin == pytest.approx(90.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("first, second", [(60.0, 30.0), (30.0, 60.0)])
-def test_first_of_two_crossings(first, second):
+def two_crossings(first, second):
     # the gain falls through unity, rises and falls again, with unequal margins at each
     freqs = [1e2, 1e3, 1e4, 1e5, 1e6]
     gains_db = [20.0, -20.0, 20.0, -20.0, -40.0]
     phases = [0.0, first - 180, 0.0, second - 180, second - 180]
-    values = from_polar(gains_db, phases)
+    return freqs, from_polar(gains_db, phases)
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 30.0), (30.0, 60.0)])
+def test_worst_of_two_crossings(first, second):
+    freqs, values = two_crossings(first, second)
     margin, frequency = phase_margin(freqs, *split(values))
     crossings = unity_crossings(freqs, *split(values))
     print(f"margins {first} then {second}: measured {margin:.3f} deg at {frequency:.4g} Hz")
-    assert margin == pytest.approx(90 + first / 2, abs=1e-9)
-    assert frequency == pytest.approx(math.sqrt(1e2 * 1e3), rel=1e-9)
+    worse = min(first, second)
+    assert margin == pytest.approx(90 + worse / 2, abs=1e-9)
+    where = math.sqrt(1e2 * 1e3) if first < second else math.sqrt(1e4 * 1e5)
+    assert frequency == pytest.approx(where, rel=1e-9)
     assert [round(m, 6) for _, m in crossings] == [round(90 + first / 2, 6), round(90 + second / 2, 6)]
 
 
@@ -179,3 +185,15 @@ def test_post_fails_without_figure(tmp_path, content):
     print(result.stderr)
     assert result.returncode != 0
     assert "pm_deg" not in result.stdout
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 30.0), (30.0, 60.0)])
+def test_post_prints_the_worst_crossing(tmp_path, first, second):
+    freqs, values = two_crossings(first, second)
+    write_loop(tmp_path / "loop_gain.txt", freqs, values)
+    result = run_post(tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0
+    figures = [line for line in result.stdout.splitlines() if line.startswith("pm_deg = ")]
+    assert len(figures) == 1
+    assert float(figures[0].split("=")[1]) == pytest.approx(90 + min(first, second) / 2, abs=0.01)
