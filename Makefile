@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DECODER := build/trimdec/ashref_trimdec.spice
 
-.PHONY: all build sim unit generated test clean
+.PHONY: all build sim unit generated test clean crossings mismatch crossings-table FORCE
 
 all: build
 
@@ -46,6 +46,40 @@ test: build generated unit
 	        *) echo "$$config did not pass: $$verdict"; exit 1 ;; \
 	    esac; \
 	done
+
+# crossings and mismatch, outside CI; JOBS limits the simulations running at once
+CROSS_CONFIG := runs/crossings.toml
+JOBS ?= 2
+CASE_CORES ?= $(JOBS)
+VREF_SAMPLES ?= 300
+TRIM_SAMPLES ?= 40
+STARTUP_SAMPLES ?= 40
+SAMPLES := --samples $(VREF_SAMPLES) $(TRIM_SAMPLES) $(STARTUP_SAMPLES)
+CASES = $(PYTHON) scripts/crossings.py $(SAMPLES)
+
+# run short cases side by side, and sampled cases one at a time on JOBS cores
+crossings: build
+	$(MAKE) -j$(JOBS) CASE_CORES=1 $(addprefix runs/results/,$(addsuffix .txt,$(shell $(CASES) list crossings)))
+	$(CASES) table
+
+mismatch: build
+	$(MAKE) -j1 CASE_CORES=$(JOBS) $(addprefix runs/results/,$(addsuffix .txt,$(shell $(CASES) list mismatch)))
+	$(CASES) table
+
+crossings-table:
+	$(CASES) table
+
+runs/results/%.txt: FORCE
+	@mkdir -p runs/results build/crossings
+	@command="$(SIGNOFF) sim $(CROSS_CONFIG) $$($(CASES) arguments $*) -j $(CASE_CORES) --out build/crossings/$*"; \
+	echo "case $*: $$command"; \
+	start=$$(date +%s); \
+	$$command > build/crossings/$*.log 2>&1; status=$$?; \
+	seconds=$$(( $$(date +%s) - start )); \
+	$(CASES) record $* --status $$status --seconds $$seconds --command "$$command" > $@; \
+	echo "case $*: exit $$status after $$seconds s"
+
+FORCE:
 
 clean:
 	rm -rf build

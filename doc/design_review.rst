@@ -5,6 +5,8 @@ The plan was read against the specification by reviewers who had no part in it, 
 Findings 1 to 8 were found before any design work and were folded into the plan.
 Findings 9 to 11 came from a second reading of the plan.
 Finding 12 came from a review of the one change that the first circuit made to the plan, the gate length of the core's unit stacks.
+Findings 13 to 18 came from a review of the first transistor-level circuit, with runs at the crossings, at trim codes 0 and 31 and on 300 mismatch samples.
+Row 19 holds two smaller repairs of the measurement code from the same review.
 The column "Covered by" names the bench, row or run that shows the fault closed, and "State" says whether that has been done.
 Figures in this table come from the schematic, from the runs that the results table of the README names, or from the block notes under doc/notes where the README has no row for them.
 
@@ -90,3 +92,45 @@ Figures in this table come from the schematic, from the runs that the results ta
      - Grade the ladder from the crossings plus three sigma of mismatch. The generated ladder reaches +16.1% and -17.2% of nominal at typical, with 6.9 mV steps.
      - row trim_accuracy; trim search on 40 samples at the crossings (outside CI)
      - done in the ladder. The 40-sample searches are not run yet
+   * - 13
+     - The kit's lv NMOS gives more current per um in a wide finger. M1 (one 2 um finger) against M2 (one 16 um finger) is an effective K of 14.7, not 8. With 1 um fingers as drawn, VREF falls from 0.647 to 0.616 V at typical, the sinks are 27.6% low and ff with rppd at wcs falls to 0.539 V.
+     - high
+     - Every ratio by finger count at one finger width, as drawn. The core is re-centred with those devices, then the nominal, ladder and budgets are redone.
+     - core_ztc at the three corners with the drawn units; every row; LVS of the drawn core; tests/test_netlist.py, which fails on any MOS finger wider than 10 um in spice/
+     - in progress. The finger test fails on the present schematics (XM2_1 to XM2_17 of the core at 16 um)
+   * - 14
+     - PMOS fingers of 20 um lie outside the kit's PCells and give 0.256 uA/um against 0.360 at 10 um. The buffer's bias copy carries 0.57 of the core current, not 0.4, and the supply reaches 88.9 uA at typical and 110 uA at fast.
+     - high
+     - Fingers of at most 10 um and equal finger widths on every mirror and copy.
+     - tests/test_netlist.py; rows supply_current and bias_typical; buffer notes redone
+     - in progress. The finger test fails on XM3, XM4, XM3C and XM4C of the core and XMP and XMPC of the bias outputs (20 um)
+   * - 15
+     - The cascode bias diode (2.6/4 um, strong inversion) does not track the moderate-inversion mirror. M4C is 18 mV below saturation at fast, midscale, and 74 mV below at ff with rppd at wcs, code 28.
+     - medium
+     - A bias diode of the mirror's own length, in moderate inversion, sized for the current it carries.
+     - margins of M3, M4, M3C and M4C at slow, fast and the resistor crossings, codes 0, 16 and 31, recorded in the core notes
+     - in progress
+   * - 16
+     - Steps at fast are 7.3 to 8.1 mV (up to 1.25% of nominal), so a part mid-step above code 25 is left 0.60 to 0.62% off, and the trim row sees one part. The search printed an unsettled dwell and went on.
+     - high
+     - Regrade the ladder after the re-centring so that no step exceeds 1.2% of nominal at any corner or crossing. The search fails, with no figure, when any dwell moves by more than a tenth of the smallest step over its last 30%, and the low codes dwell 2 us.
+     - tests of the settle check in tests/test_trim.py; trim search on 40 samples at slow, fast and both resistor crossings (make mismatch)
+     - settle check done. At slow the largest movement is 0.333 mV against a limit of 0.632 mV (``signoff sim signoff/ashref.toml trim --corner slow --samples 0``, schematic). The ladder is not regraded yet and the 40-sample searches have been tried on the first circuit only (crossings notes)
+   * - 17
+     - The startup bench ramps its second part at code 01010 at every corner. At ff with rppd at wcs, 1.32 V, 85 C that part ends at 0.526 V, alive and settled in 10.3 us, but the 0.55 to 0.75 V window made the bench report 60 us and no kick.
+     - medium
+     - A part at a code other than midscale counts as alive when R0 carries more than a quarter of its typical drop and VREF ends above 0.3 V. The window stays for the midscale part. The second part's code is the deck parameter trimcode, so the bench can also ramp it at codes 0 and 31.
+     - tests/test_settle.py (an alive trimmed trace at 0.526 V, dead and starved ones, the post-script on both); startup at the crossings (make crossings)
+     - done
+   * - 18
+     - .noise with each device's share: M3 and M4 give 69 uV each, 86% of the noise power. M1's stack gives 28 uV, the buffer pair and loads 12 to 13 uV each and R0 5.8 uV.
+     - medium (stretch row)
+     - M3, M4 and their copy XMP at 40/2 um in 10 um fingers gave 69 uV with VREF moved by 0.1 mV and M3 still 47 mV above saturation at slow.
+     - noise row; the noise breakdown kept in the core notes
+     - in progress
+   * - 19
+     - The stability bench read the phase margin at the first downward unity crossing only, so a later crossing with less margin would pass unseen (none has been found). Separately, measure/trim.py kept three readers (read_start, read_points, by_code) that only their own tests called.
+     - low
+     - The bench lists every downward crossing and prints the smallest margin. The three readers and their tests are removed.
+     - tests/test_phase.py (two crossings with the worse one first and second, through the measurement and the post-script); row phase_margin
+     - done
