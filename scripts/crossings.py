@@ -102,34 +102,44 @@ def read_result(path):
 
 
 def verdict(fields, signoff):
-    """Pass only if signoff met every row of the case and the command exited cleanly."""
-    if fields.get("status") != "0":
-        return "fail", f"signoff exited {fields.get('status')}"
+    """Pass only if signoff met every row of the case.
+
+    signoff sim also judges rows of other cases that use the same bench, at the corner forced on
+    them (bias_typical at slow, for one), and exits 1 when one of those misses. Such rows are named
+    in the note but do not decide the case.
+    """
     rows = [] if fields.get("rows") == "none" else fields.get("rows", "").split()
     notes = []
     for row in rows:
         said = [line for line in signoff if line.startswith(f"row {row},")]
         if not said:
-            return "fail", f"no verdict for row {row}"
+            return "fail", f"no verdict for row {row}, signoff exited {fields.get('status')}"
         if not all(", met " in line for line in said):
             return "fail", said[0].split(":", 1)[-1].strip()
         notes.append(said[0].split(":", 1)[-1].strip())
+    others = sorted({line.split(",")[0][4:] for line in signoff
+                     if line.startswith("row ") and ", met " not in line and line.split(",")[0][4:] not in rows})
+    if others:
+        notes.append(f"outside this case: {', '.join(others)} not met")
     if not rows:
-        return "recorded", "no row judges this case"
+        if fields.get("status") != "0" or not any(" = " in line or "=" in line for line in signoff):
+            return "fail", f"signoff exited {fields.get('status')}"
+        return "recorded", "; ".join(["no row judges this case"] + notes)
     return "pass", "; ".join(notes)
 
 
 def spread(runs, name):
-    values = [figures[name] for _, figures in runs if name in figures]
-    if not values:
-        return ""
-    mean = sum(values) / len(values)
-    if len(values) == 1:
-        return f"{values[0]:.4g}"
-    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
-    worst_run, worst = max(((run, figures[name]) for run, figures in runs if name in figures),
-                           key=lambda item: abs(item[1] - mean))
-    return f"{min(values):.4g} to {max(values):.4g}, sigma {sigma:.3g}, worst {worst:.4g} ({worst_run})"
+    """Nominal runs as a range, and mismatch samples as a range with the sample at each end."""
+    text = []
+    nominal = [printed[name] for run, printed in runs if name in printed and "_sample_" not in run]
+    if nominal:
+        text.append(f"{nominal[0]:.4g}" if len(nominal) == 1 else f"{min(nominal):.4g} to {max(nominal):.4g}")
+    samples = [(printed[name], run.rsplit("_sample_", 1)[1]) for run, printed in runs
+               if name in printed and "_sample_" in run]
+    if samples:
+        low, high = min(samples), max(samples)
+        text.append(f"{len(samples)} samples {low[0]:.4g} (sample {low[1]}) to {high[0]:.4g} (sample {high[1]})")
+    return ", ".join(text)
 
 
 def table():
