@@ -134,11 +134,11 @@ def spread(runs, name):
     nominal = [printed[name] for run, printed in runs if name in printed and "_sample_" not in run]
     if nominal:
         text.append(f"{nominal[0]:.4g}" if len(nominal) == 1 else f"{min(nominal):.4g} to {max(nominal):.4g}")
-    samples = [(printed[name], run.rsplit("_sample_", 1)[1]) for run, printed in runs
+    samples = [(printed[name], run.split("/")[-1]) for run, printed in runs
                if name in printed and "_sample_" in run]
     if samples:
         low, high = min(samples), max(samples)
-        text.append(f"{len(samples)} samples {low[0]:.4g} (sample {low[1]}) to {high[0]:.4g} (sample {high[1]})")
+        text.append(f"{len(samples)} samples {low[0]:.4g} ({low[1]}) to {high[0]:.4g} ({high[1]})")
     return ", ".join(text)
 
 

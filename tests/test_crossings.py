@@ -50,7 +50,7 @@ def test_results_file_round_trip(tmp_path):
         "vref/slow: vref=0.6901", "vref/slow_sample_1: vref=0.6882", "vref/slow_sample_2: vref=0.697", ""]))
     fields, signoff, runs = crossings.read_result(path)
     assert fields["case"] == "mismatch-vref-slow" and signoff == [MET]
-    assert crossings.spread(runs, "vref") == "0.6901, 2 samples 0.6882 (sample 1) to 0.697 (sample 2)"
+    assert crossings.spread(runs, "vref") == "0.6901, 2 samples 0.6882 (slow_sample_1) to 0.697 (slow_sample_2)"
     path.write_text(path.read_text().replace("vref=0.697", "vref=0.69x"))
     with pytest.raises(ValueError):
         crossings.read_result(path)

@@ -94,13 +94,15 @@ No tie cell is needed. A raw transistor-level run of the netlist alone at typica
 
 ## Trim bench
 
-The trim bench (benches/trim_search.py) runs one transient of the whole top cell. EN rises at 1 µs with TRIM at midscale, the part settles until 20 µs, and TRIM then steps through codes 17 to 31 and 15 down to 0 with 1 µs per code. VREF is read 10 ns before each change, and the search in measure/trim.py picks the code closest to vref_nom. You run it with `signoff sim signoff/ashref.toml trim --corner typical --samples 0`.
+The trim bench (benches/trim_search.py) runs four transients of the whole top cell. In each, EN rises at 1 µs with TRIM at midscale, the part settles until 20 µs, and TRIM then steps through one run of codes (17 to 24, 25 to 31, 15 to 8, 7 to 0). The first code of a run dwells 3 µs, codes 0 to 6 dwell 2 µs because the starved core settles slowest there, and the others 1 µs. VREF is read 10 ns before each change, and the search in measure/trim.py picks the code closest to vref_nom. Over the last 30% of every dwell the bench also measures how far VREF moves. It fails, with no figure, if any dwell moves by more than a tenth of the smallest step, because such a code was read before it settled. You run it with `signoff sim signoff/ashref.toml trim --corner typical --samples 0`.
 
-| Corner | Chosen code | error_pct | Steps (mV) | Run time |
-|---|---|---|---|---|
-| typical | 16 | 0.057 | 6.79 to 7.17 | 40 s |
+| Corner | Chosen code | error_pct | Steps (mV) | Largest movement (mV) | Limit (mV) | Run time |
+|---|---|---|---|---|---|---|
+| typical | 16 | 0.057 | 6.87 to 7.17 | 0.142 (code 8) | 0.687 | 71 s |
+| slow | 10 | 0.214 | 6.32 to 6.79 | 0.333 (code 8) | 0.632 | 61 s |
+| ss_bcs_cold at 27 C | 6 | 0.352 | 6.99 to 7.60 | 0.038 | 0.699 | 77 s |
 
-Note that the run takes 40 s, which is over the 30 s allowed for one run. The low codes have not fully settled after 1 µs (0.6 mV of movement at code 0 over the last 0.3 µs), which matters only at corners that trim to the bottom of the ladder. The slow and fast corners have not been run through this bench yet.
+The typical and slow rows come from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0`, and ss_bcs_cold from the crossings trial (crossings notes). All three are schematic figures. With 1 µs on every code, code 0 had moved 0.40 mV at typical, which is why the low codes now dwell 2 µs. Run time is wall-clock time with other simulations sharing the machine, and it exceeds the 30 s asked of one run.
 
 ## Design failures met
 
