@@ -71,7 +71,8 @@ def record(name, status, seconds, command, sample_counts):
     """Plain results file of one case: command, time, signoff's lines and every run's figures."""
     group, bench, corner, _, rows = cases(*sample_counts)[name]
     log = (RUNS / f"{name}.log").read_text(errors="replace") if (RUNS / f"{name}.log").exists() else ""
-    lines = [f"case {name}", f"set {group}", f"bench {bench}", f"corner {corner}",
+    lines = [f"# written by scripts/crossings.py record for make runs/results/{name}.txt",
+             f"case {name}", f"set {group}", f"bench {bench}", f"corner {corner}",
              f"rows {' '.join(rows) if rows else 'none'}", f"command {command}",
              f"status {status}", f"seconds {seconds}", "", "# signoff"]
     lines += [line for line in log.splitlines() if line.strip()]
@@ -89,7 +90,7 @@ def read_result(path):
             part = "signoff"
         elif line == "# runs":
             part = "runs"
-        elif part == "header" and line:
+        elif part == "header" and line and not line.startswith("#"):
             key, _, value = line.partition(" ")
             fields[key] = value
         elif part == "signoff" and line:
@@ -150,11 +151,15 @@ def table():
         state, note = verdict(fields, signoff)
         names = sorted({key for _, printed in runs for key in printed})
         shown = "<br>".join(f"{key}: {spread(runs, key)}" for key in names) or "none"
+        source = "unknown"
+        for line in signoff:
+            if line.startswith("Not a sign-off."):
+                source = "extracted" if "xtracted" in line else "schematic" if "Schematic of" in line else line
         rows.setdefault(fields["set"], []).append(
-            f"| {fields['case']} | {len(runs)} | {shown} | {state}: {note} | {fields['seconds']} | "
+            f"| {fields['case']} | {len(runs)} | {shown} | {state}: {note} | {source} | {fields['seconds']} | "
             f"`{fields['command']}` |")
         print(f"{fields['case']}: {state}")
-    head = ["| Case | Runs | Figures | Verdict | Time (s) | Command |", "|---|---|---|---|---|---|"]
+    head = ["| Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |", "|---|---|---|---|---|---|---|"]
     text = [BEGIN, ""]
     for group, lines in rows.items():
         text += [f"### {group.capitalize()}", ""] + (head + lines if lines else ["No case has been run."]) + [""]

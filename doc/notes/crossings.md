@@ -1,4 +1,89 @@
 # Crossings and mismatch runs
 
+The corners that CI runs (typical, slow, fast) are the specification's. The crossings of process, passives, supply and temperature, and the long mismatch sets, are run outside CI by two make targets. Each case is one `signoff sim` on runs/crossings.toml, which includes signoff/ashref.toml unchanged, so the benches are exactly those of CI. CI runs only the configurations in signoff/, so nothing here adds time to it.
+
+## Configuration
+
+runs/crossings.toml adds the five crossing corners, one bench and two rows to the CI configuration. Included files add up and none can override another, so a corner or row of CI can't be changed from here.
+
+| Corner | Process | rppd and MIM | Supply (V) | Temperature (C) |
+|---|---|---|---|---|
+| ss_bcs_cold | ss | bcs | 1.08 | -20 |
+| ff_low_hot | ff | bcs | 1.08 | 85 |
+| ff_wcs_hot | ff | wcs | 1.32 | 85 |
+| sf_cold | sf | typ | 1.08 | -20 |
+| fs_cold | fs | typ | 1.08 | -20 |
+
+| Addition | What it does |
+|---|---|
+| bench threshold | raises the threshold of every device of M1 by the parameter m1_dvt and prints VREF before and after |
+| row trim_samples | trim.error_pct at most 0.6% on every one of 40 samples, at 27 C, at slow, fast, ss_bcs_cold and ff_wcs_hot |
+| row startup_crossings | startup.settle_us at most 20 us without samples, at the crossings (the CI startup row has samples, so `--samples 0` leaves it out) |
+
+The trim search runs at 27 C at every corner, because the trim rows fix the temperature. The rppd and MIM of ff_low_hot are the fast corner's (bcs).
+
+## Running the cases
+
+You run the crossings with `make crossings` and the mismatch sets with `make mismatch`. Both build the trim decoder first. JOBS (default 2) is the number of simulations at once: the short crossings cases run JOBS at a time on one core each, and the sampled cases run one at a time on JOBS cores. You run one case with `make runs/results/CASE.txt`, and you can shorten a sampled case for a trial with VREF_SAMPLES, TRIM_SAMPLES or STARTUP_SAMPLES.
+
+| Set | Cases | Command of each case |
+|---|---|---|
+| crossings | vref, line, startup, stability at 2 and 20 pF, trim, at each crossing | `signoff sim runs/crossings.toml BENCH --corner CORNER --samples 0` (stability adds `--at cload=2p,20p`) |
+| mismatch | vref on 300 samples at slow | `signoff sim runs/crossings.toml vref --corner slow --samples 300` |
+| mismatch | M1 threshold +10 mV at slow | `signoff sim runs/crossings.toml threshold --corner slow --samples 0 --at m1_dvt=0.01` |
+| mismatch | trim on 40 samples at slow, fast, ss_bcs_cold, ff_wcs_hot | `signoff sim runs/crossings.toml trim --corner CORNER --samples 40` |
+| mismatch | startup on 40 samples at slow, code 0 and 31 | `signoff sim runs/crossings.toml startup --corner slow --samples 40 --at trimcode=0,31` |
+
+Each case writes runs/results/CASE.txt with its command, exit status, run time, the lines that signoff printed and the figures of every run and sample (a trim run adds its chosen code). `make crossings-table` (also run at the end of both targets) reads every results file and rewrites the tables below. A case passes only if signoff printed "met" for each of its rows. signoff also judges the other rows that use the same bench at the forced corner (bias_typical at slow, for one) and then exits 1. Those rows are named in the verdict and do not decide the case. The threshold case has no row and is recorded.
+
+The startup bench ramps a second part at the deck parameter trimcode (10, the code that the trim search picks at slow, unless `--at trimcode=N` is given). The midscale part must end with VREF in 0.55 to 0.75 V, and the second part above 0.3 V, both with R0 carrying more than a quarter of its typical drop.
+
+## Threshold shift on M1
+
+The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itself (0, or the mismatch draw in the mismatch libraries) and passes no shift of its own through. The threshold bench (benches/threshold_run.py) therefore finds every sg13_lv_nmos below the instances named XM1 or XM1_* of ashref_core, at any depth, so that unit stacks written as subcircuit instances are caught as well, and raises each device's delvto by m1_dvt with ngspice's alter before the transient, on top of the device's own mismatch draw. It checks that the shift reached the devices and that the core is alive in both runs. In a raw ngspice run of one sg13_lv_nmos of 2/0.2 um at 5 uA (tt), +10 mV of delvto raised V_GS by 9.4 mV.
+
+## Trial on the first circuit
+
+One case of each kind was run on the first circuit (schematic, before the re-centring) to prove the targets, one simulation per core with at most two at once. The sampled cases were shortened: `make runs/results/mismatch-vref-slow.txt CASE_CORES=1 VREF_SAMPLES=4`, `make runs/results/mismatch-startup-slow.txt CASE_CORES=1 STARTUP_SAMPLES=2` and `make runs/results/mismatch-trim-slow.txt CASE_CORES=1 TRIM_SAMPLES=2`. The other cases ran with `make runs/results/CASE.txt CASE_CORES=1`. The startup case at ff_wcs_hot is the failing case of the start-up finding in the design review: its trimmed part now ends at 0.5256 V, counts as alive, and settles in 10.37 us.
+
+| Case of the trial | Runs | Time (s) | Time per run (s) | Full set |
+|---|---|---|---|---|
+| vref-ss_bcs_cold | 1 | 10 | 10 | 5 cases |
+| line-ss_bcs_cold | 1 | 8 | 8 | 5 cases |
+| startup-ss_bcs_cold, startup-ff_wcs_hot | 1 each | 19, 17 | 18 | 5 cases |
+| stability-ss_bcs_cold (2 and 20 pF) | 2 | 24 | 12 | 5 cases |
+| trim-ss_bcs_cold | 1 | 77 | 77 | 5 cases |
+| mismatch-vref-slow, 4 samples | 5 | 54 | 11 | 301 runs |
+| threshold-slow | 1 (two transients) | 18 | 18 | 1 run |
+| mismatch-startup-slow, 2 samples at each code | 6 | 141 | 24 | 82 runs |
+| mismatch-trim-slow, 2 samples | 3 | 223 | 74 | 4 cases of 41 runs |
+
+Times are wall-clock, with other simulations sharing the machine. From them, `make crossings` needs about 700 core-seconds (about 6 minutes with JOBS=2, most of it in the five trim searches). `make mismatch` needs about 3300 core-seconds for the 300 vref samples, 12 000 for the four trim sets and 2000 for the start-up set, about 2.5 hours with JOBS=2.
+
+The threshold trial moved VREF by 17.2 mV for +10 mV of delvto on M1 at slow (0.6901 to 0.7073 V), a gain of 1.72 against the 2.55 that the plan's mismatch budget assumes for M1's threshold. The budget is therefore pessimistic for M1 on this circuit.
+
+These figures are from the first circuit and say nothing about the final one. You rerun both sets on the final circuit and commit the results files with the regenerated tables.
+
 <!-- tables written by scripts/crossings.py table from runs/results, do not edit -->
+
+### Crossings
+
+| Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
+|---|---|---|---|---|---|---|
+| line-ss_bcs_cold | 1 | dv_mv: 1.498 | pass: 1.498 mV (at most 8) at ss_bcs_cold | schematic | 8 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
+| stability-ss_bcs_cold | 2 | pm_deg: 85.97 to 97.4 | pass: 85.97 deg (at least 55) at ss_bcs_cold cload=20p; 2 values from 85.97 to 97.4 | schematic | 24 | `signoff sim runs/crossings.toml stability --corner ss_bcs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ss_bcs_cold` |
+| startup-ff_wcs_hot | 1 | kick_pct: 0.0001672<br>settle_us: 10.37 | pass: 10.37 us (at most 20) at ff_wcs_hot; 0.0001672 % (at most 1) at ff_wcs_hot | schematic | 17 | `signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/startup-ff_wcs_hot` |
+| startup-ss_bcs_cold | 1 | kick_pct: 5.599e-05<br>settle_us: 11.19 | pass: 11.19 us (at most 20) at ss_bcs_cold; 5.599e-05 % (at most 1) at ss_bcs_cold | schematic | 19 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
+| trim-ss_bcs_cold | 1 | code: 6<br>error_pct: 0.3524 | pass: 0.3524 % (at most 0.6) at ss_bcs_cold temp=27 | schematic | 77 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
+| vref-ss_bcs_cold | 1 | dev_pct: 11.63<br>ibias_err_pct: 1.419<br>idd_ua: 96.81<br>vref: 0.7222 | pass: 0.7222264 V (at least 0.55, at most 0.75) at ss_bcs_cold | schematic | 10 | `signoff sim runs/crossings.toml vref --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/vref-ss_bcs_cold` |
+
+### Mismatch
+
+| Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
+|---|---|---|---|---|---|---|
+| mismatch-startup-slow | 6 | kick_pct: 5.228e-05 to 0.0001457, 4 samples 5.121e-05 (slow_trimcode_31.0_sample_2) to 0.0001482 (slow_trimcode_0.0_sample_1)<br>settle_us: 11.32 to 11.88, 4 samples 11.17 (slow_trimcode_31.0_sample_1) to 11.72 (slow_trimcode_0.0_sample_1) | pass: 11.72 us (at most 20) at slow trimcode=0.0 sample 1; 4 values from 11.17 to 11.72; 0.0001457 % (at most 1) at slow trimcode=0.0; 2 values from 5.228e-05 to 0.0001457 | schematic | 141 | `signoff sim runs/crossings.toml startup --corner slow --samples 2 --at trimcode=0,31 -j 1 --out build/crossings/mismatch-startup-slow` |
+| mismatch-trim-slow | 3 | code: 10, 2 samples 9 (slow_temp_27_sample_2) to 10 (slow_temp_27_sample_1)<br>error_pct: 0.2143, 2 samples 0.023 (slow_temp_27_sample_1) to 0.2329 (slow_temp_27_sample_2) | pass: 0.2329 % (at most 0.6) at slow temp=27 sample 2; 2 values from 0.023 to 0.2329 | schematic | 223 | `signoff sim runs/crossings.toml trim --corner slow --samples 2 -j 1 --out build/crossings/mismatch-trim-slow` |
+| mismatch-vref-slow | 5 | dev_pct: 6.662, 4 samples 6.366 (slow_sample_1) to 7.722 (slow_sample_2)<br>ibias_err_pct: 21.81, 4 samples 19.51 (slow_sample_4) to 21.97 (slow_sample_1)<br>idd_ua: 75.35, 4 samples 74.77 (slow_sample_1) to 77.42 (slow_sample_3)<br>vref: 0.6901, 4 samples 0.6882 (slow_sample_1) to 0.697 (slow_sample_2) | pass: 0.561743 % (at most 1.5) at slow, sigma of 4 samples; outside this case: bias_typical not met | schematic | 54 | `signoff sim runs/crossings.toml vref --corner slow --samples 4 -j 1 --out build/crossings/mismatch-vref-slow` |
+| threshold-slow | 1 | dvref_mv: 17.16<br>gain: 1.716<br>vref_base: 0.6901<br>vref_shifted: 0.7073 | recorded: no row judges this case | schematic | 18 | `signoff sim runs/crossings.toml threshold --corner slow --samples 0 --at m1_dvt=0.01 -j 1 --out build/crossings/threshold-slow` |
+
 <!-- end of tables -->
