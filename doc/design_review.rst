@@ -121,7 +121,7 @@ Figures in this table come from the schematic, from the runs that the results ta
      - medium
      - A part at a code other than midscale counts as alive when R0 carries more than a quarter of its typical drop and VREF ends above 0.3 V. The window stays for the midscale part. The second part's code is the deck parameter trimcode, so the bench can also ramp it at codes 0 and 31.
      - tests/test_settle.py (an alive trimmed trace at 0.526 V, dead and starved ones, the post-script on both); startup at the crossings (make crossings)
-     - done
+     - done. At ff with rppd at wcs, 1.32 V, 85 C the trimmed part ends at 0.5256 V and the bench prints 10.37 us and a kick of 0.00017% (``make runs/results/startup-ff_wcs_hot.txt``, schematic). The other crossings are not run yet
    * - 18
      - .noise with each device's share: M3 and M4 give 69 uV each, 86% of the noise power. M1's stack gives 28 uV, the buffer pair and loads 12 to 13 uV each and R0 5.8 uV.
      - medium (stretch row)
@@ -133,4 +133,4 @@ Figures in this table come from the schematic, from the runs that the results ta
      - low
      - The bench lists every downward crossing and prints the smallest margin. The three readers and their tests are removed.
      - tests/test_phase.py (two crossings with the worse one first and second, through the measurement and the post-script); row phase_margin
-     - done
+     - done. At ss with rppd at bcs, 1.08 V, -20 C the bench finds one crossing at each load, 85.97 degrees at 20 pF (``make runs/results/stability-ss_bcs_cold.txt``, schematic)
