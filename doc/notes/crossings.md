@@ -42,6 +42,12 @@ The startup bench ramps a second part at the deck parameter trimcode (10, the co
 
 The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itself (0, or the mismatch draw in the mismatch libraries) and passes no shift of its own through. The threshold bench (benches/threshold_run.py) therefore finds every sg13_lv_nmos below the instances named XM1 or XM1_* of ashref_core, at any depth, so that unit stacks written as subcircuit instances are caught as well, and raises each device's delvto by m1_dvt with ngspice's alter before the transient, on top of the device's own mismatch draw. It checks that the shift reached the devices and that the core is alive in both runs. In a raw ngspice run of one sg13_lv_nmos of 2/0.2 um at 5 uA (tt), +10 mV of delvto raised V_GS by 9.4 mV.
 
+## Failures met
+
+**A passing case reported exit 1.** The first trial of the 4-sample vref case at slow exited 1 although the mismatch row was met, because `--corner slow` also puts the typical-only row bias_typical at slow, where the sinks are 21.8% low. Each case is now decided by its own rows, and the others are named in its verdict.
+
+**Start-up at the crossings had no judged settling time.** The CI startup row carries samples, so `--samples 0` leaves it out and only the kick was judged. The row startup_crossings judges settle_us at the crossings without samples.
+
 ## Trial on the first circuit
 
 One case of each kind was run on the first circuit (schematic, before the re-centring) to prove the targets, one simulation per core with at most two at once. The sampled cases were shortened: `make runs/results/mismatch-vref-slow.txt CASE_CORES=1 VREF_SAMPLES=4`, `make runs/results/mismatch-startup-slow.txt CASE_CORES=1 STARTUP_SAMPLES=2` and `make runs/results/mismatch-trim-slow.txt CASE_CORES=1 TRIM_SAMPLES=2`. The other cases ran with `make runs/results/CASE.txt CASE_CORES=1`. The startup case at ff_wcs_hot is the failing case of the start-up finding in the design review: its trimmed part now ends at 0.5256 V, counts as alive, and settles in 10.37 us.
