@@ -100,9 +100,10 @@ The trim bench (benches/trim_search.py) runs four transients of the whole top ce
 |---|---|---|---|---|---|---|
 | typical | 16 | 0.057 | 6.87 to 7.17 | 0.142 (code 8) | 0.687 | 71 s |
 | slow | 10 | 0.214 | 6.32 to 6.79 | 0.333 (code 8) | 0.632 | 61 s |
+| fast | 21 | 0.427 | 7.32 to 8.06 | 0.030 | 0.732 | 69 s |
 | ss_bcs_cold at 27 C | 6 | 0.352 | 6.99 to 7.60 | 0.038 | 0.699 | 77 s |
 
-The typical and slow rows come from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0`, and ss_bcs_cold from the crossings trial (crossings notes). All three are schematic figures. With 1 µs on every code, code 0 had moved 0.40 mV at typical, which is why the low codes now dwell 2 µs. Run time is wall-clock time with other simulations sharing the machine, and it exceeds the 30 s asked of one run.
+The typical, slow and fast rows come from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0`, and ss_bcs_cold from the crossings trial (crossings notes). All are schematic figures. With 1 µs on every code, code 0 had moved 0.40 mV at typical, which is why the low codes now dwell 2 µs. Run time is wall-clock time with other simulations sharing the machine, and it exceeds the 30 s asked of one run.
 
 ## Design failures met
 
