@@ -1,103 +1,93 @@
-* ASHREF beta-multiplier core
+* ASHREF beta-multiplier core, as drawn
+
+* unit NMOS, 17 gates of 0.2 um in series on one 1 um active strip
+.subckt ashref_unit D G S B
+XM1 D G n1 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM2 n1 G n2 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM3 n2 G n3 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM4 n3 G n4 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM5 n4 G n5 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM6 n5 G n6 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM7 n6 G n7 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM8 n7 G n8 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM9 n8 G n9 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM10 n9 G n10 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM11 n10 G n11 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM12 n11 G n12 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM13 n12 G n13 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM14 n13 G n14 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM15 n14 G n15 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM16 n15 G n16 B sg13_lv_nmos w=1u l=0.2u ng=1
+XM17 n16 G S B sg13_lv_nmos w=1u l=0.2u ng=1
+.ends ashref_unit
 
 .subckt ashref_core VDD VSS EN VGN VGP VCP RB
 
-* unit NMOS M1, 17 gates in series, 2 um wide (2 units of 1 um)
-* Gates are 0.2 um long because stacks of 0.13 um gates put the zero-TC point near 0.83 V.
-* 17 gates give 6.8 um2 for matching and about 5 uA at the zero-TC overdrive.
-XM1_1 VGN VGN m1_1 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_2 m1_1 VGN m1_2 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_3 m1_2 VGN m1_3 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_4 m1_3 VGN m1_4 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_5 m1_4 VGN m1_5 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_6 m1_5 VGN m1_6 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_7 m1_6 VGN m1_7 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_8 m1_7 VGN m1_8 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_9 m1_8 VGN m1_9 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_10 m1_9 VGN m1_10 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_11 m1_10 VGN m1_11 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_12 m1_11 VGN m1_12 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_13 m1_12 VGN m1_13 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_14 m1_13 VGN m1_14 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_15 m1_14 VGN m1_15 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_16 m1_15 VGN m1_16 VSS sg13_lv_nmos w=2u l=0.2u
-XM1_17 m1_16 VGN VSS VSS sg13_lv_nmos w=2u l=0.2u
+* M1, P = 2 units, diode-connected
+XU1_1 VGN VGN VSS VSS ashref_unit
+XU1_2 VGN VGN VSS VSS ashref_unit
 
-* M2, K = 8 units of M1 in parallel per gate position
-XM2_1 VGP VGN m2_1 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_2 m2_1 VGN m2_2 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_3 m2_2 VGN m2_3 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_4 m2_3 VGN m2_4 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_5 m2_4 VGN m2_5 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_6 m2_5 VGN m2_6 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_7 m2_6 VGN m2_7 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_8 m2_7 VGN m2_8 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_9 m2_8 VGN m2_9 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_10 m2_9 VGN m2_10 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_11 m2_10 VGN m2_11 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_12 m2_11 VGN m2_12 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_13 m2_12 VGN m2_13 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_14 m2_13 VGN m2_14 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_15 m2_14 VGN m2_15 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_16 m2_15 VGN m2_16 VSS sg13_lv_nmos w=16u l=0.2u
-XM2_17 m2_16 VGN rtop VSS sg13_lv_nmos w=16u l=0.2u
+* M2, K * P = 16 units
+XU2_1 VGP VGN rtop VSS ashref_unit
+XU2_2 VGP VGN rtop VSS ashref_unit
+XU2_3 VGP VGN rtop VSS ashref_unit
+XU2_4 VGP VGN rtop VSS ashref_unit
+XU2_5 VGP VGN rtop VSS ashref_unit
+XU2_6 VGP VGN rtop VSS ashref_unit
+XU2_7 VGP VGN rtop VSS ashref_unit
+XU2_8 VGP VGN rtop VSS ashref_unit
+XU2_9 VGP VGN rtop VSS ashref_unit
+XU2_10 VGP VGN rtop VSS ashref_unit
+XU2_11 VGP VGN rtop VSS ashref_unit
+XU2_12 VGP VGN rtop VSS ashref_unit
+XU2_13 VGP VGN rtop VSS ashref_unit
+XU2_14 VGP VGN rtop VSS ashref_unit
+XU2_15 VGP VGN rtop VSS ashref_unit
+XU2_16 VGP VGN rtop VSS ashref_unit
 
-* R0, 98 um of 1 um rppd, with the trim ladder at midscale sets the zero-TC overdrive
-XR0 rtop RB VSS rppd w=1u l=98u
+* R0, four straight rppd segments of 24.5 um in series
+XR0_1 rtop r0_1 VSS rppd w=1u l=24.5u
+XR0_2 r0_1 r0_2 VSS rppd w=1u l=24.5u
+XR0_3 r0_2 r0_3 VSS rppd w=1u l=24.5u
+XR0_4 r0_3 RB VSS rppd w=1u l=24.5u
 
-* PMOS mirror, 20 um2 each for matching, moderate inversion for headroom
-XM3 cascode1 VGP VDD VDD sg13_lv_pmos w=20u l=1u
-XM4 cascode2 VGP VDD VDD sg13_lv_pmos w=20u l=1u
+* PMOS mirror and its cascodes, four fingers of 10 um each
+XM3 cascode1 VGP VDD VDD sg13_lv_pmos w=40u l=2u ng=4
+XM4 cascode2 VGP VDD VDD sg13_lv_pmos w=40u l=2u ng=4
+XM3C VGN VCP cascode1 VDD sg13_lv_pmos w=40u l=2u ng=4
+XM4C VGP VCP cascode2 VDD sg13_lv_pmos w=40u l=2u ng=4
 
-* mirror cascodes, same size so their V_GS tracks the bias diode
-XM3C VGN VCP cascode1 VDD sg13_lv_pmos w=20u l=1u
-XM4C VGP VCP cascode2 VDD sg13_lv_pmos w=20u l=1u
+* dummy units at both ends of every row of the array, every terminal on VSS
+XUD_1 VSS VSS VSS VSS ashref_unit
+XUD_2 VSS VSS VSS VSS ashref_unit
+XUD_3 VSS VSS VSS VSS ashref_unit
+XUD_4 VSS VSS VSS VSS ashref_unit
+XUD_5 VSS VSS VSS VSS ashref_unit
+XUD_6 VSS VSS VSS VSS ashref_unit
+XUD_7 VSS VSS VSS VSS ashref_unit
+XUD_8 VSS VSS VSS VSS ashref_unit
 
-* cascode bias, half of M1 sinks 2.5 uA from the bias diode
-XMCB_1 VCP VGN mcb_1 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_2 mcb_1 VGN mcb_2 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_3 mcb_2 VGN mcb_3 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_4 mcb_3 VGN mcb_4 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_5 mcb_4 VGN mcb_5 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_6 mcb_5 VGN mcb_6 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_7 mcb_6 VGN mcb_7 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_8 mcb_7 VGN mcb_8 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_9 mcb_8 VGN mcb_9 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_10 mcb_9 VGN mcb_10 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_11 mcb_10 VGN mcb_11 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_12 mcb_11 VGN mcb_12 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_13 mcb_12 VGN mcb_13 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_14 mcb_13 VGN mcb_14 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_15 mcb_14 VGN mcb_15 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_16 mcb_15 VGN mcb_16 VSS sg13_lv_nmos w=1u l=0.2u
-XMCB_17 mcb_16 VGN VSS VSS sg13_lv_nmos w=1u l=0.2u
-
-* bias diode, W/L = 0.65 puts M3 and M4 about 50 mV above saturation
+* cascode bias, one unit into the bias diode
+XUCB VCP VGN VSS VSS ashref_unit
 XMPB VCP VCP VDD VDD sg13_lv_pmos w=2.6u l=4u
 
-* enable complement, minimum inverter
+* enable complement
 XMINP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMINN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* start-up path into VGN, through 20 um of rppd to limit the kick
+* start-up path into VGN
 XMSUE sua enb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRSU sua sub VSS rppd w=1u l=20u
 XMSU sub startgate VGN VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* start-up sense, pulls startgate low once VGN passes the NMOS threshold
-* The pull-up is 30 um long so that it draws only about 0.2 uA while the core runs.
+* start-up sense
 XMSENSE startgate VGN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMSPULL startgate enb VDD VDD sg13_lv_pmos w=0.15u l=30u
 XMSOFF startgate enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* power-down switches, short channel to stay off at 85 C
+* power-down switches
 XMDN VGN enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMDP VGP EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMDC VCP EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-
-* estimated wire loads
-CWGN VGN VSS 15f
-CWGP VGP VSS 10f
-CWCP VCP VSS 10f
 
 .ends ashref_core
