@@ -20,7 +20,7 @@ UNIT_WIDTH = 1.0
 M1_UNITS = 2
 RATIO = 8
 COPY_UNITS = 1
-ARRAY_COLUMNS = 6
+ARRAY_COLUMNS = 9
 
 # resistors (w, l in um)
 RES_WIDTH = 1.0
@@ -149,6 +149,8 @@ def unit_cell():
 
 # read the strips and gates of a kit MOS
 def mos_cell(model, width, length, fingers):
+    if width / fingers > 10.0 + 1e-9:
+        raise SystemExit(f"{model} w={width} ng={fingers}: fingers wider than 10 um")
     params = {"model": model, "w": um(width), "l": um(length), "ng": fingers}
     cell = layout.create_cell("pmos" if "pmos" in model else "nmos", "SG13_dev", params)
     metal = db.Region(cell.begin_shapes_rec(layer(METAL1))).merged()
@@ -200,18 +202,47 @@ def place_mos(row, x, model, size, drain, gate, source, gate_side):
 
 
 # place a kit rppd, vertical, with its two ends as pins
-def place_resistor(row, x, length, bottom_net, top_net):
+def place_resistor(row, x, length, left_net, right_net):
     params = {"w": um(RES_WIDTH), "l": um(length), "b": 0}
     cell = layout.create_cell("rppd", "SG13_dev", params)
-    row.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0)))
+
+    # lay it on its side, both ends brought up
+    turn = db.DTrans(db.DTrans.R90)
+    shift = x - cell.dbbox().transformed(turn).left
+    trans = db.DTrans(shift, 0) * turn
+    row.insert(db.DCellInstArray(cell.cell_index(), trans))
     metal = db.Region(cell.begin_shapes_rec(layer(METAL1))).merged()
-    pads = sorted((polygon.bbox() for polygon in metal.each()), key=lambda b: b.bottom)
-    dbu = layout.dbu
-    low, high = pads[0], pads[-1]
-    return [
-        Pin(x + low.center().x * dbu, low.bottom * dbu, bottom_net, "down", 0.3),
-        Pin(x + high.center().x * dbu, high.top * dbu, top_net, "up", 0.3),
-    ]
+    pads = sorted((polygon.bbox().to_dtype(layout.dbu).transformed(trans)
+                   for polygon in metal.each()), key=lambda b: b.left)
+    left, right = pads[0], pads[-1]
+    pins = [Pin(left.center().x, left.top, left_net, "up", 0.3),
+            Pin(right.center().x, right.top, right_net, "up", 0.3)]
+    return pins, cell.dbbox().transformed(trans).right
+
+
+# The unit is drawn from plain shapes, so compare its layers with the kit's own NMOS of the
+# same size. Pins, text and the heat marker of the PCell are not part of the device.
+def check_unit_layers(unit):
+    scratch = db.Layout()
+    scratch.technology_name = "sg13g2"
+    params = {"model": "sg13_lv_nmos", "w": um(UNIT_WIDTH), "l": um(GATE_LENGTH), "ng": 1}
+    reference = scratch.create_cell("nmos", "SG13_dev", params)
+    ignored = {(51, 0), (63, 0)}
+
+    def used(source, cell):
+        found = set()
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            spec = (info.layer, info.datatype)
+            if spec[1] == 0 and spec not in ignored and \
+                    not db.Region(cell.begin_shapes_rec(index)).is_empty():
+                found.add(spec)
+        return found
+
+    kit, own = used(scratch, reference), used(layout, unit)
+    if kit != own:
+        raise SystemExit(f"unit layers {sorted(own)} differ from the kit's nmos {sorted(kit)}")
+    print(f"unit drawn on the layers of the kit's nmos: {sorted(own)}")
 
 
 # common-centroid plan of the array: M1 nearest the centre, M2 around it
@@ -254,30 +285,31 @@ def array_row(unit, unit_length, unit_pins, kinds, name):
     return row, pins
 
 
-def small_row(devices, model, gate_side, name, pitch=1.6):
-    row = layout.create_cell(name)
-    pins = []
-    x = 0.0
-    for _, width, length, drain, gate, source in devices:
-        device_pins, extent = place_mos(row, x, model, (width, length, 1), drain, gate, source,
-                                        gate_side)
-        pins += device_pins
-        x += extent + pitch
-    return row, pins
-
-
-def resistor_row(name):
-    row = layout.create_cell(name)
-    pins = []
+# R0 in two rows of segments lying end to end, the switches and the start-up resistor beside them
+def resistor_rows():
     nets = ["rtop"] + [f"r0_{k}" for k in range(1, R0_SEGMENTS)] + ["RB"]
-    x = 0.0
-    for k in range(R0_SEGMENTS):
-        # alternate the ends, so the segments join at the top and bottom in turn
-        low, high = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
-        pins += place_resistor(row, x, R0_SEGMENT_LENGTH, low, high)
-        x += 3.0
-    pins += place_resistor(row, x + 1.0, STARTUP_RES_LENGTH, "sub", "sua")
-    return row, pins
+    first = (R0_SEGMENTS + 1) // 2
+    rows = []
+    for index in range(2):
+        row = layout.create_cell(f"resistor_row{index}")
+        pins = []
+        x = 0.0
+        for k in (range(first) if index == 0 else range(first, R0_SEGMENTS)):
+            segment_pins, x = place_resistor(row, x, R0_SEGMENT_LENGTH, nets[k], nets[k + 1])
+            pins += segment_pins
+            x += 1.0
+        x += 1.0
+        if index == 0:
+            for _, width, length, drain, gate, source in SMALL_NMOS:
+                device_pins, extent = place_mos(row, x, "sg13_lv_nmos", (width, length, 1),
+                                                drain, gate, source, "down")
+                pins += device_pins
+                x += extent + 1.6
+        else:
+            resistor_pins, x = place_resistor(row, x, STARTUP_RES_LENGTH, "sua", "sub")
+            pins += resistor_pins
+        rows.append((row, pins))
+    return rows
 
 
 def pmos_row(name):
@@ -287,6 +319,8 @@ def pmos_row(name):
 
     # M3 and M4 interleaved A B B A, half of each device per cell
     width, length, fingers = MIRROR
+    if fingers % 2:
+        raise SystemExit("the mirror needs an even finger count to interleave M3 and M4")
     half = (width / 2, length, fingers // 2)
     for device in ("M3", "M4", "M4", "M3"):
         drain = "cascode1" if device == "M3" else "cascode2"
@@ -296,6 +330,8 @@ def pmos_row(name):
 
     # cascodes the same way
     width, length, fingers = CASCODE
+    if fingers % 2:
+        raise SystemExit("the cascodes need an even finger count to interleave M3C and M4C")
     half = (width / 2, length, fingers // 2)
     for device in ("M3C", "M4C", "M4C", "M3C"):
         drain, source = ("VGN", "cascode1") if device == "M3C" else ("VGP", "cascode2")
@@ -337,6 +373,7 @@ def tap_strip(name, left, right, well):
 
 # assemble the stack of rows and channels
 unit, unit_length, unit_pins = unit_cell()
+check_unit_layers(unit)
 plan = array_plan()
 row_width = (ARRAY_COLUMNS + 2) * (unit_length + ROW_GAP) - ROW_GAP
 
@@ -349,8 +386,8 @@ start = (ARRAY_COLUMNS - COPY_UNITS) // 2
 stack.append(("row", *array_row(unit, unit_length, unit_pins, ["copy"] * COPY_UNITS, "copy_row"),
               start * (unit_length + ROW_GAP)))
 stack.append(("tap", "VSS", False))
-stack.append(("row", *small_row(SMALL_NMOS, "sg13_lv_nmos", "down", "switch_row"), 0.0))
-stack.append(("row", *resistor_row("resistor_row"), 40.0))
+for row, pins in resistor_rows():
+    stack.append(("row", row, pins, 0.0))
 stack.append(("tap", "VSS", False))
 stack.append(("well", 0.5))
 stack.append(("tap", "VDD", True))
@@ -482,6 +519,24 @@ for net in PORTS + PROBED:
         where, text_layer = (track[1], track[0]), TEXTS[METAL2]
     top.shapes(layer(text_layer)).insert(db.DText(net, db.DTrans(*where)))
 
+# the schematic must hold one dummy unit, every terminal on VSS, for each drawn here
+dummies = sum(row.count("dummy") + 2 for row in plan) + 2
+print(f"units: {M1_UNITS} of M1, {M1_UNITS * RATIO} of M2, {COPY_UNITS} copy, {dummies} dummies")
+
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+
+# picture of the layout, with the kit's layer colours
+picture = globals().get("png")
+if picture:
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(OUTPUT, False)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
+                                       "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(picture, 800, 660)
+    print(f"wrote {picture}")

@@ -64,8 +64,6 @@ XUD_3 VSS VSS VSS VSS ashref_unit
 XUD_4 VSS VSS VSS VSS ashref_unit
 XUD_5 VSS VSS VSS VSS ashref_unit
 XUD_6 VSS VSS VSS VSS ashref_unit
-XUD_7 VSS VSS VSS VSS ashref_unit
-XUD_8 VSS VSS VSS VSS ashref_unit
 
 * cascode bias, one unit into the bias diode
 XUCB VCP VGN VSS VSS ashref_unit
