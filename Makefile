@@ -4,13 +4,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DECODER := build/trimdec/ashref_trimdec.spice
+CORE_GDS := build/layout/ashref_core.gds
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build sim unit generated test clean
+.PHONY: all build sim unit generated kit-rules layout picture test clean
 
 all: build
 
-# synthesise the trim decoder to the kit's standard cells
-build: $(DECODER)
+# synthesise the trim decoder to the kit's standard cells, draw the core
+build: $(DECODER) $(CORE_GDS)
 
 $(DECODER): rtl/ashref_trimdec.sv scripts/synth_trimdec.tcl scripts/trimdec_spice.py
 	@echo "synthesising the trim decoder"
@@ -18,6 +20,22 @@ $(DECODER): rtl/ashref_trimdec.sv scripts/synth_trimdec.tcl scripts/trimdec_spic
 	$(PYTHON) scripts/trimdec_spice.py stubs build/trimdec
 	TMPDIR=/tmp TERM=dumb yosys -q -l build/trimdec/yosys.log -c scripts/synth_trimdec.tcl
 	$(PYTHON) scripts/trimdec_spice.py check build/trimdec
+
+$(CORE_GDS): layout/ashref_core.py
+	@echo "drawing the core"
+	$(KLAYOUT_ENV) klayout -zz -r layout/ashref_core.py
+
+# redraw the core whatever its date
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/ashref_core.py
+
+# picture of the core for the docs
+picture:
+	$(KLAYOUT_ENV) klayout -zz -r layout/ashref_core.py -rd png=doc/ashref_core.png
+
+# the kit's latch-up and wide-metal rules, measured on the drawn core
+kit-rules: $(CORE_GDS)
+	$(PYTHON) scripts/kit_rules.py $(CORE_GDS) --top ashref_core
 
 # whole circuit at typical
 sim: build
@@ -35,7 +53,7 @@ generated:
 	cmp spice/ashref_trim.spice build/generated/ashref_trim.spice
 
 # everything CI runs
-test: build generated unit
+test: build generated unit kit-rules
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
