@@ -482,8 +482,16 @@ for pin, channel in stubs:
     track[1] = pin.x if track[1] is None else min(track[1], pin.x)
     track[2] = pin.x if track[2] is None else max(track[2], pin.x)
 
-# spines on Metal3 at the left for every net that spans channels
-spine_nets = sorted((net for net, rows in tracks.items() if len(rows) > 1), key=net_key)
+# Spines on Metal3 at the left for every net that spans channels, VDD between the bias
+# nodes and the enable logic so that EN edges do not couple into VCP and VGP.
+SPINE_ORDER = ["VSS", "rtop", "VGN", "VGP", "VCP", "VDD", "sua", "sub", "startgate", "enb", "EN"]
+
+
+def spine_key(net):
+    return (SPINE_ORDER.index(net), net) if net in SPINE_ORDER else (len(SPINE_ORDER), net)
+
+
+spine_nets = sorted((net for net, rows in tracks.items() if len(rows) > 1), key=spine_key)
 spines = {}
 for k, net in enumerate(spine_nets):
     spines[net] = tap_left - 1.0 - k * TRACK_PITCH
