@@ -1,0 +1,103 @@
+# Core layout
+
+The core (ashref_core) is drawn by one klayout.db script, layout/ashref_core.py, which writes build/layout/ashref_core.gds. Every size that the circuit sets (gates per unit, gate length, unit width, P, K, R0's segments, the PMOS sizes and the small devices) is a named constant at the top of the script, so you can follow a re-centred core by editing those lines and running `make layout`. The GDS is never committed. A picture of it is kept in doc/ashref_core.png (`make picture`).
+
+![ashref_core](../ashref_core.png)
+
+## Floorplan
+
+The cell is about 105 by 57 µm (5994 µm² in `signoff run signoff/ashref_core.toml`). Rows of devices are stacked from the bottom up, with a routing channel between every two of them.
+
+| Rows, bottom to top | Contents |
+|---|---|
+| substrate tap | VSS |
+| NMOS array, two rows | M1 and M2 units in common centroid, a dummy unit at each end of every row |
+| copy row | the cascode-bias copy, one unit, with a dummy each side |
+| substrate tap | VSS |
+| resistor row 0 | R0 segments 1 and 2 lying end to end, then XMINN, XMSU, XMSENSE, XMSOFF, XMDN |
+| resistor row 1 | R0 segments 3 and 4, then the start-up resistor XRSU |
+| substrate tap | VSS |
+| NWell tap | VDD, in the NWell that holds everything above |
+| PMOS row | M3 M4 M4 M3, M3C M4C M4C M3C, the bias diode XMPB, then XMINP, XMSUE, XMDP, XMDC, XMSPULL |
+| NWell tap | VDD |
+
+Every N+ area in the substrate lies within 20 µm of a substrate tap. Every tap is a strip of active the width of the cell, contacted every 0.4 µm, with Metal1 and Metal2 along it.
+
+## Units and the common centroid
+
+A unit is GATES = 17 gates of 0.2 µm at 0.38 µm pitch on one 1 µm active strip (6.96 µm long), with contacts only at its two ends. Its gates are joined by a poly bar below the strip, contacted once in the middle. The unit is drawn once from plain shapes (Activ, GatPoly, Cont, Metal1) and placed as a cell, so every unit is the same. The kit's own sg13_lv_nmos needs no implant or marker for LVS, and the script stops if the layers of its unit differ from those of a PCell nmos of the same size (it prints them: 1/0, 5/0, 6/0, 8/0).
+
+The array has ARRAY_COLUMNS = 9 columns. The script sorts the places of the grid by their distance from its centre and gives the nearest P to M1 and the next K·P to M2, so M1 sits in the middle column of both rows and M2 surrounds it symmetrically:
+
+```
+D M2 M2 M2 M2 M1 M2 M2 M2 M2 D
+D M2 M2 M2 M2 M1 M2 M2 M2 M2 D
+```
+
+The copy row holds the cascode-bias unit on the same column grid, above the middle of the array. Every unit has its source on the left and its drain on the right.
+
+M3 and M4 are interleaved A B B A, each as two PCells of two 10 µm fingers (w = 20 µm, ng = 2, l = 2 µm). M3C and M4C are placed the same way. The gates of every PCell MOS are joined by a poly bar and contacted once per finger.
+
+## Routing
+
+Routing follows one pattern everywhere. Each pin (a source or drain strip, a gate contact, a resistor end) gets a vertical Metal1 stub into the channel above or below its row, with a Via1 onto a horizontal Metal2 track of its net. A unit's source and gate leave downward and its drain upward, and every array row uses the same column grid, so a drain stub from below never meets a source or gate stub from above. In the other rows the sources, drains and resistor ends leave on one side and the gates on the other, and no channel takes stubs from both of its rows at the same place. A net that has tracks in more than one channel gets a vertical Metal3 spine at the left edge, with a Via2 on each of its tracks. VDD's spine lies between the bias nodes (VSS, rtop, VGN, VGP, VCP) and the enable and start-up nets (sua, sub, startgate, enb, EN).
+
+Labels are text on the metal of the top cell: on the net's spine (Metal3, 30/25) where it has one, otherwise at the start of its track (Metal2, 10/25).
+
+| Net | Kind | Label on |
+|---|---|---|
+| VDD, VSS, EN, VGN, VGP, VCP | port | Metal3 spine |
+| RB | port | Metal2 track |
+| rtop, sua, sub | probed by benches | Metal3 spine |
+
+## Schematic that LVS matches
+
+spice/ashref_core.spice is written in the structure that is drawn: a subcircuit ashref_unit of 17 series sg13_lv_nmos (w = 1 µm, l = 0.2 µm, ng = 1), M1 as P = 2 units, M2 as K·P = 16 units, the copy as one unit, R0 as four rppd segments of 24.5 µm in series, M3, M4, M3C and M4C as w = 40 µm, l = 2 µm, ng = 4, and no wire-load capacitors. It also holds one dummy unit per drawn dummy, every terminal on VSS (six today). The script prints the count it drew (`units: 2 of M1, 16 of M2, 1 copy, 6 dummies`), and the schematic must be kept to it.
+
+## Checks
+
+| Check | Command | Result |
+|---|---|---|
+| DRC and LVS | `signoff run signoff/ashref_core.toml --only drc,lvs` | drc PASS (0 errors in the kit's deck, density and antenna rules not run), lvs PASS |
+| planted fault | `signoff run signoff/ashref_core.toml --only drc,lvs,faults` | faults PASS: open_m2_drain caught by lvs ("port VGP lacks 1 sg13_lv_nmos source/drain") |
+| whole configuration | `signoff run signoff/ashref_core.toml` | SIGNOFF OPEN: lock, drc, lvs, pex and faults pass; spec is open because the bench core does not exist yet |
+| kit rules | `make kit-rules` | violations = 0 (LU.b and the wide-metal spacing rules) |
+| quick match | `signoff extract signoff/ashref_core.toml ashref_core` | match, 430 sg13_lv_nmos, 22 sg13_lv_pmos, 5 rppd in build/extracted/ashref_core.spice |
+
+With the sizes changed to GATES = 13, GATE_LENGTH = 0.13, UNIT_WIDTH = 0.9, M1_UNITS = 4, three R0 segments of 30 µm and a 20/2 µm bias diode in two fingers, the script drew a 105 by 66 µm cell with 10 dummies that passed `signoff run ... --only drc` and `kit_rules.py` with no violation. LVS was not run there, since no schematic of those sizes exists.
+
+The planted fault is tests/faults/open_m2_drain.patch. It leaves the drain of the first M2 unit of the bottom row off its VGP track, and its [[fault]] entry redraws the GDS with `make layout`.
+
+## Wiring capacitance of the extracted core
+
+From the netlist that `signoff run signoff/ashref_core.toml --only drc,lvs,pex` extracts (build/signoff/ashref_core/netlists/ashref_core.spice, capacitance only), summed over every capacitor on each net:
+
+| Net | Extracted (fF) | Estimate it replaces (fF) |
+|---|---|---|
+| VGN | 140.7 | 15 |
+| VGP | 96.7 | 10 |
+| VCP | 82.8 | 10 |
+| rtop | 58.6 | |
+| sua, sub | 32.7, 29.4 | |
+
+The largest couplings are VGN to VSS (50.4 fF), VGN to VGP (32.1 fF) and enb to startgate (31.7 fF). They are about ten times the schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling must be judged on the extracted core.
+
+## Kit rules measured by the project
+
+scripts/kit_rules.py reads a GDS with klayout.db and prints every violation of LU.b and of the wide-metal spacing rules with its place, then exits 1 on any violation and 2 when the file or its top cell can't be read. It follows the derivations of the kit's DRC deck: N+ active is Activ not under pSD or nSD:block, a substrate tie is Activ under pSD outside NWell and PWell:block, and it must also carry a contact. The reach of each tie is a 256-sided polygon inscribed in the 20 µm circle, so a reach is never overstated. A wide line is what survives shrinking the metal by half the width and growing it back, as in the deck.
+
+When the two substrate taps below the resistor rows were left out, the script and the kit's deck (through `signoff run --only drc`) both reported the same 22 N+ areas, the units of the two array rows.
+
+`python3 -m pytest -q tests` runs its tests (tests/test_kit_rules.py) on layouts that they draw themselves, in under 3 s. They need pytest and the klayout Python module, which `python3` here finds in /opt/eda.
+
+## Design failures met
+
+**Gate pads against the drain strips.** The first GDS had eight M1.b errors (space under 0.18 µm) at XMINN and XMSOFF. Their PCells draw a 0.15 µm channel with a gate that ends only 0.105 µm beyond it, so the gate's contact pad came within 0.13 µm of the source and drain strips. The gate bar of every PCell MOS is now kept 0.22 µm beyond the end of its strips.
+
+**A track with one via.** RB's Metal2 track held a single via and broke M2.d (area under 0.144 µm²). Tracks are now at least 0.6 µm long.
+
+**Dummies that LVS can't drop.** With the dummies in the layout alone, LVS found 221 more sg13_lv_nmos on VSS than the schematic. The kit's LVS setup merges series resistors but not series MOS, so a dummy stack is 17 devices whose inner diffusions float, not one shorted device. Contacting those diffusions would need a wider gate pitch than the units have. The dummies are therefore in the schematic, one unit each with every terminal on VSS.
+
+**Wasted area.** R0 first stood upright in a row of its own, which left the cell 104 by 85 µm. Laid on its side in two rows beside the switches and the start-up resistor, with nine columns in the array instead of six, the cell is 105 by 57 µm.
+
+**Spaces between two wide lines not found.** KLayout's separation check shields by default, and a wide line's own edges lie on the metal's edges, so every space between two wide lines was hidden. The script checks without shielding and reports each place once.
