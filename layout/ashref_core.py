@@ -1,8 +1,4 @@
 # ASHREF core layout
-#
-# Run from the project's root:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ashref_core.py
-# Add -rd png=doc/ashref_core.png to write a picture of the layout as well.
 
 import math
 import os
@@ -33,7 +29,7 @@ MIRROR = (40.0, 2.0, 4)
 CASCODE = (40.0, 2.0, 4)
 BIAS_DIODE = (2.6, 4.0, 1)
 
-# switches and start-up: name, model, w, l, drain, gate, source
+# switches and start-up: name, w, l, drain, gate, source
 SMALL_NMOS = [
     ("XMINN", 0.15, 0.13, "enb", "EN", "VSS"),
     ("XMSU", 0.3, 0.13, "sub", "startgate", "VGN"),
@@ -375,7 +371,6 @@ def tap_strip(name, left, right, well):
 unit, unit_length, unit_pins = unit_cell()
 check_unit_layers(unit)
 plan = array_plan()
-row_width = (ARRAY_COLUMNS + 2) * (unit_length + ROW_GAP) - ROW_GAP
 
 stack = [("tap", "VSS", False)]
 for index, kinds in enumerate(plan):
@@ -394,18 +389,6 @@ stack.append(("tap", "VDD", True))
 stack.append(("row", *pmos_row("pmos_row"), 0.0))
 stack.append(("tap", "VDD", True))
 
-# nets of each channel: a channel lies between two neighbours of the stack
-channels = []
-for index in range(len(stack) + 1):
-    channels.append([])
-items = stack
-for index, item in enumerate(items):
-    if item[0] == "row":
-        for pin in item[2]:
-            channel = index if pin.direction == "down" else index + 1
-            if pin.net not in channels[channel]:
-                channels[channel].append(pin.net)
-
 ORDER = ["VSS", "VDD", "rtop", "VGN", "VGP", "VCP", "EN", "enb", "startgate", "sub", "sua", "RB",
          "cascode1", "cascode2"]
 
@@ -414,45 +397,57 @@ def net_key(net):
     return (ORDER.index(net), net) if net in ORDER else (len(ORDER), net)
 
 
-for nets in channels:
-    nets.sort(key=net_key)
+# Metal2 track of one net in one channel, or the Metal2 strip of a tap
+class Track:
+    def __init__(self, y, left=None, right=None, height=TRACK_WIDTH):
+        self.y, self.left, self.right, self.height = y, left, right, height
 
-# place rows and channels from the bottom up
-dbu = layout.dbu
+    def reach(self, x):
+        self.left = x if self.left is None else min(self.left, x)
+        self.right = x if self.right is None else max(self.right, x)
+
+
+# collect the nets of each channel; channel k lies below item k of the stack
+channel_nets = [[] for _ in range(len(stack) + 1)]
+for index, item in enumerate(stack):
+    if item[0] == "row":
+        for pin in item[2]:
+            channel = index if pin.direction == "down" else index + 1
+            if pin.net not in channel_nets[channel]:
+                channel_nets[channel].append(pin.net)
+
+tap_left = -0.5
+tap_right = max(item[3] + item[1].dbbox().right for item in stack if item[0] == "row") + 0.5
+
+# place channels and items from the bottom up
 y = 0.0
 tracks = {}
+channels = []
 stubs = []
-taps = []
-well_bottom = None
-tap_left, tap_right = -0.5, 0.0
-for item in items:
-    if item[0] == "row":
-        bbox = item[1].dbbox()
-        tap_right = max(tap_right, item[3] + bbox.right + 0.5)
-tap_index = 0
-for index, item in enumerate(items):
-    nets = channels[index]
-    if nets:
-        y += CHANNEL_MARGIN
-        for k, net in enumerate(nets):
-            tracks.setdefault(net, []).append([y + (k + 0.5) * TRACK_PITCH, None, None])
-        y += len(nets) * TRACK_PITCH + CHANNEL_MARGIN
-        channel_tracks = {net: tracks[net][-1] for net in nets}
-    else:
-        y += CHANNEL_MARGIN
-        channel_tracks = {}
-    channels[index] = channel_tracks
+well_bottom = well_top = None
+for index in range(len(stack) + 1):
+    y += CHANNEL_MARGIN
+    channel = {}
+    for k, net in enumerate(sorted(channel_nets[index], key=net_key)):
+        channel[net] = Track(y + (k + 0.5) * TRACK_PITCH)
+        tracks.setdefault(net, []).append(channel[net])
+    channels.append(channel)
+    y += len(channel) * TRACK_PITCH + (CHANNEL_MARGIN if channel else 0.0)
+    if index == len(stack):
+        break
 
+    item = stack[index]
     if item[0] == "well":
         well_bottom = y
         y += item[1]
     elif item[0] == "tap":
         _, net, well = item
-        cell, height = tap_strip(f"tap{tap_index}", tap_left, tap_right, well)
-        tap_index += 1
+        cell, height = tap_strip(f"tap{index}", tap_left, tap_right, well)
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, y)))
-        tracks.setdefault(net, []).append([y + height / 2, tap_left, tap_right, height])
+        tracks.setdefault(net, []).append(Track(y + height / 2, tap_left, tap_right, height))
         y += height
+        if well:
+            well_top = y + 0.6
     else:
         _, cell, pins, x0 = item
         bbox = cell.dbbox()
@@ -461,26 +456,21 @@ for index, item in enumerate(items):
         for pin in pins:
             stubs.append((pin.moved(x0, offset), index if pin.direction == "down" else index + 1))
         y += bbox.height()
-last = len(items)
-nets = channels[last]
-channels[last] = {}
-well_top = y + 0.6
 
 # stubs from each pin to its track, with a via at the track
 for pin, channel in stubs:
     track = channels[channel][pin.net]
-    low, high = sorted((pin.y, track[0]))
+    low, high = sorted((pin.y, track.y))
     if pin.direction == "up":
-        high = track[0] + VIA_PAD / 2
+        high = track.y + VIA_PAD / 2
     else:
-        low = track[0] - VIA_PAD / 2
+        low = track.y - VIA_PAD / 2
     box(top, METAL1, pin.x - pin.width / 2, low, pin.x + pin.width / 2, high)
-    box(top, METAL1, pin.x - VIA_PAD / 2, track[0] - VIA_PAD / 2, pin.x + VIA_PAD / 2,
-        track[0] + VIA_PAD / 2)
-    box(top, VIA1, pin.x - VIA_SIZE / 2, track[0] - VIA_SIZE / 2, pin.x + VIA_SIZE / 2,
-        track[0] + VIA_SIZE / 2)
-    track[1] = pin.x if track[1] is None else min(track[1], pin.x)
-    track[2] = pin.x if track[2] is None else max(track[2], pin.x)
+    box(top, METAL1, pin.x - VIA_PAD / 2, track.y - VIA_PAD / 2, pin.x + VIA_PAD / 2,
+        track.y + VIA_PAD / 2)
+    box(top, VIA1, pin.x - VIA_SIZE / 2, track.y - VIA_SIZE / 2, pin.x + VIA_SIZE / 2,
+        track.y + VIA_SIZE / 2)
+    track.reach(pin.x)
 
 # Spines on Metal3 at the left for every net that spans channels, VDD between the bias
 # nodes and the enable logic so that EN edges do not couple into VCP and VGP.
@@ -492,24 +482,22 @@ def spine_key(net):
 
 
 spine_nets = sorted((net for net, rows in tracks.items() if len(rows) > 1), key=spine_key)
-spines = {}
-for k, net in enumerate(spine_nets):
-    spines[net] = tap_left - 1.0 - k * TRACK_PITCH
+spines = {net: tap_left - 1.0 - k * TRACK_PITCH for k, net in enumerate(spine_nets)}
+
+# draw the tracks, at least 0.6 um long for the Metal2 area rule
 for net, rows in tracks.items():
     for track in rows:
-        y_track = track[0]
-        height = track[3] if len(track) > 3 else TRACK_WIDTH
-        left, right = track[1], track[2]
+        left, right = track.left, track.right
         if right - left < 0.3:
             left, right = left - 0.15, right + 0.15
         if net in spines:
             left = spines[net]
-            box(top, VIA2, left - VIA_SIZE / 2, y_track - VIA_SIZE / 2, left + VIA_SIZE / 2,
-                y_track + VIA_SIZE / 2)
-        box(top, METAL2, left - TRACK_WIDTH / 2, y_track - height / 2, right + TRACK_WIDTH / 2,
-            y_track + height / 2)
+            box(top, VIA2, left - VIA_SIZE / 2, track.y - VIA_SIZE / 2, left + VIA_SIZE / 2,
+                track.y + VIA_SIZE / 2)
+        box(top, METAL2, left - TRACK_WIDTH / 2, track.y - track.height / 2,
+            right + TRACK_WIDTH / 2, track.y + track.height / 2)
     if net in spines:
-        ys = [track[0] for track in rows]
+        ys = [track.y for track in rows]
         x = spines[net]
         box(top, METAL3, x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
             max(ys) + TRACK_WIDTH / 2)
@@ -519,12 +507,11 @@ box(top, NWELL, tap_left - 0.6, well_bottom, tap_right + 0.6, well_top)
 
 # labels on metal in the top cell
 for net in PORTS + PROBED:
+    first = tracks[net][0]
     if net in spines:
-        rows = tracks[net]
-        where, text_layer = (spines[net], rows[0][0]), TEXTS[METAL3]
+        where, text_layer = (spines[net], first.y), TEXTS[METAL3]
     else:
-        track = tracks[net][0]
-        where, text_layer = (track[1], track[0]), TEXTS[METAL2]
+        where, text_layer = (first.left, first.y), TEXTS[METAL2]
     top.shapes(layer(text_layer)).insert(db.DText(net, db.DTrans(*where)))
 
 # the schematic must hold one dummy unit, every terminal on VSS, for each drawn here
@@ -535,7 +522,7 @@ os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 
-# picture of the layout, with the kit's layer colours
+# picture of the layout with the kit's colours, when run with -rd png=FILE
 picture = globals().get("png")
 if picture:
     import klayout.lay as lay

@@ -105,9 +105,7 @@ def test_tie_that_does_not_count(tmp_path, what):
     drawing = Drawing()
     drawing.box(kit_rules.ACTIV, 0, 0, 1.0, 1.0)
     drawing.box(kit_rules.PSD, -0.1, -0.1, 1.1, 1.1)
-    if what == "no contact":
-        pass
-    else:
+    if what == "in an NWell":
         drawing.box(kit_rules.CONT, 0.4, 0.4, 0.56, 0.56)
         drawing.box(kit_rules.NWELL, -1.0, -1.0, 2.0, 2.0)
     drawing.n_active(6.0, 0)

@@ -82,6 +82,18 @@ From the netlist that `signoff run signoff/ashref_core.toml --only drc,lvs,pex` 
 
 The largest couplings are VGN to VSS (50.4 fF), VGN to VGP (32.1 fF) and enb to startgate (31.7 fF). They are about ten times the schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling must be judged on the extracted core.
 
+## Extracted core against its schematic
+
+The core_ztc bench was run on this branch's core through a trial configuration that holds signoff/ashref_core.toml's library plus the core_ztc bench and the standard-cell include, with `signoff sim CONFIG core_ztc --corner typical --samples 0`, once on the extracted layout and once with `--schematic`. The two agree to the last printed digit:
+
+| Figure at typical | Extracted layout | Schematic |
+|---|---|---|
+| VGN at −20, 27, 85 °C (V) | 0.62054, 0.6157, 0.61628 | 0.62054, 0.6157, 0.61628 |
+| Core branch current at 27 °C (µA) | 3.6414 | 3.6413 |
+| Supply current 40 µs after EN (µA) | 9.2948 | 9.2947 |
+
+These are the drawn 1 µm units with the sizes of the current core, before it is re-centred, so VGN sits near 0.616 V rather than 0.647 V, as the schematic with 1 µm fingers predicted.
+
 ## Kit rules measured by the project
 
 scripts/kit_rules.py reads a GDS with klayout.db and prints every violation of LU.b and of the wide-metal spacing rules with its place, then exits 1 on any violation and 2 when the file or its top cell can't be read. It follows the derivations of the kit's DRC deck: N+ active is Activ not under pSD or nSD:block, a substrate tie is Activ under pSD outside NWell and PWell:block, and it must also carry a contact. The reach of each tie is a 256-sided polygon inscribed in the 20 µm circle, so a reach is never overstated. A wide line is what survives shrinking the metal by half the width and growing it back, as in the deck.
