@@ -96,7 +96,7 @@ These are the drawn 1 µm units with the sizes of the current core, before it is
 
 ## Kit rules measured by the project
 
-scripts/kit_rules.py reads a GDS with klayout.db and prints every violation of LU.b and of the wide-metal spacing rules with its place, then exits 1 on any violation and 2 when the file or its top cell can't be read. It follows the derivations of the kit's DRC deck: N+ active is Activ not under pSD or nSD:block, a substrate tie is Activ under pSD outside NWell and PWell:block, and it must also carry a contact. The reach of each tie is a 256-sided polygon inscribed in the 20 µm circle, so a reach is never overstated. A wide line is what survives shrinking the metal by half the width and growing it back, as in the deck.
+scripts/kit_rules.py reads a GDS with klayout.db and prints every violation of LU.b and of the wide-metal spacing rules with its place, then exits 1 on any violation and 2 when the file or its top cell can't be read. It follows the derivations of the kit's DRC deck: N+ active is Activ not under pSD or nSD:block, a substrate tie is Activ under pSD outside NWell and PWell:block, and it must also carry a contact. The reach of each tie is a 256-sided polygon inscribed in the 20 µm circle, so a reach is never overstated. The script flags every part of an N+ area beyond that reach, where the deck flags only the N+ areas that no reach touches at all. A wide line is what survives shrinking the metal by half the width and growing it back, as in the deck.
 
 When the two substrate taps below the resistor rows were left out, the script and the kit's deck (through `signoff run --only drc`) both reported the same 22 N+ areas, the units of the two array rows.
 
