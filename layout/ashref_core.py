@@ -416,7 +416,9 @@ for index, item in enumerate(stack):
             if pin.net not in channel_nets[channel]:
                 channel_nets[channel].append(pin.net)
 
-tap_left = -0.5
+tap_left = -1.0
+array_right = max(item[3] + item[1].dbbox().right for item in stack[:len(plan) + 2]
+                  if item[0] == "row")
 tap_right = max(item[3] + item[1].dbbox().right for item in stack if item[0] == "row") + 0.5
 
 # place channels and items from the bottom up
@@ -425,6 +427,7 @@ tracks = {}
 channels = []
 stubs = []
 well_bottom = well_top = None
+tap_spans = []
 for index in range(len(stack) + 1):
     y += CHANNEL_MARGIN
     channel = {}
@@ -445,6 +448,7 @@ for index in range(len(stack) + 1):
         cell, height = tap_strip(f"tap{index}", tap_left, tap_right, well)
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, y)))
         tracks.setdefault(net, []).append(Track(y + height / 2, tap_left, tap_right, height))
+        tap_spans.append((y, y + height))
         y += height
         if well:
             well_top = y + 0.6
@@ -501,6 +505,19 @@ for net, rows in tracks.items():
         x = spines[net]
         box(top, METAL3, x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
             max(ys) + TRACK_WIDTH / 2)
+
+# Close the first two substrate taps into a ring around the NMOS array with a contacted
+# strip at each side, the left one well clear of the dummies' active.
+ring_bottom, ring_top = tap_spans[0][1], tap_spans[1][0]
+for left in (tap_left, array_right + 1.0):
+    right = left + CONT_SIZE + 0.2
+    box(top, ACTIV, left, ring_bottom - 0.1, right, ring_top + 0.1)
+    box(top, PSD, left - 0.1, ring_bottom, right + 0.1, ring_top)
+    box(top, METAL1, left, ring_bottom - 0.1, right, ring_top + 0.1)
+    y = ring_bottom + 0.12
+    while y + CONT_SIZE <= ring_top - 0.12:
+        box(top, CONT, left + 0.1, y, left + 0.1 + CONT_SIZE, y + CONT_SIZE)
+        y += 0.4
 
 # NWell over the PMOS section
 box(top, NWELL, tap_left - 0.6, well_bottom, tap_right + 0.6, well_top)

@@ -112,6 +112,18 @@ def test_tie_that_does_not_count(tmp_path, what):
     assert len(latchup(drawing.write(tmp_path))) == 1
 
 
+def test_shapes_in_placed_cells_are_counted(tmp_path):
+    print("N+ area in a child cell placed 30 um from a tie")
+    drawing = Drawing()
+    drawing.tie(0, 0)
+    child = drawing.layout.create_cell("CHILD")
+    child.shapes(drawing.layout.layer(*kit_rules.ACTIV)).insert(db.DBox(0, 0, 1.0, 1.0))
+    drawing.top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(30.0, 0)))
+    boxes = latchup(drawing.write(tmp_path))
+    assert len(boxes) == 1
+    assert boxes[0].left == 30000
+
+
 def test_no_n_active_is_clean(tmp_path):
     print("a tie alone")
     drawing = Drawing()

@@ -6,7 +6,7 @@ The core (ashref_core) is drawn by one klayout.db script, layout/ashref_core.py,
 
 ## Floorplan
 
-The cell is about 105 by 57 µm (5994 µm² in `signoff run signoff/ashref_core.toml`). Rows of devices are stacked from the bottom up, with a routing channel between every two of them.
+The cell is about 105 by 57 µm (6022 µm² in `signoff run signoff/ashref_core.toml`). Rows of devices are stacked from the bottom up, with a routing channel between every two of them.
 
 | Rows, bottom to top | Contents |
 |---|---|
@@ -21,7 +21,7 @@ The cell is about 105 by 57 µm (5994 µm² in `signoff run signoff/ashref_core.
 | PMOS row | M3 M4 M4 M3, M3C M4C M4C M3C, the bias diode XMPB, then XMINP, XMSUE, XMDP, XMDC, XMSPULL |
 | NWell tap | VDD |
 
-Every N+ area in the substrate lies within 20 µm of a substrate tap. Every tap is a strip of active the width of the cell, contacted every 0.4 µm, with Metal1 and Metal2 along it.
+Every N+ area in the substrate lies within 20 µm of a substrate tap. Every tap is a strip of active the width of the cell, contacted every 0.4 µm, with Metal1 and Metal2 along it. The two taps below and above the NMOS array are closed into a ring by a contacted strip at each side of it.
 
 ## Units and the common centroid
 
@@ -74,13 +74,13 @@ From the netlist that `signoff run signoff/ashref_core.toml --only drc,lvs,pex` 
 
 | Net | Extracted (fF) | Estimate it replaces (fF) |
 |---|---|---|
-| VGN | 140.7 | 15 |
-| VGP | 96.7 | 10 |
-| VCP | 82.8 | 10 |
-| rtop | 58.6 | |
-| sua, sub | 32.7, 29.4 | |
+| VGN | 141.6 | 15 |
+| VGP | 97.2 | 10 |
+| VCP | 83.3 | 10 |
+| rtop | 59.2 | |
+| sua, sub | 32.9, 29.6 | |
 
-The largest couplings are VGN to VSS (50.4 fF), VGN to VGP (32.1 fF) and enb to startgate (31.7 fF). They are about ten times the schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling must be judged on the extracted core.
+The largest couplings are VGN to VSS (50.6 fF), VGN to VGP (32.3 fF) and enb to startgate (31.9 fF). The whole cell has 500 fF of wiring capacitance. They are about ten times the schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling must be judged on the extracted core.
 
 ## Extracted core against its schematic
 
@@ -98,7 +98,7 @@ These are the drawn 1 µm units with the sizes of the current core, before it is
 
 scripts/kit_rules.py reads a GDS with klayout.db and prints every violation of LU.b and of the wide-metal spacing rules with its place, then exits 1 on any violation and 2 when the file or its top cell can't be read. It follows the derivations of the kit's DRC deck: N+ active is Activ not under pSD or nSD:block, a substrate tie is Activ under pSD outside NWell and PWell:block, and it must also carry a contact. The reach of each tie is a 256-sided polygon inscribed in the 20 µm circle, so a reach is never overstated. The script flags every part of an N+ area beyond that reach, where the deck flags only the N+ areas that no reach touches at all. A wide line is what survives shrinking the metal by half the width and growing it back, as in the deck.
 
-When the two substrate taps below the resistor rows were left out, the script and the kit's deck (through `signoff run --only drc`) both reported the same 22 N+ areas, the units of the two array rows.
+When the two substrate taps below the resistor rows were left out (before the side strips of the ring were added), the script and the kit's deck (through `signoff run --only drc`) both reported the same 22 N+ areas, the units of the two array rows.
 
 `python3 -m pytest -q tests` runs its tests (tests/test_kit_rules.py) on layouts that they draw themselves, in under 3 s. They need pytest and the klayout Python module, which `python3` here finds in /opt/eda.
 
