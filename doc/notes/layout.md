@@ -25,7 +25,7 @@ Every N+ area in the substrate lies within 20 µm of a substrate tap. Every tap 
 
 ## Units and the common centroid
 
-A unit is GATES = 17 gates of 0.2 µm at 0.38 µm pitch on one 1 µm active strip (6.96 µm long), with contacts only at its two ends. Its gates are joined by a poly bar below the strip, contacted once in the middle. The unit is drawn once from plain shapes (Activ, GatPoly, Cont, Metal1) and placed as a cell, so every unit is the same. The kit's own sg13_lv_nmos needs no implant or marker for LVS, and the script stops if the layers of its unit differ from those of a PCell nmos of the same size (it prints them: 1/0, 5/0, 6/0, 8/0).
+A unit is GATES = 17 gates of 0.2 µm at 0.38 µm pitch on one 1 µm active strip (6.96 µm long), with contacts only at its two ends. Its gates are joined by a poly bar below the strip, contacted once in the middle. The unit is drawn once from plain shapes (Activ, GatPoly, Cont, Metal1) and placed as a cell, so every unit is the same. The kit's nmos PCell draws no implant or marker on top of those layers, apart from pins, text and a heat marker. The script stops if the layers of its unit differ from those of a PCell nmos of the same size (it prints them: 1/0, 5/0, 6/0, 8/0).
 
 The array has ARRAY_COLUMNS = 9 columns. The script sorts the places of the grid by their distance from its centre and gives the nearest P to M1 and the next K·P to M2, so M1 sits in the middle column of both rows and M2 surrounds it symmetrically:
 
@@ -80,7 +80,7 @@ From the netlist that `signoff run signoff/ashref_core.toml --only drc,lvs,pex` 
 | rtop | 59.2 | |
 | sua, sub | 32.9, 29.6 | |
 
-The largest couplings are VGN to VSS (50.6 fF), VGN to VGP (32.3 fF) and enb to startgate (31.9 fF). The whole cell has 500 fF of wiring capacitance. They are about ten times the schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling must be judged on the extracted core.
+The largest couplings are VGN to VSS (50.6 fF), VGN to VGP (32.3 fF) and enb to startgate (31.9 fF). The bias nodes carry about ten times the schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling must be judged on the extracted core. The whole cell has 500 fF of wiring capacitance.
 
 ## Extracted core against its schematic
 
@@ -100,7 +100,7 @@ scripts/kit_rules.py reads a GDS with klayout.db and prints every violation of L
 
 When the two substrate taps below the resistor rows were left out (before the side strips of the ring were added), the script and the kit's deck (through `signoff run --only drc`) both reported the same 22 N+ areas, the units of the two array rows.
 
-`python3 -m pytest -q tests` runs its tests (tests/test_kit_rules.py) on layouts that they draw themselves, in under 3 s. They need pytest and the klayout Python module, which `python3` here finds in /opt/eda.
+`python3 -m pytest -q tests` runs its tests (tests/test_kit_rules.py) on layouts that they draw themselves, in under 3 s. They need pytest and the klayout Python module (PyPI packages pytest and klayout).
 
 ## Design failures met
 
