@@ -27,15 +27,17 @@ METALS = {
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
+SHORT_NAMES = {"Metal1": "M1", "Metal2": "M2", "Metal3": "M3", "Metal4": "M4", "Metal5": "M5",
+               "TopMetal2": "TM2"}
 
 LATCHUP_DISTANCE = 20.0
 
 # (rule, layers, space, line wider than, parallel run above), all in um
 SPACING_RULES = [
-    ("M1.e", ["Metal1"], 0.22, 0.30, 1.0),
-    ("Mn.e", ["Metal2", "Metal3", "Metal4", "Metal5"], 0.24, 0.39, 1.0),
-    ("Mx.f", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], 0.60, 10.0, 10.0),
-    ("TM2.bR", ["TopMetal2"], 5.0, 5.0, 50.0),
+    ("e", ["Metal1"], 0.22, 0.30, 1.0),
+    ("e", ["Metal2", "Metal3", "Metal4", "Metal5"], 0.24, 0.39, 1.0),
+    ("f", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], 0.60, 10.0, 10.0),
+    ("bR", ["TopMetal2"], 5.0, 5.0, 50.0),
 ]
 
 # sides of the polygon that stands in for a circle in the latch-up reach
@@ -159,13 +161,14 @@ def check(path, top_name=None, out=sys.stdout):
         print(f"  LU.b {place(box)}", file=out)
     total += len(boxes)
 
-    for rule, names, space, width, run in SPACING_RULES:
+    for suffix, names, space, width, run in SPACING_RULES:
         for name in names:
+            rule = f"{SHORT_NAMES[name]}.{suffix}"
             boxes = spacing_violations(layout, cell, METALS[name], space, width, run)
-            print(f"{rule} on {name}: {len(boxes)} spaces under {space:g} um beside a line "
+            print(f"{rule}: {len(boxes)} spaces on {name} under {space:g} um beside a line "
                   f"wider than {width:g} um over a run above {run:g} um", file=out)
             for box in boxes:
-                print(f"  {rule} {name} {place(box)}", file=out)
+                print(f"  {rule} {place(box)}", file=out)
             total += len(boxes)
 
     print(f"violations = {total}", file=out)

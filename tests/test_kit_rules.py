@@ -231,7 +231,7 @@ def test_script_fails_and_places_each_violation(tmp_path):
     result = run_script(drawing.write(tmp_path))
     assert result.returncode == 1
     assert "LU.b (5.000, 5.000) to (6.000, 6.000) um" in result.stdout
-    assert "M1.e Metal1 (0.000, 0.310) to (1.100, 0.520) um" in result.stdout
+    assert "M1.e (0.000, 0.310) to (1.100, 0.520) um" in result.stdout
     assert "violations = 2" in result.stdout
 
 
