@@ -153,6 +153,15 @@ def test_metal1_beside_a_wide_line(tmp_path, gap, count):
         assert boxes[0].width() == 1100
 
 
+def test_metal1_between_two_wide_lines(tmp_path):
+    print("Metal1 0.21 um between two 0.31 um lines over 1.1 um")
+    path = two_lines((8, 0), 0.31, 0.31, 0.21, 1.1).write(tmp_path)
+    boxes = spacing(path, "Metal1", 0.22, 0.30, 1.0)
+    assert len(boxes) == 1
+    assert boxes[0].bottom == 310
+    assert boxes[0].top == 520
+
+
 def test_metal1_short_run_does_not_count(tmp_path):
     print("Metal1 0.21 um beside a 0.31 um line over 0.9 um")
     path = two_lines((8, 0), 0.31, 0.2, 0.21, 3.0, narrow_run=0.9).write(tmp_path)

@@ -100,6 +100,8 @@ scripts/kit_rules.py reads a GDS with klayout.db and prints every violation of L
 
 When the two substrate taps below the resistor rows were left out (before the side strips of the ring were added), the script and the kit's deck (through `signoff run --only drc`) both reported the same 22 N+ areas, the units of the two array rows.
 
+The kit's deck, run on its own as signoff runs it (`klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=FILE -rd topcell=TOP -rd run_mode=flat -rd no_recommended=false -rd no_feol=true`), reported nothing for two 0.31 µm Metal1 lines 0.21 µm apart over 1.1 µm, nor for two 10.1 µm Metal2 lines 0.59 µm apart over 10.1 µm. It flagged M1.e only where the neighbour of the wide line was narrow. Its checks shield in the same way, so a space between two wide lines goes unseen there. The script reports both cases (M1.e and M2.f), and its tests hold them.
+
 `python3 -m pytest -q tests` runs its tests (tests/test_kit_rules.py) on layouts that they draw themselves, in under 3 s. They need pytest and the klayout Python module (PyPI packages pytest and klayout).
 
 ## Design failures met
