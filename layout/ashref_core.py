@@ -9,8 +9,8 @@ OUTPUT = "build/layout/ashref_core.gds"
 
 # unit stack
 GATES = 17
-GATE_LENGTH = 0.2
-UNIT_WIDTH = 1.0
+GATE_LENGTH = 0.19
+UNIT_WIDTH = 1.1
 
 # beta-multiplier
 M1_UNITS = 2
@@ -21,13 +21,13 @@ ARRAY_COLUMNS = 9
 # resistors (w, l in um)
 RES_WIDTH = 1.0
 R0_SEGMENTS = 4
-R0_SEGMENT_LENGTH = 24.5
+R0_SEGMENT_LENGTH = 20.0
 STARTUP_RES_LENGTH = 20.0
 
 # PMOS mirror, cascodes and bias diode (total w, l, fingers)
-MIRROR = (40.0, 2.0, 4)
-CASCODE = (40.0, 2.0, 4)
-BIAS_DIODE = (2.6, 4.0, 1)
+MIRROR = (16.0, 4.0, 4)
+CASCODE = (80.0, 0.5, 20)
+BIAS_DIODE = (3.5, 4.0, 1)
 
 # switches and start-up: name, w, l, drain, gate, source
 SMALL_NMOS = [
