@@ -7,7 +7,7 @@ DECODER := build/trimdec/ashref_trimdec.spice
 CORE_GDS := build/layout/ashref_core.gds
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build sim unit generated kit-rules layout picture test clean crossings mismatch crossings-table FORCE
+.PHONY: all build sim unit generated kit-rules layout picture test clean crossings mismatch crossings-table core-curves FORCE
 
 all: build
 
@@ -45,6 +45,10 @@ sim: build
 # measurement code and generated files
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# VGN of the drawn core against the ladder length at every corner, for the ladder generator
+core-curves: build
+	$(PYTHON) scripts/core_curves.py -j $(JOBS)
 
 generated:
 	@echo "checking that the trim ladder netlist is current"

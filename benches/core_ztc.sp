@@ -3,7 +3,7 @@
 .include fixtures.inc
 
 * midscale trim ladder, same rppd width as R0
-.param rtmid_len = 41.7u
+.param rtmid_len = 43.7u
 
 * supply through 1 Ohm, logic on its own rail
 VSUPPLY supply 0 {vdd}

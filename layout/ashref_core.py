@@ -21,7 +21,7 @@ ARRAY_COLUMNS = 9
 # resistors (w, l in um)
 RES_WIDTH = 1.0
 R0_SEGMENTS = 4
-R0_SEGMENT_LENGTH = 20.0
+R0_SEGMENT_LENGTH = 19.5
 STARTUP_RES_LENGTH = 20.0
 
 # PMOS mirror, cascodes and bias diode (total w, l, fingers)

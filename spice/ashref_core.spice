@@ -47,12 +47,12 @@ XM2_14 VGP VGN rtop VSS ashref_unit
 XM2_15 VGP VGN rtop VSS ashref_unit
 XM2_16 VGP VGN rtop VSS ashref_unit
 
-* R0, four straight 20 um segments of 1 um rppd
-* With the midscale ladder (41.7 um of the same rppd) it sets the zero-TC overdrive at 5.0 uA.
-XR0_1 rtop r0_1 VSS rppd w=1u l=20u
-XR0_2 r0_1 r0_2 VSS rppd w=1u l=20u
-XR0_3 r0_2 r0_3 VSS rppd w=1u l=20u
-XR0_4 r0_3 RB VSS rppd w=1u l=20u
+* R0, four straight 19.5 um segments of 1 um rppd
+* With the midscale ladder (43.7 um of the same rppd) it sets the zero-TC overdrive at 5.0 uA.
+XR0_1 rtop r0_1 VSS rppd w=1u l=19.5u
+XR0_2 r0_1 r0_2 VSS rppd w=1u l=19.5u
+XR0_3 r0_2 r0_3 VSS rppd w=1u l=19.5u
+XR0_4 r0_3 RB VSS rppd w=1u l=19.5u
 
 * PMOS mirror, four 4 um fingers 4 um long: 64 um2 each for low flicker noise, and a
 * W/L of 4 whose V_SG leaves M4C its margin at the fast corner
@@ -84,7 +84,7 @@ XMINN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * start-up path into VGN
 XMSUE sua enb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRSU sua sub VSS rppd w=1u l=20u
+XRSU sua sub VSS rppd w=1u l=19.5u
 XMSU sub startgate VGN VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * start-up sense
