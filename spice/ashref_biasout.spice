@@ -2,24 +2,24 @@
 
 .subckt ashref_biasout VDD VSS EN VGP VCP IB0 IB1 IB2 IB3 IBUF
 
-* copy of the core branch, M3 and M3C repeated for a 1:1 ratio
-XMP VCOPY VGP VDD VDD sg13_lv_pmos w=20u l=1u
-XMPC NREF VCP VCOPY VDD sg13_lv_pmos w=20u l=1u
+* copy of the core branch, the fingers of M3 and M3C
+XMP VCOPY VGP VDD VDD sg13_lv_pmos w=16u l=4u ng=4
+XMPC NREF VCP VCOPY VDD sg13_lv_pmos w=80u l=0.5u ng=20
 
-* reference diode for the sinks, long channel for output resistance and matching
-* It is 10% wider than a sink, because each sink's drain sits about 0.25 V above the diode's
-* and channel-length modulation adds about 6%, and the core branch carries 5.14 uA.
-XMN NREF NREF VSS VSS sg13_lv_nmos w=4.4u l=4u
+* reference diode, two 1 um fingers 8 um long
+* The long, narrow fingers put its V_GS near 0.55 V, close to the sinks' drains, so a 1:1
+* copy is only about 1.3% high from channel-length modulation and needs no extra finger.
+XMN NREF NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
 
-* four sinks, each a copy of the diode
-XMS0 IB0 NREF VSS VSS sg13_lv_nmos w=4u l=4u
-XMS1 IB1 NREF VSS VSS sg13_lv_nmos w=4u l=4u
-XMS2 IB2 NREF VSS VSS sg13_lv_nmos w=4u l=4u
-XMS3 IB3 NREF VSS VSS sg13_lv_nmos w=4u l=4u
+* four sinks, 1:1 with the diode
+XMS0 IB0 NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
+XMS1 IB1 NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
+XMS2 IB2 NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
+XMS3 IB3 NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
 
-* buffer bias, 2/5 of the core branch sourced into the buffer's diode
-XMB BCOPY VGP VDD VDD sg13_lv_pmos w=8u l=1u
-XMBC IBUF VCP BCOPY VDD sg13_lv_pmos w=8u l=1u
+* buffer bias, 2 of the 4 mirror fingers and 10 of the 20 cascode fingers
+XMB BCOPY VGP VDD VDD sg13_lv_pmos w=8u l=4u ng=2
+XMBC IBUF VCP BCOPY VDD sg13_lv_pmos w=40u l=0.5u ng=10
 
 * enable complement
 XMINP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
