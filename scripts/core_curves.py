@@ -61,6 +61,8 @@ def run_corner(corner, jobs):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--sigma-only", action="store_true",
+                        help="keep the curves of the present file and take a new mismatch sigma")
     arguments = parser.parse_args()
 
     sigma, sigma_command = mismatch_sigma()
@@ -74,9 +76,17 @@ def main():
         f"rtmid_um {midscale_length():g}",
         f"mismatch_sigma_pct {sigma:g}",
     ]
-    for corner in CORNERS:
-        for length, value in sorted(run_corner(corner, arguments.jobs).items()):
-            lines.append(f"curve {corner} {length:g} {value:.5f}")
+    # keep the curves as run, or run every corner again
+    if arguments.sigma_only:
+        kept = open(os.path.join(ROOT, OUTPUT), encoding="utf-8").read()
+        curves = [line for line in kept.splitlines() if line.startswith("curve ")]
+        if not curves:
+            raise SystemExit(f"error: {OUTPUT} holds no curves to keep")
+        lines += curves
+    else:
+        for corner in CORNERS:
+            for length, value in sorted(run_corner(corner, arguments.jobs).items()):
+                lines.append(f"curve {corner} {length:g} {value:.5f}")
     with open(os.path.join(ROOT, OUTPUT), "w", encoding="utf-8") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"wrote {OUTPUT}")

@@ -29,7 +29,8 @@ def cases(vref_samples=300, trim_samples=40, startup_samples=40):
         for bench, (arguments, rows) in SHORT.items():
             table[f"{bench}-{corner}"] = ("crossings", bench, corner, arguments, rows)
     table["mismatch-vref-slow"] = ("mismatch", "vref", "slow", f"--samples {vref_samples}", ["mismatch"])
-    table["threshold-slow"] = ("mismatch", "threshold", "slow", "--samples 0 --at m1_dvt=0.01", [])
+    # extraction renumbers the devices, so the shift on M1 runs on the core's schematic
+    table["threshold-slow"] = ("mismatch", "threshold", "slow", "--samples 0 --schematic --at m1_dvt=0.01", [])
     for corner in ["slow", "fast", "ss_bcs_cold", "ff_wcs_hot"]:
         table[f"mismatch-trim-{corner}"] = ("mismatch", "trim", corner, f"--samples {trim_samples}",
                                             ["trim_samples"])

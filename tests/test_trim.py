@@ -212,41 +212,100 @@ def test_settle_check_with_missing_input_fails():
 
 
 # generated ladder
-def test_ladder_gives_equal_steps():
+def write_curves(path, corners=None, r0=78, rtmid=43.7, sigma=0.5):
+    """Curves of the form VGN = base + scale / (R0 + length), like the core's."""
+    corners = corners or {"typical": (0.4716, 21.3), "fast": (0.42, 22.5), "ss_bcs_cold": (0.54, 22.0)}
+    lines = ["# test curves", f"r0_um {r0}", f"rtmid_um {rtmid}", f"mismatch_sigma_pct {sigma}"]
+    for corner, (base, scale) in corners.items():
+        for length in (0.5, 5, 10, 20, 30, 43.7, 60, 80, 110, 150, 200):
+            lines.append(f"curve {corner} {length} {base + scale / (r0 + length):.6f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def typical_values(generator, curves, totals):
+    return [curves.vgn("typical", generator.length_of(total)) for total in totals]
+
+
+def test_ladder_gives_equal_steps_each_side(tmp_path):
     generator = load_generator()
-    totals, step = generator.design()
-    total_mid = totals[generator.MIDSCALE]
-    vrefs = [generator.vref_model(total, total_mid) for total in totals]
-    assert vrefs[generator.MIDSCALE] == pytest.approx(generator.VREF_NOM)
-    assert steps(vrefs) == pytest.approx([step] * 31, rel=1e-9)
+    curves = generator.Curves(write_curves(tmp_path / "curves.txt"))
+    totals = generator.design(curves)
+    values = typical_values(generator, curves, totals)
+    lower, upper = steps(values[:17]), steps(values[16:])
+    assert lower == pytest.approx([lower[0]] * 16, rel=1e-6)
+    assert upper == pytest.approx([upper[0]] * 15, rel=1e-6)
     assert all(later < earlier for earlier, later in zip(totals, totals[1:]))
 
 
-def test_drawn_segments_keep_steps_equal():
+def test_midscale_and_top_match_the_core(tmp_path):
     generator = load_generator()
-    totals, step = generator.design()
-    fixed = totals[-1]
-    drawn = [fixed]
-    for resistance in reversed(generator.segments(totals)):
-        length, copies = generator.layout(resistance)
-        assert length >= generator.LENGTH_MIN
-        drawn.insert(0, drawn[0] + generator.resistor(length) / copies)
-    vrefs = [generator.vref_model(total, totals[generator.MIDSCALE]) for total in drawn]
-    assert steps(vrefs) == pytest.approx([step] * 31, rel=0.02)
+    curves = generator.Curves(write_curves(tmp_path / "curves.txt"))
+    totals = generator.design(curves)
+    assert totals[generator.MIDSCALE] == pytest.approx(generator.resistor(43.7e-6), rel=1e-6)
+    assert totals[-1] == pytest.approx(generator.switch_resistance())
 
 
-def test_span_reaches_both_crossings():
+def test_bottom_takes_the_highest_corner_past_its_mismatch(tmp_path):
     generator = load_generator()
-    _, step = generator.design()
-    up, down = generator.required_span()
-    assert 15 * step >= up - 1e-4
-    assert 16 * step >= down
-    assert up >= generator.SPAN_MIN * generator.VREF_NOM
-    assert down >= generator.SPAN_MIN * generator.VREF_NOM
+    curves = generator.Curves(write_curves(tmp_path / "curves.txt"))
+    totals = generator.design(curves)
+    nominal = curves.vgn("typical", curves.rtmid)
+    bottom = generator.length_of(totals[0])
+    assert curves.vgn("ss_bcs_cold", bottom) == pytest.approx(nominal * (1 - 3 * 0.005), abs=1e-6)
 
 
-def test_midscale_matches_the_core():
+def test_drawn_segments_keep_steps_close(tmp_path):
     generator = load_generator()
-    totals, _ = generator.design()
-    assert totals[generator.MIDSCALE] == pytest.approx(generator.R0 + generator.R_TMID)
-    assert totals[-1] == pytest.approx(generator.R0 + generator.switch_resistance())
+    curves = generator.Curves(write_curves(tmp_path / "curves.txt"))
+    totals = generator.design(curves)
+    drawn = generator.drawn(totals)
+    for resistance in generator.segments(totals):
+        assert generator.layout(resistance)[0] >= generator.LENGTH_MIN
+    assert typical_values(generator, curves, drawn) == pytest.approx(
+        typical_values(generator, curves, totals), abs=2e-4)
+
+
+def test_check_passes_a_reachable_ladder(tmp_path):
+    generator = load_generator()
+    curves = generator.Curves(write_curves(tmp_path / "curves.txt"))
+    assert generator.check(curves, generator.design(curves)) == []
+
+
+def test_check_fails_a_corner_out_of_reach(tmp_path):
+    print("a corner far below typical can't reach nominal at code 31")
+    generator = load_generator()
+    corners = {"typical": (0.4716, 21.3), "ff_wcs_hot": (0.38, 21.3)}
+    curves = generator.Curves(write_curves(tmp_path / "curves.txt", corners))
+    failures = generator.check(curves, generator.design(curves))
+    assert any("code 31 leaves ff_wcs_hot" in failure for failure in failures)
+
+
+def test_check_fails_a_step_above_the_limit(tmp_path):
+    print("a corner with twice the slope has steps above 1.2% of nominal")
+    generator = load_generator()
+    corners = {"typical": (0.4716, 21.3), "fast": (0.15, 60.0)}
+    curves = generator.Curves(write_curves(tmp_path / "curves.txt", corners))
+    failures = generator.check(curves, generator.design(curves))
+    assert any("a step at fast" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("bad", ["curve typical 5", "r0_um x", "mismatch_sigma_pct"])
+def test_garbled_curves_fail(tmp_path, bad):
+    generator = load_generator()
+    path = write_curves(tmp_path / "curves.txt")
+    path.write_text(path.read_text() + bad + "\n")
+    with pytest.raises(SystemExit):
+        generator.Curves(path)
+
+
+def test_missing_key_or_rising_curve_fails(tmp_path):
+    generator = load_generator()
+    path = write_curves(tmp_path / "curves.txt")
+    text = path.read_text()
+    (tmp_path / "nosigma.txt").write_text(text.replace("mismatch_sigma_pct 0.5\n", ""))
+    with pytest.raises(SystemExit):
+        generator.Curves(tmp_path / "nosigma.txt")
+    (tmp_path / "rising.txt").write_text(text + "curve typical 300 0.9\n")
+    with pytest.raises(SystemExit):
+        generator.Curves(tmp_path / "rising.txt")
