@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from measure.params import param, read_params
 from measure.settle import is_alive, kick_percent, settle_time, startup_figures, worst
 from measure.sweep import MeasureError
 
@@ -158,7 +159,9 @@ def test_post_keeps_a_trimmed_part_at_0526(tmp_path):
     assert result.returncode == 0
     found = figures(result.stdout)
     assert found["settle_us"] == pytest.approx(6.5 + 1.2 * math.log(100), abs=0.05)
-    assert found["kick_pct"] == pytest.approx(1e-4 / 20 / (0.098 / 98) * 100, rel=1e-3)
+    nominal = read_params(Path(__file__).resolve().parents[1] / "benches" / "nominal.param")
+    lengths = param(nominal, "r0_len") / param(nominal, "rsu_len")
+    assert found["kick_pct"] == pytest.approx(1e-4 / 0.098 * lengths * 100, rel=1e-3)
 
 
 def test_post_reports_a_dead_trimmed_part(tmp_path):
