@@ -84,7 +84,7 @@ XMINN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * start-up path into VGN
 XMSUE sua enb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRSU sua sub VSS rppd w=1u l=19.5u
+XRSU sua sub VSS rppd w=1u l=20u
 XMSU sub startgate VGN VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * start-up sense
