@@ -7,9 +7,9 @@ ASHREF start-up on a supply ramp
 * 10 us supply ramp with enable tied high
 Vsupply SUPPLY 0 PWL(0 0 10u {vdd})
 
-* one part at midscale (10000), one at the code that trims the slow corner (01010)
+* one part at midscale (10000), one at the code that trims the slow corner (01000)
 * Set trimcode from the command line (--at trimcode=0) to ramp the second part at another code.
-.param trimcode = 10
+.param trimcode = 8
 Xmid SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREFMID ashref_testbed cload=6.3p
 Xtrimmed SUPPLY 0 SUPPLY TBIT0 TBIT1 TBIT2 TBIT3 TBIT4 VREFTRIM ashref_testbed cload=6.3p
 
