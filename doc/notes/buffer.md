@@ -1,28 +1,28 @@
 # Buffer notes
 
-The buffer (ashref_buffer) is a two-stage Miller amplifier in unity gain. An NMOS pair in weak inversion with a PMOS mirror load drives a PMOS common-source stage, whose NMOS current-source load is mirrored from the bias current that ashref_biasout sources into IBUF. A MIM Miller capacitor with an rppd nulling resistor sets the dominant pole. Every figure below comes from the schematic.
+The buffer (ashref_buffer) is a two-stage Miller amplifier in unity gain. An NMOS pair in weak inversion with a PMOS mirror load drives a PMOS common-source stage, whose NMOS current-source load is mirrored from the bias current that ashref_biasout sources into IBUF. A MIM Miller capacitor with an rppd nulling resistor sets the dominant pole. Every figure below comes from the schematic of the buffer. The currents in the sizes table are those in the whole IP at typical (extracted core, midscale), read by probes in a raw ngspice run of the deck of `signoff sim signoff/ashref.toml vref --corner typical --samples 0`, where the bias block delivers 2.52 µA into IBUF.
 
 ## Sizes
 
 | Device | Type | W / L (fingers) | Current at typical | Note |
 |---|---|---|---|---|
-| XMbias | lv NMOS | 2 µm / 2 µm | 2 µA | diode that takes IBUF |
-| XMtail | lv NMOS | 2 µm / 2 µm | 2.07 µA | tail, 1:1 with the diode |
-| XMsink | lv NMOS | 26 µm / 2 µm (13) | 29.5 µA | second-stage load |
-| XMinn, XMinp | lv NMOS | 10 µm / 1 µm (2) | 1.04 µA each | 10 µm² each, weak inversion, g_m 30 µS |
-| XMload1, XMload2 | lv PMOS | 8 µm / 2 µm | 1.04 µA each | mirror load |
-| XMdrive | lv PMOS | 80 µm / 0.5 µm (8) | 32.8 µA | same current density as the mirror load, g_m 0.64 mS |
+| XMbias | lv NMOS | 2 µm / 2 µm | 2.52 µA | diode that takes IBUF |
+| XMtail | lv NMOS | 2 µm / 2 µm | 2.59 µA | tail, 1:1 with the diode |
+| XMsink | lv NMOS | 26 µm / 2 µm (13) | 36.6 µA | second-stage load |
+| XMinn, XMinp | lv NMOS | 10 µm / 1 µm (2) | 1.29 µA each | 10 µm² each, weak inversion, g_m 36 µS |
+| XMload1, XMload2 | lv PMOS | 8 µm / 2 µm | 1.29 µA each | mirror load |
+| XMdrive | lv PMOS | 80 µm / 0.5 µm (8) | 39.9 µA | same current density as the mirror load, g_m 0.73 mS |
 | XRnull | rppd | 1 µm / 24 µm | | about 6.3 kΩ |
 | XCmiller | cap_cmim | 55 µm × 55 µm | | 4.5 pF |
 | XMoffbias, XMoffout | lv NMOS | 1 µm / 0.13 µm | off | pull IBUF and OUT to VSS while EN is low |
 | XMoffgate | lv PMOS | 0.5 µm / 0.13 µm | off | pulls the second-stage gate to VDD while EN is low |
 | XMinvn, XMinvp | lv NMOS, PMOS | 0.5 µm, 1 µm / 0.13 µm | | EN complement |
 
-The sink has 13 units rather than 15 because its drain sits at VREF, about 0.3 V above the diode, and channel-length modulation adds about 13% to its share. The supply current of the buffer at typical is 31.5 µA (tail and second stage) plus the 2 µA of IBUF, which the bias block delivers. The buffer_ac bench prints 34.8 µA for idd_ua because that figure also holds the 3.2 µA that the second stage sends into the 200 kΩ of the ramp input.
+The sink has 13 units rather than 15 because its drain sits at VREF, about 0.3 V above the diode, and channel-length modulation adds about 13% to its share. The supply current of the buffer at typical is 39.2 µA (tail and second stage) plus the 2.52 µA of IBUF, which the bias block delivers. The buffer_ac bench biases the buffer at 2 µA and prints 34.8 µA for idd_ua, which also holds the 3.2 µA that the second stage sends into the 200 kΩ of the ramp input.
 
 ## Loop gain
 
-You can reproduce every row of this section with `signoff sim signoff/ashref.toml buffer_ac --corner typical --samples 0` (or `--corner slow`, `--corner fast`). The bench holds nine copies of the buffer, each with its loop broken at INN by a series source, at IBUF = 0.5, 2 and 5.2 µA (0.25, 1 and 2.6 times typical) and a ramp input of 2, 6.3 and 20 pF. INP is 0.64 V. pm_deg is the worst of the nine and gbw_hz the nominal copy's unity-gain frequency. The offset is the DC output less INP, without mismatch.
+You can reproduce every row of this section with `signoff sim signoff/ashref.toml buffer_ac --corner typical --samples 0` (or `--corner slow`, `--corner fast`). The bench holds nine copies of the buffer, each with its loop broken at INN by a series source, at IBUF = 0.5, 2 and 5.2 µA (0.2, 0.8 and 2.1 times the 2.52 µA of typical) and a ramp input of 2, 6.3 and 20 pF. INP is 0.64 V. pm_deg is the worst of the nine and gbw_hz the nominal copy's unity-gain frequency. The offset is the DC output less INP, without mismatch.
 
 | Corner | IBUF | Load | pm_deg | Unity gain | Offset |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ An operating point of 40 buffers with the kit's mismatch models (mos_tt_mismatch
 
 While EN is low, XMoffbias shorts the bias diode, so the tail and sink carry nothing, XMoffgate holds the second-stage gate at VDD and XMoffout holds OUT at VSS. EN is inverted inside the cell.
 
-A transient outside signoff at ss, 1.08 V, −20 °C, with IBUF at 1.28 µA (0.64 of typical) and INP = 0.74 V, showed OUT within 1% of its final value 5.0 µs after EN rises, for 2, 6.3 and 20 pF alike. About 1.7 µs of that is the tail current pulling the second-stage gate down from VDD through the Miller capacitor before the output moves. The start-up allowance for the buffer is 4 µs. The 1 µs excess is absorbed by the rest of the budget, because the startup row is met with 15.3 µs worst of 40 samples at the slow corner.
+A transient outside signoff at ss, 1.08 V, −20 °C, with IBUF at 1.28 µA (about half of typical) and INP = 0.74 V, showed OUT within 1% of its final value 5.0 µs after EN rises, for 2, 6.3 and 20 pF alike. About 1.7 µs of that is the tail current pulling the second-stage gate down from VDD through the Miller capacitor before the output moves. The start-up allowance for the buffer is 4 µs. The 1 µs excess is absorbed by the rest of the budget, because the startup row is met with 15.3 µs worst of 40 samples at the slow corner.
 
 ## Stability bench
 

@@ -2,11 +2,73 @@
 
 The top cell (spice/ashref.spice) wires the five leaves as the block diagram shows. `ashref_open` brings out the buffer's inverting input for the stability bench, and `ashref` closes it on VREF. Estimated wire loads of 10 to 30 fF sit on the nets between blocks. Every bench hangs the same loads on the IP through `ashref_testbed` in benches/fixtures.inc: the supply through 1 Ω, EN and TRIM through sg13g2_buf_1 from sources with 1 ns edges, the ramp input (MIM capacitor and 200 kΩ of rppd) on VREF, and on each sink a diode-connected PMOS with 5 pF of MIM line.
 
-The bias outputs (spice/ashref_biasout.spice) copy the core branch 1:1 with M3 and M3C repeated, into an NMOS diode that four sinks mirror. The buffer's 2 µA bias is a cascoded PMOS copy at 2/5 of the core branch, sourced into the buffer's own diode.
+## Bias outputs
+
+The bias outputs (spice/ashref_biasout.spice) copy the core branch with a cascoded PMOS made of exactly the fingers of M3 and M3C, so the copy is 1:1 by finger count and sits at the same current density as the core's mirror. The copy feeds an NMOS diode, and the four sinks IB0 to IB3 are 1:1 copies of that diode. The buffer's bias is a second cascoded PMOS copy with half the fingers, so IBUF is half the core branch (2.52 µA at typical), sourced into the buffer's own diode. While EN is low, the core pulls VGP and VCP to VDD and XMOFF holds the diode's gate (NREF) at VSS, so the sinks and IBUF carry nothing. This block is not drawn, so its schematic keeps an estimated 20 fF on NREF.
+
+| Device | Type | W / L (fingers) | Reason |
+|---|---|---|---|
+| XMP | lv PMOS | 16 µm / 4 µm (4) | the fingers of M3, a 1:1 copy of the core branch |
+| XMPC | lv PMOS | 80 µm / 0.5 µm (20) | the fingers of M3C, which gives XMP the drain voltage of M3 |
+| XMN | lv NMOS | 2 µm / 8 µm (2) | reference diode, V_GS of 0.55 V at typical |
+| XMS0 to XMS3 | lv NMOS | 2 µm / 8 µm (2) each | sinks, 1:1 with the diode |
+| XMB | lv PMOS | 8 µm / 4 µm (2) | 2 of the 4 fingers of M3, IBUF at half the core branch |
+| XMBC | lv PMOS | 40 µm / 0.5 µm (10) | 10 of the 20 fingers of M3C |
+| XMOFF | lv NMOS | 0.3 µm / 0.13 µm | holds NREF at VSS while EN is low, minimum length to stay off at 85 °C |
+| XMINP, XMINN | lv PMOS, NMOS | 0.3 µm, 0.15 µm / 0.13 µm | EN complement |
+
+Each sink's drain sits where its column load (a diode-connected PMOS in the testbench) puts it, 0.68 V at typical, well above the diode's gate. The diode is therefore built from narrow 1 µm fingers 8 µm long, which run at a high enough current density to put its V_GS close to that drain voltage. Channel-length modulation then adds only about 1.3% to each sink, and no extra diode finger is needed. The table below compares the finger shapes that were tried, each as one diode and one sink fed from an ideal source at the corner's core current (3.9, 5.04 and 6.4 µA), with the testbench's PMOS load on the sink (a raw ngspice operating point, schematic).
+
+| Finger W / L, fingers per device | V_GS typical | Sink / reference, slow | typical | fast |
+|---|---|---|---|---|
+| 4 µm / 4 µm, 1 | 0.372 V | 1.038 | 1.073 | 1.090 |
+| 2 µm / 4 µm, 1 | 0.457 V | 1.013 | 1.039 | 1.051 |
+| 1 µm / 4 µm, 1 | 0.563 V | 0.995 | 1.015 | 1.025 |
+| 1 µm / 8 µm, 2 (chosen) | 0.550 V | 0.998 | 1.013 | 1.021 |
+| 0.5 µm / 4 µm, 1 | 0.706 V | 0.983 | 0.998 | 1.006 |
+
+The 0.5 µm finger was not used, because at the slow corner its V_GS (0.68 V) would sit 0.15 V above each sink's drain (0.53 V) and level with VGN, which leaves XMPC no more drain room than M3C has in the core. The chosen shape gives each device 16 µm² of gate in two fingers, which can be interleaved.
+
+### Figures
+
+Every figure below comes from the extracted core with the schematics of the other blocks, on the regraded trim ladder at midscale. The previous column is the previous netlist of this block (single 20 µm and 8 µm PMOS fingers 1 µm long, a 4.4 µm by 4 µm diode and 4 µm by 4 µm sinks) put back in place for the same benches. Its vref figures come from one run with `--corner typical,slow,fast -j 2`, and its stability figures from a run of that bench alone. The rows bias_typical and supply_current are judged at typical only, and their slow and fast figures are for the datasheet.
+
+| Figure | Corner | Previous | Now | Command |
+|---|---|---|---|---|
+| ibias_err_pct | typical | 156.8% | 2.10% | `signoff sim signoff/ashref.toml vref --corner typical --samples 0` |
+| ibias_err_pct | slow | 80.0% | 21.9% | `signoff sim signoff/ashref.toml vref --corner slow,fast --samples 0 -j 2` |
+| ibias_err_pct | fast | 275.7% | 38.3% | the same |
+| idd_ua | typical | 192.8 µA | 83.3 µA | the vref run at typical |
+| idd_ua | slow, fast | 144.0 µA, 269.8 µA | 65.4 µA, 110.9 µA | the vref run at slow and fast |
+| vref | typical, slow, fast | 0.6469, 0.6894, 0.6159 V | 0.6465, 0.6891, 0.6152 V | the vref runs |
+| pm_deg at 2, 6.3 and 20 pF | typical | no figure (the run stopped) | 95.6°, 93.0°, 85.0° | `signoff sim signoff/ashref.toml buffer_ac stability --corner typical --samples 0 -j 2` |
+| line dv_mv | typical | 1.445 mV | 1.513 mV | `signoff sim signoff/ashref.toml line startup --corner typical --samples 0 -j 2` |
+| startup settle_us, kick_pct | typical | 10.07 µs, 7.5e-5% | 10.27 µs, 7.5e-5% | the same |
+
+The buffer_ac bench drives the buffer from its own current sources, so its figures do not depend on this block (worst pm_deg 82.7° in the run above). The startup row itself is judged at the slow corner on 40 samples, which was not run here.
+
+The sinks follow the core branch, not a fixed 5 µA. At slow the core carries 3.91 µA and each sink 3.91 µA, and at fast 6.79 µA and 6.92 µA. The sink against the copy is −0.2%, +1.3% and +1.9% at slow, typical and fast. IBUF is 1.96, 2.52 and 3.40 µA. These currents, and the drain voltages below, were read from raw ngspice runs of the decks of the vref runs above, with probes added and nothing else changed.
+
+| Node | Slow | Typical | Fast |
+|---|---|---|---|
+| NREF (diode gate) | 0.542 V | 0.550 V | 0.593 V |
+| IB0 (sink drain) | 0.527 V | 0.683 V | 0.841 V |
+| XMP drain | 0.889 V | 0.964 V | 1.023 V |
+| VGN | 0.690 V | 0.647 V | 0.615 V |
+
+While EN is low (0.9 µs into the same decks), each sink carries 6 pA, 0.24 nA and 6.1 nA at slow, typical and fast, and the whole IP draws 0.9 nA, 7.2 nA and 0.24 µA.
+
+Before the regraded ladder was merged, the same vref run at typical with the previous netlist gave ibias_err_pct of 108.8% and idd_ua of 158.3 µA, with the core branch near 4.2 µA.
+
+### Design failures met in the bias outputs
+
+**Copy sized for the previous core.** After the core's mirror moved to 4 µm fingers 4 µm long, this block still copied it with single 20 µm and 8 µm PMOS fingers 1 µm long. At the core's V_SG these carry far more than the mirror, so at typical the diode took 11.3 µA, IBUF 5.8 µA and the buffer's second stage 83 µA, the sinks were 108.8% high and the supply drew 158.3 µA (previous ladder, the vref run at typical, with the device currents read by probes in a raw ngspice run of its deck). The copies are now made of the mirror's own fingers, 1:1 for the sinks and half for IBUF.
+
+**Stability bench stopped at 2.5 µs.** With the previous copy, the settling transient of the stability bench stopped with "timestep too small" on the supply node at all three loads, on both the previous and the regraded ladder. With the copies in the mirror's fingers it runs at every load. The node that forced the step down was not traced further, so if it returns, look at the second stage first, which ran at 83 µA then.
+
+**Sinks high from channel-length modulation.** Each sink's drain (0.68 V at typical) sits well above the gate of a diode in weak or moderate inversion, and across that difference a sink passes several percent more current than the diode (7.3% for one 4 µm by 4 µm finger, whose V_GS is 0.37 V). The previous netlist made the diode 10% wider than each sink, which is a ratio by width that the kit's models do not hold. The diode and sinks now use narrow, long fingers whose V_GS sits near the sinks' drains, which leaves 1.3% at typical with a 1:1 finger count. A cascode on the sinks was not used, because each sink's drain is at only 0.53 V at the slow corner.
 
 ## Design failures met
-
-**Sinks 6% high.** Each sink's drain sits near 0.65 V, set by its column load, while the reference diode sits near 0.4 V. Even at 12 µm by 12 µm an lv NMOS passes 6% more current across that difference (a raw ngspice operating point at typical). The diode is therefore 4.4 µm wide against 4 µm for each sink, which also takes out the 2.8% by which the core branch exceeds 5 µA. The worst sink is then 0.9% from 5 µA at typical (schematic, the run that the README's results table names). A cascode was not used, because each sink's drain sits at only 0.53 V at the slow corner (schematic, a raw ngspice run of the vref deck), which leaves too little room above a 0.4 V diode for a cascode by estimate.
 
 **Line sweep dead at the slow corner.** The operating point at ss, 1.08 V, −20 °C failed in gmin and source stepping and then in the transient operating point. The sweep now starts at 1.32 V and runs down to 1.08 V, where the operating point converges from the same .nodeset.
 
