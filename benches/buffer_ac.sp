@@ -3,9 +3,9 @@ ASHREF buffer loop gain in unity gain
 .include benches/fixtures.inc
 
 * loads and bias levels
-.param ibias_nom = 2u
-.param ibias_low = 0.5u
-.param ibias_high = 5.2u
+.param ibias_nom = 2.52u
+.param ibias_low = 0.63u
+.param ibias_high = 6.55u
 .param vinp = 0.64
 
 * shared supply and input

@@ -11,9 +11,9 @@ XMinvp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * bias diode and mirrors
 * unit of 2u/2u, saturated at 0.15 V with 2.6 times the bias
 XMbias IBUF IBUF VSS VSS sg13_lv_nmos w=2u l=2u
-* one unit for a 2 uA tail
+* one unit for a tail equal to the bias
 XMtail TAIL IBUF VSS VSS sg13_lv_nmos w=2u l=2u
-* 13 units give 30 uA, because this drain sits 0.3 V above the diode
+* 13 units give about 37 uA, because this drain sits 0.3 V above the diode
 XMsink OUT IBUF VSS VSS sg13_lv_nmos w=26u l=2u ng=13
 
 * input pair, weak inversion

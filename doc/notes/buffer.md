@@ -18,25 +18,25 @@ The buffer (ashref_buffer) is a two-stage Miller amplifier in unity gain. An NMO
 | XMoffgate | lv PMOS | 0.5 µm / 0.13 µm | off | pulls the second-stage gate to VDD while EN is low |
 | XMinvn, XMinvp | lv NMOS, PMOS | 0.5 µm, 1 µm / 0.13 µm | | EN complement |
 
-The sink has 13 units rather than 15 because its drain sits at VREF, about 0.3 V above the diode, and channel-length modulation adds about 13% to its share. The supply current of the buffer at typical is 39.2 µA (tail and second stage) plus the 2.52 µA of IBUF, which the bias block delivers. The buffer_ac bench biases the buffer at 2 µA and prints 34.8 µA for idd_ua, which also holds the 3.2 µA that the second stage sends into the 200 kΩ of the ramp input.
+The sink has 13 units rather than 15 because its drain sits at VREF, about 0.3 V above the diode, and channel-length modulation adds about 13% to its share. The supply current of the buffer at typical is 39.2 µA (tail and second stage) plus the 2.52 µA of IBUF, which the bias block delivers. The buffer_ac bench biases its nominal copy at 2.52 µA and prints 42.4 µA for idd_ua, which also holds the 3.2 µA that the second stage sends into the 200 kΩ of the ramp input.
 
 ## Loop gain
 
-You can reproduce every row of this section with `signoff sim signoff/ashref.toml buffer_ac --corner typical --samples 0` (or `--corner slow`, `--corner fast`). The bench holds nine copies of the buffer, each with its loop broken at INN by a series source, at IBUF = 0.5, 2 and 5.2 µA (0.2, 0.8 and 2.1 times the 2.52 µA of typical) and a ramp input of 2, 6.3 and 20 pF. INP is 0.64 V. pm_deg is the worst of the nine and gbw_hz the nominal copy's unity-gain frequency. The offset is the DC output less INP, without mismatch.
+Every row of this section comes from `signoff sim signoff/ashref.toml buffer_ac --corner typical,slow,fast --samples 0`. The bench holds nine copies of the buffer, each with its loop broken at INN by a series source, at IBUF = 0.63, 2.52 and 6.55 µA (0.25, 1 and 2.6 times typical, the high one about what code 31 brings at fast) and a ramp input of 2, 6.3 and 20 pF. INP is 0.64 V. pm_deg is the worst of the nine and gbw_hz the nominal copy's unity-gain frequency. The offset is the DC output less INP, without mismatch.
 
 | Corner | IBUF | Load | pm_deg | Unity gain | Offset |
 |---|---|---|---|---|---|
-| typical | 2 µA | 2 pF | 94.0° | 980 kHz | −0.19 mV |
-| typical | 2 µA | 6.3 pF | 91.5° | 977 kHz | −0.19 mV |
-| typical | 2 µA | 20 pF | 84.1° | 956 kHz | −0.19 mV |
-| typical | 0.5 µA | 2 pF | 89.2° | 292 kHz | −0.66 mV |
-| typical | 0.5 µA | 6.3 pF | 87.7° | 292 kHz | −0.66 mV |
-| typical | 0.5 µA | 20 pF | 82.7° | 289 kHz | −0.66 mV |
-| typical | 5.2 µA | 2 pF | 103.8° | 2.21 MHz | +0.17 mV |
-| typical | 5.2 µA | 6.3 pF | 100.5° | 2.20 MHz | +0.17 mV |
-| typical | 5.2 µA | 20 pF | 90.8° | 2.12 MHz | +0.17 mV |
-| slow | all nine | 2 to 20 pF | 83.6° worst (0.5 µA, 20 pF) | 982 kHz at 2 µA, 6.3 pF | −0.38 mV at 2 µA |
-| fast | all nine | 2 to 20 pF | 81.9° worst (0.5 µA, 20 pF) | 970 kHz at 2 µA, 6.3 pF | −0.02 mV at 2 µA |
+| typical | 2.52 µA | 2 pF | 95.7° | 1.19 MHz | −0.11 mV |
+| typical | 2.52 µA | 6.3 pF | 93.1° | 1.19 MHz | −0.11 mV |
+| typical | 2.52 µA | 20 pF | 85.1° | 1.16 MHz | −0.11 mV |
+| typical | 0.63 µA | 2 pF | 89.6° | 359 kHz | −0.57 mV |
+| typical | 0.63 µA | 6.3 pF | 87.9° | 358 kHz | −0.57 mV |
+| typical | 0.63 µA | 20 pF | 82.5° | 354 kHz | −0.57 mV |
+| typical | 6.55 µA | 2 pF | 107.5° | 2.70 MHz | +0.28 mV |
+| typical | 6.55 µA | 6.3 pF | 104.0° | 2.69 MHz | +0.28 mV |
+| typical | 6.55 µA | 20 pF | 93.5° | 2.58 MHz | +0.28 mV |
+| slow | all nine | 2 to 20 pF | 83.5° worst (0.63 µA, 20 pF) | 1.20 MHz at 2.52 µA, 6.3 pF | −0.31 mV at 2.52 µA |
+| fast | all nine | 2 to 20 pF | 81.6° worst (0.63 µA, 20 pF) | 1.17 MHz at 2.52 µA, 6.3 pF | +0.08 mV at 2.52 µA |
 
 The DC loop gain is 57 to 58 dB at all three corners. The margin is well above the 60° that the plan asks for at typical, because the nulling zero near 8 MHz sits below the output pole at 6.3 pF and adds phase lead. Note that the margin is lowest with the lowest bias and the largest load, not the highest bias, because the second stage runs near the weak-inversion edge (g_m/I_D of 19) and its g_m falls more slowly than the pair's.
 
