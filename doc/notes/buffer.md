@@ -22,7 +22,7 @@ The sink has 13 units rather than 15 because its drain sits at VREF, about 0.3 V
 
 ## Loop gain
 
-Every row of this section comes from `signoff sim signoff/ashref.toml buffer_ac --corner typical,slow,fast --samples 0`. The bench holds nine copies of the buffer, each with its loop broken at INN by a series source, at IBUF = 0.63, 2.52 and 6.55 µA (0.25, 1 and 2.6 times typical, the high one about what code 31 brings at fast) and a ramp input of 2, 6.3 and 20 pF. INP is 0.64 V. pm_deg is the worst of the nine and gbw_hz the nominal copy's unity-gain frequency. The offset is the DC output less INP, without mismatch.
+Every row of this section comes from `signoff sim signoff/ashref.toml buffer_ac --corner typical,slow,fast --samples 0`. The bench holds nine copies of the buffer, each with its loop broken at INN by a series source, at IBUF = 0.63, 2.52 and 6.55 µA (0.25, 1 and 2.6 times typical) and a ramp input of 2, 6.3 and 20 pF. INP is 0.64 V. pm_deg is the worst of the nine and gbw_hz the nominal copy's unity-gain frequency. The offset is the DC output less INP, without mismatch.
 
 | Corner | IBUF | Load | pm_deg | Unity gain | Offset |
 |---|---|---|---|---|---|
