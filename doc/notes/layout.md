@@ -6,7 +6,7 @@ The core (ashref_core) is drawn by one klayout.db script, layout/ashref_core.py,
 
 ## Floorplan
 
-The cell is about 105 by 57 µm (6022 µm² in `signoff run signoff/ashref_core.toml`). Rows of devices are stacked from the bottom up, with a routing channel between every two of them.
+The cell is 137.5 by 51.5 µm (7078 µm² in `signoff run signoff/ashref_core.toml --only drc,lvs,pex`). Rows of devices are stacked from the bottom up, with a routing channel between every two of them.
 
 | Rows, bottom to top | Contents |
 |---|---|
@@ -25,7 +25,7 @@ Every N+ area in the substrate lies within 20 µm of a substrate tap. Every tap 
 
 ## Units and the common centroid
 
-A unit is GATES = 17 gates of 0.2 µm at 0.38 µm pitch on one 1 µm active strip (6.96 µm long), with contacts only at its two ends. Its gates are joined by a poly bar below the strip, contacted once in the middle. The unit is drawn once from plain shapes (Activ, GatPoly, Cont, Metal1) and placed as a cell, so every unit is the same. The kit's nmos PCell draws no implant or marker on top of those layers, apart from pins, text and a heat marker. The script stops if the layers of its unit differ from those of a PCell nmos of the same size (it prints them: 1/0, 5/0, 6/0, 8/0).
+A unit is GATES = 17 gates of 0.19 µm at 0.37 µm pitch on one 1.1 µm active strip, with contacts only at its two ends. Its gates are joined by a poly bar below the strip, contacted once in the middle. The unit is drawn once from plain shapes (Activ, GatPoly, Cont, Metal1) and placed as a cell, so every unit is the same. The kit's nmos PCell draws no implant or marker on top of those layers, apart from pins, text and a heat marker. The script stops if the layers of its unit differ from those of a PCell nmos of the same size (it prints them: 1/0, 5/0, 6/0, 8/0).
 
 The array has ARRAY_COLUMNS = 9 columns. The script sorts the places of the grid by their distance from its centre and gives the nearest P to M1 and the next K·P to M2, so M1 sits in the middle column of both rows and M2 surrounds it symmetrically:
 
@@ -36,7 +36,7 @@ D M2 M2 M2 M2 M1 M2 M2 M2 M2 D
 
 The copy row holds the cascode-bias unit on the same column grid, above the middle of the array. Every unit has its source on the left and its drain on the right.
 
-M3 and M4 are interleaved A B B A, each as two PCells of two 10 µm fingers (w = 20 µm, ng = 2, l = 2 µm). M3C and M4C are placed the same way. The gates of every PCell MOS are joined by a poly bar and contacted once per finger.
+M3 and M4 are interleaved A B B A, each as two PCells of two 4 µm fingers (w = 8 µm, ng = 2, l = 4 µm). M3C and M4C are placed the same way, each as two PCells of ten 4 µm fingers 0.5 µm long. The gates of every PCell MOS are joined by a poly bar and contacted once per finger.
 
 ## Routing
 
@@ -52,7 +52,7 @@ Labels are text on the metal of the top cell: on the net's spine (Metal3, 30/25)
 
 ## Schematic that LVS matches
 
-spice/ashref_core.spice is written in the structure that is drawn: a subcircuit ashref_unit of 17 series sg13_lv_nmos (w = 1 µm, l = 0.2 µm, ng = 1), M1 as P = 2 units, M2 as K·P = 16 units, the copy as one unit, R0 as four rppd segments of 24.5 µm in series, M3, M4, M3C and M4C as w = 40 µm, l = 2 µm, ng = 4, and no wire-load capacitors. It also holds one dummy unit per drawn dummy, every terminal on VSS (six today). The script prints the count it drew (`units: 2 of M1, 16 of M2, 1 copy, 6 dummies`), and the schematic must be kept to it.
+spice/ashref_core.spice is written in the structure that is drawn: a subcircuit ashref_unit of 17 series sg13_lv_nmos (w = 1.1 µm, l = 0.19 µm, ng = 1), M1 as P = 2 units, M2 as K·P = 16 units, the copy as one unit, R0 as four rppd segments of 19.5 µm in series, M3 and M4 as w = 16 µm, l = 4 µm, ng = 4, M3C and M4C as w = 80 µm, l = 0.5 µm, ng = 20, and no wire-load capacitors. It also holds one dummy unit per drawn dummy, every terminal on VSS (six today). The script prints the count it drew (`units: 2 of M1, 16 of M2, 1 copy, 6 dummies`), and the schematic must be kept to it.
 
 ## Checks
 
@@ -72,27 +72,20 @@ The planted fault is tests/faults/open_m2_drain.patch. It leaves the drain of th
 
 From the netlist that `signoff run signoff/ashref_core.toml --only drc,lvs,pex` extracts (build/signoff/ashref_core/netlists/ashref_core.spice, capacitance only), summed over every capacitor on each net:
 
-| Net | Extracted (fF) | Estimate it replaces (fF) |
+| Net | Extracted (fF) | Estimate it replaced (fF) |
 |---|---|---|
-| VGN | 141.6 | 15 |
-| VGP | 97.2 | 10 |
-| VCP | 83.3 | 10 |
-| rtop | 59.2 | |
-| sua, sub | 32.9, 29.6 | |
+| VGN | 154.4 | 15 |
+| VGP | 113.0 | 10 |
+| VCP | 97.4 | 10 |
+| rtop | 58.4 | |
+| sua, sub | 41.2, 25.5 | |
+| startgate, enb | 68.3, 106.7 | |
 
-The largest couplings are VGN to VSS (50.6 fF), VGN to VGP (32.3 fF) and enb to startgate (31.9 fF). The bias nodes carry about ten times the schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling must be judged on the extracted core. The whole cell has 500 fF of wiring capacitance.
+The largest couplings are VGN to VSS (48.7 fF), VGN to VGP (37.3 fF) and enb to startgate (33.8 fF). The bias nodes carry about ten times the first schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling are judged on the extracted core. The whole cell has 543 fF of wiring capacitance.
 
 ## Extracted core against its schematic
 
-The core_ztc bench was run on this branch's core through a trial configuration that holds signoff/ashref_core.toml's library plus the core_ztc bench and the standard-cell include, with `signoff sim CONFIG core_ztc --corner typical --samples 0`, once on the extracted layout and once with `--schematic`. The two agree to the last printed digit:
-
-| Figure at typical | Extracted layout | Schematic |
-|---|---|---|
-| VGN at −20, 27, 85 °C (V) | 0.62054, 0.6157, 0.61628 | 0.62054, 0.6157, 0.61628 |
-| Core branch current at 27 °C (µA) | 3.6414 | 3.6413 |
-| Supply current 40 µs after EN (µA) | 9.2948 | 9.2947 |
-
-These are the drawn 1 µm units with the sizes of the current core, before it is re-centred, so VGN sits near 0.616 V rather than 0.647 V, as the schematic with 1 µm fingers predicted.
+Before the re-centring, the core_ztc bench gave the same figures to the last printed digit on the extracted layout and on its schematic (VGN 0.6157 V and 3.6414 against 3.6413 µA at typical, through a trial configuration with `signoff sim CONFIG core_ztc --corner typical --samples 0`, with and without `--schematic`). After it, `signoff sim signoff/ashref.toml core_ztc --corner typical --samples 0 --at rtmid_len=43.7u` gives VGN at 27 °C of 0.64662 V on the extracted core (run of `make core-curves`) and 0.64662 V with `--schematic`, and the row core_drift of the drawn core is met at every corner (core notes).
 
 ## Kit rules measured by the project
 
@@ -112,6 +105,6 @@ The kit's deck, run on its own as signoff runs it (`klayout -b -r $PDK_ROOT/ihp-
 
 **Dummies that LVS can't drop.** With the dummies in the layout alone, LVS found 221 more sg13_lv_nmos on VSS than the schematic. The kit's LVS setup merges series resistors but not series MOS, so a dummy stack is 17 devices whose inner diffusions float, not one shorted device. Contacting those diffusions would need a wider gate pitch than the units have. The dummies are therefore in the schematic, one unit each with every terminal on VSS.
 
-**Wasted area.** R0 first stood upright in a row of its own, which left the cell 104 by 85 µm. Laid on its side in two rows beside the switches and the start-up resistor, with nine columns in the array instead of six, the cell is 105 by 57 µm.
+**Wasted area.** R0 first stood upright in a row of its own, which left the cell 104 by 85 µm. Laid on its side in two rows beside the switches and the start-up resistor, with nine columns in the array instead of six, the cell was 105 by 57 µm. The re-centred core's cascodes of 20 fingers widened the PMOS row, and the cell is now 137.5 by 51.5 µm.
 
 **Spaces between two wide lines not found.** KLayout's separation check shields by default, and a wide line's own edges lie on the metal's edges, so every space between two wide lines was hidden. The script checks without shielding and reports each place once.
