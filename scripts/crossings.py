@@ -103,6 +103,10 @@ def read_result(path):
     return fields, signoff, runs
 
 
+# signoff writes "met:" for extracted and configured netlists, "met on the schematic:" otherwise
+MET = re.compile(r"^row \w+, met[ :]")
+
+
 def verdict(fields, signoff):
     """Pass only if signoff met every row of the case.
 
@@ -116,11 +120,11 @@ def verdict(fields, signoff):
         said = [line for line in signoff if line.startswith(f"row {row},")]
         if not said:
             return "fail", f"no verdict for row {row}, signoff exited {fields.get('status')}"
-        if not all(", met " in line for line in said):
+        if not all(MET.match(line) for line in said):
             return "fail", said[0].split(":", 1)[-1].strip()
         notes.append(said[0].split(":", 1)[-1].strip())
     others = sorted({line.split(",")[0][4:] for line in signoff
-                     if line.startswith("row ") and ", met " not in line and line.split(",")[0][4:] not in rows})
+                     if line.startswith("row ") and not MET.match(line) and line.split(",")[0][4:] not in rows})
     if others:
         notes.append(f"outside this case: {', '.join(others)} not met")
     if not rows:

@@ -26,6 +26,14 @@ def test_case_rows_decide_the_verdict():
     assert "bias_typical not met" in note
 
 
+def test_row_met_on_an_extracted_netlist_passes():
+    print("signoff writes 'met:' without 'on the schematic' for extracted and configured netlists")
+    said = "row trim_accuracy, met: 0.2725 % (at most 0.6) at ss_bcs_cold temp=27"
+    assert crossings.verdict({"status": "0", "rows": "trim_accuracy"}, [said])[0] == "pass"
+    missed = "row trim_accuracy, missed: 0.71 % (at most 0.6) at ss_bcs_cold temp=27"
+    assert crossings.verdict({"status": "1", "rows": "trim_accuracy"}, [missed])[0] == "fail"
+
+
 def test_missed_or_absent_row_fails():
     print("the case's row missed, or never printed")
     missed = MET.replace(", met ", ", missed ")
