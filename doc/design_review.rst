@@ -97,13 +97,13 @@ Figures in this table come from the schematic, from the runs that the results ta
      - high
      - Every ratio by finger count at one finger width, as drawn. The core is re-centred with those devices, then the nominal, ladder and budgets are redone.
      - core_ztc at the three corners with the drawn units; every row; LVS of the drawn core; tests/test_netlist.py, which fails on any MOS finger wider than 10 um in spice/
-     - in progress. The finger test fails on the present schematics (XM2_1 to XM2_17 of the core at 16 um)
+     - done. M1, M2 and the cascode-bias copy are written as the drawn units of 17 gates of 1.1 by 0.19 um (2, 16 and 1 units, with 6 dummies), and the core is re-centred with R0 of 78 um and a midscale ladder of 43.7 um. VGN at 27 C is 0.6466, 0.6858 and 0.6081 V at typical, slow and fast and 0.5697 V at ff with rppd at wcs (extracted core, ``make core-curves``). VREF at ff with rppd at wcs, 1.32 V, 85 C is 0.571 V (``make runs/results/vref-ff_wcs_hot.txt``, extracted core). tests/test_netlist.py passes, LVS of the drawn core matches
    * - 14
      - PMOS fingers of 20 um lie outside the kit's PCells and give 0.256 uA/um against 0.360 at 10 um. The buffer's bias copy carries 0.57 of the core current, not 0.4, and the supply reaches 88.9 uA at typical and 110 uA at fast.
      - high
      - Fingers of at most 10 um and equal finger widths on every mirror and copy.
      - tests/test_netlist.py; rows supply_current and bias_typical; buffer notes redone
-     - in progress. The finger test fails on XM3, XM4, XM3C and XM4C of the core and XMP and XMPC of the bias outputs (20 um)
+     - done. The mirror, its cascodes, the bias copy and the buffer's bias are 4 um fingers, the copies ratioed by finger count, and the sinks and their diode 1 um fingers. At typical the sinks are 2.1% off 5 uA, IBUF is 2.52 uA and the supply 83.3 uA (``signoff sim signoff/ashref.toml vref --corner typical --samples 0``, extracted core); the buffer notes carry its loop at 0.63, 2.52 and 6.55 uA
    * - 15
      - The cascode bias diode (2.6/4 um, strong inversion) does not track the moderate-inversion mirror. M4C is 18 mV below saturation at fast, midscale, and 74 mV below at ff with rppd at wcs, code 28.
      - medium
