@@ -46,6 +46,8 @@ The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itsel
 
 **A passing case reported exit 1.** The first trial of the 4-sample vref case at slow exited 1 although the mismatch row was met, because `--corner slow` also puts the typical-only row bias_typical at slow, where the sinks are 21.8% low. Each case is now decided by its own rows, and the others are named in its verdict.
 
+**Transients stopped on a few mismatch samples.** The first 300-sample vref run at slow on the extracted core lost 5 samples (8, 86, 94, 117 and 256) to "Timestep too small" about 0.57 µs after EN rose, so the mismatch row was not measured. Each of the five ran to the end with either a 20 ns maximum step or a charge tolerance of 1e-16 C (the default is 1e-14 C), with the same VREF to the last printed digit (0.687467 V for sample 8). The extracted core has many small inner nodes in its unit stacks, and the charge tolerance is now 1e-16 C in the [spice] options of both configurations, which was the faster of the two fixes.
+
 **Start-up at the crossings had no judged settling time.** The CI startup row carries samples, so `--samples 0` leaves it out and only the kick was judged. The row startup_crossings judges settle_us at the crossings without samples.
 
 ## Trial on the first circuit
