@@ -1,4 +1,4 @@
-"""Output noise of the whole IP grouped by device, from the sources that .noise lists."""
+"""Output noise by device group"""
 
 import os
 import re
@@ -28,6 +28,7 @@ GROUPS = [
 # kinds of noise source, by the name each model gives its generators
 FLICKER = re.compile(r"(flicker|1/f|1overf)")
 THERMAL = re.compile(r"(idid|thermal|^r(gate|bulk|drain|source|jund|juns|well)$)")
+
 
 def group_of(device):
     path = device.split(".", 1)[1]

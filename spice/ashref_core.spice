@@ -66,9 +66,10 @@ XM4C VGP VCP cascode2 VDD sg13_lv_pmos w=80u l=0.5u ng=20
 * cascode bias, one unit of M1 sinks half the branch current from the bias diode
 XMCB_1 VCP VGN VSS VSS ashref_unit
 
-* bias diode of the mirror's length, in moderate inversion at 2.3 times the mirror's current
-* density: M3 and M4 keep 39 mV above saturation at slow and M4C 43 mV at fast (midscale)
-XMPB VCP VCP VDD VDD sg13_lv_pmos w=3.5u l=4u ng=1
+* bias diode of the mirror's length, in moderate inversion at 2.4 times the mirror's current
+* density. Its width shares the headroom between M3 and M4 at the cold corners and M4C at the
+* hot ones, each about 34 mV above saturation at the codes that the trim search picks there.
+XMPB VCP VCP VDD VDD sg13_lv_pmos w=3.3u l=4u ng=1
 
 * dummy units at both ends of every row of the array, every terminal on VSS
 XMD_1 VSS VSS VSS VSS ashref_unit

@@ -16,7 +16,7 @@ Every ratio is set by finger count at one finger width, exactly as layout/ashref
 | Midscale ladder | 43.7 µm of the same rppd, RB to VSS, switch included | code 16 of ashref_trim |
 | M3, M4 | sg13_lv_pmos, 4 fingers of 4 µm by 4 µm | 64 µm² each for low flicker noise, and a V_SG that leaves M4C its margin at fast |
 | M3C, M4C | sg13_lv_pmos, 20 fingers of 4 µm by 0.5 µm | weak inversion, small V_SG |
-| Cascode bias | one unit (XMCB_1) into XMPB, sg13_lv_pmos 3.5 µm by 4 µm | a diode of the mirror's own length at 2.3 times its current density |
+| Cascode bias | one unit (XMCB_1) into XMPB, sg13_lv_pmos 3.3 µm by 4 µm | a diode of the mirror's own length at 2.4 times its current density (Cascode headroom) |
 | Start-up resistor | rppd, 1 µm by 20 µm (sua to sub) | |
 
 The start-up path runs from VDD through a PMOS enabled by the inverted EN, the start-up resistor and an NMOS (gate startgate) into VGN. An NMOS with its gate at VGN pulls startgate low once VGN passes its threshold, against a PMOS pull-up 30 µm long that draws about 0.2 µA. While EN is low, startgate is held low, VGN is pulled to VSS and VGP and VCP are pulled to VDD. The inner nets that benches probe are rtop (top of R0), sua and sub (ends of the start-up resistor), and all three are labelled in the layout.
@@ -41,7 +41,90 @@ The drift of VGN alone with its own ladder at midscale is the row core_drift of 
 
 The mismatch of VGN alone at slow is 2.58 mV sigma over 40 samples (0.40% of nominal), from `signoff sim signoff/ashref.toml core_ztc --corner slow --samples 40 --schematic`.
 
+## Cascode headroom
+
+The cascode gate VCP sits one diode drop (XMPB, carrying half the branch current from XMCB_1) below VDD. M3 and M4 therefore get V_SD = V_SG(XMPB) − V_SG(M4C), and M4C gets what is left of V_SG(M4), so the diode's width shares one budget between the mirror and its cascode. The budget is smallest at the hot, fast corners, where V_SG(M4) is lowest, and the mirror's share is smallest at the cold corners, where the core runs at its lowest current.
+
+You print the margins with the core_margins design bench, which puts the core on the real trim ladder with the one SEL line of the deck parameter trimcode driven high, checks that the core is alive and prints |V_DS| − |V_DSAT| of the PSP devices in mV at the corner's own temperature and supply:
+
+```
+signoff sim runs/crossings.toml core_margins --corner CORNER --samples 0 --schematic --at trimcode=0,16,31
+```
+
+The bench reads device parameters, so it runs on the schematic only. The trim search picks its code at 27 °C. The codes below are those it picked on the nominal part (Trim ladder and decoder, "Trim bench", for typical, slow and fast, and Crossings and mismatch runs, "Crossings", for the two resistor crossings). With the ladder's 3-sigma VREF spread of 1.7% and steps of about 1%, a sampled part lands within two codes of that pick, so the table gives the pick, two codes either side and both ends. A part reaches the other codes only for the instant that the search reads them.
+
+| Corner | Code | Role | VGN (V) | Core current (µA) | M3 (mV) | M4 (mV) | M3C (mV) | M4C (mV) |
+|---|---|---|---|---|---|---|---|---|
+| typical (tt, 1.2 V, 27 °C) | 0 | end | 0.5645 | 2.35 | 40.5 | 40.0 | 340.6 | 151.2 |
+| | 14 | | 0.6364 | 4.63 | 58.6 | 58.4 | 219.8 | 157.5 |
+| | 16 | pick | 0.6466 | 5.04 | 61.3 | 61.1 | 202.2 | 157.9 |
+| | 18 | | 0.6599 | 5.59 | 64.8 | 64.7 | 179.1 | 158.2 |
+| | 31 | end | 0.7453 | 9.97 | 87.8 | 89.2 | 27.2 | 156.5 |
+| slow (ss, rppd wcs, 1.08 V, −20 °C) | 0 | end | 0.6203 | 1.83 | 28.4 | 28.5 | 218.4 | 253.7 |
+| | 8 | | 0.6552 | 2.76 | 36.4 | 36.7 | 161.6 | 257.8 |
+| | 10 | pick | 0.6638 | 3.02 | 38.4 | 38.9 | 147.3 | 258.5 |
+| | 12 | | 0.6724 | 3.31 | 40.5 | 41.0 | 132.9 | 259.1 |
+| | 16 | midscale | 0.6895 | 3.91 | 44.6 | 45.3 | 104.0 | 260.0 |
+| | 31 | end | 0.7701 | 7.65 | 62.0 | 66.8 | −34.0 | 260.2 |
+| fast (ff, rppd bcs, 1.32 V, 85 °C) | 0 | end | 0.5111 | 3.12 | 56.4 | 54.9 | 446.5 | 28.4 |
+| | 16 | midscale | 0.6150 | 6.79 | 84.3 | 82.9 | 269.7 | 35.1 |
+| | 19 | | 0.6408 | 7.96 | 91.6 | 90.3 | 224.3 | 35.1 |
+| | 21 | pick | 0.6582 | 8.80 | 96.6 | 95.3 | 193.6 | 34.8 |
+| | 23 | | 0.6756 | 9.70 | 101.6 | 100.5 | 162.5 | 34.3 |
+| | 31 | end | 0.7471 | 13.86 | 122.3 | 122.2 | 33.7 | 30.3 |
+| ss_bcs_cold (ss, rppd bcs, 1.08 V, −20 °C) | 0 | end | 0.6433 | 2.41 | 33.6 | 33.9 | 181.2 | 256.6 |
+| | 2 | pick | 0.6532 | 2.69 | 35.9 | 36.2 | 165.0 | 257.6 |
+| | 4 | | 0.6631 | 3.00 | 38.3 | 38.7 | 148.5 | 258.4 |
+| | 16 | midscale | 0.7222 | 5.25 | 52.5 | 53.8 | 48.0 | 260.8 |
+| | 31 | end | 0.8148 | 10.42 | 40.2 | 78.1 | −92.6 | 259.5 |
+| ff_wcs_hot (ff, rppd wcs, 1.32 V, 85 °C) | 0 | end | 0.4814 | 2.37 | 49.1 | 47.5 | 494.8 | 23.9 |
+| | 16 | midscale | 0.5709 | 5.03 | 72.1 | 70.6 | 346.1 | 33.7 |
+| | 27 | | 0.6509 | 8.44 | 94.5 | 93.2 | 206.5 | 35.0 |
+| | 29 | pick | 0.6655 | 9.17 | 98.7 | 97.5 | 180.6 | 34.7 |
+| | 31 | end | 0.6801 | 9.94 | 102.9 | 101.8 | 154.4 | 34.2 |
+
+Every device keeps at least 30 mV wherever the trim search can leave a part. The lowest such figures are 33.6 mV on M3 at ss_bcs_cold, code 0, and 34.2 mV on M4C at ff_wcs_hot, code 31. The figures under 30 mV are all at codes that the corner never keeps: code 0 at fast (M4C 28.4 mV) and ff_wcs_hot (23.9 mV), code 0 at slow (M3 28.4 mV), and code 31 at typical (M3C 27.2 mV), slow and ss_bcs_cold. At code 31 at the cold corners M3C is in triode, because the core then runs at 2.5 to 4 times its trimmed current and VGN, the drain of M3C, rises to 0.77 to 0.81 V. Note that M3 and M4 see the same V_SD through matched cascodes, so a low margin there does not unbalance the mirror until both leave saturation. M4C's margin is nearly flat with the code, while M3's grows with the core current.
+
+XMPB is 3.3 µm wide. Its gm/I_D is 7.1 V⁻¹ at typical, midscale, against 10.3 V⁻¹ for M3 and 28 V⁻¹ for the weak-inversion cascodes (a raw ngspice run of the core_margins deck as signoff wrote it, code 16), so it stays in moderate inversion like the 3.5 µm diode before it (7.3 V⁻¹). Going from 3.5 µm to 3.3 µm moved the drift of VGN by at most 0.13 ppm/°C (typical 53.97 to 54.10, slow 50.36 to 50.37, fast 124.59 to 124.60 ppm/°C) and left the zero-TC points at 32, 42 and 12 °C and VGN at typical at 0.64662 V, from `signoff sim signoff/ashref_core.toml core --corner CORNER --samples 0 --schematic` and `signoff sim signoff/ashref.toml core_ztc --corner CORNER --samples 0 --schematic`.
+
+The diode's width alone cannot give both sides much more. One step in its width moves M4C at the hot corners about twice as far as M3 at the cold ones, because XMPB then carries about three times the current in stronger inversion, and the balance point is near 34 mV. Longer or narrower cascodes (40/0.5, 40/1, 80/1 and 80/2 µm) didn't help. In raw ngspice sweeps of the core alone on a plain rppd load, read where VGN is 0.647 V, their best balance was 29 to 35 mV. A mirror of lower W/L raises V_SG(M4) and with it the hot corners' budget. With M3 and M4 as four 2 µm fingers 4 µm long (w = 8 µm, ng = 4) and XMPB at 2.05 µm in the netlist, the same command gave at least 45.3 mV within two codes of every pick (M3 at ss_bcs_cold, code 0) and 49.5 mV on M4C at the hot corners. With the same sizes the core drift bench gave 51.5, 52.9 and 122.0 ppm/°C at typical, slow and fast, and `signoff sim signoff/ashref.toml core_ztc --corner slow --samples 40 --schematic` gave a VGN mismatch of 2.58 mV sigma, as with the present mirror. A raw ngspice run of the noise_devices deck with those sizes, and with the copies XMP and XMB of the bias outputs following, gave 63.7 µV rms of output noise. That mirror is not adopted, because the bias outputs and the layout would have to follow it.
+
+## Noise
+
+The output noise of the whole IP at typical, midscale, from 10 Hz to 100 kHz, is 61.31 µV rms on the extracted core, against the stretch limit of 100 µV rms (`signoff sim signoff/ashref.toml noise --corner typical --samples 0`). The extracted core still has the 3.5 µm XMPB. On the schematic with the 3.3 µm diode it is 61.35 µV rms.
+
+You get the share of each device with the noise_devices design bench. It runs the same .noise analysis with one summary over the band, and its post script (benches/noise_post.py) adds the integrated output noise power of every generator into its group:
+
+```
+signoff sim runs/crossings.toml noise_devices --corner typical --samples 0 --schematic
+```
+
+The groups are found by instance name, which the extraction renumbers, so the bench runs on the schematic only. The post script fails when a core group is missing or when the generators don't add up to the total within 0.1%. Flicker is the PSP flicker generator and the 1/f generators of the resistors. Thermal is the channel thermal noise and the thermal noise of every resistance. Shot is the noise of the gate and junction currents.
+
+| Group | µV rms | Share of output power (%) | Flicker (%) | Thermal (%) | Shot (%) |
+|---|---|---|---|---|---|
+| M1 units (XM1_1, XM1_2) | 31.03 | 25.58 | 86.9 | 13.1 | 0.0 |
+| M2 units (XM2_1 to XM2_16) | 6.44 | 1.10 | 63.6 | 36.2 | 0.1 |
+| M3 | 31.94 | 27.11 | 68.6 | 25.2 | 6.2 |
+| M4 | 31.95 | 27.12 | 68.6 | 25.2 | 6.2 |
+| M3C | 0.37 | 0.004 | 88.6 | 7.2 | 4.2 |
+| M4C | 0.37 | 0.004 | 88.6 | 7.2 | 4.2 |
+| R0 segments | 7.06 | 1.32 | 0.7 | 99.3 | 0 |
+| Cascode bias (XMCB_1, XMPB) | 0.05 | < 0.001 | 10.5 | 7.4 | 82.1 |
+| Start-up, enable, dummies | 0.04 | < 0.001 | 1.3 | 67.6 | 31.1 |
+| Trim ladder and taps | 5.27 | 0.74 | 0.7 | 99.3 | 0.0 |
+| Trim decoder | 0.01 | < 0.001 | 0.0 | 100 | 0.0 |
+| Buffer | 25.30 | 17.01 | 79.5 | 15.1 | 5.4 |
+| Bias outputs | 0.29 | 0.002 | 23.9 | 48.1 | 28.0 |
+| Bench loads and drivers | 0.01 | < 0.001 | 0.5 | 99.5 | 0.0 |
+
+The mirror (M3 and M4) gives 54% of the output noise power and M1's two units 26%, both mostly flicker, and the buffer 17%. The cascodes contribute almost nothing, because the mirror device below each one sets its current. The rppd resistors do make noise in .noise: the kit's model lists body thermal, contact thermal and body 1/f generators for each segment, and R0 and the ladder give 7.06 and 5.27 µV rms, nearly all thermal. The stretch row is met with 39 µV rms to spare, so no device needs more area for noise.
+
+Note that ngspice also prints a sum for each of the kit's OSDI devices (onoise_total_DEVICE), and for these models it isn't the sum of the device's generators (1.3 mV rms for M3 alone). The post script therefore adds the generators only.
+
 ## Design failures met
+
+**Mirror short of its headroom at the coldest code.** With XMPB at 3.5 µm, M3 and M4 kept only 29.3 mV at ss_bcs_cold, code 0, which is within two codes of that corner's pick, while M4C kept 44 mV at the hot corners (core_margins bench, same command as above). A 3.3 µm diode takes about 10 mV from M4C at the hot corners and gives the mirror about 4 mV at the cold ones, which brings the lowest figure to 33.6 mV.
 
 **Wide single fingers gave an effective K of 14.7.** The first circuit wrote M1 as one 2 µm finger and M2 as one 16 µm finger per gate position, and this kit's lv NMOS carries more current per µm in the wider finger. Written as the 1 µm units that the layout draws, with 0.2 µm gates, the same core gave 0.616 V and 3.64 µA at typical (`signoff sim signoff/ashref.toml core_ztc --corner typical --samples 0 --schematic`). The narrow strip's higher threshold and lower current per µm moved the zero-TC point down. A 1.1 µm strip with 0.19 µm gates brings VGN back to 0.647 V, and R0 with the midscale ladder falls from 158 µm to 121.7 µm of rppd for 5.0 µA.
 
