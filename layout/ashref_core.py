@@ -27,7 +27,7 @@ STARTUP_RES_LENGTH = 20.0
 # PMOS mirror, cascodes and bias diode (total w, l, fingers)
 MIRROR = (16.0, 4.0, 4)
 CASCODE = (80.0, 0.5, 20)
-BIAS_DIODE = (3.5, 4.0, 1)
+BIAS_DIODE = (3.3, 4.0, 1)
 
 # switches and start-up: name, w, l, drain, gate, source
 SMALL_NMOS = [
