@@ -51,7 +51,7 @@ You print the margins with the core_margins design bench, which puts the core on
 signoff sim runs/crossings.toml core_margins --corner CORNER --samples 0 --schematic --at trimcode=0,16,31
 ```
 
-The bench reads device parameters, so it runs on the schematic only. The trim search picks its code at 27 °C. The codes below are those it picked on the nominal part (Trim ladder and decoder, "Trim bench", for typical, slow and fast, and Crossings and mismatch runs, "Crossings", for the two resistor crossings). With the ladder's 3-sigma VREF spread of 1.7% and steps of about 1%, a sampled part lands within two codes of that pick, so the table gives the pick, two codes either side and both ends. A part reaches the other codes only for the instant that the search reads them.
+The bench reads device parameters, so it runs on the schematic only. The trim search picks its code at 27 °C. The codes below are those it picked on the nominal part (16 at typical, 8 at slow and 21 at fast from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0`, and 2 and 29 at the two resistor crossings from `make crossings`). With the ladder's 3-sigma VREF spread of 1.7% and steps of about 1%, a sampled part lands within two codes of that pick, so the table gives the pick, two codes either side and both ends. A part reaches the other codes only for the instant that the search reads them.
 
 | Corner | Code | Role | VGN (V) | Core current (µA) | M3 (mV) | M4 (mV) | M3C (mV) | M4C (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -61,8 +61,9 @@ The bench reads device parameters, so it runs on the schematic only. The trim se
 | | 18 | | 0.6599 | 5.59 | 64.8 | 64.7 | 179.1 | 158.2 |
 | | 31 | end | 0.7453 | 9.97 | 87.8 | 89.2 | 27.2 | 156.5 |
 | slow (ss, rppd wcs, 1.08 V, −20 °C) | 0 | end | 0.6203 | 1.83 | 28.4 | 28.5 | 218.4 | 253.7 |
-| | 8 | | 0.6552 | 2.76 | 36.4 | 36.7 | 161.6 | 257.8 |
-| | 10 | pick | 0.6638 | 3.02 | 38.4 | 38.9 | 147.3 | 258.5 |
+| | 6 | | 0.6465 | 2.50 | 34.4 | 34.6 | 175.9 | 256.9 |
+| | 8 | pick | 0.6552 | 2.76 | 36.4 | 36.7 | 161.6 | 257.8 |
+| | 10 | | 0.6638 | 3.02 | 38.4 | 38.9 | 147.3 | 258.5 |
 | | 12 | | 0.6724 | 3.31 | 40.5 | 41.0 | 132.9 | 259.1 |
 | | 16 | midscale | 0.6895 | 3.91 | 44.6 | 45.3 | 104.0 | 260.0 |
 | | 31 | end | 0.7701 | 7.65 | 62.0 | 66.8 | −34.0 | 260.2 |
@@ -91,7 +92,7 @@ The diode's width alone cannot give both sides much more. One step in its width 
 
 ## Noise
 
-The output noise of the whole IP at typical, midscale, from 10 Hz to 100 kHz, is 61.31 µV rms on the extracted core, against the stretch limit of 100 µV rms (`signoff sim signoff/ashref.toml noise --corner typical --samples 0`). The extracted core still has the 3.5 µm XMPB. On the schematic with the 3.3 µm diode it is 61.35 µV rms.
+The output noise of the whole IP at typical, midscale, from 10 Hz to 100 kHz, is 61.31 µV rms on the extracted core, against the stretch limit of 100 µV rms (`signoff sim signoff/ashref.toml noise --corner typical --samples 0`). That run was made before the layout drew XMPB at 3.3 µm. On the schematic with the 3.3 µm diode it is 61.35 µV rms.
 
 You get the share of each device with the noise_devices design bench. It runs the same .noise analysis with one summary over the band, and its post script (benches/noise_post.py) adds the integrated output noise power of every generator into its group:
 
@@ -128,7 +129,7 @@ Note that ngspice also prints a sum for each of the kit's OSDI devices (onoise_t
 
 **Wide single fingers gave an effective K of 14.7.** The first circuit wrote M1 as one 2 µm finger and M2 as one 16 µm finger per gate position, and this kit's lv NMOS carries more current per µm in the wider finger. Written as the 1 µm units that the layout draws, with 0.2 µm gates, the same core gave 0.616 V and 3.64 µA at typical (`signoff sim signoff/ashref.toml core_ztc --corner typical --samples 0 --schematic`). The narrow strip's higher threshold and lower current per µm moved the zero-TC point down. A 1.1 µm strip with 0.19 µm gates brings VGN back to 0.647 V, and R0 with the midscale ladder falls from 158 µm to 121.7 µm of rppd for 5.0 µA.
 
-**Cascode bias out of balance.** In raw ngspice sweeps of the core alone, a 3 µm bias diode left M4C 23 mV into triode at fast, and 40/1 µm cascodes with a 4 µm diode left M3 12 mV below saturation at slow, code 0. The 3.5 µm diode with weak-inversion cascodes of 80/0.5 µm keeps every device above saturation at the codes that the trim search uses.
+**Cascode bias out of balance.** In raw ngspice sweeps of the core alone, a 3 µm bias diode left M4C 23 mV into triode at fast, and 40/1 µm cascodes with a 4 µm diode left M3 12 mV below saturation at slow, code 0. A diode of 3.5 µm, then 3.3 µm, with weak-inversion cascodes of 80/0.5 µm keeps every device above saturation at the codes that the trim search uses (next entry and the headroom table).
 
 
 **Zero-TC point too high with 0.13 µm gates.** With N = 13, P = 4, W = 0.9 µm and K = 8, the core reached 0.660 V only at 9.7 µA and −0.31 mV/K, and its zero-TC point sat at 0.83 V with about 34 µA. K = 2 and K = 4 gave 0.82 to 0.83 V, and a 3 µm unit width gave 0.88 V. The stack's V_GS at 5 µA falls 0.48 mV/K and its own zero-TC bias is near V_GS = 1.0 V, so the loop's current rises too little with temperature to cancel the threshold near 0.63 V. Stacks of longer gates move the zero-TC point down (about 0.66 to 0.68 V at 0.18 µm, 0.645 V at 0.2 µm, 0.61 V at 0.22 µm and 0.53 V at 0.3 µm). The core uses 0.2 µm gates, which puts the zero-TC point at 0.647 V and keeps the corners at +6.2% and −6.1%. Switches keep L = 0.13 µm.
