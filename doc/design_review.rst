@@ -109,7 +109,7 @@ Figures in this table come from the schematic, from the runs that the results ta
      - medium
      - A bias diode of the mirror's own length, in moderate inversion, sized for the current it carries.
      - margins of M3, M4, M3C and M4C at slow, fast and the resistor crossings, codes 0, 16 and 31, recorded in the core notes
-     - in progress
+     - done. XMPB is one 3.3 by 4 um finger, the mirror's length, carrying half the branch current at 2.4 times the mirror's current density. Within two codes of every corner's trim pick, M3, M4, M3C and M4C keep at least 33.6 mV (M3 at ss with rppd at bcs, code 0) and M4C 34.2 mV at ff with rppd at wcs (``signoff sim runs/crossings.toml core_margins --corner CORNER --samples 0 --schematic --at trimcode=...``, table in the core notes). Below 30 mV only at codes that the corner never keeps: M4C 23.9 and 28.4 mV at code 0 at the hot corners, M3 28.4 mV at slow code 0, M3C at code 31 at typical, slow and ss with rppd at bcs
    * - 16
      - Steps at fast are 7.3 to 8.1 mV (up to 1.25% of nominal), so a part mid-step above code 25 is left 0.60 to 0.62% off, and the trim row sees one part. The search printed an unsettled dwell and went on.
      - high
@@ -125,9 +125,9 @@ Figures in this table come from the schematic, from the runs that the results ta
    * - 18
      - .noise with each device's share: M3 and M4 give 69 uV each, 86% of the noise power. M1's stack gives 28 uV, the buffer pair and loads 12 to 13 uV each and R0 5.8 uV.
      - medium (stretch row)
-     - M3, M4 and their copy XMP at 40/2 um in 10 um fingers gave 69 uV with VREF moved by 0.1 mV and M3 still 47 mV above saturation at slow.
+     - More gate area on M3, M4 and their copies: four fingers of 4 by 4 um (64 um2 each, against 20 um2 before), whose W/L of 4 also keeps the cascode headroom of finding 15.
      - noise row; the noise breakdown kept in the core notes
-     - in progress
+     - done. M3 and M4 are 64 um2 each in four 4 by 4 um fingers. The output noise is 61.3 uV rms at typical (``signoff sim signoff/ashref.toml noise --corner typical --samples 0``, extracted core), so the stretch row is met. M3 and M4 give 27.1% of the noise power each, M1's units 25.6%, the buffer 17.0% and the rppd resistors about 2% (``signoff sim runs/crossings.toml noise_devices --corner typical --samples 0 --schematic``, breakdown in the core notes)
    * - 19
      - The stability bench read the phase margin at the first downward unity crossing only, so a later crossing with less margin would pass unseen (none has been found). Separately, measure/trim.py kept three readers (read_start, read_points, by_code) that only their own tests called.
      - low
