@@ -148,6 +148,19 @@ def spread(runs, name):
     return ", ".join(text)
 
 
+def netlist_source(signoff):
+    """Which netlist of the core a case simulated, from signoff's closing line."""
+    for line in signoff:
+        if not line.startswith("Not a sign-off."):
+            continue
+        if "Schematic of" in line:
+            return "schematic" if "ashref_core" in line else "extracted core"
+        if "xtracted" in line or "Configured netlists" in line:
+            return "extracted core"
+        return line
+    return "unknown"
+
+
 def table():
     """Tables of every results file, written between the markers of the crossings notes."""
     rows = {"crossings": [], "mismatch": []}
@@ -156,10 +169,7 @@ def table():
         state, note = verdict(fields, signoff)
         names = sorted({key for _, printed in runs for key in printed})
         shown = "<br>".join(f"{key}: {spread(runs, key)}" for key in names) or "none"
-        source = "unknown"
-        for line in signoff:
-            if line.startswith("Not a sign-off."):
-                source = "extracted" if "xtracted" in line else "schematic" if "Schematic of" in line else line
+        source = netlist_source(signoff)
         rows.setdefault(fields["set"], []).append(
             f"| {fields['case']} | {len(runs)} | {shown} | {state}: {note} | {source} | {fields['seconds']} | "
             f"`{fields['command']}` |")
