@@ -47,16 +47,30 @@ The specification holds drift and line regulation on the extracted core, which i
 You need the tools below on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ```
-make sim     # build, then VREF, its drift and the supply current at typical
-make test    # build, unit tests, then signoff run on every configuration in signoff/
+make sim         # build, then VREF, its drift and the supply current at typical
+make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make sim` synthesises the trim decoder and runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. The whole of `.ci/run` took about 4 minutes on 8 cores (245 s for `make test`).
+`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. CI_TIME_PLACEHOLDER
+
+These targets are not part of CI:
+
+| Target | What it does |
+|---|---|
+| `make layout`, `make picture` | redraw the core, and write doc/ashref_core.png |
+| `make kit-rules` | the kit's latch-up rule LU.b and the wide-metal spacing rules, measured on the drawn core by scripts/kit_rules.py (also part of `make test`) |
+| `make core-curves JOBS=N` | VGN of the drawn core against the ladder length at every corner and crossing, into benches/core_curves.txt, which the ladder generator reads |
+| `make generated` | checks that spice/ashref_trim.spice is what scripts/gen_trim.py writes from that file (also part of `make test`) |
+| `make crossings JOBS=N` | each block's shortest bench at the five crossings of process, passives, supply and temperature (runs/crossings.toml) |
+| `make mismatch JOBS=N` | 300 mismatch samples of VREF at slow, M1's threshold raised by 10 mV, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 |
+
+The crossings and mismatch targets write runs/results/CASE.txt and the tables of doc/notes/crossings.md. They take about 10 minutes and about an hour on 7 cores.
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off command (required). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. |
+| signoff | the project's sign-off command (required). Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, through signoff |
+| KLayout 0.30 with its Python module | the core's layout script, its picture and the kit-rule script |
 | Yosys with read_slang | synthesis of the trim decoder to the kit's standard cells |
 | Python 3.11 and pytest | measurement scripts and their tests |
 | GNU make | the targets above |
@@ -66,10 +80,12 @@ make test    # build, unit tests, then signoff run on every configuration in sig
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block, and the top cell ashref.spice |
+| layout/ | the core's layout script |
 | rtl/ | the trim decoder in SystemVerilog |
-| scripts/ | decoder synthesis and its pin-order check, and the generator of the trim ladder (spice/ashref_trim.spice is its output) |
-| benches/ | ngspice decks, their post-scripts, the nominal values (nominal.param) and the shared loads (fixtures.inc) |
+| scripts/ | decoder synthesis and its pin-order check, the trim ladder's generator and its curves, the kit-rule script and the crossing cases |
+| benches/ | ngspice decks, their post-scripts, the nominal values (nominal.param), the core's curves for the ladder (core_curves.txt) and the shared loads (fixtures.inc) |
 | measure/ | the measurement code that turns waveforms and sweeps into figures |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review and the design notes of each block |
+| tests/ | tests of the measurement code and the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the configurations, the locked limits and the pending list |
+| runs/ | the configuration of the crossings and mismatch runs, and their results |
+| doc/ | the design review, the design notes of each block and the picture of the core's layout |
