@@ -37,7 +37,7 @@ Figures in this table come from the schematic, from the runs that the results ta
      - high
      - PMOS mirror in moderate inversion with a cascode bias about 50 mV above saturation.
      - row line_regulation at every corner; line bench at the crossing (outside CI)
-     - done at the three corners (line 1.15 to 1.30 mV). M3C is 144 mV above saturation at slow and 85 mV at ss with rppd at bcs. The line bench at the crossing is not run yet
+     - done at the three corners (line 1.15 to 1.30 mV). M3C is 144 mV above saturation at slow and 85 mV at ss with rppd at bcs. At the crossing the line bench gives 1.87 mV (``make runs/results/line-ss_bcs_cold.txt``, extracted core), and the mirror's headroom is in finding 15
    * - 4
      - A 2 uA weak-inversion tail with 3 pF of Miller capacitance puts the unity-gain frequency above the output pole at 20 pF, for about 35 degrees of margin.
      - high
@@ -67,7 +67,7 @@ Figures in this table come from the schematic, from the runs that the results ta
      - medium
      - Label those nets in the layout with their schematic names (rtop, RB, sua, sub).
      - startup bench on the extracted core
-     - not built yet (no layout)
+     - done. rtop, RB, sua and sub are labelled on metal in the top cell of the drawn core, and the startup bench reads its kick on the extracted core at every corner of CI and at the crossings (``make crossings``)
    * - 9
      - The ladder's span is taken from the resistor crossings, but a code scales the corner's own overdrive. At ff with rppd at wcs the overdrive is 0.128 V and the end code adds only 71 mV of the 83 mV needed.
      - high

@@ -17,30 +17,30 @@ It then reads every corner's curve at the drawn lengths and exits with an error 
 
 | Corner | Code 0 (V) | Midscale (V) | Code 31 (V) | Largest step (% of 0.6466 V) |
 |---|---|---|---|---|
-| typical | 0.5644 | 0.6466 | 0.7452 | 1.02 |
-| slow | 0.6089 | 0.6858 | 0.7763 | 0.95 |
-| fast | 0.5198 | 0.6081 | 0.7166 | 1.13 |
-| ss_bcs_cold | 0.6357 | 0.7242 | 0.8244 | 1.10 |
-| ff_low_hot | 0.5194 | 0.6073 | 0.7143 | 1.11 |
-| ff_wcs_hot | 0.4932 | 0.5697 | 0.6613 | 0.95 |
-| sf_cold | 0.5929 | 0.6750 | 0.7724 | 1.02 |
-| fs_cold | 0.5345 | 0.6161 | 0.7138 | 1.01 |
+| typical | 0.5638 | 0.6466 | 0.7452 | 1.02 |
+| slow | 0.6083 | 0.6858 | 0.7763 | 0.95 |
+| fast | 0.5191 | 0.6081 | 0.7166 | 1.13 |
+| ss_bcs_cold | 0.6350 | 0.7242 | 0.8244 | 1.10 |
+| ff_low_hot | 0.5187 | 0.6073 | 0.7143 | 1.11 |
+| ff_wcs_hot | 0.4926 | 0.5697 | 0.6613 | 0.95 |
+| sf_cold | 0.5922 | 0.6750 | 0.7724 | 1.02 |
+| fs_cold | 0.5339 | 0.6161 | 0.7138 | 1.01 |
 
-These are the generator's reading of the curves at the drawn lengths (extracted core, 27 °C, the curves file made by `make core-curves JOBS=7`). The mismatch sigma in the file is 0.562% until the 300-sample run replaces it.
+These are the generator's reading of the curves at the drawn lengths (extracted core, 27 °C, the curves file made by `make core-curves JOBS=7`). The mismatch sigma in the file is 0.598%, from the 300-sample run at slow (crossings notes), so three sigma is 1.79% of nominal.
 
 | Segment | Ω | l (µm) | Segment | Ω | l (µm) | Segment | Ω | l (µm) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1966 | 7.380 | 11 | 1044 | 3.790 | 22 | 742 | 2.620 |
-| 1 | 1824 | 6.830 | 12 | 990 | 3.580 | 23 | 710 | 2.490 |
-| 2 | 1748 | 6.530 | 13 | 956 | 3.450 | 24 | 673 | 2.350 |
-| 3 | 1635 | 6.090 | 14 | 903 | 3.240 | 25 | 641 | 2.220 |
-| 4 | 1524 | 5.660 | 15 | 855 | 3.060 | 26 | 609 | 2.100 |
-| 5 | 1459 | 5.410 | 16 | 1056 | 3.840 | 27 | 581 | 1.990 |
-| 6 | 1380 | 5.100 | 17 | 987 | 3.570 | 28 | 552 | 1.880 |
-| 7 | 1293 | 4.760 | 18 | 925 | 3.330 | 29 | 530 | 1.790 |
-| 8 | 1214 | 4.450 | 19 | 875 | 3.130 | 30 | 504 | 1.690 |
-| 9 | 1170 | 4.280 | 20 | 835 | 2.980 |  |  |  |
-| 10 | 1108 | 4.040 | 21 | 786 | 2.790 |  |  |  |
+| 0 | 2001 | 7.520 | 11 | 1055 | 3.830 | 22 | 742 | 2.620 |
+| 1 | 1854 | 6.940 | 12 | 999 | 3.620 | 23 | 710 | 2.490 |
+| 2 | 1769 | 6.610 | 13 | 964 | 3.480 | 24 | 673 | 2.350 |
+| 3 | 1659 | 6.190 | 14 | 911 | 3.270 | 25 | 641 | 2.220 |
+| 4 | 1546 | 5.750 | 15 | 862 | 3.080 | 26 | 609 | 2.100 |
+| 5 | 1475 | 5.470 | 16 | 1056 | 3.840 | 27 | 581 | 1.990 |
+| 6 | 1398 | 5.170 | 17 | 987 | 3.570 | 28 | 552 | 1.880 |
+| 7 | 1309 | 4.820 | 18 | 925 | 3.330 | 29 | 530 | 1.790 |
+| 8 | 1228 | 4.510 | 19 | 875 | 3.130 | 30 | 504 | 1.690 |
+| 9 | 1181 | 4.320 | 20 | 835 | 2.980 |  |  |  |
+| 10 | 1120 | 4.090 | 21 | 786 | 2.790 |  |  |  |
 
 Segment k lies between nodes k + 1 and k, and segment 30 hangs from RB. The lengths include the kit's contact heads (35 Ω·µm per end) and are on a 10 nm grid. None is shorter than the 0.5 µm of rule Rppd.e. The step below midscale is smaller than the step above, because the highest corner needs less span below nominal than the lowest needs above it.
 
