@@ -37,7 +37,7 @@ Figures in this table come from the schematic, from the runs that the results ta
      - high
      - PMOS mirror in moderate inversion with a cascode bias about 50 mV above saturation.
      - row line_regulation at every corner; line bench at the crossing (outside CI)
-     - done at the three corners (line 1.15 to 1.30 mV). M3C is 144 mV above saturation at slow and 85 mV at ss with rppd at bcs. At the crossing the line bench gives 1.87 mV (``make runs/results/line-ss_bcs_cold.txt``, extracted core), and the mirror's headroom is in finding 15
+     - done. The row line_regulation is met at the three corners in CI, and the line bench gives 1.29 to 1.87 mV at the five crossings (``make crossings``, extracted core). The mirror's headroom at the corners and crossings is in finding 15
    * - 4
      - A 2 uA weak-inversion tail with 3 pF of Miller capacitance puts the unity-gain frequency above the output pole at 20 pF, for about 35 degrees of margin.
      - high
