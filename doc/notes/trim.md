@@ -83,7 +83,7 @@ No tie cell is needed. A raw transistor-level run of the netlist alone at typica
 
 ## Trim bench
 
-The trim bench (benches/trim_search.py) runs four transients of the whole top cell. In each, EN rises at 1 µs with TRIM at midscale, the part settles until 20 µs, and TRIM then steps through one run of codes (17 to 24, 25 to 31, 15 to 8, 7 to 0). The first code of a run dwells 3 µs, codes 0 to 6 dwell 2 µs because the starved core settles slowest there, and the others 1 µs. VREF is read 10 ns before each change, and the search in measure/trim.py picks the code closest to vref_nom. Over the last 30% of every dwell the bench also measures how far VREF moves. It fails, with no figure, if any dwell moves by more than a tenth of the smallest step, because such a code was read before it settled. You run it with `signoff sim signoff/ashref.toml trim --corner typical --samples 0`.
+The trim bench (benches/trim_search.py) runs four transients of the whole top cell. In each, EN rises at 1 µs with TRIM at midscale, the part settles until 20 µs, and TRIM then steps through one run of codes (17 to 24, 25 to 31, 15 to 8, 7 to 0). The first code of a run dwells 3 µs, the codes below midscale (runs 15 to 8 and 7 to 0) dwell 2 µs because the starved core settles slowest there, and the others 1 µs. VREF is read 10 ns before each change, and the search in measure/trim.py picks the code closest to vref_nom. Over the last 30% of every dwell the bench also measures how far VREF moves. It fails, with no figure, if any dwell moves by more than a tenth of the smallest step, because such a code was read before it settled. You run it with `signoff sim signoff/ashref.toml trim --corner typical --samples 0`.
 
 | Corner | Chosen code | error_pct | Steps (mV) | Largest movement (mV) | Limit (mV) | Run time |
 |---|---|---|---|---|---|---|
@@ -95,6 +95,8 @@ The trim bench (benches/trim_search.py) runs four transients of the whole top ce
 The typical, slow and fast rows come from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0`, and ss_bcs_cold from the crossings trial (crossings notes). All are schematic figures. With 1 µs on every code, code 0 had moved 0.40 mV at typical, which is why the low codes now dwell 2 µs. Run time is wall-clock time with other simulations sharing the machine, and it exceeds the 30 s asked of one run.
 
 ## Design failures met
+
+**Lag down a run of short dwells.** The ladder regraded for 0.598% of mismatch sigma has steps of 4.6 to 6.2 mV at slow, so the settle limit fell to about 0.47 mV. With 1 µs on each of the codes 15 to 8, the lag grew code by code (0.30 mV at code 14 to 0.56 mV at code 8 in sample 1) and in the first 40-sample searches (`make mismatch`, extracted core, stopped after 16 samples of each) the check failed at code 8 on all 16 samples at slow (0.48 to 0.61 mV) and on 7 of 16 at ff with rppd at wcs (0.47 to 0.54 mV). The nominal part at slow, which CI also runs, failed as well. That run now dwells 2 µs per code, as the run 7 to 0 already did.
 
 **Ladder set by the wording of a note.** The generator used to take R0, the midscale length and a fitted overdrive law from the tables of the core notes by pattern matching, and typed-in crossing figures for the span. A reworded note could have changed the ladder. It now reads only the curves file, which a make target writes from runs.
 
