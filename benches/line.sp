@@ -8,8 +8,10 @@ ASHREF line regulation
 Vsupply SUPPLY 0 {vdd}
 Xbench SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
 
-* start from the live state at the top of the range, the post-script rejects a sweep that leaves it
-.nodeset v(xbench.xdut.xip.vgn)={vref_nom} v(xbench.xdut.xip.vgp)={vdd - 0.55}
+* start from the live state at the top of the range (PMOS gates 0.55 V below the 1.32 V where
+* the sweep starts), the post-script rejects a sweep that leaves it. A nodeset on VGN as well
+* kept the operating point from converging at fs, 1.08 V, -20 C.
+.nodeset v(xbench.xdut.xip.vgp)=0.77
 
 .control
 set num_threads=1

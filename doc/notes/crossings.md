@@ -48,6 +48,8 @@ The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itsel
 
 **Transients stopped on a few mismatch samples.** The first 300-sample vref run at slow on the extracted core lost 5 samples (8, 86, 94, 117 and 256) to "Timestep too small" about 0.57 µs after EN rose, so the mismatch row was not measured. Each of the five ran to the end with either a 20 ns maximum step or a charge tolerance of 1e-16 C (the default is 1e-14 C), with the same VREF to the last printed digit (0.687467 V for sample 8). The extracted core has many small inner nodes in its unit stacks, and the charge tolerance is now 1e-16 C in the [spice] options of both configurations, which was the faster of the two fixes.
 
+**The line bench lost its operating point at fs_cold.** After the ladder was regraded, the line case at fs_cold stopped at the operating point of its first point (1.32 V): gmin and source stepping failed, then the transient operating point, and no figure came out. The bench set nodesets on VGN (the nominal VREF) and on the PMOS gates (0.55 V below the corner's supply, 1.08 V there, although the sweep starts at 1.32 V). The same deck converged with no nodeset or with the PMOS one alone at 0.77 V, and failed with the VGN one alone. The bench now sets only the PMOS gates, at 0.77 V, and its sweep is live at all eight corners and crossings (1.29 to 1.86 mV, one `signoff sim runs/crossings.toml line --corner CORNER --samples 0` each, extracted core).
+
 **Start-up at the crossings had no judged settling time.** The CI startup row carries samples, so `--samples 0` leaves it out and only the kick was judged. The row startup_crossings judges settle_us at the crossings without samples.
 
 ## Trial on the first circuit
