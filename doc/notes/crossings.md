@@ -36,7 +36,7 @@ You run the crossings with `make crossings` and the mismatch sets with `make mis
 
 Each case writes runs/results/CASE.txt with its command, exit status, run time, the lines that signoff printed and the figures of every run and sample (a trim run adds its chosen code). `make crossings-table` (also run at the end of both targets) reads every results file and rewrites the tables below. A case passes only if signoff printed "met" for each of its rows. signoff also judges the other rows that use the same bench at the forced corner (bias_typical at slow, for one) and then exits 1. Those rows are named in the verdict and do not decide the case. The threshold case has no row and is recorded.
 
-The startup bench ramps a second part at the deck parameter trimcode (10, the code that the trim search picks at slow, unless `--at trimcode=N` is given). The midscale part must end with VREF in 0.55 to 0.75 V, and the second part above 0.3 V, both with R0 carrying more than a quarter of its typical drop.
+The startup bench ramps a second part at the deck parameter trimcode (8, the code that the trim search picks at slow on the final ladder, unless `--at trimcode=N` is given). The midscale part must end with VREF in 0.55 to 0.75 V, and the second part above 0.3 V, both with R0 carrying more than a quarter of its typical drop.
 
 ## Threshold shift on M1
 
@@ -80,39 +80,42 @@ These figures are from the first circuit and say nothing about the final one. Yo
 
 | Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
 |---|---|---|---|---|---|---|
-| line-ff_low_hot | 1 | dv_mv: 1.814 | pass: 1.814 mV (at most 8) at ff_low_hot | extracted core | 17 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
-| line-ff_wcs_hot | 1 | dv_mv: 1.293 | pass: 1.293 mV (at most 8) at ff_wcs_hot | extracted core | 7 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
-| line-fs_cold | 1 | dv_mv: 1.313 | pass: 1.313 mV (at most 8) at fs_cold | extracted core | 12 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
-| line-sf_cold | 1 | dv_mv: 1.365 | pass: 1.365 mV (at most 8) at sf_cold | extracted core | 9 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
-| line-ss_bcs_cold | 1 | dv_mv: 1.866 | pass: 1.866 mV (at most 8) at ss_bcs_cold | extracted core | 9 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
-| stability-ff_low_hot | 2 | pm_deg: 84.11 to 94.97 | pass: 84.11 deg (at least 55) at ff_low_hot cload=20p; 2 values from 84.11 to 94.97 | extracted core | 23 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
-| stability-ff_wcs_hot | 2 | pm_deg: 85.04 to 95.62 | pass: 85.04 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 85.04 to 95.62 | extracted core | 23 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
-| stability-fs_cold | 2 | pm_deg: 85.42 to 96.02 | pass: 85.42 deg (at least 55) at fs_cold cload=20p; 2 values from 85.42 to 96.02 | extracted core | 30 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
-| stability-sf_cold | 2 | pm_deg: 85.49 to 95.95 | pass: 85.49 deg (at least 55) at sf_cold cload=20p; 2 values from 85.49 to 95.95 | extracted core | 30 | `signoff sim runs/crossings.toml stability --corner sf_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-sf_cold` |
-| stability-ss_bcs_cold | 2 | pm_deg: 84.88 to 95.59 | pass: 84.88 deg (at least 55) at ss_bcs_cold cload=20p; 2 values from 84.88 to 95.59 | extracted core | 25 | `signoff sim runs/crossings.toml stability --corner ss_bcs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ss_bcs_cold` |
-| startup-ff_low_hot | 1 | kick_pct: 6.797e-05<br>settle_us: 10.19 | pass: 10.19 us (at most 20) at ff_low_hot; 6.797e-05 % (at most 1) at ff_low_hot | extracted core | 24 | `signoff sim runs/crossings.toml startup --corner ff_low_hot --samples 0 -j 1 --out build/crossings/startup-ff_low_hot` |
-| startup-ff_wcs_hot | 1 | kick_pct: 0.0001369<br>settle_us: 10.43 | pass: 10.43 us (at most 20) at ff_wcs_hot; 0.0001369 % (at most 1) at ff_wcs_hot | extracted core | 25 | `signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/startup-ff_wcs_hot` |
-| startup-fs_cold | 1 | kick_pct: 7.402e-05<br>settle_us: 10.41 | pass: 10.41 us (at most 20) at fs_cold; 7.402e-05 % (at most 1) at fs_cold | extracted core | 31 | `signoff sim runs/crossings.toml startup --corner fs_cold --samples 0 -j 1 --out build/crossings/startup-fs_cold` |
-| startup-sf_cold | 1 | kick_pct: 6.979e-05<br>settle_us: 10.4 | pass: 10.4 us (at most 20) at sf_cold; 6.979e-05 % (at most 1) at sf_cold | extracted core | 32 | `signoff sim runs/crossings.toml startup --corner sf_cold --samples 0 -j 1 --out build/crossings/startup-sf_cold` |
-| startup-ss_bcs_cold | 1 | kick_pct: 5.986e-05<br>settle_us: 11.78 | pass: 11.78 us (at most 20) at ss_bcs_cold; 5.986e-05 % (at most 1) at ss_bcs_cold | extracted core | 28 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
-| trim-ff_low_hot | 1 | code: 22<br>error_pct: 0.2748 | pass: 0.2748 % (at most 0.6) at ff_low_hot temp=27 | extracted core | 113 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
-| trim-ff_wcs_hot | 1 | code: 29<br>error_pct: 0.4619 | pass: 0.4619 % (at most 0.6) at ff_wcs_hot temp=27 | extracted core | 117 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
-| trim-fs_cold | 1 | code: 21<br>error_pct: 0.2125 | pass: 0.2125 % (at most 0.6) at fs_cold temp=27 | extracted core | 105 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
-| trim-sf_cold | 1 | code: 11<br>error_pct: 0.2886 | pass: 0.2886 % (at most 0.6) at sf_cold temp=27 | extracted core | 109 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
-| trim-ss_bcs_cold | 1 | code: 2<br>error_pct: 0.2725 | pass: 0.2725 % (at most 0.6) at ss_bcs_cold temp=27 | extracted core | 108 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
-| vref-ff_low_hot | 1 | dev_pct: -5.189<br>ibias_err_pct: 34.42<br>idd_ua: 109.1<br>vref: 0.6134 | pass: 0.6134259 V (at least 0.55, at most 0.75) at ff_low_hot; outside this case: bias_typical, supply_current not met | extracted core | 14 | `signoff sim runs/crossings.toml vref --corner ff_low_hot --samples 0 -j 1 --out build/crossings/vref-ff_low_hot` |
-| vref-ff_wcs_hot | 1 | dev_pct: -11.75<br>ibias_err_pct: 3.525<br>idd_ua: 82.88<br>vref: 0.571 | pass: 0.5709999 V (at least 0.55, at most 0.75) at ff_wcs_hot | extracted core | 17 | `signoff sim runs/crossings.toml vref --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/vref-ff_wcs_hot` |
-| vref-fs_cold | 1 | dev_pct: -4.329<br>ibias_err_pct: 9.019<br>idd_ua: 75.11<br>vref: 0.619 | pass: 0.6189896 V (at least 0.55, at most 0.75) at fs_cold | extracted core | 19 | `signoff sim runs/crossings.toml vref --corner fs_cold --samples 0 -j 1 --out build/crossings/vref-fs_cold` |
-| vref-sf_cold | 1 | dev_pct: 4.599<br>ibias_err_pct: 8.926<br>idd_ua: 75.49<br>vref: 0.6768 | pass: 0.6767524 V (at least 0.55, at most 0.75) at sf_cold | extracted core | 23 | `signoff sim runs/crossings.toml vref --corner sf_cold --samples 0 -j 1 --out build/crossings/vref-sf_cold` |
-| vref-ss_bcs_cold | 1 | dev_pct: 11.56<br>ibias_err_pct: 4.053<br>idd_ua: 87.02<br>vref: 0.7218 | pass: 0.7218051 V (at least 0.55, at most 0.75) at ss_bcs_cold | extracted core | 17 | `signoff sim runs/crossings.toml vref --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/vref-ss_bcs_cold` |
+| line-ff_low_hot | 1 | dv_mv: 1.811 | pass: 1.811 mV (at most 8) at ff_low_hot | extracted core | 17 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
+| line-ff_wcs_hot | 1 | dv_mv: 1.291 | pass: 1.291 mV (at most 8) at ff_wcs_hot | extracted core | 10 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
+| line-fs_cold | 1 | dv_mv: 1.309 | pass: 1.309 mV (at most 8) at fs_cold | extracted core | 10 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
+| line-sf_cold | 1 | dv_mv: 1.361 | pass: 1.361 mV (at most 8) at sf_cold | extracted core | 10 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
+| line-ss_bcs_cold | 1 | dv_mv: 1.861 | pass: 1.861 mV (at most 8) at ss_bcs_cold | extracted core | 10 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
+| stability-ff_low_hot | 2 | pm_deg: 84.12 to 94.97 | pass: 84.12 deg (at least 55) at ff_low_hot cload=20p; 2 values from 84.12 to 94.97 | extracted core | 26 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
+| stability-ff_wcs_hot | 2 | pm_deg: 85.04 to 95.62 | pass: 85.04 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 85.04 to 95.62 | extracted core | 29 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
+| stability-fs_cold | 2 | pm_deg: 85.42 to 96.02 | pass: 85.42 deg (at least 55) at fs_cold cload=20p; 2 values from 85.42 to 96.02 | extracted core | 32 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
+| stability-sf_cold | 2 | pm_deg: 85.49 to 95.95 | pass: 85.49 deg (at least 55) at sf_cold cload=20p; 2 values from 85.49 to 95.95 | extracted core | 34 | `signoff sim runs/crossings.toml stability --corner sf_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-sf_cold` |
+| stability-ss_bcs_cold | 2 | pm_deg: 84.88 to 95.59 | pass: 84.88 deg (at least 55) at ss_bcs_cold cload=20p; 2 values from 84.88 to 95.59 | extracted core | 28 | `signoff sim runs/crossings.toml stability --corner ss_bcs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ss_bcs_cold` |
+| startup-ff_low_hot | 1 | kick_pct: 6.817e-05<br>settle_us: 10.19 | pass: 10.19 us (at most 20) at ff_low_hot; 6.817e-05 % (at most 1) at ff_low_hot | extracted core | 21 | `signoff sim runs/crossings.toml startup --corner ff_low_hot --samples 0 -j 1 --out build/crossings/startup-ff_low_hot` |
+| startup-ff_wcs_hot | 1 | kick_pct: 0.0001373<br>settle_us: 10.44 | pass: 10.44 us (at most 20) at ff_wcs_hot; 0.0001373 % (at most 1) at ff_wcs_hot | extracted core | 25 | `signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/startup-ff_wcs_hot` |
+| startup-fs_cold | 1 | kick_pct: 7.424e-05<br>settle_us: 10.41 | pass: 10.41 us (at most 20) at fs_cold; 7.424e-05 % (at most 1) at fs_cold | extracted core | 33 | `signoff sim runs/crossings.toml startup --corner fs_cold --samples 0 -j 1 --out build/crossings/startup-fs_cold` |
+| startup-sf_cold | 1 | kick_pct: 7e-05<br>settle_us: 10.39 | pass: 10.39 us (at most 20) at sf_cold; 7e-05 % (at most 1) at sf_cold | extracted core | 33 | `signoff sim runs/crossings.toml startup --corner sf_cold --samples 0 -j 1 --out build/crossings/startup-sf_cold` |
+| startup-ss_bcs_cold | 1 | kick_pct: 6.004e-05<br>settle_us: 11.75 | pass: 11.75 us (at most 20) at ss_bcs_cold; 6.004e-05 % (at most 1) at ss_bcs_cold | extracted core | 38 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
+| trim-ff_low_hot | 1 | code: 22<br>error_pct: 0.275 | pass: 0.275 % (at most 0.6) at ff_low_hot temp=27 | extracted core | 177 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
+| trim-ff_wcs_hot | 1 | code: 29<br>error_pct: 0.4615 | pass: 0.4615 % (at most 0.6) at ff_wcs_hot temp=27 | extracted core | 195 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
+| trim-fs_cold | 1 | code: 21<br>error_pct: 0.2124 | pass: 0.2124 % (at most 0.6) at fs_cold temp=27 | extracted core | 198 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
+| trim-sf_cold | 1 | code: 11<br>error_pct: 0.2569 | pass: 0.2569 % (at most 0.6) at sf_cold temp=27 | extracted core | 192 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
+| trim-ss_bcs_cold | 1 | code: 2<br>error_pct: 0.3656 | pass: 0.3656 % (at most 0.6) at ss_bcs_cold temp=27 | extracted core | 188 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
+| vref-ff_low_hot | 1 | dev_pct: -5.189<br>ibias_err_pct: 34.42<br>idd_ua: 109.1<br>vref: 0.6134 | pass: 0.6134267 V (at least 0.55, at most 0.75) at ff_low_hot; outside this case: bias_typical, supply_current not met | extracted core | 17 | `signoff sim runs/crossings.toml vref --corner ff_low_hot --samples 0 -j 1 --out build/crossings/vref-ff_low_hot` |
+| vref-ff_wcs_hot | 1 | dev_pct: -11.75<br>ibias_err_pct: 3.523<br>idd_ua: 82.88<br>vref: 0.571 | pass: 0.5709975 V (at least 0.55, at most 0.75) at ff_wcs_hot | extracted core | 16 | `signoff sim runs/crossings.toml vref --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/vref-ff_wcs_hot` |
+| vref-fs_cold | 1 | dev_pct: -4.329<br>ibias_err_pct: 9.019<br>idd_ua: 75.11<br>vref: 0.619 | pass: 0.6189913 V (at least 0.55, at most 0.75) at fs_cold | extracted core | 22 | `signoff sim runs/crossings.toml vref --corner fs_cold --samples 0 -j 1 --out build/crossings/vref-fs_cold` |
+| vref-sf_cold | 1 | dev_pct: 4.599<br>ibias_err_pct: 8.925<br>idd_ua: 75.49<br>vref: 0.6768 | pass: 0.6767545 V (at least 0.55, at most 0.75) at sf_cold | extracted core | 22 | `signoff sim runs/crossings.toml vref --corner sf_cold --samples 0 -j 1 --out build/crossings/vref-sf_cold` |
+| vref-ss_bcs_cold | 1 | dev_pct: 11.56<br>ibias_err_pct: 4.056<br>idd_ua: 87.02<br>vref: 0.7218 | pass: 0.7218101 V (at least 0.55, at most 0.75) at ss_bcs_cold | extracted core | 20 | `signoff sim runs/crossings.toml vref --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/vref-ss_bcs_cold` |
 
 ### Mismatch
 
 | Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
 |---|---|---|---|---|---|---|
-| mismatch-startup-slow | 6 | kick_pct: 5.228e-05 to 0.0001457, 4 samples 5.121e-05 (slow_trimcode_31.0_sample_2) to 0.0001482 (slow_trimcode_0.0_sample_1)<br>settle_us: 11.32 to 11.88, 4 samples 11.17 (slow_trimcode_31.0_sample_1) to 11.72 (slow_trimcode_0.0_sample_1) | pass: 11.72 us (at most 20) at slow trimcode=0.0 sample 1; 4 values from 11.17 to 11.72; 0.0001457 % (at most 1) at slow trimcode=0.0; 2 values from 5.228e-05 to 0.0001457 | schematic | 141 | `signoff sim runs/crossings.toml startup --corner slow --samples 2 --at trimcode=0,31 -j 1 --out build/crossings/mismatch-startup-slow` |
-| mismatch-trim-slow | 3 | code: 10, 2 samples 9 (slow_temp_27_sample_2) to 10 (slow_temp_27_sample_1)<br>error_pct: 0.2143, 2 samples 0.023 (slow_temp_27_sample_1) to 0.2329 (slow_temp_27_sample_2) | pass: 0.2329 % (at most 0.6) at slow temp=27 sample 2; 2 values from 0.023 to 0.2329 | schematic | 223 | `signoff sim runs/crossings.toml trim --corner slow --samples 2 -j 1 --out build/crossings/mismatch-trim-slow` |
-| mismatch-vref-slow | 301 | dev_pct: 6.507, 300 samples -100 (slow_sample_256) to 8.024 (slow_sample_289)<br>ibias_err_pct: 21.87, 300 samples 18.26 (slow_sample_217) to 100 (slow_sample_86)<br>idd_ua: 65.41, 300 samples 0.3479 (slow_sample_8) to 69.68 (slow_sample_291)<br>vref: 0.6891, 300 samples 2.576e-05 (slow_sample_256) to 0.6989 (slow_sample_289) | fail: 5 of 300 runs gave no value: at slow sample 8, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.56652e-06, timestep = 1.25e-19: trouble with node "xbench.vdd", tran simulation(s) aborted and 1 more; see build/crossings/mismatch-vref-slow/spec/vref/slow_sample_8/run.log | extracted core | 983 | `signoff sim runs/crossings.toml vref --corner slow --samples 300 -j 5 --out build/crossings/mismatch-vref-slow` |
-| threshold-slow | 1 | dvref_mv: 17.16<br>gain: 1.716<br>vref_base: 0.6901<br>vref_shifted: 0.7073 | recorded: no row judges this case | schematic | 18 | `signoff sim runs/crossings.toml threshold --corner slow --samples 0 --at m1_dvt=0.01 -j 1 --out build/crossings/threshold-slow` |
+| mismatch-startup-slow | 82 | kick_pct: 5.61e-05 to 0.0001211, 80 samples 5.505e-05 (slow_trimcode_31.0_sample_23) to 0.0001268 (slow_trimcode_0.0_sample_28)<br>settle_us: 11.67 to 12.28, 80 samples 11.16 (slow_trimcode_31.0_sample_24) to 13.69 (slow_trimcode_0.0_sample_17) | pass: 13.69 us (at most 20) at slow trimcode=0.0 sample 17; 80 values from 11.16 to 13.69; 0.0001211 % (at most 1) at slow trimcode=0.0; 2 values from 5.61e-05 to 0.0001211 | extracted core | 694 | `signoff sim runs/crossings.toml startup --corner slow --samples 40 --at trimcode=0,31 -j 6 --out build/crossings/mismatch-startup-slow` |
+| mismatch-trim-fast | 41 | code: 21, 40 samples 21 (fast_temp_27_sample_11) to 23 (fast_temp_27_sample_1)<br>error_pct: 0.5381, 40 samples 0.0052 (fast_temp_27_sample_28) to 0.4768 (fast_temp_27_sample_24) | pass: 0.4768 % (at most 0.6) at fast temp=27 sample 24; 40 values from 0.0052 to 0.4768 | extracted core | 4511 | `signoff sim runs/crossings.toml trim --corner fast --samples 40 -j 2 --out build/crossings/mismatch-trim-fast` |
+| mismatch-trim-ff_wcs_hot | 41 | code: 29, 40 samples 27 (ff_wcs_hot_temp_27_sample_23) to 30 (ff_wcs_hot_temp_27_sample_7)<br>error_pct: 0.4615, 40 samples 0.0066 (ff_wcs_hot_temp_27_sample_29) to 0.4624 (ff_wcs_hot_temp_27_sample_34) | pass: 0.4624 % (at most 0.6) at ff_wcs_hot temp=27 sample 34; 40 values from 0.0066 to 0.4624 | extracted core | 4503 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 40 -j 2 --out build/crossings/mismatch-trim-ff_wcs_hot` |
+| mismatch-trim-slow | 41 | code: 8, 40 samples 7 (slow_temp_27_sample_15) to 10 (slow_temp_27_sample_1)<br>error_pct: 0.0322, 40 samples 0 (slow_temp_27_sample_34) to 0.3708 (slow_temp_27_sample_21) | pass: 0.3708 % (at most 0.6) at slow temp=27 sample 21; 40 values from 0 to 0.3708 | extracted core | 4677 | `signoff sim runs/crossings.toml trim --corner slow --samples 40 -j 2 --out build/crossings/mismatch-trim-slow` |
+| mismatch-trim-ss_bcs_cold | 41 | code: 2, 40 samples 1 (ss_bcs_cold_temp_27_sample_23) to 4 (ss_bcs_cold_temp_27_sample_7)<br>error_pct: 0.3656, 40 samples 0.0199 (ss_bcs_cold_temp_27_sample_1) to 0.417 (ss_bcs_cold_temp_27_sample_10) | pass: 0.417 % (at most 0.6) at ss_bcs_cold temp=27 sample 10; 40 values from 0.0199 to 0.417 | extracted core | 4684 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 40 -j 2 --out build/crossings/mismatch-trim-ss_bcs_cold` |
+| mismatch-vref-slow | 301 | dev_pct: 6.507, 300 samples 4.479 (slow_sample_135) to 8.025 (slow_sample_289)<br>ibias_err_pct: 21.87, 300 samples 18.25 (slow_sample_217) to 27.37 (slow_sample_92)<br>idd_ua: 65.41, 300 samples 60.78 (slow_sample_76) to 69.69 (slow_sample_291)<br>vref: 0.6891, 300 samples 0.676 (slow_sample_135) to 0.6989 (slow_sample_289) | pass: 0.5981996 % (at most 1.5) at slow, sigma of 300 samples; outside this case: bias_typical not met | extracted core | 1069 | `signoff sim runs/crossings.toml vref --corner slow --samples 300 -j 7 --out build/crossings/mismatch-vref-slow` |
+| threshold-slow | 1 | dvref_mv: 20.07<br>gain: 2.007<br>vref_base: 0.6891<br>vref_shifted: 0.7092 | recorded: no row judges this case | schematic | 28 | `signoff sim runs/crossings.toml threshold --corner slow --samples 0 --schematic --at m1_dvt=0.01 -j 1 --out build/crossings/threshold-slow` |
 
 <!-- end of tables -->
