@@ -8,7 +8,7 @@ Finding 12 came from a review of the one change that the first circuit made to t
 Findings 13 to 18 came from a review of the first transistor-level circuit, with runs at the crossings, at trim codes 0 and 31 and on 300 mismatch samples.
 Row 19 holds two smaller repairs of the measurement code from the same review.
 The column "Covered by" names the bench, row or run that shows the fault closed, and "State" says whether that has been done.
-Figures in this table come from the schematic, from the runs that the results table of the README names, or from the block notes under doc/notes where the README has no row for them.
+Figures marked CI come from the run of .ci/run that the results table of the README names, figures given with a make target or a signoff command from that run (the crossings notes hold the crossing and mismatch cases), and the others from the block notes under doc/notes. Each says what was simulated: the schematic, the extracted core (with the other blocks from their schematics) or the buffer's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,37 +25,37 @@ Figures in this table come from the schematic, from the runs that the results ta
      - high
      - Stack short gates so that the threshold stays the short-channel one, and place the nominal so that the fast corner keeps above 0.55 V.
      - core_ztc bench at typical, slow and fast; row vref_corners
-     - done. Stacks of 0.13 um gates put the zero-TC point at 0.83 V, so the core uses 0.2 um gates (finding 12). VREF is 0.647, 0.690 and 0.614 V at typical, slow and fast
+     - done. Stacks of 0.13 um gates put the zero-TC point at 0.83 V, so the first circuit used 0.2 um gates (finding 12) and the re-centred core uses units of 0.19 um gates (finding 13). VREF is 0.6465, 0.6891 and 0.6152 V at typical, slow and fast (CI, extracted core)
    * - 2
      - The slow corner is about 10% high at 27 C, and the resistor crossings about 13%, against a ladder of 8%, so 2 to 3% is left after trim.
      - high
      - Graded ladder of equal VREF steps, wide enough for the crossings and three sigma of mismatch, with every core-fed block working over the current range it brings.
      - row trim_accuracy; trim search on 40 samples at slow and fast (outside CI)
-     - done at the three corners (0.06, 0.21 and 0.43% after trim). The 40-sample searches are not run yet
+     - done. After the trim search VREF is 0.077, 0.032 and 0.538% from nominal at typical, slow and fast (CI, extracted core). On 40 samples at each of slow, fast, ss with rppd at bcs and ff with rppd at wcs every part trims to within 0.6%, the worst being 0.371, 0.477, 0.417 and 0.462% (``make mismatch``, extracted core)
    * - 3
      - At ss with rppd at bcs, 1.08 V and -20 C, VREF of 0.74 V plus a strong-inversion PMOS pair needs 1.16 V, so the mirror's cascode leaves saturation.
      - high
      - PMOS mirror in moderate inversion with a cascode bias about 50 mV above saturation.
      - row line_regulation at every corner; line bench at the crossing (outside CI)
-     - done. The row line_regulation is met at the three corners in CI, and the line bench gives 1.29 to 1.87 mV at the five crossings (``make crossings``, extracted core). The mirror's headroom at the corners and crossings is in finding 15
+     - done. The row line_regulation is met at the three corners in CI, and the line bench gives 1.29 to 1.86 mV at the five crossings (``make crossings``, extracted core). The mirror's headroom at the corners and crossings is in finding 15
    * - 4
      - A 2 uA weak-inversion tail with 3 pF of Miller capacitance puts the unity-gain frequency above the output pole at 20 pF, for about 35 degrees of margin.
      - high
      - Size the Miller capacitor from the pair's g_m, give the second stage about 30 uA in moderate inversion and put the nulling zero near the output pole.
      - row phase_margin at 2, 6.3 and 20 pF at every corner
-     - done. Worst margin 84.2 degrees (fast, 20 pF)
+     - done. Worst margin 84.1 degrees at fast, 20 pF (CI, buffer schematic), and 84.1 degrees at ff_low_hot, 20 pF, at the crossings (``make crossings``, buffer schematic)
    * - 5
      - The start-up budget left out the buffer's slew at the slow corner, which takes it to 19 to 20.5 us against 20 us.
      - medium
      - Miller capacitor of about 4.5 pF for about 0.3 V/us at the slow corner.
      - row startup (40 samples at slow)
-     - done. Worst of 40 samples at slow is 15.3 us
+     - done. Worst of 40 samples at slow is 13.3 us (CI, extracted core)
    * - 6
      - The mismatch budget counted M1's threshold twice and gave 0.8% where the loop gain of the core gives 1.3%.
      - medium
      - M1 of at least 6 um2 and PMOS mirror devices of at least 20 um2.
      - row mismatch (40 samples at slow); 300 samples and a run with +10 mV on M1's threshold (outside CI)
-     - row met, 0.59% sigma. The 300-sample run and the threshold run are not done yet
+     - done. Sigma is 0.598% of nominal on 300 samples at slow, VREF 0.6760 to 0.6989 V (``make mismatch``, extracted core). +10 mV of threshold on every unit of M1 moves VREF by 20.1 mV at slow, a gain of 2.01 against the 2.55 of the budget (``make runs/results/threshold-slow.txt``, schematic core). The row mismatch gives 0.566% on the 40 samples of CI (extracted core)
    * - 7
      - A part stuck at zero current ends near 0 V and meets "within 1% of final" at once, and a kick read as a tiny negative number meets a lone maximum.
      - medium
@@ -73,13 +73,13 @@ Figures in this table come from the schematic, from the runs that the results ta
      - high
      - Set the span from ff with wcs and ss with bcs plus three sigma of mismatch, grading the steps for the overdrive there.
      - row trim_accuracy; trim search at the crossings (outside CI)
-     - done in the ladder. At 27 C ff with rppd at wcs reaches +3.2% of nominal at code 31 and ss with rppd at bcs reaches -6.5% at code 0. The 40-sample searches at the crossings are not run yet
+     - done. At 27 C ff with rppd at wcs reaches 0.6622 V (+2.3% of nominal) at code 31 and ss with rppd at bcs 0.6336 V (-2.1%) at code 0. On 40 samples each, code 31 spans 0.6535 to 0.6690 V and code 0 spans 0.6251 to 0.6406 V, so nominal lies inside every sample's range, and every sample trims to within 0.47% (``make mismatch``, extracted core)
    * - 10
      - A slow-corner part trimmed down to nominal runs at about a quarter of the typical current, and its buffer then slews for about 10 us, for 22 to 27 us of start-up.
      - medium
-     - The startup bench ramps a second part, set to code 01010 (the code that the trim search picks at the slow corner), beside the midscale part and prints the worse of the two. The stacked core's overdrive goes as R to the power -0.71, not as 1/R, so the trimmed part keeps more current than the plan's estimate.
+     - The startup bench ramps a second part, set to the code that the trim search picks at the slow corner (01000 on the final ladder, 01010 on the first), beside the midscale part and prints the worse of the two. The stacked core's overdrive goes as R to the power -0.71, not as 1/R, so the trimmed part keeps more current than the plan's estimate.
      - row startup (40 samples at slow, two parts each)
-     - done. Of 40 samples at slow, trimmed parts settle in 10.3 to 12.6 us and midscale parts in 10.5 to 15.3 us
+     - done. Of 40 samples at slow, trimmed parts (code 8) settle in 10.8 to 13.3 us and midscale parts in 11.0 to 12.9 us (CI, extracted core)
    * - 11
      - A drift or line sweep that converges in the zero-current state prints about 0 ppm/C or 0 mV and passes.
      - medium
@@ -91,7 +91,7 @@ Figures in this table come from the schematic, from the runs that the results ta
      - high
      - Grade the ladder from the crossings plus three sigma of mismatch. The generated ladder reaches +16.1% and -17.2% of nominal at typical, with 6.9 mV steps.
      - row trim_accuracy; trim search on 40 samples at the crossings (outside CI)
-     - done in the ladder. The 40-sample searches are not run yet
+     - done. The final ladder, graded from the crossings of the re-centred core plus three sigma of 0.598%, spans 0.5638 to 0.7452 V at typical (-12.8% to +15.3% of nominal, from the core's curves, ``make generated``). On 40 samples at slow, fast and both resistor crossings every part trims to within 0.48% of nominal (``make mismatch``, extracted core)
    * - 13
      - The kit's lv NMOS gives more current per um in a wide finger. M1 (one 2 um finger) against M2 (one 16 um finger) is an effective K of 14.7, not 8. With 1 um fingers as drawn, VREF falls from 0.647 to 0.616 V at typical, the sinks are 27.6% low and ff with rppd at wcs falls to 0.539 V.
      - high
@@ -115,13 +115,13 @@ Figures in this table come from the schematic, from the runs that the results ta
      - high
      - Regrade the ladder after the re-centring so that no step exceeds 1.2% of nominal at any corner or crossing. The search fails, with no figure, when any dwell moves by more than a tenth of the smallest step over its last 30%, and the low codes dwell 2 us.
      - tests of the settle check in tests/test_trim.py; trim search on 40 samples at slow, fast and both resistor crossings (make mismatch)
-     - settle check done. At slow the largest movement is 0.333 mV against a limit of 0.632 mV (``signoff sim signoff/ashref.toml trim --corner slow --samples 0``, schematic). The ladder is not regraded yet and the 40-sample searches have been tried on the first circuit only (crossings notes)
+     - done. The regraded ladder's largest step is 1.13% of nominal, at fast (from the core's curves, ``make generated``). Its smaller steps lowered the settle limit to about 0.47 mV at slow, where code 8, at the end of a run of 1 us dwells, moved 0.48 to 0.61 mV, so the codes below midscale now dwell 2 us (trim notes). On 40 samples at slow, fast and both resistor crossings every dwell settled, the largest movement being 0.303 mV against 0.473 mV, and every part trims to within 0.48% (``make mismatch``, extracted core). On the samples the largest step is 7.76 mV at fast, 1.20% of nominal
    * - 17
      - The startup bench ramps its second part at code 01010 at every corner. At ff with rppd at wcs, 1.32 V, 85 C that part ends at 0.526 V, alive and settled in 10.3 us, but the 0.55 to 0.75 V window made the bench report 60 us and no kick.
      - medium
      - A part at a code other than midscale counts as alive when R0 carries more than a quarter of its typical drop and VREF ends above 0.3 V. The window stays for the midscale part. The second part's code is the deck parameter trimcode, so the bench can also ramp it at codes 0 and 31.
      - tests/test_settle.py (an alive trimmed trace at 0.526 V, dead and starved ones, the post-script on both); startup at the crossings (make crossings)
-     - done. At ff with rppd at wcs, 1.32 V, 85 C the trimmed part ends at 0.5256 V and the bench prints 10.37 us and a kick of 0.00017% (``make runs/results/startup-ff_wcs_hot.txt``, schematic). The other crossings are not run yet
+     - done. At ff with rppd at wcs, 1.32 V, 85 C the second part (code 8, the slow corner's pick) ends at 0.5257 V and the bench prints 10.44 us and a kick of 0.00014% (``make runs/results/startup-ff_wcs_hot.txt``, extracted core). The other four crossings settle in 10.19 to 11.75 us (``make crossings``, extracted core), and 40 samples at slow with the second part at codes 0 and 31 in 11.16 to 13.69 us (``make mismatch``, extracted core)
    * - 18
      - .noise with each device's share: M3 and M4 give 69 uV each, 86% of the noise power. M1's stack gives 28 uV, the buffer pair and loads 12 to 13 uV each and R0 5.8 uV.
      - medium (stretch row)
@@ -133,4 +133,4 @@ Figures in this table come from the schematic, from the runs that the results ta
      - low
      - The bench lists every downward crossing and prints the smallest margin. The three readers and their tests are removed.
      - tests/test_phase.py (two crossings with the worse one first and second, through the measurement and the post-script); row phase_margin
-     - done. At ss with rppd at bcs, 1.08 V, -20 C the bench finds one crossing at each load, 85.97 degrees at 20 pF (``make runs/results/stability-ss_bcs_cold.txt``, schematic)
+     - done. At ss with rppd at bcs, 1.08 V, -20 C the bench finds one crossing at each load, 84.88 degrees at 20 pF (``make runs/results/stability-ss_bcs_cold.txt``, buffer schematic)

@@ -20,27 +20,31 @@ ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS im
 
 ## Results
 
-Every figure below comes from the schematic of the whole IP (no block is drawn yet) at the corners of the specification: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). All of them come from one run of `.ci/run` (that is, `make test` and its `signoff run signoff/ashref.toml`) on a clean clone at commit 842a752 (circuits, benches and configuration unchanged since), which writes them to build/signoff/ashref/spec/values.csv. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`, noting that `signoff sim` draws other mismatch seeds than `signoff run`. A row marked pending stands in signoff/pending with its reason.
+Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit a4aca15, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`, noting that `signoff sim` draws other mismatch seeds than `signoff run`. A row marked pending stands in signoff/pending with its reason.
 
-| Row | Limit | Typical | Slow | Fast | Bench | State |
-|---|---|---|---|---|---|---|
-| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6466 V | 0.6901 V | 0.6141 V | vref | met |
-| bias_typical | ≤ 10% | 0.90% | | | vref | met |
-| supply_current | ≤ 100 µA | 88.9 µA | | | vref | met |
-| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.59% | | vref | met |
-| drift | ≤ 250 ppm/°C | 55.0 | 42.6 | 122.1 | drift | met, schematic only |
-| drift_typical (stretch) | ≤ 120 ppm/°C | 55.0 | | | drift | met |
-| line_regulation | ≤ 8 mV | 1.17 | 1.15 | 1.30 | line | met, schematic only |
-| trim_accuracy (27 °C) | ≤ 0.6% | 0.057% | 0.21% | 0.43% | trim | met |
-| startup (worst of 40 samples) | ≤ 20 µs | | 15.3 µs | | startup | met |
-| startup_off | ≤ 1% | 7.6e-5% | 7.3e-5% | 1.3e-4% | startup | met |
-| phase_margin (2, 6.3, 20 pF) | ≥ 55° | 85.8° | 87.5° | 84.2° | stability | met (worst load, 20 pF) |
-| noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 105.6 µV | | | noise | unmet, pending |
-| model_agreement | ≤ 2 mV | | | | model | pending, no model yet |
-| logic_bench, logic_reset | 0 | | | | logic | pending, not built |
-| logic_setup_slack, logic_hold_slack, logic_routing | ≥ 0 ns, 0 | | | | flow | pending, not built |
+| Row | Limit | Typical | Slow | Fast | Netlist | Bench | State |
+|---|---|---|---|---|---|---|---|
+| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6465 V | 0.6891 V | 0.6152 V | extracted core | vref | met |
+| bias_typical | ≤ 10% | 2.10% | | | extracted core | vref | met |
+| supply_current | ≤ 100 µA | 83.3 µA | | | extracted core | vref | met |
+| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.566% | | extracted core | vref | met |
+| drift | ≤ 250 ppm/°C | 57.8 | 48.0 | 128.7 | extracted core | drift | met |
+| drift_typical (stretch) | ≤ 120 ppm/°C | 57.8 | | | extracted core | drift | met |
+| line_regulation | ≤ 8 mV | 1.51 | 1.41 | 1.81 | extracted core | line | met |
+| trim_accuracy (27 °C) | ≤ 0.6% | 0.077% (code 16) | 0.032% (code 8) | 0.538% (code 21) | extracted core | trim | met |
+| startup (worst of 40 samples) | ≤ 20 µs | | 13.3 µs | | extracted core | startup | met |
+| startup_off | ≤ 1% | 7.5e-5% | 8.0e-5% | 1.0e-4% | extracted core | startup | met |
+| phase_margin (2, 6.3, 20 pF) | ≥ 55° | 85.0° | 86.0° | 84.1° | buffer schematic | stability | met (worst load, 20 pF) |
+| noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 61.3 µV | | | extracted core | noise | met |
+| core_drift (core alone, midscale load) | ≤ 250 ppm/°C | 54.0 | 50.4 | 124.5 | extracted core | core | met |
+| DRC, LVS and extraction of the core | 0 errors, match | pass | | | layout | drc, lvs, pex | met, area 7078 µm² |
+| model_agreement | ≤ 2 mV | | | | | model | pending, no model yet |
+| logic_bench, logic_reset | 0 | | | | | logic | pending, not built |
+| logic_setup_slack, logic_hold_slack, logic_routing | ≥ 0 ns, 0 | | | | | flow | pending, not built |
 
-The specification holds drift and line regulation on the extracted core, which is not drawn yet, so those two rows are schematic figures until it is. The core, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
+Both planted faults of the circuit and the layout are caught in the same run: the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical, and a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
+
+The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. All of them pass. The core, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
 
 ## Running it
 
@@ -51,7 +55,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. CI_TIME_PLACEHOLDER
+`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit a4aca15, `.ci/run` took 641 s (10.7 minutes) on this machine's 8 cores, 640 s of it in `make test`.
 
 These targets are not part of CI:
 
@@ -64,7 +68,7 @@ These targets are not part of CI:
 | `make crossings JOBS=N` | each block's shortest bench at the five crossings of process, passives, supply and temperature (runs/crossings.toml) |
 | `make mismatch JOBS=N` | 300 mismatch samples of VREF at slow, M1's threshold raised by 10 mV, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 |
 
-The crossings and mismatch targets write runs/results/CASE.txt and the tables of doc/notes/crossings.md. They take about 10 minutes and about an hour on 7 cores.
+The crossings and mismatch targets write runs/results/CASE.txt and the tables of doc/notes/crossings.md. On 8 cores the crossings take about 10 minutes and the mismatch sets about 2 hours, most of it in the four 40-sample trim searches (doc/notes/crossings.md gives each case's time).
 
 | Tool | Use |
 |---|---|

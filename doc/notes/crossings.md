@@ -50,29 +50,34 @@ The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itsel
 
 **The line bench lost its operating point at fs_cold.** After the ladder was regraded, the line case at fs_cold stopped at the operating point of its first point (1.32 V): gmin and source stepping failed, then the transient operating point, and no figure came out. The bench set nodesets on VGN (the nominal VREF) and on the PMOS gates (0.55 V below the corner's supply, 1.08 V there, although the sweep starts at 1.32 V). The same deck converged with no nodeset or with the PMOS one alone at 0.77 V, and failed with the VGN one alone. The bench now sets only the PMOS gates, at 0.77 V, and its sweep is live at all eight corners and crossings (1.29 to 1.86 mV, one `signoff sim runs/crossings.toml line --corner CORNER --samples 0` each, extracted core).
 
+**Trim searches on samples failed their settle check.** The first 40-sample trim sets on the final circuit failed at code 8 on all 16 samples that had run at slow and on 7 of 16 at ff with rppd at wcs, code 8 still moving 0.47 to 0.61 mV against limits near 0.47 mV, because the lag built up down the run of 1 µs codes from 15 to 8. The sets were stopped after 16 samples each, the codes below midscale now dwell 2 µs (trim notes), and all four sets were run again in full.
+
 **Start-up at the crossings had no judged settling time.** The CI startup row carries samples, so `--samples 0` leaves it out and only the kick was judged. The row startup_crossings judges settle_us at the crossings without samples.
 
-## Trial on the first circuit
+## Runs on the final circuit
 
-One case of each kind was run on the first circuit (schematic, before the re-centring) to prove the targets, one simulation per core with at most two at once. The sampled cases were shortened: `make runs/results/mismatch-vref-slow.txt CASE_CORES=1 VREF_SAMPLES=4`, `make runs/results/mismatch-startup-slow.txt CASE_CORES=1 STARTUP_SAMPLES=2` and `make runs/results/mismatch-trim-slow.txt CASE_CORES=1 TRIM_SAMPLES=2`. The other cases ran with `make runs/results/CASE.txt CASE_CORES=1`. The startup case at ff_wcs_hot is the failing case of the start-up finding in the design review: its trimmed part now ends at 0.5256 V, counts as alive, and settles in 10.37 us.
+Every case of both sets ran on the final circuit, with the core extracted from its drawn layout, except the threshold case, which shifts M1 by its instance names and so runs on the core's schematic. The runs were made one set after another on the 8 cores of this machine, one simulation per core:
 
-| Case of the trial | Runs | Time (s) | Time per run (s) | Full set |
-|---|---|---|---|---|
-| vref-ss_bcs_cold | 1 | 10 | 10 | 5 cases |
-| line-ss_bcs_cold | 1 | 8 | 8 | 5 cases |
-| startup-ss_bcs_cold, startup-ff_wcs_hot | 1 each | 19, 17 | 18 | 5 cases |
-| stability-ss_bcs_cold (2 and 20 pF) | 2 | 24 | 12 | 5 cases |
-| trim-ss_bcs_cold | 1 | 77 | 77 | 5 cases |
-| mismatch-vref-slow, 4 samples | 5 | 54 | 11 | 301 runs |
-| threshold-slow | 1 (two transients) | 18 | 18 | 1 run |
-| mismatch-startup-slow, 2 samples at each code | 6 | 141 | 24 | 82 runs |
-| mismatch-trim-slow, 2 samples | 3 | 223 | 74 | 4 cases of 41 runs |
+| Step | Command | Wall-clock time |
+|---|---|---|
+| crossings other than trim, and the threshold case | `make -j6 CASE_CORES=1 runs/results/CASE.txt ...` | about 3 minutes |
+| the five crossing trims | `make -j2 CASE_CORES=1 runs/results/trim-CORNER.txt ...` | 177 to 198 s a case |
+| line at the five crossings again, after the bench was mended | `make -j5 CASE_CORES=1 runs/results/line-CORNER.txt ...` | 10 to 17 s a case |
+| start-up on 40 samples at codes 0 and 31 | `make runs/results/mismatch-startup-slow.txt CASE_CORES=6` | 694 s |
+| the four 40-sample trim searches side by side | `make -j4 CASE_CORES=2 runs/results/mismatch-trim-CORNER.txt ...` | 4503 to 4684 s a case |
+| VREF on 300 samples at slow | `make runs/results/mismatch-vref-slow.txt CASE_CORES=7` | 1069 s |
 
-Times are wall-clock, with other simulations sharing the machine. From them, `make crossings` needs about 700 core-seconds (about 6 minutes with JOBS=2, most of it in the five trim searches). `make mismatch` needs about 3300 core-seconds for the 300 vref samples, 12 000 for the four trim sets and 2000 for the start-up set, about 2.5 hours with JOBS=2.
+`make crossings JOBS=8` and `make mismatch JOBS=8` run the same cases. Times are from the results files. The 300-sample VREF case ran before the last regrade of the ladder, which took its sigma into the span and changed only the segments below the midscale tap, so the midscale part that it simulates is unchanged. The other cases ran on the final netlists. Two cases failed on the first try on the final circuit and were mended at their cause (see the failures above): the line case at fs_cold and the 40-sample trim searches at slow and at ff with rppd at wcs.
 
-The threshold trial moved VREF by 17.2 mV for +10 mV of delvto on M1 at slow (0.6901 to 0.7073 V), a gain of 1.72 against the 2.55 that the plan's mismatch budget assumes for M1's threshold. The budget is therefore pessimistic for M1 on this circuit.
+**Crossings.** Every block works at every crossing and meets its rows. Untrimmed VREF spans 0.5710 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7218 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.29 to 1.86 mV, start-up 10.19 to 11.75 us, and the worst phase margin is 84.12 degrees (ff_low_hot, 20 pF). The trim search reaches nominal within 0.21 to 0.46% at every crossing, with every dwell settled (at most 0.172 mV against limits of 0.48 to 0.55 mV). At ff_low_hot the untrimmed part draws 109.1 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets.
 
-These figures are from the first circuit and say nothing about the final one. You rerun both sets on the final circuit and commit the results files with the regenerated tables.
+**Mismatch of VREF.** On 300 samples at slow, sigma is 0.598% of nominal (3.87 mV), against 1.5%. VREF spans 0.6760 V (sample 135) to 0.6989 V (sample 289) around the nominal part's 0.6891 V. Three sigma, 1.79%, is what the ladder's span adds to the crossings (trim notes).
+
+**Threshold of M1.** +10 mV of delvto on every unit of M1 at slow moves VREF from 0.6891 to 0.7092 V, a gain of 2.01 (schematic core), against the 2.55 that the plan's mismatch budget assumes for M1's threshold (1.72 on the first circuit). The budget stays pessimistic for M1.
+
+**Start-up on samples.** At slow with the second part at code 0 and at code 31, all 80 sampled parts and the two nominal ones settle in 11.16 to 13.69 us (sample 17 at code 0 is the slowest), against 20 us, and the kick stays below 0.00013%.
+
+**Trim on samples.** All 160 sampled parts and the four nominal ones reach nominal within 0.6%, so the ladder needs no regrade. The worst sampled parts are 0.3708% at slow (codes 7 to 10 chosen), 0.4768% at fast (codes 21 to 23), 0.4170% at ss with rppd at bcs (codes 1 to 4) and 0.4624% at ff with rppd at wcs (codes 27 to 30). The worst part of all is the nominal one at fast, 0.5381% at code 21. Every dwell settled, the largest movement being 0.303 mV at slow against its limit of 0.473 mV. Steps on the samples span 4.59 to 7.76 mV; the largest, at fast, is 1.20% of nominal, at the edge that the ladder was graded to on the nominal parts.
 
 <!-- tables written by scripts/crossings.py table from runs/results, do not edit -->
 

@@ -70,7 +70,7 @@ Before the regraded ladder was merged, the same vref run at typical with the pre
 
 ## Design failures met
 
-**Line sweep dead at the slow corner.** The operating point at ss, 1.08 V, −20 °C failed in gmin and source stepping and then in the transient operating point. The sweep now starts at 1.32 V and runs down to 1.08 V, where the operating point converges from the same .nodeset.
+**Line sweep dead at the slow corner.** The operating point at ss, 1.08 V, −20 °C failed in gmin and source stepping and then in the transient operating point. The sweep now starts at 1.32 V and runs down to 1.08 V, where the operating point converges from the same .nodeset. That nodeset later failed at fs, 1.08 V, −20 °C on the regraded ladder, and the bench now sets only the PMOS gates, at 0.77 V (crossings notes).
 
 **Stability operating point at the slow corner.** After the graded ladder went in, the stability bench's operating point at ss, 1.08 V, −20 °C failed in every ngspice method (gmin stepping, source stepping and the transient operating point), also with .nodeset values on a dozen analog nodes. With every node set from a settled transient it converges at once, so the stability bench is now a command bench that runs the transient first (doc/notes/buffer.md).
 

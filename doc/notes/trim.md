@@ -87,12 +87,16 @@ The trim bench (benches/trim_search.py) runs four transients of the whole top ce
 
 | Corner | Chosen code | error_pct | Steps (mV) | Largest movement (mV) | Limit (mV) | Run time |
 |---|---|---|---|---|---|---|
-| typical | 16 | 0.057 | 6.87 to 7.17 | 0.142 (code 8) | 0.687 | 71 s |
-| slow | 10 | 0.214 | 6.32 to 6.79 | 0.333 (code 8) | 0.632 | 61 s |
-| fast | 21 | 0.427 | 7.32 to 8.06 | 0.030 | 0.732 | 69 s |
-| ss_bcs_cold at 27 C | 6 | 0.352 | 6.99 to 7.60 | 0.038 | 0.699 | 77 s |
+| typical | 16 | 0.0769 | 5.13 to 6.66 | 0.069 (code 18) | 0.513 | 207 s |
+| slow | 8 | 0.0322 | 4.77 to 6.18 | 0.242 (code 18) | 0.477 | 217 s |
+| fast | 21 | 0.5381 | 5.47 to 7.46 | 0.062 (code 21) | 0.547 | 218 s |
+| ss_bcs_cold at 27 C | 2 | 0.3656 | 5.49 to 7.15 | 0.054 (code 26) | 0.549 | 187 s |
+| ff_low_hot at 27 C | 22 | 0.2750 | 5.43 to 7.22 | 0.042 (code 31) | 0.543 | 176 s |
+| ff_wcs_hot at 27 C | 29 | 0.4615 | 4.78 to 6.19 | 0.172 (code 18) | 0.478 | 194 s |
+| sf_cold at 27 C | 11 | 0.2569 | 5.12 to 6.63 | 0.132 (code 18) | 0.512 | 191 s |
+| fs_cold at 27 C | 21 | 0.2124 | 5.09 to 6.59 | 0.103 (code 19) | 0.509 | 197 s |
 
-The typical, slow and fast rows come from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0`, and ss_bcs_cold from the crossings trial (crossings notes). All are schematic figures. With 1 µs on every code, code 0 had moved 0.40 mV at typical, which is why the low codes now dwell 2 µs. Run time is wall-clock time with other simulations sharing the machine, and it exceeds the 30 s asked of one run.
+All rows are from the final circuit with the core extracted from its layout and the other blocks from their schematics. The typical, slow and fast rows come from the run of `.ci/run` on a clean clone at commit a4aca15 (`signoff run signoff/ashref.toml`, run folders build/signoff/ashref/spec/trim), and the crossing rows from `make crossings` (crossings notes). On 40 mismatch samples at slow, fast, ss_bcs_cold and ff_wcs_hot every part ends within 0.48% of nominal (crossings notes). With 1 µs on every code, code 0 had moved 0.40 mV at typical on the first circuit, and on the regraded ladder code 8 moved up to 0.61 mV at slow, which is why the codes below midscale now dwell 2 µs. Run time is the wall-clock time of one search (four transients in turn) with other simulations sharing the machine, and it exceeds the 30 s asked of one run.
 
 ## Design failures met
 
