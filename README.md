@@ -20,7 +20,7 @@ ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS im
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit a4aca15, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`, noting that `signoff sim` draws other mismatch seeds than `signoff run`. A row marked pending stands in signoff/pending with its reason.
+Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit a4aca15 (later commits change only documents), which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`, noting that `signoff sim` draws other mismatch seeds than `signoff run`. A row marked pending stands in signoff/pending with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
@@ -42,9 +42,9 @@ Every figure below comes from one run of `.ci/run` (that is, `make test` with it
 | logic_bench, logic_reset | 0 | | | | | logic | pending, not built |
 | logic_setup_slack, logic_hold_slack, logic_routing | ≥ 0 ns, 0 | | | | | flow | pending, not built |
 
-Both planted faults of the circuit and the layout are caught in the same run: the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical, and a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
+In that run signoff/ashref.toml ended SIGNOFF OPEN, with 11 of its 17 spec items passed and the other six the pending rows of the model and the logic, and signoff/ashref_core.toml ended SIGNOFF PASS. Both planted faults built so far are caught in the same run: the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical, and a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
 
-The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. All of them pass. The core, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
+The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. Every case meets its own rows. The core, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
 
 ## Running it
 
