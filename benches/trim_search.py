@@ -24,7 +24,7 @@ MIDSCALE = 16
 # Codes run outwards from midscale in four runs of at most eight codes each, so that most
 # changes move few bits. Codes below midscale starve the core and settle slowest, so they
 # dwell longest: at 1 us each, the lag built up down the run 15 to 8 left code 8 moving
-# 0.54 to 0.61 mV at slow against a limit of 0.47 mV.
+# 0.48 to 0.61 mV at slow against a limit of about 0.47 mV.
 RUNS = [(list(range(17, 25)), 1e-6), (list(range(25, 32)), 1e-6),
         (list(range(15, 7, -1)), 2e-6), (list(range(7, -1, -1)), 2e-6)]
 

@@ -51,7 +51,7 @@ You print the margins with the core_margins design bench, which puts the core on
 signoff sim runs/crossings.toml core_margins --corner CORNER --samples 0 --schematic --at trimcode=0,16,31
 ```
 
-The bench reads device parameters, so it runs on the schematic only. The trim search picks its code at 27 °C. The codes below are those it picked on the nominal part (16 at typical, 8 at slow and 21 at fast from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0`, and 2 and 29 at the two resistor crossings from `make crossings`). With the ladder's 3-sigma VREF spread of 1.7% and steps of about 1%, a sampled part lands within two codes of that pick, so the table gives the pick, two codes either side and both ends. A part reaches the other codes only for the instant that the search reads them.
+The bench reads device parameters, so it runs on the schematic only. The trim search picks its code at 27 °C. The codes below are those it picked on the nominal part (16 at typical, 8 at slow and 21 at fast from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0`, and 2 and 29 at the two resistor crossings from `make crossings`). With the 3-sigma VREF spread of 1.8% (0.598% sigma on 300 samples at slow, crossings notes) and steps of about 1%, a sampled part lands within two codes of that pick, so the table gives the pick, two codes either side and both ends. A part reaches the other codes only for the instant that the search reads them.
 
 | Corner | Code | Role | VGN (V) | Core current (µA) | M3 (mV) | M4 (mV) | M3C (mV) | M4C (mV) |
 |---|---|---|---|---|---|---|---|---|
