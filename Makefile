@@ -105,3 +105,9 @@ FORCE:
 
 clean:
 	rm -rf build
+
+# the trim decoder through the stock flow into build/flow, with its figures
+.PHONY: flow
+flow:
+	scripts/flow.sh build/flow
+	$(PYTHON) benches/flow_run.py --read build/flow
