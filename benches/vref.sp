@@ -5,9 +5,18 @@ ASHREF output after enable
 .include spice/ashref.spice
 
 * supply, enable rising at 1 us, midscale trim (10000)
+* Set trimcode from the command line (--at trimcode=0) to read the currents at another code.
+.param trimcode = 16
 Vsupply SUPPLY 0 {vdd}
 Ven ENIN 0 PWL(0 0 1u 0 1.001u {vdd})
-Xbench SUPPLY 0 ENIN 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
+Xbench SUPPLY 0 ENIN TBIT0 TBIT1 TBIT2 TBIT3 TBIT4 VREF ashref_testbed cload=6.3p
+
+* trim pins, static from the start
+Vtbit0 TBIT0 0 {vdd*(trimcode - 2*floor(trimcode/2))}
+Vtbit1 TBIT1 0 {vdd*(floor(trimcode/2) - 2*floor(trimcode/4))}
+Vtbit2 TBIT2 0 {vdd*(floor(trimcode/4) - 2*floor(trimcode/8))}
+Vtbit3 TBIT3 0 {vdd*(floor(trimcode/8) - 2*floor(trimcode/16))}
+Vtbit4 TBIT4 0 {vdd*(floor(trimcode/16) - 2*floor(trimcode/32))}
 
 .control
 set num_threads=1
@@ -27,7 +36,8 @@ let e2 = abs(i(v.xbench.xaround.vsink2)[last] - 5u) / 5u * 100
 let e3 = abs(i(v.xbench.xaround.vsink3)[last] - 5u) / 5u * 100
 compose errors values $&e0 $&e1 $&e2 $&e3
 let ibias_err_pct = vecmax(errors)
+let isink_ua = (i(v.xbench.xaround.vsink0)[last] + i(v.xbench.xaround.vsink1)[last] + i(v.xbench.xaround.vsink2)[last] + i(v.xbench.xaround.vsink3)[last]) / 4 * 1e6
 
-print vref dev_pct ibias_err_pct idd_ua
+print vref dev_pct ibias_err_pct idd_ua isink_ua
 .endc
 .end
