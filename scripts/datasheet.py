@@ -59,14 +59,24 @@ def command(name):
 
 def simulate(names, cores):
     RUNS.mkdir(parents=True, exist_ok=True)
-    (RUNS / "commit.txt").write_text(commit() + "\n")
+    made_at = commit()
     for name in names:
         line = command(name) + ["-j", str(cores)]
         print("running " + " ".join(line), flush=True)
         done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
-        (RUNS / f"{name}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
+        log = done.stdout + done.stderr
+        (RUNS / f"{name}.log").write_text(log)
+        (RUNS / f"{name}.commit").write_text(made_at + "\n")
+
+        # Rows held at typical alone are missed when run at the other corners, which makes
+        # signoff sim exit 1 after a complete run. Only that is accepted.
+        lines = log.strip().splitlines()
+        missed = [text for text in lines if text.startswith("row ") and ", missed" in text]
+        complete = bool(lines) and lines[-1].startswith("Not a sign-off")
+        if done.returncode != 0 and not (done.returncode == 1 and complete and missed):
             raise DataError(f"{name}: signoff sim exited {done.returncode}, see build/datasheet/{name}.log")
+        for text in missed:
+            print(f"  {text}")
 
 
 def folder(name, where):
@@ -107,8 +117,17 @@ def printed(path, name):
     return float(found[-1])
 
 
+def made_at(name):
+    """Commit at which a run was made, written beside its log."""
+    path = RUNS / f"{name}.commit"
+    if not path.is_file():
+        raise DataError(f"build/datasheet/{name}.commit is missing, so the run can't be named")
+    return path.read_text().strip()
+
+
 def stamp(figure, source, name):
-    figure.text(0.01, 0.01, f"{source}; {' '.join(command(name)[:-2])}; {STAMP}", fontsize=5.5, color="0.35")
+    figure.text(0.01, 0.01, f"{source}; {' '.join(command(name)[:-2])}; commit {made_at(name)}",
+                fontsize=5.5, color="0.35")
 
 
 def save(figure, file_name):
@@ -228,6 +247,7 @@ def mismatch():
 
 def currents():
     """VREF, sink and supply current at the ends and middle of the trim range."""
+    print(f"currents, commit {made_at('currents')}")
     print("| Corner | Code | VREF (V) | Sink (uA) | Supply (uA) |")
     print("|---|---|---|---|---|")
     for corner in CORNERS:
@@ -238,17 +258,20 @@ def currents():
 
 
 def main():
-    global STAMP
     parser = argparse.ArgumentParser(description="run the datasheet's benches and plot them")
     parser.add_argument("--no-run", action="store_true", help="plot the runs already in build/datasheet")
     parser.add_argument("-j", type=int, default=3, help="cores for each signoff sim")
+    parser.add_argument("--only", help="rerun these runs alone, with commas between them")
     options = parser.parse_args()
     try:
-        if not options.no_run:
+        if options.only:
+            names = options.only.split(",")
+            unknown = [name for name in names if name not in SIMULATIONS]
+            if unknown:
+                raise DataError(f"no run named {', '.join(unknown)}")
+            simulate(names, options.j)
+        elif not options.no_run:
             simulate(SIMULATIONS, options.j)
-        if not (RUNS / "commit.txt").is_file():
-            raise DataError("build/datasheet/commit.txt is missing, so the runs can't be named")
-        STAMP = f"commit {(RUNS / 'commit.txt').read_text().strip()}"
         for plot in (vref_temperature, vref_supply, vref_trim, startup, loop_gain, mismatch, currents):
             plot()
     except DataError as problem:
