@@ -32,9 +32,9 @@ SIMULATIONS = {
     "startup": ("startup", "slow", 0, None),
     "stability": ("stability", "typical", 0, None),
     "mismatch": ("vref", "slow", 40, None),
-    "currents": ("vref", "typical,slow,fast", 0, "trimcode=0,16,31"),
+    "currents": ("vref", "typical,slow,fast", 0, "trimcode=0,8,16,21,31"),
 }
-CODES = (0, 16, 31)
+CODES = (0, 8, 16, 21, 31)
 
 
 class DataError(Exception):
@@ -194,7 +194,7 @@ def startup():
     figure, axes = plt.subplots(figsize=(5.6, 3.6))
     axes.plot([moment * 1e6 for moment in time], supply, color="0.5", label="VDD, 10 µs ramp")
     axes.plot([moment * 1e6 for moment in time], vref, color=COLOURS["slow"], label="VREF, midscale")
-    axes.set(xlabel="time (µs)", ylabel="V", title="Start-up at slow, -20 °C, EN tied to VDD")
+    axes.set(xlabel="time (µs)", ylabel="V", title="Start-up at slow, -20 °C, EN tied to VDD", xlim=(0, 30))
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -252,7 +252,7 @@ def currents():
     print("|---|---|---|---|---|")
     for corner in CORNERS:
         for code in CODES:
-            log = folder("currents", f"{corner}_trimcode_{code}") / "run.log"
+            log = folder("currents", f"{corner}_trimcode_{code}.0") / "run.log"
             print(f"| {corner} | {code} | {printed(log, 'vref'):.4f} | {printed(log, 'isink_ua'):.2f} "
                   f"| {printed(log, 'idd_ua'):.1f} |")
 
