@@ -16,27 +16,31 @@ PARTS = {"mid": True, "trimmed": False}
 
 
 def part_figures(path, nominal, midscale):
-    """Settling time and kick of one part, the kick None when the part is dead."""
+    """Settling time, kick and final R0 drop of one part, the kick None when the part is dead."""
     times, vref, vr0, vsu = read_columns(path, 4)
     print(f"{path.stem}: {len(times)} samples to {times[-1] * 1e6:g} us, VREF ends at {vref[-1]:.4f} V")
     settle, alive = startup_figures(times, vref, vr0, param(nominal, "vr0_typ"), midscale)
     if not alive:
         print(f"{path.stem}: the part did not come up, its settle time is the run's length")
-        return settle, None
+        return settle, None, vr0[-1]
 
     # leftover start-up current 40 us after the ramp
     kick = kick_percent(interpolate(times, vsu, KICK_TIME), param(nominal, "rsu_len"),
                         interpolate(times, vr0, KICK_TIME), param(nominal, "r0_len"))
     print(f"{path.stem}: settles in {settle * 1e6:.3f} us, kick {kick:.3g} %")
-    return settle, kick
+    return settle, kick, vr0[-1]
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     nominal = read_params(ROOT / "benches" / "nominal.param")
-    settle, kick = worst([part_figures(folder / f"startup_{part}.txt", nominal, midscale)
-                          for part, midscale in PARTS.items()])
+    parts = [part_figures(folder / f"startup_{part}.txt", nominal, midscale) for part, midscale in PARTS.items()]
+    settle, kick = worst([part[:2] for part in parts])
     print(f"settle_us = {settle * 1e6:.4g}")
+
+    # Print the smaller final R0 drop as well, so that runs of dead parts, whose settle time
+    # is always the run's length, still show their mismatch.
+    print(f"vr0_end_mv = {min(part[2] for part in parts) * 1e3:.4g}")
     if kick is None:
         print("no kick figure, because a part did not come up")
     else:

@@ -162,6 +162,17 @@ def test_post_keeps_a_trimmed_part_at_0526(tmp_path):
     nominal = read_params(Path(__file__).resolve().parents[1] / "benches" / "nominal.param")
     lengths = param(nominal, "r0_len") / param(nominal, "rsu_len")
     assert found["kick_pct"] == pytest.approx(1e-4 / 0.098 * lengths * 100, rel=1e-3)
+    assert found["vr0_end_mv"] == pytest.approx(98.0)
+
+
+def test_post_prints_the_smaller_r0_drop_in_both_orders(tmp_path):
+    print("live parts with R0 drops of 130 and 98 mV, then swapped")
+    for first, second in ((0.130, 0.098), (0.098, 0.130)):
+        write_part(tmp_path / "startup_mid.txt", first_order(1.2e-6, 6.5e-6), first, 1e-4)
+        write_part(tmp_path / "startup_trimmed.txt", first_order(1e-6, 5.7e-6, final=0.526), second, 1e-4)
+        result = run_post(tmp_path)
+        assert result.returncode == 0
+        assert figures(result.stdout)["vr0_end_mv"] == pytest.approx(98.0)
 
 
 def test_post_reports_a_dead_trimmed_part(tmp_path):
@@ -174,6 +185,7 @@ def test_post_reports_a_dead_trimmed_part(tmp_path):
     found = figures(result.stdout)
     assert found["settle_us"] == pytest.approx(60.0)
     assert "kick_pct" not in found
+    assert found["vr0_end_mv"] == pytest.approx(0.1)
 
 
 def test_post_without_files_fails(tmp_path):
