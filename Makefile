@@ -111,3 +111,16 @@ clean:
 flow:
 	scripts/flow.sh build/flow
 	$(PYTHON) benches/flow_run.py --read build/flow
+
+# model records over every code, temperature and supply at the three corners, outside CI
+# Each corner first runs the model bench, whose block runs give the parameters.
+MODEL_CORNERS ?= typical slow fast
+.PHONY: model-records
+model-records: build
+	@for corner in $(MODEL_CORNERS); do \
+	    echo "model bench at $$corner"; \
+	    $(SIGNOFF) sim signoff/ashref.toml model --corner $$corner --samples 0 --out build/model-records/$$corner \
+	        > build/model-records-$$corner.log 2>&1 || { tail -n 20 build/model-records-$$corner.log; exit 1; }; \
+	    grep "^model $$corner" build/model-records-$$corner.log; \
+	    $(PYTHON) benches/model_run.py records $$corner build/model-records/$$corner/spec/model/$$corner runs/model || exit 1; \
+	done

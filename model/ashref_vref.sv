@@ -2,39 +2,52 @@
 
 `timescale 1ns / 1ps
 
+// Defaults are the typical corner's block runs (tt, 1.2 V), from the model bench.
 module ashref_vref #(
-    // M1's threshold at 27 C and its fall with temperature
-    parameter real VTN_27 = 0.465,              // V
-    parameter real VTN_SLOPE = -0.92e-3,        // V/K
+    // M1's square-law threshold at midscale, 27 C, with its slope and curvature
+    parameter real VTN_27 = 0.40026,            // V
+    parameter real VTN_SLOPE = -0.00059264,     // V/K
+    parameter real VTN_CURVE = -2.80502e-07,    // V/K^2
 
-    // M1's current factor at 27 C and the mobility exponent
-    parameter real BETA_27 = 145e-6,            // A/V^2
-    parameter real MOBILITY_EXP = 1.6,
+    // M1's current factor at midscale, 27 C, and its fall with temperature
+    parameter real BETA_27 = 0.000165985,       // A/V^2
+    parameter real MOBILITY_EXP = 0.756499,
+    parameter real MOBILITY_CURVE = 0.716283,   // added to the exponent per unit of ln(T/T0)
+
+    // moderate inversion away from midscale, against x = ln(R at midscale / R)
+    parameter real VTN_INVERSION = 0.0585684,   // V, scaled by T/T0
+    parameter real VTN_INVERSION2 = 0.0109459,  // V, scaled by T/T0
+    parameter real BETA_INVERSION = 0.446685,
+    parameter real BETA_INVERSION2 = -0.107275,
 
     // M2 to M1
     parameter real K = 8.0,
 
-    // rppd of R0 and the ladder, all 1 um wide
-    parameter real SHEET_27 = 260.0,            // ohm per square
-    parameter real WIDTH_UM = 1.006,            // effective width
-    parameter real HEAD_27 = 70.0,              // ohm, both contact heads of one segment
-    parameter real TC1 = 170e-6,                // 1/K
-    parameter real TC2 = 0.4e-6,                // 1/K^2
-    parameter real SWITCH = 300.0,              // ohm, the closed tap
-    parameter real R0_UM = 78.0,
+    // rppd of R0 and the ladder, one width
+    parameter real SHEET_27 = 256.897,          // ohm per square of the drawn width
+    parameter real WIDTH_UM = 1.0,              // drawn width
+    parameter real HEAD_27 = 70.3646,           // ohm, both contact heads of one segment
+    parameter real TC1 = 0.000160651,           // 1/K, body
+    parameter real TC2 = 4.35558e-07,           // 1/K^2, body
+    parameter real HEAD_TC = -0.000756364,      // 1/K
+    parameter real SWITCH = 289.004,            // ohm, the closed tap at 27 C
+    parameter real SWITCH_TC = 0.00170306,      // 1/K
+    parameter real R0_UM = 78.0005,
     parameter int R0_SEGMENTS = 4,
     parameter real SEGMENT_UM [0:30] = '{
         7.52, 6.94, 6.61, 6.19, 5.75, 5.47, 5.17, 4.82, 4.51, 4.32, 4.09, 3.83, 3.62, 3.48, 3.27, 3.08,
         3.84, 3.57, 3.33, 3.13, 2.98, 2.79, 2.62, 2.49, 2.35, 2.22, 2.10, 1.99, 1.88, 1.79, 1.69},
+    parameter int MIDSCALE = 16,
 
     // buffer offset and supply
-    parameter real OFFSET = 0.0,                // V, VREF minus VGN
-    parameter real LINE = 6e-3,                 // V/V
+    parameter real OFFSET = -9.4971e-05,        // V, VREF minus VGN at 27 C
+    parameter real OFFSET_TC = 3.80839e-06,     // V/K
+    parameter real LINE = 0.00615286,           // V/V
     parameter real VDD_REF = 1.2,               // V, where OFFSET was taken
-    parameter real VDD_FLOOR = 1.0,             // V, the core lives above it
+    parameter real VDD_FLOOR = 0.85,            // V, the core holds VGN above it
 
     // settling after EN rises or the supply passes its floor
-    parameter real STARTUP_NS = 11000.0
+    parameter real STARTUP_NS = 4564.84
 ) (
     input  real         vdd,        // V
     input  real         temp_c,     // C
@@ -45,12 +58,13 @@ module ashref_vref #(
 );
 
     localparam real KELVIN = 273.15;
+    localparam real T0 = 27.0 + KELVIN;
 
     logic alive;
     logic settled;
     int unsigned epoch;
     int tap;
-    real delta, resistance, beta, overdrive;
+    real delta, dt, scaled, x, resistance, threshold, beta, overdrive;
 
     // supply and enable, settled once alive for the start-up time
     // Each change starts a new epoch, so a start-up cut short by EN or the supply never lands.
@@ -75,7 +89,7 @@ module ashref_vref #(
             join_none
     end
 
-    // highest closed tap, which shorts the ladder above it
+    // highest closed tap, which shorts the ladder below it
     always_comb begin
         tap = -1;
         for (int i = 0; i < 32; i++)
@@ -83,26 +97,33 @@ module ashref_vref #(
                 tap = i;
     end
 
-    // R0 and the ladder below it, down to the closed tap
+    // R0 and the ladder down to the closed tap
     function automatic real ladder_resistance(int code, real temperature);
         real length = R0_UM;
         int heads = R0_SEGMENTS;
-        real dt = temperature - 27.0;
+        real change = temperature - 27.0;
         for (int i = code; i < 31; i++) begin
             length += SEGMENT_UM[i];
             heads++;
         end
-        return (SHEET_27 * length / WIDTH_UM + HEAD_27 * heads) * (1.0 + TC1 * dt + TC2 * dt * dt) + SWITCH;
+        return SHEET_27 * length / WIDTH_UM * (1.0 + TC1 * change + TC2 * change * change)
+            + HEAD_27 * heads * (1.0 + HEAD_TC * change) + SWITCH * (1.0 + SWITCH_TC * change);
     endfunction
 
     // beta multiplier with K:1 and R in M2's source
     always_comb begin
         delta = 1.0 - 1.0 / $sqrt(K);
-        beta = BETA_27 * (((temp_c + KELVIN) / (27.0 + KELVIN)) ** (-MOBILITY_EXP));
+        dt = temp_c - 27.0;
+        scaled = (temp_c + KELVIN) / T0;
         resistance = ladder_resistance(tap < 0 ? 0 : tap, temp_c);
+        x = $ln(ladder_resistance(MIDSCALE, temp_c) / resistance);
+        threshold = VTN_27 + VTN_SLOPE * dt + VTN_CURVE * dt * dt
+            + scaled * (VTN_INVERSION * x + VTN_INVERSION2 * x * x);
+        beta = BETA_27 * (scaled ** (-(MOBILITY_EXP + MOBILITY_CURVE * $ln(scaled))))
+            * $exp(BETA_INVERSION * x + BETA_INVERSION2 * x * x);
         overdrive = 2.0 / (resistance * beta) * delta;
         if (settled && tap >= 0) begin
-            vref = VTN_27 + VTN_SLOPE * (temp_c - 27.0) + overdrive + OFFSET + LINE * (vdd - VDD_REF);
+            vref = threshold + overdrive + OFFSET + OFFSET_TC * dt + LINE * (vdd - VDD_REF);
             icore = 2.0 / (resistance * resistance * beta) * delta * delta;
         end else begin
             vref = 0.0;
