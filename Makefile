@@ -124,3 +124,8 @@ model-records: build
 	    grep "^model $$corner" build/model-records-$$corner.log; \
 	    $(PYTHON) benches/model_run.py records $$corner build/model-records/$$corner/spec/model/$$corner runs/model || exit 1; \
 	done
+
+# datasheet plots into doc/plots, from fresh signoff sim runs in build/datasheet
+.PHONY: datasheet
+datasheet: build
+	$(PYTHON) scripts/datasheet.py -j $(JOBS)

@@ -154,7 +154,7 @@ def vref_supply():
     figure, axes = plt.subplots(figsize=(5.6, 3.6))
     for corner in CORNERS:
         supply, vref = columns(folder("line", corner) / "line.txt", 2)[:2]
-        axes.plot(supply, [value * 1e3 for value in vref], color=COLOURS[corner], label=LABELS[corner].split(",")[0])
+        axes.plot(supply, [value * 1e3 for value in vref], color=COLOURS[corner], label=corner)
     axes.set(xlabel="VDD (V)", ylabel="VREF (mV)", title="VREF against supply, midscale, corner temperature")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
@@ -178,7 +178,7 @@ def vref_trim():
     figure, axes = plt.subplots(figsize=(5.6, 3.6))
     for corner in CORNERS:
         axes.plot(range(32), [value * 1e3 for value in trim_codes(corner)], marker=".",
-                  color=COLOURS[corner], label=LABELS[corner].split(",")[0])
+                  color=COLOURS[corner], label=corner)
     axes.axhline(647, color="0.4", linestyle="--", linewidth=0.8, label="nominal, 647 mV")
     axes.set(xlabel="TRIM code", ylabel="VREF (mV)", title="VREF against trim code, 27 °C")
     axes.grid(alpha=0.3)

@@ -67,6 +67,9 @@ These targets are not part of CI:
 | `make generated` | checks that spice/ashref_trim.spice is what scripts/gen_trim.py writes from that file (also part of `make test`) |
 | `make crossings JOBS=N` | each block's shortest bench at the five crossings of process, passives, supply and temperature (runs/crossings.toml) |
 | `make mismatch JOBS=N` | 300 mismatch samples of VREF at slow, M1's threshold raised by 10 mV, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 |
+| `make model-records` | the model bench at typical, slow and fast, then the model over every code from −20 to 85 °C and over 1.08 to 1.32 V, into runs/model (model/README.md) |
+| `make flow` | the trim decoder through the stock OpenROAD flow into build/flow, with its slack and violations (doc/notes/flow.md) |
+| `make datasheet JOBS=N` | the benches behind the datasheet's curves and currents, run with `signoff sim` into build/datasheet, and the plots in doc/plots (scripts/datasheet.py, which needs matplotlib) |
 
 The crossings and mismatch targets write runs/results/CASE.txt and the tables of doc/notes/crossings.md. On 8 cores the crossings take about 10 minutes and the mismatch sets about 2 hours, most of it in the four 40-sample trim searches (doc/notes/crossings.md gives each case's time).
 
@@ -76,7 +79,11 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 | ngspice 45 | every bench, through signoff |
 | KLayout 0.30 with its Python module | the core's layout script, its picture and the kit-rule script |
 | Yosys with read_slang | synthesis of the trim decoder to the kit's standard cells |
+| Verilator 5 | the real-number model in the model and logic benches |
+| Icarus Verilog 13 | the reset test of the trim decoder |
+| OpenROAD-flow-scripts in $FLOW_HOME, with OpenROAD | the decoder's stock flow and its timing |
 | Python 3.11 and pytest | measurement scripts and their tests |
+| matplotlib | the datasheet's plots (`make datasheet` only) |
 | GNU make | the targets above |
 
 ## Layout of the tree
@@ -86,10 +93,12 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 | spice/ | one subcircuit per block, and the top cell ashref.spice |
 | layout/ | the core's layout script |
 | rtl/ | the trim decoder in SystemVerilog |
-| scripts/ | decoder synthesis and its pin-order check, the trim ladder's generator and its curves, the kit-rule script and the crossing cases |
-| benches/ | ngspice decks, their post-scripts, the nominal values (nominal.param), the core's curves for the ladder (core_curves.txt) and the shared loads (fixtures.inc) |
+| model/ | the real-number SystemVerilog model of VREF and its guide |
+| flow/ | the decoder's configuration and constraints for the stock OpenROAD flow |
+| scripts/ | decoder synthesis and its pin-order check, the trim ladder's generator and its curves, the kit-rule script, the crossing cases, the decoder's flow script and the datasheet's plots |
+| benches/ | ngspice decks, their post-scripts, the command benches (trim, stability, model, logic, flow) with their testbenches, the nominal values (nominal.param), the core's curves for the ladder (core_curves.txt) and the shared loads (fixtures.inc) |
 | measure/ | the measurement code that turns waveforms and sweeps into figures |
 | tests/ | tests of the measurement code and the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
-| runs/ | the configuration of the crossings and mismatch runs, and their results |
-| doc/ | the design review, the design notes of each block and the picture of the core's layout |
+| runs/ | the configuration of the crossings and mismatch runs, their results, and the model's records (runs/model) |
+| doc/ | the datasheet and its plots, the design review, the design notes of each block and the picture of the core's layout |
