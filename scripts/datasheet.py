@@ -137,17 +137,23 @@ def save(figure, file_name):
     print(f"wrote doc/plots/{file_name}")
 
 
+def finish(figure, axes, source, name, file_name):
+    """Grid, legend, footer naming the run, and the file."""
+    for each in axes:
+        each.grid(alpha=0.3, which="both")
+        each.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    stamp(figure, source, name)
+    save(figure, file_name)
+
+
 def vref_temperature():
     figure, axes = plt.subplots(figsize=(5.6, 3.6))
     for corner in CORNERS:
         temperature, vref = columns(folder("drift", corner) / "drift.txt", 2)[:2]
         axes.plot(temperature, [value * 1e3 for value in vref], color=COLOURS[corner], label=LABELS[corner])
     axes.set(xlabel="temperature (°C)", ylabel="VREF (mV)", title="VREF against temperature, midscale")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    stamp(figure, "extracted core", "drift")
-    save(figure, "vref_temperature.png")
+    finish(figure, [axes], "extracted core", "drift", "vref_temperature.png")
 
 
 def vref_supply():
@@ -156,11 +162,7 @@ def vref_supply():
         supply, vref = columns(folder("line", corner) / "line.txt", 2)[:2]
         axes.plot(supply, [value * 1e3 for value in vref], color=COLOURS[corner], label=corner)
     axes.set(xlabel="VDD (V)", ylabel="VREF (mV)", title="VREF against supply, midscale, corner temperature")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    stamp(figure, "extracted core", "line")
-    save(figure, "vref_supply.png")
+    finish(figure, [axes], "extracted core", "line", "vref_supply.png")
 
 
 def trim_codes(corner):
@@ -181,11 +183,7 @@ def vref_trim():
                   color=COLOURS[corner], label=corner)
     axes.axhline(647, color="0.4", linestyle="--", linewidth=0.8, label="nominal, 647 mV")
     axes.set(xlabel="TRIM code", ylabel="VREF (mV)", title="VREF against trim code, 27 °C")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    stamp(figure, "extracted core", "trim")
-    save(figure, "vref_trim.png")
+    finish(figure, [axes], "extracted core", "trim", "vref_trim.png")
 
 
 def startup():
@@ -195,11 +193,7 @@ def startup():
     axes.plot([moment * 1e6 for moment in time], supply, color="0.5", label="VDD, 10 µs ramp")
     axes.plot([moment * 1e6 for moment in time], vref, color=COLOURS["slow"], label="VREF, midscale")
     axes.set(xlabel="time (µs)", ylabel="V", title="Start-up at slow, -20 °C, EN tied to VDD", xlim=(0, 30))
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    stamp(figure, "extracted core", "startup")
-    save(figure, "startup_slow.png")
+    finish(figure, [axes], "extracted core", "startup", "startup_slow.png")
 
 
 def loop_gain():
@@ -217,12 +211,7 @@ def loop_gain():
     gain_axes.axhline(0, color="0.4", linewidth=0.8)
     gain_axes.set(ylabel="loop gain (dB)", title="Buffer loop gain at typical, ramp input load")
     phase_axes.set(xlabel="frequency (Hz)", ylabel="phase (°)")
-    for axes in (gain_axes, phase_axes):
-        axes.grid(alpha=0.3, which="both")
-        axes.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    stamp(figure, "buffer schematic, extracted core", "stability")
-    save(figure, "loop_gain.png")
+    finish(figure, [gain_axes, phase_axes], "buffer schematic, extracted core", "stability", "loop_gain.png")
 
 
 def mismatch():
