@@ -62,7 +62,7 @@ Figures marked CI come from the run of .ci/run that the results table of the REA
      - medium
      - A run counts as settled only if VREF ends in 0.55 to 0.75 V and R0 carries more than a quarter of its typical drop, otherwise it reports its own length. The kick is printed as an absolute value.
      - startup bench and its measurement tests (dead trace, starved core, negative kick); the planted fault tests/faults/startup_gate_on_enb.patch, the start-up device's gate drawn on enb in the layout script and the schematic, which must fail row startup
-     - done. With the fault every one of the 40 samples at slow stays dead, with 1.9 to 2.0 uV across R0 and VREF at 0.677 to 0.679 V, inside the window, and the bench prints the run's 60 us (start-up fault notes, extracted core). The faults check of CI counts it as caught (finding 20)
+     - done. With the fault every one of the 40 samples at slow stays dead, with 1.9 to 2.0 uV across R0 and VREF at 0.677 to 0.679 V, inside the window, and the bench prints the run's 60 us (start-up fault notes, extracted core). The faults check counts it as caught, startup failing at 60 us on all 40 samples (CI, extracted core; finding 20)
    * - 8
      - Once the core is drawn, the ends of R0 and of the start-up resistor become unnamed nets and the kick can't be read.
      - medium
@@ -140,10 +140,10 @@ Figures marked CI come from the run of .ci/run that the results table of the REA
      - low
      - The post-script prints the smaller final R0 drop of the two parts (vr0_end_mv) beside the settle time on every run, so a dead part still shows its mismatch.
      - tests/test_settle.py (the drop printed for live and dead parts and in both orders); the faults check of CI
-     - done. ``signoff sim signoff/ashref.toml startup --corner slow --samples 4`` on a patched copy reports the row missed on all four samples (start-up fault notes, extracted core)
+     - done. ``signoff sim signoff/ashref.toml startup --corner slow --samples 4`` on a patched copy reports the row missed on all four samples (start-up fault notes, extracted core), and the faults check catches the fault on all 40 samples (CI, extracted core)
    * - 21
      - A model with a threshold linear in temperature and a plain power law for the current factor, both fitted to the core at midscale, was 3.2 mV low at 85 C and 1.7 mV high near 27 C at typical, against 2 mV for model_agreement. One threshold and current factor for every code was 16 mV off at code 0, because the core's inversion level follows the code.
      - medium
      - The model's threshold gains a quadratic term and the mobility exponent a term in ln(T/T0), and both the threshold and the current factor gain terms in the log of the resistance ratio to midscale, all set from the core's block runs at each corner.
      - row model_agreement at every corner; code_err_mv printed by the model bench
-     - done. err_mv is 0.100, 0.075 and 0.207 mV at typical, slow and fast, and the model's VGN is within 2.50, 1.18 and 3.75 mV of the core runs at codes 0, 8, 16, 24 and 31 (model notes, extracted core)
+     - done. err_mv is 0.100, 0.075 and 0.207 mV at typical, slow and fast (CI, model against the extracted core), and the model's VGN is within 2.50, 1.18 and 3.75 mV of the core runs at codes 0, 8, 16, 24 and 31 (model notes, extracted core)

@@ -20,7 +20,7 @@ ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS im
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit a4aca15 (later commits change only documents), which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`, noting that `signoff sim` draws other mismatch seeds than `signoff run`. A row marked pending stands in signoff/pending with its reason.
+Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit 88c63fe (later commits change only documents), which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`. signoff/pending is empty, because every row is met.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
@@ -38,11 +38,16 @@ Every figure below comes from one run of `.ci/run` (that is, `make test` with it
 | noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 61.3 µV | | | extracted core | noise | met |
 | core_drift (core alone, midscale load) | ≤ 250 ppm/°C | 54.0 | 50.4 | 124.5 | extracted core | core | met |
 | DRC, LVS and extraction of the core | 0 errors, match | pass | | | layout | drc, lvs, pex | met, area 7078 µm² |
-| model_agreement | ≤ 2 mV | | | | | model | pending, no model yet |
-| logic_bench, logic_reset | 0 | | | | | logic | pending, not built |
-| logic_setup_slack, logic_hold_slack, logic_routing | ≥ 0 ns, 0 | | | | | flow | pending, not built |
+| model_agreement (−20 to 85 °C, midscale) | ≤ 2 mV | 0.100 | 0.075 | 0.207 | model against extracted core | model | met |
+| logic_bench (failures) | 0 | 0 | | | decoder RTL and gate netlist, model | logic | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | decoder RTL and gate netlist | logic | met |
+| logic_setup_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 6.80 ns | | | routed decoder | flow | met |
+| logic_hold_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 1.19 ns | | | routed decoder | flow | met |
+| logic_routing (violations) | 0 | 0 | | | routed decoder | flow | met |
 
-In that run signoff/ashref.toml ended SIGNOFF OPEN, with 11 of its 17 spec items passed and the other six the pending rows of the model and the logic, and signoff/ashref_core.toml ended SIGNOFF PASS. Both planted faults built so far are caught in the same run: the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical, and a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
+In that run both configurations ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met, and signoff/ashref_core.toml with DRC, LVS, extraction and core_drift. The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%. On a patched copy run by hand, the same fault moves the model bench's r0_kohm from 20.32 to 16.62 kΩ at typical (model notes), the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails startup on all 40 samples. In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
+
+The datasheet (doc/datasheet.md) gives the same table with the pins, the operating conditions, the trim procedure, the sink and supply currents over corners and codes, and the curves in doc/plots.
 
 The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. Every case meets its own rows. The core, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
 
@@ -55,7 +60,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit a4aca15, `.ci/run` took 641 s (10.7 minutes) on this machine's 8 cores, 640 s of it in `make test`.
+`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit 88c63fe, `.ci/run` took 1245 s (20.8 minutes) on this machine's 8 cores, 1244 s of it in `make test`. Of that, signoff/ashref.toml took 614 s for its spec rows and 615 s for its planted faults, the longest being the start-up fault's 40 samples at slow.
 
 These targets are not part of CI:
 

@@ -28,7 +28,7 @@ The ramp generator's input, which every figure below assumes on VREF, is a MIM c
 
 ## Electrical characteristics
 
-Every row of the specification is below, with its limit and its figure at each corner. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, rppd and MIM at bcs). VREF is untrimmed (TRIM = 10000) unless a row says otherwise. The column Netlist says what was simulated. "Extracted core" means the core extracted from its drawn layout, with the trim ladder, decoder, buffer and bias outputs from their schematics. The figures come from one run of `.ci/run` on a clean clone at commit 24a6f09 (build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv), except model_agreement, which comes from the model bench's runs in the model notes (`signoff sim signoff/ashref.toml model --corner CORNER --samples 0`).
+Every row of the specification is below, with its limit and its figure at each corner. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, rppd and MIM at bcs). VREF is untrimmed (TRIM = 10000) unless a row says otherwise. The column Netlist says what was simulated. "Extracted core" means the core extracted from its drawn layout, with the trim ladder, decoder, buffer and bias outputs from their schematics. The figures come from one run of `.ci/run` on a clean clone at commit 88c63fe (build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv), in which both configurations ended SIGNOFF PASS.
 
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ To trim a part, hold it at 27 °C and its operating supply with EN high, and mea
 
 ## Bias sinks and supply current
 
-Each sink copies the core current, so all four and the supply follow the code and the corner. The table comes from the vref bench at each corner with TRIM at 0, 16 and 31 (`python3 scripts/datasheet.py --only currents`, that is `signoff sim signoff/ashref.toml vref --corner typical,slow,fast --samples 0 --at trimcode=0,8,16,21,31`, at commit 521368c, extracted core). Values are read 60 µs after EN rises, at each corner's own supply and temperature.
+Each sink copies the core current, so all four and the supply follow the code and the corner. The table comes from the vref bench at each corner with TRIM at 0, 8, 16, 21 and 31 (`python3 scripts/datasheet.py --only currents`, that is `signoff sim signoff/ashref.toml vref --corner typical,slow,fast --samples 0 --at trimcode=0,8,16,21,31`, at commit 521368c, extracted core). Values are read 60 µs after EN rises, at each corner's own supply and temperature.
 
 | Corner | TRIM | VREF (V) | Each sink (µA) | Supply (µA) |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ The core (beta-multiplier, its mirror, the start-up device and R0) is drawn in a
 
 ## Curves
 
-Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`).
+Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`), on the extracted core with the other blocks from their schematics. The runs were made at commits 1abbe69 (temperature, supply, trim, start-up and loop gain) and dfc0fda (mismatch). Their circuits and benches are those of 88c63fe, whose CI run gives the table above, except that the start-up post-script now also prints the final R0 drop. The histogram's 40 samples are drawn with the same seeds as the mismatch row of that CI run, whose sigma of 0.566% they give to every printed digit.
 
 ![VREF against temperature](plots/vref_temperature.png)
 
