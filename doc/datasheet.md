@@ -94,7 +94,7 @@ The core (beta-multiplier, its mirror, the start-up device and R0) is drawn in a
 
 ## Curves
 
-Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`), on the extracted core with the other blocks from their schematics. The runs were made at commits 1abbe69 (temperature, supply, trim, start-up and loop gain) and dfc0fda (mismatch). Their circuits and benches are those of 88c63fe, whose CI run gives the table above, except that the start-up post-script now also prints the final R0 drop. The histogram's 40 samples are drawn with the same seeds as the mismatch row of that CI run, whose sigma of 0.566% they give to every printed digit.
+Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`), on the extracted core with the other blocks from their schematics. The runs were made at commits 1abbe69 (temperature, supply, trim, start-up and loop gain) and dfc0fda (mismatch). Their circuits and benches are those of 88c63fe, whose CI run gives the table above, except that the start-up post-script now also prints the final R0 drop. The histogram's 40 samples give the same sigma as the mismatch row of that CI run, 0.566%, to every printed digit.
 
 ![VREF against temperature](plots/vref_temperature.png)
 
