@@ -13,6 +13,46 @@ def case(name):
     return (CASES / name).read_text()
 
 
+# a KLayout DRC database of the decoder, written by hand in the deck's format
+DRC_DATABASE = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>design rules: sg13g2_minimal | layout cell: ashref_trimdec</description>
+ <top-cell>ashref_trimdec</top-cell>
+ <categories>
+  <category>
+   <name>AFil.g2/g3</name>
+   <description>Activ coverage ratio for any 800 x 800 µm² chip area [%] = 25.00 .. 65.00</description>
+  </category>
+  <category>
+   <name>M1.b</name>
+   <description>Min. Metal1 space or notch = 0.18</description>
+  </category>
+  <category>
+   <name>M1.j/k</name>
+   <description>Global Metal1 density [%] = 35.0 .. 60.0</description>
+  </category>
+ </categories>
+ <cells>
+  <cell>
+   <name>ashref_trimdec</name>
+  </cell>
+ </cells>
+ <items>
+  <item>
+   <category>'M1.j/k'</category>
+   <cell>ashref_trimdec</cell>
+   <multiplicity>1</multiplicity>
+  </item>
+  <item>
+   <category>'AFil.g2/g3'</category>
+   <cell>ashref_trimdec</cell>
+   <multiplicity>1</multiplicity>
+  </item>
+ </items>
+</report-database>
+"""
+
+
 def replaced(text, old, new):
     assert old in text
     return text.replace(old, new)
@@ -144,17 +184,16 @@ def test_report_disagreeing_with_log_fails():
 
 # KLayout DRC database
 def test_density_rules_are_left_out():
-    result = read_klayout(case("flow_drc.lyrdb"))
+    result = read_klayout(DRC_DATABASE)
     print(result)
     assert result["klayout"] == 0
-    assert len(result["density_rules"]) == 13
-    assert "M1.j/k" in result["density_rules"] and "AFil.g2/g3" in result["density_rules"]
+    assert result["density_rules"] == ["AFil.g2/g3", "M1.j/k"]
 
 
 def test_spacing_items_count():
     item = ("  <item>\n   <category>'M1.b'</category>\n   <cell>ashref_trimdec</cell>\n"
             "   <multiplicity>2</multiplicity>\n  </item>\n")
-    text = replaced(case("flow_drc.lyrdb"), " <items>\n", " <items>\n" + item)
+    text = replaced(DRC_DATABASE, " <items>\n", " <items>\n" + item)
     assert read_klayout(text)["klayout"] == 2
 
 
@@ -165,7 +204,7 @@ def test_spacing_items_count():
     ("<multiplicity>1</multiplicity>", "<multiplicity>one</multiplicity>"),
 ])
 def test_bad_drc_database_fails(old, new):
-    text = replaced(case("flow_drc.lyrdb"), old, new)
+    text = replaced(DRC_DATABASE, old, new)
     with pytest.raises(FlowError):
         read_klayout(text)
 
@@ -173,11 +212,13 @@ def test_bad_drc_database_fails(old, new):
 # a whole run folder
 def run_folder(tmp_path):
     paths = run_paths(tmp_path)
-    sources = {"route_log": "flow_route.log", "route_drc": "flow_route_drc.rpt", "klayout_drc": "flow_drc.lyrdb",
+    sources = {"route_log": "flow_route.log", "route_drc": "flow_route_drc.rpt",
                "timing_slow": "flow_timing_slow.rpt", "timing_fast": "flow_timing_fast.rpt"}
     for key, name in sources.items():
         paths[key].parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / name, paths[key])
+    paths["klayout_drc"].parent.mkdir(parents=True, exist_ok=True)
+    paths["klayout_drc"].write_text(DRC_DATABASE)
     return paths
 
 
