@@ -45,7 +45,7 @@ Every figure below comes from one run of `.ci/run` (that is, `make test` with it
 | logic_hold_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 1.19 ns | | | routed decoder | flow | met |
 | logic_routing (violations) | 0 | 0 | | | routed decoder | flow | met |
 
-In that run both configurations ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met, and signoff/ashref_core.toml with DRC, LVS, extraction and core_drift. The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%. On a patched copy run by hand, the same fault moves the model bench's r0_kohm from 20.32 to 16.62 kΩ at typical (model notes), the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails startup on all 40 samples. In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
+In that run both configurations ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met, and signoff/ashref_core.toml with DRC, LVS, extraction and core_drift. The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%, the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails startup on all 40 samples. The R0 fault also moves the model's R0: with the patch applied to a copy, the model bench at typical prints r0_kohm = 16.62 in place of 20.32 (model notes, extracted core). In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
 
 The datasheet (doc/datasheet.md) gives the same table with the pins, the operating conditions, the trim procedure, the sink and supply currents over corners and codes, and the curves in doc/plots.
 

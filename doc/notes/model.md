@@ -35,7 +35,7 @@ tests/faults/r0_wrong_length.patch types R0's segment length as 15.9 µm in plac
 
 The model follows the shorter R0 (R0_UM falls from 78.0 to 63.6 µm), so it still agrees with the transistors, and the fault is caught by the row on the sinks.
 
-signoff's own faults check (`signoff run signoff/ashref.toml --only faults -j 3`) gave no verdict on either fault. Its clean run of the whole specification ran one simulation at a time and had not finished after its 60-minute limit, so both faults ended as errors. It has still to be run with more simulations side by side, as in CI.
+A first faults check on two cores (`signoff run signoff/ashref.toml --only faults -j 3`) gave no verdict, because its clean run of the whole specification ran one simulation at a time and hit its 60-minute limit. In the full `signoff run` of CI on 8 cores the faults check catches this fault, with bias_typical at 23.26% at typical (README results).
 
 ## Design failures met
 
