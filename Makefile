@@ -5,7 +5,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DECODER := build/trimdec/ashref_trimdec.spice
 CORE_GDS := build/layout/ashref_core.gds
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# every KLayout run gets its own TMPDIR under build/tmp and fails on a reported error or a missing GDS
+KLAYOUT_BUILD := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) scripts/klayout_build.py
 
 .PHONY: all build sim unit generated kit-rules layout picture test clean crossings mismatch crossings-table core-curves FORCE
 
@@ -21,17 +22,16 @@ $(DECODER): rtl/ashref_trimdec.sv scripts/synth_trimdec.tcl scripts/trimdec_spic
 	TMPDIR=/tmp TERM=dumb yosys -q -l build/trimdec/yosys.log -c scripts/synth_trimdec.tcl
 	$(PYTHON) scripts/trimdec_spice.py check build/trimdec
 
-$(CORE_GDS): layout/ashref_core.py
-	@echo "drawing the core"
-	$(KLAYOUT_ENV) klayout -zz -r layout/ashref_core.py
+$(CORE_GDS): layout/ashref_core.py scripts/klayout_build.py
+	$(KLAYOUT_BUILD) layout/ashref_core.py $(CORE_GDS)
 
 # redraw the core whatever its date
 layout:
-	$(KLAYOUT_ENV) klayout -zz -r layout/ashref_core.py
+	$(KLAYOUT_BUILD) layout/ashref_core.py $(CORE_GDS)
 
 # picture of the core for the docs
 picture:
-	$(KLAYOUT_ENV) klayout -zz -r layout/ashref_core.py -rd png=doc/ashref_core.png
+	$(KLAYOUT_BUILD) layout/ashref_core.py $(CORE_GDS) -rd png=doc/ashref_core.png
 
 # the kit's latch-up and wide-metal rules, measured on the drawn core
 kit-rules: $(CORE_GDS)

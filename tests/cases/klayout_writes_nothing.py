@@ -1,0 +1,3 @@
+# Layout script that writes no GDS
+
+print(f"nothing written to {out}")
