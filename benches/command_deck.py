@@ -6,7 +6,7 @@ import re
 import subprocess
 import tomllib
 
-from measure.sweep import MeasureError
+from measure.sweep import MeasureError, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -70,3 +70,93 @@ def simulate(folder, name, text):
     if done.returncode != 0 or bad:
         raise MeasureError(f"ngspice {name} run failed (exit {done.returncode}): {'; '.join(bad[:3])}")
     return log
+
+
+# settled start, for analyses that the whole IP can't solve from scratch at the slow corner
+SETTLE = 20e-6              # s, EN rises at 1 us
+GAP_MAX = 5e-3              # V, operating point against the transient's end
+LIVE = (0.3, 0.95)          # V, a dead core or a railed buffer falls outside
+
+
+def trim_sources(code, high="SUPPLY", low="0"):
+    """Nodes for the five trim inputs of a testbed, bit 0 first."""
+    if not 0 <= code <= 31:
+        raise MeasureError(f"trim code {code} is outside 0 to 31")
+    return [high if code >> bit & 1 else low for bit in range(5)]
+
+
+def trim_code(default=16):
+    """Trim code that signoff passes (--at trimcode=0), midscale otherwise."""
+    text = os.environ.get("SIGNOFF_TRIMCODE", str(default))
+    try:
+        code = float(text)
+    except ValueError as error:
+        raise MeasureError(f"trim code {text!r} is not a number") from error
+    if code != int(code) or not 0 <= code <= 31:
+        raise MeasureError(f"trim code {text!r} is not a whole number from 0 to 31")
+    return int(code)
+
+
+def settle_deck(lines, probe="v(vref)", length=SETTLE):
+    """Bring the part up from EN and write every node at the end."""
+    return "\n".join(lines + [
+        ".control",
+        "set num_threads=1",
+        f"save {probe}",
+        f"tran 100n {length:g}",
+        f"wrdata settle.txt {probe}",
+        "wrnodev settled.ic",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def settle(folder, lines, probe="v(vref)", length=SETTLE):
+    """Run the start-up transient and turn its last state into settled.nodeset; return the final VREF."""
+    simulate(folder, "settle", settle_deck(lines, probe, length))
+    _, vref = read_columns(folder / "settle.txt", 2)
+    if not LIVE[0] < vref[-1] < LIVE[1]:
+        raise MeasureError(f"VREF is {vref[-1]:.4f} V after {length * 1e6:g} us, the part did not come up")
+    print(f"settled at VREF {vref[-1]:.5f} V")
+
+    # use the settled state as the operating point's starting guess
+    settled = (folder / "settled.ic").read_text()
+    nodesets = re.sub(r"^\.ic\b", ".nodeset", settled, flags=re.M)
+    if ".nodeset" not in nodesets:
+        raise MeasureError("no node voltages were written after the transient")
+    (folder / "settled.nodeset").write_text(nodesets)
+    return vref[-1]
+
+
+def live_check(ip, vr0_typ, supply=None, idd_min=None):
+    """Control lines that print the operating point and open an if block that holds only for a live core.
+
+    The caller adds the analysis, then `else`, its message and `end`.
+    """
+    lines = [
+        "op",
+        "let vref_op = v(vref)",
+        f"let vr0_op = v({ip}.xcore.rtop) - v({ip}.rb)",
+        "echo operating point VREF $&vref_op V, R0 drop $&vr0_op V",
+    ]
+    dead = f"(vref_op < {LIVE[0]}) | (vref_op > {LIVE[1]}) | (vr0_op < {0.25 * vr0_typ:.6g})"
+    if supply:
+        lines += [f"let idd_op = -i({supply})",
+                  "echo operating point supply current $&idd_op A"]
+        dead += f" | (idd_op < {idd_min:.6g})"
+    return lines + [f"if {dead}",
+                    "  echo the core is not alive at the operating point"]
+
+
+def check_gap(log, settled):
+    """VREF at the operating point against the settled transient, raising on a gap or a dead core."""
+    if "the core is not alive at the operating point" in log:
+        raise MeasureError("the core is not alive at the operating point, no figure")
+    found = re.search(r"operating point VREF (\S+) V", log)
+    if not found:
+        raise MeasureError("the run printed no operating point")
+    gap = abs(float(found.group(1)) - settled)
+    print(f"operating point {gap * 1e3:.3f} mV from the settled VREF")
+    if gap > GAP_MAX:
+        raise MeasureError(f"operating point is {gap * 1e3:.1f} mV from the settled state")
+    return float(found.group(1))
