@@ -5,7 +5,7 @@ ASHREF with EN left open from power-up
 .include spice/ashref.spice
 
 .csparam vdd_half = {vdd / 2}
-* The IP's current is within 2% of its final value 2 us after the ramp at every corner.
+* The IP's current is within 2% of its value at 15 us from 13 us on, at every corner.
 .csparam tstop = 15u
 
 * 10 us supply ramp, EN connected to nothing outside the IP

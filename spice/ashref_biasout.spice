@@ -31,8 +31,9 @@ XMOFF NREF enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * EN pull-down, four 10 um gates of 0.15 um in series, gate on VDD
 * It holds an undriven EN at VSS from power-up, so the IP stays off. It sits in this block because
 * the block already takes EN and is not drawn yet, while the core's array is drawn and matched.
-* With EN high it draws 0.60, 0.48 and 0.67 uA at typical, slow and fast. A longer stack draws
-* less, but its larger gate couples the supply ramp into EN and half-enables the IP on the way up.
+* With EN high it draws 0.61, 0.48 and 0.69 uA at typical, slow and fast, and with EN low its
+* gates leak 5.5, 0.5 and 48 nA. A longer stack draws less, but its larger gate couples the
+* supply ramp into EN and half-enables the IP on the way up.
 XMPD1 EN VDD pd1 VSS sg13_lv_nmos w=0.15u l=10u
 XMPD2 pd1 VDD pd2 VSS sg13_lv_nmos w=0.15u l=10u
 XMPD3 pd2 VDD pd3 VSS sg13_lv_nmos w=0.15u l=10u

@@ -16,6 +16,7 @@ The bias outputs (spice/ashref_biasout.spice) copy the core branch with a cascod
 | XMBC | lv PMOS | 40 µm / 0.5 µm (10) | 10 of the 20 fingers of M3C |
 | XMOFF | lv NMOS | 0.3 µm / 0.13 µm | holds NREF at VSS while EN is low, minimum length to stay off at 85 °C |
 | XMINP, XMINN | lv PMOS, NMOS | 0.3 µm, 0.15 µm / 0.13 µm | EN complement |
+| XMPD1 to XMPD4 | lv NMOS | 0.15 µm / 10 µm each, in series | EN pull-down, gates on VDD (next section) |
 
 Each sink's drain sits where its column load (a diode-connected PMOS in the testbench) puts it, 0.68 V at typical, well above the diode's gate. The diode is therefore built from narrow 1 µm fingers 8 µm long, which run at a high enough current density to put its V_GS close to that drain voltage. Channel-length modulation then adds only about 1.3% to each sink, and no extra diode finger is needed. The table below compares the finger shapes that were tried, each as one diode and one sink fed from an ideal source at the corner's core current (3.9, 5.04 and 6.4 µA), with the testbench's PMOS load on the sink (a raw ngspice operating point, schematic).
 
@@ -68,6 +69,65 @@ Before the regraded ladder was merged, the same vref run at typical with the pre
 
 **Sinks high from channel-length modulation.** Each sink's drain (0.68 V at typical) sits well above the gate of a diode in weak or moderate inversion, and across that difference a sink passes several percent more current than the diode (7.3% for one 4 µm by 4 µm finger, whose V_GS is 0.37 V). The previous netlist made the diode 10% wider than each sink, which is a ratio by width that the kit's models do not hold. The diode and sinks now use narrow, long fingers whose V_GS sits near the sinks' drains, which leaves 1.3% at typical with a 1:1 finger count. A cascode on the sinks was not used, because each sink's drain is at only 0.53 V at the slow corner.
 
+**Pull-down of eight gates half-enabled the IP on the supply ramp.** The first pull-down was eight 0.15 µm by 10 µm gates in series, which draws 0.30 µA with EN high. On the 10 µs supply ramp with EN open, EN rose to 192 mV at a supply of 0.35 V and was still at 100 mV when the supply passed 0.6 V, and the IP drew up to 11.3 µA on the way up, against 2.8 µA with EN tied to VSS (typical). The stack's gate, 12 µm² on VDD, pulls its channel charge out through EN while the stack is still too weak to hold it. Halving the stack quarters the ratio of that charge to the stack's conductance. With four gates EN is at 21 mV when the supply passes 0.6 V and the peak is 4.0 µA, for 0.3 µA more with EN high. Two gates gave 8 mV and 2.9 µA for about 1.2 µA with EN high, and eight gates with a 0.6 pF MIM capacitor from EN to VSS gave 55 mV and 4.7 µA for 400 µm² of MIM, so four gates were kept. These figures come from raw ngspice runs of the deck that `signoff sim signoff/ashref.toml en_open --corner typical --samples 0 -j 1` wrote (a 30 µs run of the open-EN deck), with only the pull-down changed in the run's cell file (extracted core, other blocks from schematics).
+
+## EN left unconnected
+
+EN is held at VSS inside the IP by a weak pull-down, so an undriven EN keeps the IP off from power-up. Without it, EN floats to about half the supply (600, 550 and 648 mV at typical, slow and fast in the run below) and half-enables the IP, as the design review found (Design review of the built specification, finding 25). The pull-down is four 0.15 µm by 10 µm NMOS gates in series with their gates on VDD, placed in the bias outputs (XMPD1 to XMPD4). That block already takes EN and is not drawn yet, while the core is drawn and matched, the decoder is synthesised logic and the ladder is generated.
+
+With EN driven high the pull-down draws its current from the EN driver. With EN low it draws only the gate leakage of its stack, which is thin oxide on VDD. The table gives both as the difference between the netlist and a copy with XMPD1 to XMPD4 removed. The currents with EN high are the vref bench's idd_ua (`signoff sim signoff/ashref.toml vref --corner typical,slow,fast --samples 0 -j 2`), and the currents with EN low are the sink_compliance bench's idd_off_a (next section). Both are extracted core, other blocks from schematics.
+
+| Corner | Supply with EN high, without / with | Pull-down with EN high | IP with EN low, without / with | Pull-down with EN low |
+|---|---|---|---|---|
+| typical | 83.261 / 83.868 µA | 0.61 µA | 5.46 / 10.94 nA | 5.5 nA |
+| slow | 65.415 / 65.890 µA | 0.48 µA | 0.76 / 1.31 nA | 0.5 nA |
+| fast | 110.92 / 111.61 µA | 0.69 µA | 180.2 / 227.9 nA | 47.7 nA |
+
+The supply_current row (at most 100 µA at typical) reads 83.868 µA with the pull-down. The start-up bench gives the same figures with and without it (settle_us 10.27, 11.9 and 10.21 µs at typical, slow and fast, `signoff sim signoff/ashref.toml startup --corner typical,slow,fast --samples 0 -j 2`).
+
+The decoder's RTL and the real-number model have no state for a floating pin. In a four-state simulator an EN of z fails `if (EN)`, so the RTL selects no tap and the model never settles and gives 0 V, which matches the pull-down. Verilator, which runs the model, has no z at all.
+
+### Open-EN deck
+
+The deck benches/en_open.sp ramps the supply from 0 to the corner's supply in 10 µs with EN connected to nothing outside the IP (the testbed ashref_openbed keeps every other load of the usual testbed), runs to 15 µs and reads the IP's own supply current (idd_ua, from a 0 V source in its VDD), |VREF| (vref_mv) and the number of SEL outputs above half the supply (sel_high) at the end. The IP's current is within 2% of its value at 15 µs from 13 µs on, at every corner. It also prints the highest EN (en_peak_mv) and the highest IP current (idd_peak_ua) on the way up, which no row judges. The stretch rows are en_open_current (at most 1 µA), en_open_vref (at most 10 mV) and en_open_sel (none). A vector that does not exist, or a transient that stops short, leaves the deck's figures undefined and prints an error, so the run gives no figure.
+
+The figures below come from `signoff sim signoff/ashref.toml en_open --corner CORNER --samples 0 -j 1` at each corner (7.8, 9.5 and 6.4 s) and from `signoff sim runs/crossings.toml en_open --corner ss_bcs_cold,ff_low_hot,ff_wcs_hot,sf_cold,fs_cold --samples 0 -j 2` (18 s for all five), extracted core, other blocks from schematics. The last row of each corner is the same deck on a copy of the tree with XMPD1 to XMPD4 removed, run once by hand with `signoff sim signoff/ashref.toml en_open --corner typical,slow,fast --samples 0 -j 2`.
+
+| Corner | Pull-down | idd_ua | vref_mv | sel_high | en_peak_mv | idd_peak_ua |
+|---|---|---|---|---|---|---|
+| typical | in place | 0.0112 | 0.00026 | 0 | 135 | 4.02 |
+| slow | in place | 0.00139 | 0.000015 | 0 | 195 | 4.97 |
+| fast | in place | 0.228 | 0.014 | 0 | 91 | 3.61 |
+| ss_bcs_cold | in place | 0.00139 | 0.000015 | 0 | 195 | 4.63 |
+| ff_low_hot | in place | 0.167 | 0.017 | 0 | 82 | 2.73 |
+| ff_wcs_hot | in place | 0.228 | 0.014 | 0 | 91 | 4.01 |
+| sf_cold | in place | 0.00367 | 0.000089 | 0 | 175 | 3.14 |
+| fs_cold | in place | 0.00640 | 0.000033 | 0 | 128 | 6.67 |
+| typical | removed | 30.2 | 0.00039 | 0 | 600 | 74.6 |
+| slow | removed | 9.23 | 261 | 1 | 550 | 13.6 |
+| fast | removed | 101.7 | 0.017 | 0 | 648 | 102.1 |
+
+Without the pull-down every corner misses the current row, and the slow corner also misses the VREF and SEL rows, so the deck sees the half-enabled IP. With the pull-down the settled current equals that of the same deck with EN tied to VSS at each corner (11.2, 1.39 and 228 nA at typical, slow and fast, raw ngspice runs of the deck with a 0 V source from EN to VSS added). On the way up the IP draws up to 4.0, 5.0 and 3.6 µA with EN open and 2.8, 3.4 and 2.2 µA with EN tied to VSS. The highest EN comes while the supply is still between 0.2 and 0.35 V, where the stack is not yet on and the gates on the net divide the ramp between them. Once the supply passes 0.6 V, EN stays below 33 mV at every corner.
+
+## Sink compliance and disabled current
+
+The design bench sink_compliance (benches/sink_compliance.sp) holds EN low for 5 µs, raises it, and lets the IP settle for 15 µs at midscale with the usual column load on each sink (a diode-connected PMOS and 5 pF). A source in series with each load then pulls its IB pin down by up to VDD − 0.45 V over 20 µs. The bench prints each sink's current at the load's own pin voltage, and the lowest pin voltage at which that sink is still within 5% of it (knee_voltage0 to knee_voltage3, the worst as compliance_v). It also prints the IP's own supply current 4.9 µs after power-up with EN low (idd_off_a). It has no row, because these figures are for the datasheet. The four sinks give the same figures to every printed digit, because no mismatch is run.
+
+The figures come from `signoff sim signoff/ashref.toml sink_compliance --corner CORNER --samples 0 -j 1` at each corner (18.3, 21.8 and 16.5 s) and `signoff sim runs/crossings.toml sink_compliance --corner ss_bcs_cold,ff_low_hot,ff_wcs_hot,sf_cold,fs_cold --samples 0 -j 2` (56 s for all five), extracted core, other blocks from schematics, with the pull-down in place.
+
+| Corner | Pin voltage at the load | Sink current | Within 5% down to | IP with EN low | VREF after EN rose |
+|---|---|---|---|---|---|
+| typical | 0.683 V | 5.105 µA | 0.308 V | 10.9 nA | 0.6465 V |
+| slow | 0.527 V | 3.906 µA | 0.246 V | 1.31 nA | 0.6891 V |
+| fast | 0.841 V | 6.917 µA | 0.385 V | 227.9 nA | 0.6152 V |
+| ss_bcs_cold | 0.503 V | 5.203 µA | 0.251 V | 1.31 nA | 0.7218 V |
+| ff_low_hot | 0.605 V | 6.721 µA | 0.350 V | 166.3 nA | 0.6134 V |
+| ff_wcs_hot | 0.874 V | 5.176 µA | 0.373 V | 227.9 nA | 0.5710 V |
+| sf_cold | 0.586 V | 4.554 µA | 0.267 V | 3.52 nA | 0.6768 V |
+| fs_cold | 0.538 V | 4.549 µA | 0.251 V | 6.27 nA | 0.6190 V |
+
+The reference for each corner is the sink's current at the pin voltage that the column load gives there. The fast corner's knee is the highest, because its sinks carry the most current, so they leave saturation at a higher drain voltage, and they lose more to channel-length modulation over the longer drop from 0.84 V. Without the pull-down the IP draws 180.2 nA with EN low at fast, and the pull-down's gate leakage brings it to 227.9 nA.
+
 ## Design failures met
 
 **Line sweep dead at the slow corner.** The operating point at ss, 1.08 V, −20 °C failed in gmin and source stepping and then in the transient operating point. The sweep now starts at 1.32 V and runs down to 1.08 V, where the operating point converges from the same .nodeset. That nodeset later failed at fs, 1.08 V, −20 °C on the regraded ladder, and the bench now sets only the PMOS gates, at 0.77 V (crossings notes).
@@ -77,3 +137,5 @@ Before the regraded ladder was merged, the same vref run at typical with the pre
 **Start-up run stopped with "timestep too small".** One mismatch sample of 40 at the slow corner stopped at 15 µs on the supply node. A shunt of 1 TΩ from every node (`rshunt=1e12` in the configuration's options) lets it finish, and its figures agree with a run at half the time step (raw ngspice runs of that sample, 15.51 µs both). The shunt draws at most about 1 pA a node.
 
 **Trim search over 30 s.** One transient through all 32 codes took about 40 s, because each code change costs about a second. The search now runs in four transients of at most eight codes each, starting each from midscale, which keeps every run near 13 s at typical (`signoff sim signoff/ashref.toml trim --corner typical --samples 0`, 54 s for all four).
+
+**Open-EN deck counted past a missing output.** Its first version read each SEL output into one vector in a loop and added it to the count. With a SEL name that does not exist, every read failed, and a failed `let` keeps its previous value, so the deck still printed a count of 0 (signoff voided the run on ngspice's error lines, but the figure was printed). Each step now unsets what it reads and the running count, so a missing vector leaves the count undefined and the print fails. With a wrong SEL name, a wrong supply-sense name or a transient cut to 5 µs, the deck prints none of its figures (raw ngspice runs of copies of the typical run's deck).
