@@ -2,8 +2,9 @@
 
 import bisect
 import math
+import re
 
-from measure.sweep import MeasureError
+from measure.sweep import MeasureError, box_drift_ppm, check_alive, ordered
 
 CODES = 32
 
@@ -25,7 +26,6 @@ def sample_at(times, values, instants):
     return samples
 
 
-
 def check_values(values, low, high, codes=CODES):
     """Every code must have a finite VREF inside the live range."""
     if len(values) != codes:
@@ -35,6 +35,17 @@ def check_values(values, low, high, codes=CODES):
             raise MeasureError(f"code {code}: VREF missing or not a number ({value!r})")
         if not low <= value <= high:
             raise MeasureError(f"code {code}: VREF {value:.4f} V outside {low} to {high} V")
+    return values
+
+
+def check_live(values, drops, vr0_typ, low, high):
+    """Every code must sit inside the VREF window with current in R0.
+
+    A core held in its zero-current state can end inside the window (0.678 V was seen at slow),
+    so VREF alone can't tell it from a live part.
+    """
+    check_values(values, low, high, codes=len(drops))
+    check_alive(list(range(len(values))), values, drops, vr0_typ)
     return values
 
 
@@ -98,3 +109,78 @@ def check_settled(movements, values, share=0.1):
         raise MeasureError(f"code {code} still moves {movements[code] * 1e3:.3f} mV over the end of its dwell, "
                            f"more than {limit * 1e3:.3f} mV ({share:g} of the smallest step)")
     return movements[code], limit
+
+
+def sweep_drift(sweeps, vr0_typ, points):
+    """Box drift of VREF over the joined sweeps of (temperature, VREF, R0 drop), every point alive."""
+    temps, vref, vr0 = [], [], []
+    for sweep in sweeps:
+        if len(sweep) != 3 or not len(sweep[0]) == len(sweep[1]) == len(sweep[2]):
+            raise MeasureError("a sweep needs equal columns of temperature, VREF and R0 drop")
+        temps += list(sweep[0])
+        vref += list(sweep[1])
+        vr0 += list(sweep[2])
+    if len(temps) != points:
+        raise MeasureError(f"{len(temps)} sweep points, expected {points}")
+    check_alive(temps, vref, vr0, vr0_typ)
+    return box_drift_ppm(temps, vref)
+
+
+def read_snapshot(text, begin, end):
+    """Node voltages that wrnodev wrote inside one dwell, as nodesets."""
+    found = re.search(r"Recorded at simulation time:\s*(\S+)", text)
+    if not found:
+        raise MeasureError("the node file does not say when it was recorded")
+    try:
+        instant = float(found.group(1))
+    except ValueError as error:
+        raise MeasureError(f"recording time {found.group(1)!r} is not a number") from error
+    if not begin < instant < end:
+        raise MeasureError(f"nodes recorded at {instant:g} s, outside the dwell from {begin:g} to {end:g} s")
+    nodesets = re.sub(r"^\.ic\b", ".nodeset", text, flags=re.M)
+    if not re.search(r"^\.nodeset\s+v\(", nodesets, re.M):
+        raise MeasureError("the node file holds no node voltage")
+    return nodesets, instant
+
+
+def drift_terms(temps, vref, t_ref=27.0, t_low=-20.0, t_high=85.0):
+    """Least-squares fit V = V0 + b (T - t_ref) + c (T - t_ref)^2 over the box.
+
+    Returns the linear term b / V0 in ppm/C, the curvature c / V0 in ppm/C^2, the box drift of the
+    quadratic part alone in ppm/C and the largest residual of the fit in V.
+    """
+    if len(temps) != len(vref):
+        raise MeasureError("temperature and VREF columns differ in length")
+    temps, vref = ordered(temps, vref)
+    points = [(t - t_ref, v) for t, v in zip(temps, vref) if t_low - 1e-6 <= t <= t_high + 1e-6]
+    if len(points) < 4:
+        raise MeasureError(f"{len(points)} points inside {t_low:g} to {t_high:g} C, too few for a fit")
+
+    # solve the normal equations of the quadratic
+    sums = [sum(x ** power for x, _ in points) for power in range(5)]
+    moments = [sum(v * x ** power for x, v in points) for power in range(3)]
+    matrix = [[sums[row + column] for column in range(3)] for row in range(3)]
+    v0, slope, curvature = solve3(matrix, moments)
+    if not v0 > 0:
+        raise MeasureError("fitted VREF at the reference temperature is not positive")
+
+    span = max((t_high - t_ref) ** 2, (t_low - t_ref) ** 2)
+    residual = max(abs(v - (v0 + slope * x + curvature * x * x)) for x, v in points)
+    return (slope / v0 * 1e6, curvature / v0 * 1e6,
+            abs(curvature) * span / (v0 * (t_high - t_low)) * 1e6, residual)
+
+
+def solve3(matrix, right):
+    """Cramer's rule for three equations."""
+    def determinant(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    whole = determinant(matrix)
+    if abs(whole) < 1e-300:
+        raise MeasureError("the fit is singular")
+    answer = []
+    for column in range(3):
+        replaced = [row[:column] + [value] + row[column + 1:] for row, value in zip(matrix, right)]
+        answer.append(determinant(replaced) / whole)
+    return answer

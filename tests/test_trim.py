@@ -6,7 +6,8 @@ import pathlib
 import pytest
 
 from measure.sweep import MeasureError, read_columns
-from measure.trim import check_inside, check_settled, check_values, error_pct, movement, sample_at, search, steps
+from measure.trim import (check_inside, check_live, check_settled, check_values, drift_terms, error_pct, movement,
+                          read_snapshot, sample_at, search, steps, sweep_drift)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -209,6 +210,148 @@ def test_settle_check_with_missing_input_fails():
     broken[3] = None
     with pytest.raises(MeasureError):
         check_settled([0.1e-3] * 32, broken)
+
+
+# a dead code inside the window
+def test_dead_code_with_vref_in_the_window_fails():
+    print("code 6 in the zero-current state at 0.678 V, R0 drop 2 mV")
+    values = ladder()
+    drops = [0.06 + 0.002 * code for code in range(32)]
+    assert check_live(values, drops, 0.102, 0.4, 0.95) == values
+    values[6], drops[6] = 0.678, 0.002
+    check_values(values, 0.4, 0.95)
+    with pytest.raises(MeasureError, match="not alive at 6"):
+        check_live(values, drops, 0.102, 0.4, 0.95)
+
+
+def test_live_check_takes_a_quarter_of_typical():
+    print("R0 drop just above and just below 25.5 mV")
+    values = ladder()
+    drops = [0.06] * 32
+    drops[31] = 0.0255 * (1 + 1e-6)
+    check_live(values, drops, 0.102, 0.4, 0.95)
+    drops[31] = 0.0255 * (1 - 1e-6)
+    with pytest.raises(MeasureError, match="not alive at 31"):
+        check_live(values, drops, 0.102, 0.4, 0.95)
+
+
+def test_live_check_with_missing_drops_fails():
+    print("a drop list one short, and a VREF outside the window")
+    with pytest.raises(MeasureError):
+        check_live(ladder(), [0.06] * 31, 0.102, 0.4, 0.95)
+    values = ladder()
+    values[3] = 0.2
+    with pytest.raises(MeasureError):
+        check_live(values, [0.06] * 32, 0.102, 0.4, 0.95)
+
+
+# nodes written during the search
+SNAPSHOT = """* Intermediate Transient Solution
+* Circuit: ASHREF trim search
+* Recorded at simulation time: 2.681e-05
+.ic v(vref) = 0.64765
+.ic v(xbench.xdut.xip.vgn) = 0.64771
+"""
+
+
+def test_snapshot_inside_its_dwell_becomes_nodesets():
+    print("nodes at 26.81 us, dwell 26 to 27 us")
+    nodesets, instant = read_snapshot(SNAPSHOT, 26e-6, 27e-6)
+    assert instant == pytest.approx(26.81e-6)
+    assert nodesets.count(".nodeset v(") == 2
+    assert ".ic" not in nodesets
+    assert ".nodeset v(vref) = 0.64765" in nodesets
+
+
+def test_snapshot_outside_its_dwell_fails():
+    print("the same nodes against the dwells before and after")
+    with pytest.raises(MeasureError, match="outside the dwell"):
+        read_snapshot(SNAPSHOT, 25e-6, 26e-6)
+    with pytest.raises(MeasureError, match="outside the dwell"):
+        read_snapshot(SNAPSHOT, 27e-6, 28e-6)
+
+
+def test_garbled_snapshot_fails():
+    print("no time, a garbled time and no node")
+    with pytest.raises(MeasureError):
+        read_snapshot(SNAPSHOT.replace("Recorded at", "Written at"), 26e-6, 27e-6)
+    with pytest.raises(MeasureError):
+        read_snapshot(SNAPSHOT.replace("2.681e-05", "2.6x1e-05"), 26e-6, 27e-6)
+    with pytest.raises(MeasureError):
+        read_snapshot(SNAPSHOT.split(".ic")[0], 26e-6, 27e-6)
+    with pytest.raises(MeasureError):
+        read_snapshot("", 26e-6, 27e-6)
+
+
+# drift of the trimmed part
+CASES = ROOT / "tests" / "cases"
+SWEEP_POINTS = 43
+
+
+def trimmed_sweeps(cold="trimmed_cold.txt"):
+    return [read_columns(CASES / name, 3, exact=True) for name in ("trimmed_hot.txt", cold)]
+
+
+def test_trimmed_drift_of_a_known_slope():
+    print("100 ppm/C slope over both sweeps, either order")
+    sweeps = trimmed_sweeps()
+    assert sweep_drift(sweeps, 0.102, SWEEP_POINTS) == pytest.approx(100.0, rel=1e-5)
+    assert sweep_drift(sweeps[::-1], 0.102, SWEEP_POINTS) == pytest.approx(100.0, rel=1e-5)
+
+
+def test_trimmed_drift_of_a_dead_part_fails():
+    print("R0 drop collapses below 0 C while VREF stays inside the window")
+    with pytest.raises(MeasureError, match="not alive at 0"):
+        sweep_drift(trimmed_sweeps("trimmed_cold_dead.txt"), 0.102, SWEEP_POINTS)
+
+
+def test_trimmed_drift_with_missing_points_fails():
+    print("a lost sweep, a short column and a sweep that stops at 27 C")
+    hot, cold = trimmed_sweeps()
+    with pytest.raises(MeasureError):
+        sweep_drift([hot], 0.102, SWEEP_POINTS)
+    with pytest.raises(MeasureError):
+        sweep_drift([hot, [cold[0], cold[1][:-1], cold[2]]], 0.102, SWEEP_POINTS)
+    with pytest.raises(MeasureError):
+        sweep_drift([hot, cold[:2]], 0.102, SWEEP_POINTS)
+    with pytest.raises(MeasureError):
+        sweep_drift([hot], 0.102, 24)
+
+
+def quadratic(slope, curvature, v27=0.62):
+    temps = [85 - 2.5 * step for step in range(43)]
+    return temps, [v27 * (1 + slope * 1e-6 * (t - 27) + curvature * 1e-6 * (t - 27) ** 2) for t in temps]
+
+
+@pytest.mark.parametrize("slope, curvature", [(150.0, 2.0), (-150.0, 2.0), (40.0, -3.0), (-40.0, -3.0)])
+def test_drift_terms_of_a_known_parabola(slope, curvature):
+    print(f"{slope:+g} ppm/C and {curvature:+g} ppm/C^2 about 27 C")
+    temps, vref = quadratic(slope, curvature)
+    linear, curved, curved_box, residual = drift_terms(temps, vref)
+    assert linear == pytest.approx(slope, rel=1e-6)
+    assert curved == pytest.approx(curvature, rel=1e-6)
+    assert curved_box == pytest.approx(abs(curvature) * 58 ** 2 / 105, rel=1e-6)
+    assert residual < 1e-9
+    reversed_linear = drift_terms(temps[::-1], vref[::-1])[0]
+    assert reversed_linear == pytest.approx(slope, rel=1e-6)
+
+
+def test_drift_terms_read_a_bump_as_residual():
+    print("a 1 mV bump at 85 C on a straight line")
+    temps, vref = quadratic(100.0, 0.0)
+    vref[0] += 1e-3
+    assert drift_terms(temps, vref)[3] > 0.5e-3
+
+
+def test_drift_terms_with_too_few_points_fail():
+    print("three points, a repeated point and unequal columns")
+    temps, vref = quadratic(100.0, 1.0)
+    with pytest.raises(MeasureError):
+        drift_terms(temps[:3], vref[:3])
+    with pytest.raises(MeasureError):
+        drift_terms(temps + [85.0], vref + [vref[0]])
+    with pytest.raises(MeasureError):
+        drift_terms(temps, vref[:-1])
 
 
 # generated ladder
