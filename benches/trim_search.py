@@ -179,17 +179,18 @@ def trimmed_drift(header, netlist, folder, code, snapshot, searched, vr0_typ, na
 
 def neighbour_drifts(header, netlist, folder, code, snapshots, vrefs, vr0_typ, distance):
     """Drift at midscale and at codes either side of the chosen one, for the trimmed-drift analysis."""
+    temp = os.environ.get("SIGNOFF_TEMP", "27")
     codes = sorted({MIDSCALE, max(code - distance, 0), min(code + distance, CODES - 1)} - {code})
     found = {}
     for other in codes:
         found[other] = trimmed_drift(header, netlist, folder, other, snapshots[other], vrefs[other], vr0_typ,
                                      name=f"sweep_code{other}")
-        print(f"code {other}: VREF {vrefs[other]:.5f} V at 27 C, drift {found[other][0]:.4g} ppm/C, "
+        print(f"code {other}: VREF {vrefs[other]:.5f} V at {temp} C, drift {found[other][0]:.4g} ppm/C, "
               f"linear {found[other][1]:+.4g} ppm/C, curvature {found[other][2]:+.4g} ppm/C^2")
     low, high = max(code - distance, 0), min(code + distance, CODES - 1)
     if low != high:
         slope = (found[high][1] - found[low][1]) / ((vrefs[high] - vrefs[low]) * 1e3)
-        print(f"linear term against VREF at 27 C, codes {low} to {high}: {slope:+.3f} ppm/C per mV")
+        print(f"linear term against VREF at {temp} C, codes {low} to {high}: {slope:+.3f} ppm/C per mV")
 
 
 def main():
