@@ -54,6 +54,10 @@ Segment k lies between nodes k + 1 and k, and segment 30 hangs from RB. The leng
 
 Every switch uses L = 0.13 µm because longer channels leak more when hot. The on-resistance (702 Ω·µm at tt, 1.2 V and 910 Ω·µm at ss, 1.08 V, both at 27 °C) was read from a raw ngspice operating point of sg13_lv_nmos with 5 mV across it. Each ladder node carries an estimated wire load of 2 fF to its switch.
 
+The PMOS half of each tap never conducts, and the taps stay transmission gates only because the specification asks for them. Every ladder node lies below RB, and RB sits at 58.8, 56.9 and 53.4 mV at the codes that slow, typical and fast are trimmed to (8, 16 and 21), and at 49.4 and 13.0 mV at ff_low_hot and ff_wcs_hot (codes 22 and 29). The highest of all is 91.8 mV, at fast with code 0, which no part keeps. A selected tap's PMOS thus sees V_SG below 0.1 V, far under its threshold. The 32 PMOS halves together carry 0.25 nA at fast, 15.5 pA at typical and 2.0 pA at slow, all of it leakage, against 8.2 nA for the open NMOS halves at fast, code 21. These figures come from the leakage design bench on the schematic core, `signoff sim runs/crossings.toml leakage --corner CORNER --samples 0 --schematic --at trimcode=...` (trimmed-drift notes).
+
+The ladder is graded at 27 °C, where every part is trimmed, and its largest step there is 1.029%, 0.954% and 1.154% of nominal at typical, slow and fast and at most 1.116% at the crossings (trim bench table below), so the 1.2% grading holds. At a corner's own temperature the steps follow the core's gain. At fast and 85 °C they are 6.38 to 9.09 mV, the largest 1.405% of nominal, and at slow and −20 °C 4.28 to 5.54 mV, the largest 0.856% (`signoff sim runs/crossings.toml trim_codes --corner fast --samples 0 -j 1`, and the same at slow, a design bench whose search runs at the corner's temperature, extracted core). The hot steps set no trim residual, because the trim procedure holds the part at 27 °C.
+
 ## Decoder
 
 You build the decoder with:
@@ -83,20 +87,30 @@ No tie cell is needed. A raw transistor-level run of the netlist alone at typica
 
 ## Trim bench
 
-The trim bench (benches/trim_search.py) runs four transients of the whole top cell. In each, EN rises at 1 µs with TRIM at midscale, the part settles until 20 µs, and TRIM then steps through one run of codes (17 to 24, 25 to 31, 15 to 8, 7 to 0). The first code of a run dwells 3 µs, the codes below midscale (runs 15 to 8 and 7 to 0) dwell 2 µs because the starved core settles slowest there, and the others 1 µs. VREF is read 10 ns before each change, and the search in measure/trim.py picks the code closest to vref_nom. Over the last 30% of every dwell the bench also measures how far VREF moves. It fails, with no figure, if any dwell moves by more than a tenth of the smallest step, because such a code was read before it settled. You run it with `signoff sim signoff/ashref.toml trim --corner typical --samples 0`.
+The trim bench (benches/trim_search.py) runs four transients of the whole top cell. In each, EN rises at 1 µs with TRIM at midscale, the part settles until 20 µs, and TRIM then steps through one run of codes (17 to 24, 25 to 31, 15 to 8, 7 to 0). The first code of a run dwells 3 µs, the codes below midscale (runs 15 to 8 and 7 to 0) dwell 2 µs because the starved core settles slowest there, and the others 1 µs. VREF and the drop across R0 are read 10 ns before each change, and the search in measure/trim.py picks the code closest to vref_nom. You run it with `signoff sim signoff/ashref.toml trim --corner typical --samples 0`.
 
-| Corner | Chosen code | error_pct | Steps (mV) | Largest movement (mV) | Limit (mV) | Run time |
-|---|---|---|---|---|---|---|
-| typical | 16 | 0.0769 | 5.13 to 6.66 | 0.069 (code 18) | 0.513 | 207 s |
-| slow | 8 | 0.0322 | 4.77 to 6.18 | 0.242 (code 18) | 0.477 | 217 s |
-| fast | 21 | 0.5381 | 5.47 to 7.46 | 0.062 (code 21) | 0.547 | 218 s |
-| ss_bcs_cold at 27 C | 2 | 0.3656 | 5.49 to 7.15 | 0.054 (code 26) | 0.549 | 187 s |
-| ff_low_hot at 27 C | 22 | 0.2750 | 5.43 to 7.22 | 0.042 (code 31) | 0.543 | 176 s |
-| ff_wcs_hot at 27 C | 29 | 0.4615 | 4.78 to 6.19 | 0.172 (code 18) | 0.478 | 194 s |
-| sf_cold at 27 C | 11 | 0.2569 | 5.12 to 6.63 | 0.132 (code 18) | 0.512 | 191 s |
-| fs_cold at 27 C | 21 | 0.2124 | 5.09 to 6.59 | 0.103 (code 19) | 0.509 | 197 s |
+The bench fails, with no figure, in three cases:
 
-All rows are from the final circuit with the core extracted from its layout and the other blocks from their schematics. The typical, slow and fast rows come from the run of `.ci/run` on a clean clone at commit a4aca15 (`signoff run signoff/ashref.toml`, run folders build/signoff/ashref/spec/trim), and the crossing rows from `make crossings` (crossings notes). On 40 mismatch samples at slow, fast, ss_bcs_cold and ff_wcs_hot every part ends within 0.48% of nominal (crossings notes). With 1 µs on every code, code 0 had moved 0.40 mV at typical on the first circuit, and on the regraded ladder code 8 moved up to 0.61 mV at slow, which is why the codes below midscale now dwell 2 µs. Run time is the wall-clock time of one search (four transients in turn) with other simulations sharing the machine, and it exceeds the 30 s asked of one run.
+- a code's VREF lies outside 0.4 to 0.95 V, or R0 carries less than a quarter of vr0_typ. A core held in its zero-current state can end near 0.678 V at slow, inside the window, so VREF alone can't be trusted.
+- a dwell moves by more than a tenth of the smallest step over its last 30%, because that code was read before it settled.
+- the chosen code is 0 or 31, because the span is then too short for the part.
+
+After the search, the bench sweeps the trimmed part in temperature and prints its drift as drift_ppm (stretch row trimmed_drift, at most 250 ppm/°C). Each transient stops 200 ns before every code change and writes every node voltage with wrnodev, so the chosen code's settled state is at hand without a second start-up. A DC deck holds TRIM at that code, takes those voltages as nodesets, solves the operating point at 27 °C and refuses it when the core is not alive or when VREF lies more than 5 mV from the search's reading. It then sweeps from 27.5 up to 85 °C and from 25 down to −20 °C on the drift bench's 2.5 °C points and computes the box drift as the drift bench does. Every point must have R0 above a quarter of vr0_typ. A quadratic fit about 27 °C splits the drift into its linear term (drift_linear_ppm, in ppm/°C) and its curvature (drift_curvature_ppm, in ppm/°C²), and trimmed_code names the code. The trimmed drift is analysed in the notes on trimmed drift.
+
+| Corner | Chosen code | error_pct | Steps (mV) | Largest step (% of nominal) | Largest movement (mV) | Limit (mV) | drift_ppm | Search | Sweep |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 16 | 0.0769 | 5.13 to 6.66 | 1.029 | 0.060 (code 18) | 0.513 | 57.67 | 233 s | 3.2 s |
+| slow | 8 | 0.0322 | 4.77 to 6.18 | 0.954 | 0.229 (code 18) | 0.477 | 173.9 | 224 s | 3.9 s |
+| fast | 21 | 0.5383 | 5.47 to 7.46 | 1.154 | 0.063 (code 21) | 0.547 | 270.6 | 224 s | 4.2 s |
+| ss_bcs_cold at 27 °C | 2 | 0.3656 | 5.49 to 7.15 | 1.105 | 0.056 (code 24) | 0.549 | 182.5 | 201 s | 2.9 s |
+| ff_low_hot at 27 °C | 22 | 0.2746 | 5.43 to 7.22 | 1.116 | 0.041 (code 31) | 0.543 | 287.3 | 189 s | 3.0 s |
+| ff_wcs_hot at 27 °C | 29 | 0.4609 | 4.78 to 6.19 | 0.957 | 0.153 (code 18) | 0.478 | 288.3 | 188 s | 3.7 s |
+| sf_cold at 27 °C | 11 | 0.2568 | 5.12 to 6.63 | 1.025 | 0.126 (code 18) | 0.512 | 86.36 | 203 s | 3.3 s |
+| fs_cold at 27 °C | 21 | 0.2114 | 5.09 to 6.59 | 1.019 | 0.102 (code 19) | 0.509 | 156.5 | 199 s | 3.3 s |
+
+All rows come from the extracted core with the other blocks from their schematics. The typical, slow and fast rows are from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0 -j 1 --out build/runs/trim-CORNER`, and the crossing rows from `make -j2 CASE_CORES=1 runs/results/trim-CORNER.txt` for the five crossings, whose results files hold the command and the printed figures. Search and sweep are the wall-clock times that the bench prints, two runs sharing the machine with other work. The sweep adds 3 to 4 s to a search of 190 to 235 s. The lowest R0 drop of any code is 44.8 mV (slow, code 0) against the 25.5 mV limit.
+
+The stops change the transient's time steps slightly, so some figures moved in their last digits against the runs before the sweep was added: error_pct at fast from 0.5381 to 0.5383, at ff_low_hot from 0.2750 to 0.2746, at ff_wcs_hot from 0.4615 to 0.4609 and at fs_cold from 0.2124 to 0.2114, and the largest movements by up to 0.02 mV. Every chosen code stayed the same. On 40 mismatch samples at slow, fast, ss_bcs_cold and ff_wcs_hot every part ended within 0.48% of nominal before the sweep was added (crossings notes). With 1 µs on every code, code 0 had moved 0.40 mV at typical on the first circuit, and on the regraded ladder code 8 moved up to 0.61 mV at slow, which is why the codes below midscale now dwell 2 µs. The search exceeds the 30 s asked of one run.
 
 ## Design failures met
 
