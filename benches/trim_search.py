@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -11,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError, read_columns  # noqa: E402
-from measure.trim import (CODES, check_inside, check_live, check_settled, drift_terms, movement,  # noqa: E402
-                          read_snapshot, sample_at, search, steps, sweep_drift)
+from measure.trim import (CODES, GRID, check_inside, check_live, check_settled, drift_terms,  # noqa: E402
+                          movement, read_snapshot, sample_at, search, steps, sweep_drift, sweep_ranges)
 from benches.command_deck import (check_gap, live_check, preamble, signoff_paths, simulate,  # noqa: E402
                                   spiceinit, trim_sources)
 
@@ -26,7 +27,6 @@ LIVE = (0.4, 0.95)          # V, a dead core or a railed buffer falls outside
 MIDSCALE = 16
 IP = "xbench.xdut.xip"
 DROP = f"v({IP}.xcore.rtop)-v({IP}.rb)"
-GRID = [85 - 2.5 * step for step in range(43)]   # C, the drift bench's points
 
 # Codes run outwards from midscale in four runs of at most eight codes each, so that most
 # changes move few bits. Codes below midscale starve the core and settle slowest, so they
@@ -116,13 +116,6 @@ def trimmed_circuit(header, netlist, code):
     ]
 
 
-def sweep_ranges(temp):
-    """The drift bench's points, split into sweeps that run outwards from the operating point."""
-    hot = [point for point in reversed(GRID) if point >= temp - 1e-9]
-    cold = [point for point in GRID if point < temp - 1e-9]
-    return {name: points for name, points in (("hot", hot), ("cold", cold)) if points}
-
-
 def sweep_deck(lines, vr0_typ, ranges, name):
     """Operating point from the search's nodes at the code, then temperature sweeps if it is alive."""
     body = []
@@ -145,10 +138,20 @@ def sweep_deck(lines, vr0_typ, ranges, name):
     ]) + "\n"
 
 
+def header_temp(header):
+    """Temperature of the operating point, as the corner's header sets it."""
+    found = re.search(r"^\.temp\s+(\S+)", header.read_text(), re.M | re.I)
+    if not found:
+        raise MeasureError(f"{header} sets no temperature")
+    try:
+        return float(found.group(1))
+    except ValueError as error:
+        raise MeasureError(f"temperature {found.group(1)!r} in {header} is not a number") from error
+
+
 def trimmed_drift(header, netlist, folder, code, snapshot, searched, vr0_typ, name="sweep"):
     """Box drift from -20 to 85 C at the code, on a part that stays alive at every point."""
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    ranges = sweep_ranges(temp)
+    ranges = sweep_ranges(header_temp(header), GRID)
     path, begin, end = snapshot
     nodesets, instant = read_snapshot(path.read_text(), begin, end)
     (folder / f"{name}.nodeset").write_text(nodesets)
@@ -179,7 +182,7 @@ def trimmed_drift(header, netlist, folder, code, snapshot, searched, vr0_typ, na
 
 def neighbour_drifts(header, netlist, folder, code, snapshots, vrefs, vr0_typ, distance):
     """Drift at midscale and at codes either side of the chosen one, for the trimmed-drift analysis."""
-    temp = os.environ.get("SIGNOFF_TEMP", "27")
+    temp = f"{header_temp(header):g}"
     codes = sorted({MIDSCALE, max(code - distance, 0), min(code + distance, CODES - 1)} - {code})
     found = {}
     for other in codes:

@@ -7,6 +7,7 @@ import re
 from measure.sweep import MeasureError, box_drift_ppm, check_alive, ordered
 
 CODES = 32
+GRID = [85 - 2.5 * step for step in range(43)]   # C, the drift bench's points
 
 
 def sample_at(times, values, instants):
@@ -109,6 +110,15 @@ def check_settled(movements, values, share=0.1):
         raise MeasureError(f"code {code} still moves {movements[code] * 1e3:.3f} mV over the end of its dwell, "
                            f"more than {limit * 1e3:.3f} mV ({share:g} of the smallest step)")
     return movements[code], limit
+
+
+def sweep_ranges(temp, grid):
+    """Split the temperature points into sweeps that run outwards from the operating point."""
+    if not grid or temp < min(grid) - 1e-9 or temp > max(grid) + 1e-9:
+        raise MeasureError(f"operating point at {temp:g} C lies outside the sweep")
+    hot = sorted(point for point in grid if point >= temp - 1e-9)
+    cold = sorted((point for point in grid if point < temp - 1e-9), reverse=True)
+    return {name: points for name, points in (("hot", hot), ("cold", cold)) if points}
 
 
 def sweep_drift(sweeps, vr0_typ, points):

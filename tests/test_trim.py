@@ -6,8 +6,8 @@ import pathlib
 import pytest
 
 from measure.sweep import MeasureError, read_columns
-from measure.trim import (check_inside, check_live, check_settled, check_values, drift_terms, error_pct, movement,
-                          read_snapshot, sample_at, search, steps, sweep_drift)
+from measure.trim import (GRID, check_inside, check_live, check_settled, check_values, drift_terms, error_pct,
+                          movement, read_snapshot, sample_at, search, steps, sweep_drift, sweep_ranges)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -316,6 +316,25 @@ def test_trimmed_drift_with_missing_points_fails():
         sweep_drift([hot, cold[:2]], 0.102, SWEEP_POINTS)
     with pytest.raises(MeasureError):
         sweep_drift([hot], 0.102, 24)
+
+
+def test_sweeps_run_outwards_from_the_operating_point():
+    print("operating point at 27, 85 and -20 C on the drift bench's 43 points")
+    ranges = sweep_ranges(27, GRID)
+    assert ranges["hot"][0] == 27.5 and ranges["hot"][-1] == 85 and len(ranges["hot"]) == 24
+    assert ranges["cold"][0] == 25 and ranges["cold"][-1] == -20 and len(ranges["cold"]) == 19
+    assert sweep_ranges(85, GRID)["hot"] == [85]
+    assert sweep_ranges(85, GRID)["cold"][0] == 82.5
+    assert list(sweep_ranges(-20, GRID)) == ["hot"]
+    assert len(sweep_ranges(-20, GRID)["hot"]) == 43
+
+
+def test_operating_point_outside_the_sweep_fails():
+    print("operating point at 100 C and an empty grid")
+    with pytest.raises(MeasureError):
+        sweep_ranges(100, GRID)
+    with pytest.raises(MeasureError):
+        sweep_ranges(27, [])
 
 
 def quadratic(slope, curvature, v27=0.62):
