@@ -99,16 +99,16 @@ After the search, the bench sweeps the trimmed part in temperature and prints it
 
 | Corner | Chosen code | error_pct | Steps (mV) | Largest step (% of nominal) | Largest movement (mV) | Limit (mV) | drift_ppm | Search | Sweep |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 16 | 0.0769 | 5.13 to 6.66 | 1.029 | 0.060 (code 18) | 0.513 | 57.67 | 233 s | 3.2 s |
-| slow | 8 | 0.0322 | 4.77 to 6.18 | 0.954 | 0.229 (code 18) | 0.477 | 173.9 | 224 s | 3.9 s |
-| fast | 21 | 0.5383 | 5.47 to 7.46 | 1.154 | 0.063 (code 21) | 0.547 | 270.6 | 224 s | 4.2 s |
+| typical | 16 | 0.0769 | 5.13 to 6.66 | 1.029 | 0.060 (code 18) | 0.513 | 57.67 | 200 s | 2.8 s |
+| slow | 8 | 0.0322 | 4.77 to 6.18 | 0.954 | 0.229 (code 18) | 0.477 | 173.9 | 203 s | 4.1 s |
+| fast | 21 | 0.5383 | 5.47 to 7.46 | 1.154 | 0.063 (code 21) | 0.547 | 270.6 | 203 s | 3.2 s |
 | ss_bcs_cold at 27 °C | 2 | 0.3656 | 5.49 to 7.15 | 1.105 | 0.056 (code 24) | 0.549 | 182.5 | 201 s | 2.9 s |
 | ff_low_hot at 27 °C | 22 | 0.2746 | 5.43 to 7.22 | 1.116 | 0.041 (code 31) | 0.543 | 287.3 | 189 s | 3.0 s |
 | ff_wcs_hot at 27 °C | 29 | 0.4609 | 4.78 to 6.19 | 0.957 | 0.153 (code 18) | 0.478 | 288.3 | 188 s | 3.7 s |
 | sf_cold at 27 °C | 11 | 0.2568 | 5.12 to 6.63 | 1.025 | 0.126 (code 18) | 0.512 | 86.36 | 203 s | 3.3 s |
 | fs_cold at 27 °C | 21 | 0.2114 | 5.09 to 6.59 | 1.019 | 0.102 (code 19) | 0.509 | 156.5 | 199 s | 3.3 s |
 
-All rows come from the extracted core with the other blocks from their schematics. The typical, slow and fast rows are from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0 -j 1 --out build/runs/trim-CORNER`, and the crossing rows from `make -j2 CASE_CORES=1 runs/results/trim-CORNER.txt` for the five crossings, whose results files hold the command and the printed figures. Search and sweep are the wall-clock times that the bench prints, two runs sharing the machine with other work. The sweep adds 3 to 4 s to a search of 190 to 235 s. The lowest R0 drop of any code is 44.8 mV (slow, code 0) against the 25.5 mV limit.
+All rows come from the extracted core with the other blocks from their schematics. The typical, slow and fast rows are from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0 -j 1 --out build/runs/trim-CORNER`, and the crossing rows from `make -j2 CASE_CORES=1 runs/results/trim-CORNER.txt` for the five crossings, whose results files hold the command and the printed figures. Search and sweep are the wall-clock times that the bench prints, with other simulations sharing the machine. The sweep adds 3 to 4 s to a search of 188 to 203 s. The stops themselves cost nothing measurable: a raw ngspice run of the first transient at typical, as the bench wrote it, took 47.9 s with its stops and 49.9 s with them removed, one after the other on one core. The lowest R0 drop of any code is 44.8 mV (slow, code 0) against the 25.5 mV limit.
 
 The stops change the transient's time steps slightly, so some figures moved in their last digits against the runs before the sweep was added: error_pct at fast from 0.5381 to 0.5383, at ff_low_hot from 0.2750 to 0.2746, at ff_wcs_hot from 0.4615 to 0.4609 and at fs_cold from 0.2124 to 0.2114, and the largest movements by up to 0.02 mV. Every chosen code stayed the same. On 40 mismatch samples at slow, fast, ss_bcs_cold and ff_wcs_hot every part ended within 0.48% of nominal before the sweep was added (crossings notes). With 1 µs on every code, code 0 had moved 0.40 mV at typical on the first circuit, and on the regraded ladder code 8 moved up to 0.61 mV at slow, which is why the codes below midscale now dwell 2 µs. The search exceeds the 30 s asked of one run.
 

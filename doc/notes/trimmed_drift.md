@@ -10,7 +10,7 @@ dVREF/dT = dV_TN/dT + V_ov(27 °C) · (m/T − α_R)
 
 Trim sets VREF(27 °C) to the target V_nom, so V_ov(27 °C) = V_nom − V_TN(27 °C) whatever R0, K and the spread of R·β1 are. The trimmed slope then depends on V_nom, on the unit's threshold at 27 °C and on its slope, and on m and α_R, which the corners move little. A part whose threshold is low needs more overdrive to reach V_nom, so it rises with temperature. A part whose threshold is high falls.
 
-The runs bear this out. The two ff crossings trim to codes 22 and 29, with rppd at opposite corners and supplies of 1.08 and 1.32 V, and both give a linear term of +258.1 ppm/°C. Within one corner, the linear term grows by 4.13 to 4.24 ppm/°C for every mV that the trimmed VREF lies higher, the same at slow, typical and fast:
+The runs bear this out. The two ff crossings trim to codes 22 and 29, with rppd at opposite corners and supplies of 1.08 and 1.32 V, and both give a linear term of +258.1 ppm/°C. Within one corner, the linear term grows by 4.13 to 4.24 ppm/°C for every mV that the trimmed VREF lies higher, the same at slow, typical and fast. The trim_codes design bench (in runs/crossings.toml) runs the same search and then sweeps midscale and the codes four either side of the chosen one as well, here with `signoff sim runs/crossings.toml trim_codes --corner CORNER --samples 0 -j 1 --at temp=27` (typical without `--at`, its own temperature being 27 °C), extracted core:
 
 | Corner | Codes compared | VREF at 27 °C (V) | Linear term (ppm/°C) | Slope of the linear term (ppm/°C per mV) |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ The runs bear this out. The two ff crossings trim to codes 22 and 29, with rppd 
 
 Each corner's linear term therefore vanishes at one VREF, its zero-TC point at 27 °C: 0.6921 V at slow, 0.6484 V at typical and 0.5869 V at fast. Less the model's effective threshold at 27 °C (454.5, 400.3 and 347.0 mV, model notes), the zero-TC overdrive is 238, 248 and 240 mV. The corners' zero-TC points are thus spread by their thresholds alone, about 105 mV from slow to fast, and a part trimmed to 0.647 V sits 45 mV below its zero-TC point at slow and 60 mV above it at fast.
 
-The curvature follows the overdrive as well. It rises with the code within each corner (at fast, searched at 85 °C: +2.40, +2.71 and +3.02 ppm/°C² at codes 16, 20 and 24) and with the trimmed overdrive across corners (+1.09, +1.95 and +2.79 ppm/°C² at slow, typical and fast).
+The curvature follows the overdrive as well. It rises with the code within each corner (at fast +2.40, +2.48, +2.79 and +3.10 ppm/°C² at codes 16, 17, 21 and 25, same runs) and with the trimmed overdrive across corners (+1.09, +1.95 and +2.79 ppm/°C² at slow, typical and fast).
 
 ## Results
 
@@ -37,7 +37,7 @@ The figures are printed by the trim bench on the extracted core with the other b
 | sf_cold | 11 | 0.64866 | 0.65367 / 0.64853 | 86.36 | −91.5 | +1.527 | 48.9 |
 | fs_cold | 21 | 0.64837 | 0.64810 / 0.65800 | 156.5 | +120.7 | +2.351 | 75.3 |
 
-The typical, slow and fast figures agree with the drift deck run with TRIM forced to the same codes (57.8, 173.9 and 270.6 ppm/°C). The sweep and its fit took 2.9 to 4.2 s of each run, against 188 to 233 s for the search. At midscale the same sweep gives the untrimmed drift bench's figures: 57.67, 47.96 and 128.7 ppm/°C at typical, slow and fast, with linear terms of −8.0, −32.5 and +82.0 ppm/°C (`signoff sim runs/crossings.toml trim_codes --corner CORNER --samples 0 -j 1 --at temp=27`, design bench, extracted core).
+The typical, slow and fast figures agree with those that the design review of the built specification (finding 22) read from the drift deck with TRIM forced to the same codes (57.8, 173.9 and 270.6 ppm/°C). The sweep and its fit took 2.8 to 4.1 s of each run, against 188 to 203 s for the search. At midscale the same sweep gives 57.67, 47.96 and 128.7 ppm/°C at typical, slow and fast, with linear terms of −8.0, −32.5 and +82.0 ppm/°C (trim_codes runs above). The drift bench gives 57.79, 47.95 and 128.7 ppm/°C (`signoff sim signoff/ashref.toml drift --corner typical,slow,fast --samples 0 -j 1`, extracted core). The 0.12 ppm/°C at typical is 8 µV of VREF, within the solver's tolerance, because the drift bench sweeps down from 85 °C and the trim bench outwards from 27 °C.
 
 ## The fast corner's figure
 
