@@ -75,18 +75,28 @@ No re-centring is made here. The question is how far the trimmed parts could be 
 
 Raising the zero-TC points by δ against V_nom lowers every trimmed linear term by about 4.17 ppm/°C per mV of δ (the slopes above), and it lowers the untrimmed linear terms by as much when the midscale VREF is kept where it is. The model below takes each run's linear term and curvature from the tables above, adds the same shift S to every linear term and recomputes the box drift of V/V27 = 1 + L·x + c·x² (x = T − 27 °C) on the bench's 43 points. It reproduces the measured figures to within 0.6 ppm/°C at S = 0.
 
-| Case | S (ppm/°C) | δ (mV) | Worst trimmed part | Trimmed typical | Untrimmed typical | Untrimmed slow | Untrimmed fast |
+| Case | S (ppm/°C) | δ (mV) | Trimmed parts, worst | Trimmed typical | Untrimmed typical | Untrimmed slow | Untrimmed fast |
 |---|---|---|---|---|---|---|---|
-| present design | 0 | 0 | 288.3 (ff_wcs_hot, run) | 57.7 | 57.7 | 48.0 | 128.7 |
-| slow and fast balanced | −50.9 | 12.2 | 224.5 (slow and fast) | 71.5 | 71.5 | 79.9 | 95.0 |
-| every corner and crossing balanced | −55.1 | 13.2 | 237.3 (ss_bcs_cold, ff_wcs_hot) | 74.0 | 74.0 | 82.9 | 92.4 |
+| present design | 0 | 0 | 288.3 at ff_wcs_hot (run) | 57.7 | 57.7 | 48.0 | 128.7 |
+| slow and fast balanced | −50.9 | 12.2 | 224.5 at slow and fast, 241.1 at ff_wcs_hot | 71.5 | 71.5 | 79.9 | 95.0 |
+| every corner and crossing balanced | −55.1 | 13.2 | 237.3 at ss_bcs_cold and ff_wcs_hot | 74.0 | 74.0 | 82.9 | 92.4 |
 
 The balance that covers every corner and crossing needs the zero-TC points about 13 mV higher than the target. You could reach it in two ways:
 
 - Lower the trim target to about 0.634 V and leave the core alone. The untrimmed rows (drift, drift_typical, vref_corners) do not change at all, but the typical part is then trimmed 13 mV below its own zero-TC point, which the specification's "at its zero-TC point" does not allow. The ladder must also reach about 12 mV further down, because ss_bcs_cold now reaches only 0.6336 V at code 0 against a target less three sigma of 0.622 V.
 - Raise the unit's threshold by about 13 mV (shorter gates in this kit) and lengthen R0 so that midscale stays at 0.647 V. The untrimmed parts then sit 13 mV below their zero-TC points. drift would become 74.0, 82.9 and 92.4 ppm/°C at typical, slow and fast, drift_typical 74.0 ppm/°C, all still within their limits. vref_corners stays where it is to first order (0.6891 V at slow, 0.6152 V at fast), because the midscale resistance is set to hold typical at 0.647 V. The core, the ladder and both signed-off layouts would be redone.
 
-Either way the spread that remains is the thresholds'. The linear terms run from −194.0 to +258.1 ppm/°C, so a balanced centring leaves ±226 ppm/°C of linear term plus the curvature, 237 ppm/°C at the worst crossings for a nominal part. A part's own threshold mismatch then adds to it. The unit pair M1 has 7.1 µm² of gate, so with the kit's 3.9 mV·µm its threshold sigma is about 1.5 mV, which at 4.17 ppm/°C per mV gives a sigma of about 6 ppm/°C in the trimmed slope from M1 alone. A three-sigma part at the worst crossing would reach about 255 ppm/°C. Centring alone therefore cannot hold 250 ppm/°C with margin. A second trim, of the temperature slope, measured at two temperatures, is the way past it.
+Either way the spread that remains is the thresholds'. The linear terms run from −194.0 to +258.1 ppm/°C, so a balanced centring leaves ±226 ppm/°C of linear term plus the curvature, 237 ppm/°C at the worst crossings for a nominal part. A part's own mismatch then adds to it, because trim turns a mismatch that moves the untrimmed VREF into overdrive just as it does a corner's threshold. Four mismatch samples at fast show it (`signoff sim runs/crossings.toml trim --corner fast --samples 4 -j 2 --out build/runs/trim-fast-samples`, extracted core):
+
+| Part | Midscale VREF (V) | Code | Trimmed VREF (V) | Linear (ppm/°C) | Linear at 0.647 V (ppm/°C) | drift_ppm |
+|---|---|---|---|---|---|---|
+| nominal | 0.60746 | 21 | 0.64352 | +240.1 | +254.9 | 270.6 |
+| sample 1 | 0.59813 | 23 | 0.64838 | +297.4 | +291.5 | 329.1 |
+| sample 2 | 0.60453 | 22 | 0.64772 | +269.7 | +266.6 | 300.4 |
+| sample 3 | 0.61166 | 21 | 0.64822 | +245.3 | +240.1 | 275.6 |
+| sample 4 | 0.60660 | 22 | 0.65001 | +262.6 | +249.8 | 293.3 |
+
+The column "Linear at 0.647 V" removes each part's trim residual at 4.243 ppm/°C per mV. What is left falls by about 3.8 ppm/°C for every mV that the part's midscale VREF lies higher (samples 1 and 3). With the 0.598% sigma of VREF from 300 samples at slow (3.87 mV, crossings notes), that is a sigma of about 15 ppm/°C in the trimmed slope, and about 45 ppm/°C at three sigma. The four samples alone give a sigma of 22.3 ppm/°C in drift_ppm, which four samples can only roughly estimate. A balanced centring would therefore leave three-sigma parts near 280 ppm/°C at the worst crossings, so centring alone cannot hold 250 ppm/°C. A second trim, of the temperature slope, measured at two temperatures, is the way past it. The 40-sample trim sets of `make mismatch` now print every sample's trimmed drift as well, but they take 75 to 78 minutes of the whole machine each and were not run again for this note.
 
 ## Aim missed
 
@@ -96,7 +106,7 @@ The aim of at most 250 ppm/°C is missed at fast (270.6 ppm/°C) and at the ff c
 |---|---|---|---|
 | 1. Measurement | Trimmed drift at the code that the trim bench's own search picks, at the three corners and five crossings | 270.6 ppm/°C at fast, 288.3 at ff_wcs_hot | trim bench runs of the results table, extracted core |
 | 2. Analysis of the fast figure | Quadratic fit at the trimmed code, and the leakage of the open taps, switches and start-up path at ff, 85 °C | linear +240.1 ppm/°C, curvature 89.5 ppm/°C alone, leakage 0.12% of the core current (at most 6 ppm/°C) | trim bench at fast (extracted core), leakage bench at fast, codes 21 and 16 (schematic core) |
-| 3. Analysis of a balanced centring | Shift of every linear term, box drift recomputed from the fitted terms | 237.3 ppm/°C for nominal parts, about 255 ppm/°C at three sigma | model from the fitted terms above, slopes from the trim_codes design bench (extracted core) |
+| 3. Analysis of a balanced centring | Shift of every linear term, box drift recomputed from the fitted terms, and the trimmed drift of four mismatch samples at fast | 237.3 ppm/°C for nominal parts, near 280 ppm/°C at three sigma | model from the fitted terms above, slopes from the trim_codes design bench, samples from the trim bench with `--samples 4` (extracted core) |
 
 A neighbouring code is no way out. In the same search at fast, code 20 reads 0.63624 V, 1.66% below nominal, which misses trim_accuracy, and code 22 reads 0.65077 V, 7.25 mV above code 21, which would add about 31 ppm/°C to the linear term.
 
@@ -104,6 +114,6 @@ A neighbouring code is no way out. In the same search at fast, code 20 reads 0.6
 
 **A breakpoint that fired at every step.** The first trial of the stops in the search (a raw ngspice run of a small RC deck) wrote the second node file 20 ns after the first, because a `stop when time > t` stays set after it fires and stops the run again at every later step. The bench now deletes each stop after it fires and sets the next one before it resumes. The bench also reads the time that each node file records and refuses a file written outside its code's dwell, and a test covers it.
 
-**Loop variables in device probes.** The first leakage run read zero for every tap, with no error, because ngspice did not substitute `$k` in `@n.xladder.xmn$k.nsg13_lv_nmos[ide]`. Written as `xmn{$k}` the probe reads the device. In node names the other way round holds: `v(xladder.n{$k})` was not found, and `v(xladder.n$k)` is. The bench's table above comes from the mended deck.
+**Loop variables in probes.** A raw ngspice trial of the leakage bench's loop read zero for every device, with no error, because ngspice did not substitute `$k` in `@n.xmn$k.nsg13_lv_nmos[ide]`. Written as `xmn{$k}` the probe reads the device. In node names the other way round holds: the first leakage run stopped because `v(xladder.n{$k})` was not found, and `v(xladder.n$k)` is. The tables above come from the mended deck.
 
 **Design runs searched at the wrong temperature.** The first trim_codes runs at slow and fast searched at −20 and 85 °C, because no row of that design bench fixes its temperature (the trim rows fix 27 °C only for the bench named trim). Their steps are the hot and cold steps quoted in the trim notes, and the slopes above come from the runs with `--at temp=27`.
