@@ -89,7 +89,7 @@ No tie cell is needed. A raw transistor-level run of the netlist alone at typica
 
 The trim bench (benches/trim_search.py) runs four transients of the whole top cell. In each, EN rises at 1 µs with TRIM at midscale, the part settles until 20 µs, and TRIM then steps through one run of codes (17 to 24, 25 to 31, 15 to 8, 7 to 0). The first code of a run dwells 3 µs, the codes below midscale (runs 15 to 8 and 7 to 0) dwell 2 µs because the starved core settles slowest there, and the others 1 µs. VREF and the drop across R0 are read 10 ns before each change, and the search in measure/trim.py picks the code closest to vref_nom. You run it with `signoff sim signoff/ashref.toml trim --corner typical --samples 0`.
 
-The bench fails, with no figure, in three cases:
+The search fails, with no figure, in three cases:
 
 - a code's VREF lies outside 0.4 to 0.95 V, or R0 carries less than a quarter of vr0_typ. A core held in its zero-current state can end near 0.678 V at slow, inside the window, so VREF alone can't be trusted.
 - a dwell moves by more than a tenth of the smallest step over its last 30%, because that code was read before it settled.
