@@ -100,11 +100,11 @@ Every case of both sets ran on the final circuit, with the core extracted from i
 | startup-fs_cold | 1 | kick_pct: 7.424e-05<br>settle_us: 10.41 | pass: 10.41 us (at most 20) at fs_cold; 7.424e-05 % (at most 1) at fs_cold | extracted core | 33 | `signoff sim runs/crossings.toml startup --corner fs_cold --samples 0 -j 1 --out build/crossings/startup-fs_cold` |
 | startup-sf_cold | 1 | kick_pct: 7e-05<br>settle_us: 10.39 | pass: 10.39 us (at most 20) at sf_cold; 7e-05 % (at most 1) at sf_cold | extracted core | 33 | `signoff sim runs/crossings.toml startup --corner sf_cold --samples 0 -j 1 --out build/crossings/startup-sf_cold` |
 | startup-ss_bcs_cold | 1 | kick_pct: 6.004e-05<br>settle_us: 11.75 | pass: 11.75 us (at most 20) at ss_bcs_cold; 6.004e-05 % (at most 1) at ss_bcs_cold | extracted core | 38 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
-| trim-ff_low_hot | 1 | code: 22<br>error_pct: 0.275 | pass: 0.275 % (at most 0.6) at ff_low_hot temp=27 | extracted core | 177 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
-| trim-ff_wcs_hot | 1 | code: 29<br>error_pct: 0.4615 | pass: 0.4615 % (at most 0.6) at ff_wcs_hot temp=27 | extracted core | 195 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
-| trim-fs_cold | 1 | code: 21<br>error_pct: 0.2124 | pass: 0.2124 % (at most 0.6) at fs_cold temp=27 | extracted core | 198 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
-| trim-sf_cold | 1 | code: 11<br>error_pct: 0.2569 | pass: 0.2569 % (at most 0.6) at sf_cold temp=27 | extracted core | 192 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
-| trim-ss_bcs_cold | 1 | code: 2<br>error_pct: 0.3656 | pass: 0.3656 % (at most 0.6) at ss_bcs_cold temp=27 | extracted core | 188 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
+| trim-ff_low_hot | 1 | code: 22<br>drift_curvature_ppm: 2.783<br>drift_linear_ppm: 258.1<br>drift_ppm: 287.3<br>error_pct: 0.2746<br>trimmed_code: 22 | pass: 0.2746 % (at most 0.6) at ff_low_hot temp=27; outside this case: trimmed_drift not met | extracted core | 194 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
+| trim-ff_wcs_hot | 1 | code: 29<br>drift_curvature_ppm: 2.824<br>drift_linear_ppm: 258.1<br>drift_ppm: 288.3<br>error_pct: 0.4609<br>trimmed_code: 29 | pass: 0.4609 % (at most 0.6) at ff_wcs_hot temp=27; outside this case: trimmed_drift not met | extracted core | 194 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
+| trim-fs_cold | 1 | code: 21<br>drift_curvature_ppm: 2.351<br>drift_linear_ppm: 120.7<br>drift_ppm: 156.5<br>error_pct: 0.2114<br>trimmed_code: 21 | pass: 0.2114 % (at most 0.6) at fs_cold temp=27 | extracted core | 204 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
+| trim-sf_cold | 1 | code: 11<br>drift_curvature_ppm: 1.527<br>drift_linear_ppm: -91.51<br>drift_ppm: 86.36<br>error_pct: 0.2568<br>trimmed_code: 11 | pass: 0.2568 % (at most 0.6) at sf_cold temp=27 | extracted core | 207 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
+| trim-ss_bcs_cold | 1 | code: 2<br>drift_curvature_ppm: 1.072<br>drift_linear_ppm: -194<br>drift_ppm: 182.5<br>error_pct: 0.3656<br>trimmed_code: 2 | pass: 0.3656 % (at most 0.6) at ss_bcs_cold temp=27 | extracted core | 205 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
 | vref-ff_low_hot | 1 | dev_pct: -5.189<br>ibias_err_pct: 34.42<br>idd_ua: 109.1<br>vref: 0.6134 | pass: 0.6134267 V (at least 0.55, at most 0.75) at ff_low_hot; outside this case: bias_typical, supply_current not met | extracted core | 17 | `signoff sim runs/crossings.toml vref --corner ff_low_hot --samples 0 -j 1 --out build/crossings/vref-ff_low_hot` |
 | vref-ff_wcs_hot | 1 | dev_pct: -11.75<br>ibias_err_pct: 3.523<br>idd_ua: 82.88<br>vref: 0.571 | pass: 0.5709975 V (at least 0.55, at most 0.75) at ff_wcs_hot | extracted core | 16 | `signoff sim runs/crossings.toml vref --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/vref-ff_wcs_hot` |
 | vref-fs_cold | 1 | dev_pct: -4.329<br>ibias_err_pct: 9.019<br>idd_ua: 75.11<br>vref: 0.619 | pass: 0.6189913 V (at least 0.55, at most 0.75) at fs_cold | extracted core | 22 | `signoff sim runs/crossings.toml vref --corner fs_cold --samples 0 -j 1 --out build/crossings/vref-fs_cold` |
