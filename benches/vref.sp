@@ -21,9 +21,9 @@ Vtbit4 TBIT4 0 {vdd*(floor(trimcode/16) - 2*floor(trimcode/32))}
 .control
 set num_threads=1
 save v(vref) i(vsupply) i(v.xbench.xaround.vsink0) i(v.xbench.xaround.vsink1) i(v.xbench.xaround.vsink2) i(v.xbench.xaround.vsink3)
-tran 100n 60u
+tran 100n 30u
 
-* read the settled point at 60 us
+* read the settled point at 30 us
 let last = length(time) - 1
 let vref = v(vref)[last]
 let dev_pct = (vref - vref_nom) / vref_nom * 100
