@@ -67,3 +67,42 @@ def worst(results):
     kicks = [result[1] for result in results]
     kick = None if any(value is None for value in kicks) else max(kicks)
     return settle, kick
+
+
+def recovery(times, values, start, reference, band):
+    """Largest excursion from reference after start, and the time from start until values stay within band.
+
+    Raise when the trace ends outside the band, because the run then can't say when it recovers.
+    """
+    if len(times) < 2 or len(times) != len(values):
+        raise MeasureError("too few or unequal samples")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError("time is not increasing")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    after = [(time, value) for time, value in zip(times, values) if time >= start]
+    excursion = max(abs(value - reference) for _, value in after)
+    if abs(after[-1][1] - reference) > band:
+        raise MeasureError(f"still {abs(after[-1][1] - reference) * 1e3:.3g} mV off at the end of the run")
+    back = start
+    for index in range(len(after) - 1, 0, -1):
+        if abs(after[index - 1][1] - reference) > band:
+            # interpolate the last exit from the band
+            (t0, v0), (t1, v1) = after[index - 1], after[index]
+            edge = reference + band if v0 > reference else reference - band
+            back = t1 if v1 == v0 else t0 + (edge - v0) / (v1 - v0) * (t1 - t0)
+            break
+    return excursion, back - start
+
+
+def steady(times, values, start, stop, band):
+    """Raise when values leave band of their value at stop anywhere from start to stop."""
+    window = [value for time, value in zip(times, values) if start <= time <= stop]
+    if len(window) < 2:
+        raise MeasureError(f"fewer than two samples from {start:g} to {stop:g} s")
+    drift = max(abs(value - window[-1]) for value in window)
+    if drift > band:
+        raise MeasureError(f"moves {drift * 1e3:.3g} mV from {start * 1e6:g} to {stop * 1e6:g} us, not settled")
+    return drift

@@ -1,0 +1,91 @@
+"""Supply rejection read from an AC run."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.psrr import at_frequency, read_transfers, rejection_db, worst_between
+from measure.sweep import MeasureError
+
+CASES = ROOT / "tests" / "cases"
+
+
+def known():
+    return read_transfers(CASES / "psrr_single_scale.txt", 2)
+
+
+def test_zero_at_10k_from_40_db():
+    print("VREF's transfer 0.01 (1 + jf/10 kHz)")
+    freqs, (vref, _) = known()
+    rejection = rejection_db(vref)
+    assert at_frequency(freqs, rejection, 1e3) == pytest.approx(40 - 10 * math.log10(1.01), abs=0.01)
+    assert at_frequency(freqs, rejection, 1e4) == pytest.approx(40 - 10 * math.log10(2), abs=0.01)
+    assert at_frequency(freqs, rejection, 1e6) == pytest.approx(0, abs=0.01)
+
+
+def test_core_transfer_with_pole_at_1meg():
+    print("VGN's transfer -45 dB with a pole at 1 MHz")
+    freqs, (_, vgn) = known()
+    rejection = rejection_db(vgn)
+    assert at_frequency(freqs, rejection, 1e3) == pytest.approx(45, abs=0.01)
+    assert at_frequency(freqs, rejection, 1e6) == pytest.approx(45 + 10 * math.log10(2), abs=0.01)
+
+
+def test_worst_in_band_is_its_upper_end():
+    print("rejection falls with frequency, so the worst lies at the band's top")
+    freqs, (vref, _) = known()
+    rejection = rejection_db(vref)
+    assert worst_between(freqs, rejection, 10, 1e4) == pytest.approx(40 - 10 * math.log10(2), abs=0.01)
+    assert worst_between(freqs, rejection, 10, 1e7) == pytest.approx(40 - 10 * math.log10(1e6 + 1), abs=0.01)
+
+
+def test_between_points_interpolates_in_log_frequency():
+    print("a value between two points of the sweep")
+    freqs = [1e3, 1e4]
+    assert at_frequency(freqs, [40.0, 20.0], 10 ** 3.5) == pytest.approx(30.0)
+
+
+def test_dead_part_fails():
+    print("a transfer of zero, as from a part whose output does not move")
+    freqs, (vref, _) = read_transfers(CASES / "psrr_dead.txt", 2)
+    with pytest.raises(MeasureError):
+        rejection_db(vref)
+
+
+def test_file_without_single_scale_is_refused():
+    print("six columns where five are expected")
+    with pytest.raises(MeasureError):
+        read_transfers(CASES / "psrr_known.txt", 2)
+
+
+def test_garbled_file_is_refused():
+    print("a line cut short")
+    with pytest.raises(MeasureError):
+        read_transfers(CASES / "psrr_garbled.txt", 2)
+
+
+def test_missing_file_is_refused(tmp_path):
+    print("no rejection.txt")
+    with pytest.raises(MeasureError):
+        read_transfers(tmp_path / "rejection.txt", 2)
+
+
+def test_frequency_outside_the_sweep_is_refused():
+    print("10 MHz asked of a sweep that ends at 1 MHz")
+    with pytest.raises(MeasureError):
+        at_frequency([1e3, 1e6], [40.0, 20.0], 1e7)
+    with pytest.raises(MeasureError):
+        worst_between([1e3, 1e6], [40.0, 20.0], 1e4, 1e3)
+
+
+def test_frequency_that_does_not_rise_is_refused(tmp_path):
+    print("a frequency column that goes back")
+    path = tmp_path / "rejection.txt"
+    path.write_text(" 1e3 1e-2 0 1e-2 0\n 1e2 1e-2 0 1e-2 0\n")
+    with pytest.raises(MeasureError):
+        read_transfers(path, 2)

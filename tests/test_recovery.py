@@ -1,0 +1,143 @@
+"""Recovery of VREF after a kick or a supply step, and the benches' refusals."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import kick_post, psrr_run
+from benches.command_deck import check_gap, live_check
+from measure.settle import recovery, steady
+from measure.sweep import MeasureError, read_columns
+
+CASES = ROOT / "tests" / "cases"
+TIMES = [step * 10e-9 for step in range(501)]
+
+
+def decay(height, tau, start, reference=0.647):
+    return [reference + (height * math.exp(-(t - start) / tau) if t >= start else 0.0) for t in TIMES]
+
+
+def test_exponential_comes_back_at_known_time():
+    print("50 mV decaying with tau 0.2 us from 1 us")
+    excursion, back = recovery(TIMES, decay(0.05, 0.2e-6, 1e-6), 1e-6, 0.647, 0.6e-3)
+    assert excursion == pytest.approx(0.05)
+    assert back == pytest.approx(0.2e-6 * math.log(0.05 / 0.6e-3), abs=5e-9)
+
+
+def test_undershoot_counts_its_last_exit():
+    print("a kick down, then 2 mV above from 2 to 3 us")
+    values = decay(-0.03, 0.1e-6, 1e-6)
+    values = [v + (0.002 if 2e-6 <= t < 3e-6 else 0.0) for t, v in zip(TIMES, values)]
+    excursion, back = recovery(TIMES, values, 1e-6, 0.647, 0.6e-3)
+    assert excursion == pytest.approx(0.03)
+    assert back == pytest.approx(2e-6, abs=11e-9)
+
+
+def test_trace_inside_the_band_is_back_at_once():
+    print("a kick smaller than the band")
+    excursion, back = recovery(TIMES, decay(0.3e-3, 0.2e-6, 1e-6), 1e-6, 0.647, 0.6e-3)
+    assert excursion == pytest.approx(0.3e-3)
+    assert back == 0
+
+
+def test_trace_that_never_returns_fails():
+    print("a step of 5 mV that stays")
+    values = [0.647 + (0.005 if t >= 1e-6 else 0.0) for t in TIMES]
+    with pytest.raises(MeasureError, match="off at the end"):
+        recovery(TIMES, values, 1e-6, 0.647, 0.6e-3)
+
+
+def test_bad_input_is_refused():
+    print("unequal columns, time going back, a start outside the run, no band")
+    values = decay(0.05, 0.2e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        recovery(TIMES, values[:-1], 1e-6, 0.647, 0.6e-3)
+    with pytest.raises(MeasureError):
+        recovery(list(reversed(TIMES)), values, 1e-6, 0.647, 0.6e-3)
+    with pytest.raises(MeasureError):
+        recovery(TIMES, values, 6e-6, 0.647, 0.6e-3)
+    with pytest.raises(MeasureError):
+        recovery(TIMES, values, 1e-6, 0.647, 0)
+
+
+def test_steady_accepts_a_flat_trace_and_refuses_a_drifting_one():
+    print("flat to 1 us, then a ramp of 1 mV per us")
+    flat = [0.647] * len(TIMES)
+    assert steady(TIMES, flat, 0, 1e-6, 0.2e-3) == 0
+    ramp = [0.647 + 1e3 * t for t in TIMES]
+    with pytest.raises(MeasureError, match="not settled"):
+        steady(TIMES, ramp, 0, 1e-6, 0.2e-3)
+    with pytest.raises(MeasureError):
+        steady(TIMES, flat, 7e-6, 8e-6, 0.2e-3)
+
+
+def test_kick_trace_gives_both_recoveries(capsys):
+    print("kicks of -50 mV with tau 0.2 us and +40 mV with tau 0.3 us")
+    longest = kick_post.kick_figures(CASES / "kick_recovers.txt", 0.102)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["kick_zero_mv"]) == pytest.approx(50, abs=2)
+    assert float(figures["kick_vdd_mv"]) == pytest.approx(40, abs=2)
+    assert float(figures["recovery_zero_us"]) == pytest.approx(0.2 * math.log(0.05 / 0.6e-3), abs=0.02)
+    assert longest == pytest.approx(0.3e-6 * math.log(0.04 / 0.6e-3), abs=20e-9)
+
+
+def test_kick_trace_that_never_returns_fails():
+    print("the second kick leaves 5 mV behind")
+    with pytest.raises(MeasureError, match="off at the end"):
+        kick_post.kick_figures(CASES / "kick_never_returns.txt", 0.102)
+
+
+def test_kick_on_a_dead_core_fails():
+    print("VREF in its window but no drop across R0")
+    with pytest.raises(MeasureError, match="core died"):
+        kick_post.kick_figures(CASES / "kick_dead_core.txt", 0.102)
+
+
+def test_kick_before_the_part_settled_fails():
+    print("VREF still moving when the first kick comes")
+    with pytest.raises(MeasureError, match="not settled"):
+        kick_post.kick_figures(CASES / "kick_not_settled.txt", 0.102)
+
+
+def test_kick_run_cut_short_fails(tmp_path):
+    print("a trace that ends at 3 us")
+    times, vref, vr0 = read_columns(CASES / "kick_recovers.txt", 3)
+    path = tmp_path / "kick.txt"
+    path.write_text("".join(f"{t} {v} {r}\n" for t, v, r in zip(times, vref, vr0) if t <= 3e-6))
+    with pytest.raises(MeasureError, match="ends at"):
+        kick_post.kick_figures(path, 0.102)
+
+
+def test_dead_core_at_the_operating_point_fails():
+    print("a run whose live check found the zero-current state")
+    log = ("operating point VREF 0.6781 V, R0 drop 0.0003 V\n"
+           "operating point supply current 2.1e-07 A\n"
+           "the core is not alive at the operating point\n")
+    with pytest.raises(MeasureError, match="not alive"):
+        check_gap(log, 0.678)
+    with pytest.raises(MeasureError, match="no operating point"):
+        check_gap("", 0.678)
+
+
+def test_analyses_sit_behind_the_live_check():
+    print("the AC run, the step and the kicks only in the live branch")
+    lines = ["ASHREF test"]
+    for deck in (psrr_run.ac_deck(lines, 0.102, 5.04e-6), psrr_run.step_deck(lines, 0.102, 5.04e-6)):
+        text = deck.splitlines()
+        check = next(index for index, line in enumerate(text) if line.startswith("if "))
+        analysis = next(index for index, line in enumerate(text) if line.strip().startswith(("ac ", "tran ")))
+        assert check < text.index("else") < analysis < text.index("end")
+        assert "idd_op < 5.04e-06" in text[check]
+    assert live_check("x", 0.102)[-2].startswith("if ")
+
+
+def test_supply_step_stays_inside_the_range():
+    print("down from 1.2 and 1.32 V, up from 1.08 V")
+    assert psrr_run.step_target(1.2) == pytest.approx(1.1)
+    assert psrr_run.step_target(1.32) == pytest.approx(1.22)
+    assert psrr_run.step_target(1.08) == pytest.approx(1.18)
