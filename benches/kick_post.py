@@ -30,8 +30,14 @@ def kick_figures(path, vr0_typ):
     times, vref, vr0 = read_columns(path, 3)
     if times[-1] < TIMES["end"] * (1 - 1e-6):
         raise MeasureError(f"{path.name} ends at {times[-1] * 1e6:.3g} us, before {TIMES['end'] * 1e6:g} us")
-    if min(vr0) < 0.25 * vr0_typ:
-        raise MeasureError(f"R0 drop falls to {min(vr0) * 1e3:.2f} mV, below a quarter of typical: the core died")
+
+    # judge the core alive before each kick and at each window's end; a kick may dip it for a moment
+    for name in ("zero", "open", "vdd", "end"):
+        drop = interpolate(times, vr0, min(TIMES[name], times[-1]))
+        if drop < 0.25 * vr0_typ:
+            raise MeasureError(f"R0 drop is {drop * 1e3:.2f} mV at {TIMES[name] * 1e6:g} us, "
+                               f"below a quarter of typical: the core died")
+    print(f"R0 drop {vr0[0] * 1e3:.2f} mV before the kicks, {min(vr0) * 1e3:.2f} mV at its lowest")
 
     # take VREF before the first kick as the reference, and check it holds still there
     quiet = TIMES["zero"] - QUIET

@@ -16,27 +16,36 @@ XMtail TAIL IBUF VSS VSS sg13_lv_nmos w=2u l=2u
 * 13 units give about 37 uA, because this drain sits 0.3 V above the diode
 XMsink OUT IBUF VSS VSS sg13_lv_nmos w=26u l=2u ng=13
 
-* input pair, weak inversion
-* 10 um2 each for a 1.7 mV offset sigma, 1 um long for gain
-XMinn MIRROR INN TAIL VSS sg13_lv_nmos w=10u l=1u ng=2
+* input pair, weak inversion, each device split into two halves of its length
+* 10 um2 each for a 1.7 mV offset sigma, 1 um long in all for gain
+XMinn_low SPLITN INN TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2
+* upper half, a common-gate stage for the current that enters SPLITN
+XMinn_high MIRROR INN SPLITN VSS sg13_lv_nmos w=10u l=0.5u ng=2
 * same as its partner
-XMinp STAGE1 INP TAIL VSS sg13_lv_nmos w=10u l=1u ng=2
+XMinp_low SPLITP INP TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2
+* carries the compensation current from SPLITP into STAGE1
+XMinp_high STAGE1 INP SPLITP VSS sg13_lv_nmos w=10u l=0.5u ng=2
+
+* upper-half bias
+* One unit more through each upper half lowers the impedance of SPLITP, which keeps the loop's zero above its crossing.
+XMboostp SPLITP IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+* same on the mirror side, so the two loads carry equal currents
+XMboostn SPLITN IBUF VSS VSS sg13_lv_nmos w=2u l=2u
 
 * mirror load
-* W/L of 4 keeps the drain of the pair high at the slow corner, 16 um2 for matching
-XMload1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=8u l=2u
+* W/L of 10 for three times the current of the pair alone, which keeps the drain of the pair high at slow
+XMload1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=20u l=2u ng=2
 * same as its partner
-XMload2 STAGE1 MIRROR VDD VDD sg13_lv_pmos w=8u l=2u
+XMload2 STAGE1 MIRROR VDD VDD sg13_lv_pmos w=20u l=2u ng=2
 
 * second stage
 * current density of the mirror load, for low systematic offset, and g_m near 0.6 mS
 XMdrive OUT STAGE1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8
 
-* Miller compensation
-* about 6 kOhm, which puts the zero between the output poles at 6.3 and 20 pF
-XRnull STAGE1 ZERO VSS rppd w=1u l=24u
-* 55 um square, 4.5 pF for 1 MHz with a 30 uS pair
-XCmiller ZERO OUT cap_cmim w=55u l=55u
+* indirect compensation
+* Returned to SPLITP, not to STAGE1, so the drive's gate follows VDD and not VREF above the loop's bandwidth.
+* 55 um square, 4.5 pF
+XCcomp SPLITP OUT cap_cmim w=55u l=55u
 
 * power-down switches
 * Minimum length keeps these off at 85 C, where the longer channels of this kit leak more.
@@ -50,6 +59,8 @@ XMoffgate STAGE1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * estimated wire loads
 Cwire_ibuf IBUF VSS 15f
 Cwire_tail TAIL VSS 5f
+Cwire_splitp SPLITP VSS 5f
+Cwire_splitn SPLITN VSS 5f
 Cwire_stage1 STAGE1 VSS 10f
 Cwire_out OUT VSS 20f
 
