@@ -26,11 +26,12 @@ XMinp_low SPLITP INP TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2
 * carries the compensation current from SPLITP into STAGE1
 XMinp_high STAGE1 INP SPLITP VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
-* upper-half bias
-* One unit more through each upper half lowers the impedance of SPLITP, which keeps the loop's zero above its crossing.
-XMboostp SPLITP IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+* upper-half bias, about 2 uA each
+* More current through each upper half lowers the impedance of SPLITP, which keeps the loop's zero above its crossing.
+* Its mismatch goes straight to the input, so it is long and in strong inversion. Only its match with its partner counts.
+XMboostp SPLITP IBUF VSS VSS sg13_lv_nmos w=4u l=8u
 * same on the mirror side, so the two loads carry equal currents
-XMboostn SPLITN IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMboostn SPLITN IBUF VSS VSS sg13_lv_nmos w=4u l=8u
 
 * mirror load
 * W/L of 10 for three times the current of the pair alone, which keeps the drain of the pair high at slow
