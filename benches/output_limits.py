@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
 # ASHREF output current limits
-"""Largest DC current that VREF sources or sinks while it stays within 1% and within 0.6 mV.
-
-Run it on the folder of a finished kick run, which holds the part at its load and trim code, for example
-  python3 benches/output_limits.py build/signoff/ashref.sim.kick/spec/kick/slow_cload_20p_trimcode_0.0
-"""
 import pathlib
 import re
 import sys
@@ -22,8 +17,8 @@ BANDS = {"1%": None, "0.6 mV": 0.6e-3}
 
 def own_files(folder, text):
     """Point the run's includes of its header and netlist at the folder given, wherever the run was made."""
-    return re.sub(r'^\.include ".*/(header|cells)\.spice"$', lambda found: f'.include "{folder}/{found.group(1)}.spice"',
-                  text, flags=re.M)
+    return re.sub(r'^\.include ".*/(header|cells)\.spice"$',
+                  lambda found: f'.include "{folder}/{found.group(1)}.spice"', text, flags=re.M)
 
 
 def deck(folder):
@@ -67,7 +62,8 @@ def limit(currents, vref, band):
 
 def main():
     if len(sys.argv) != 2:
-        raise MeasureError("usage: output_limits.py KICK_RUN_FOLDER")
+        raise MeasureError("usage: output_limits.py KICK_RUN_FOLDER, for example "
+                           "build/signoff/ashref.sim.kick/spec/kick/slow_cload_20p_trimcode_0.0")
     folder = pathlib.Path(sys.argv[1]).resolve()
     log = simulate(folder, "limits", deck(folder))
     if "the core is not alive at the operating point" in log:

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
 # ASHREF supply paths of the buffer
-"""Split the supply's transfer to VREF by the parts that see the AC.
-
-Run it on the folder of a finished psrr run, for example
-  python3 benches/psrr_paths.py build/signoff/ashref.sim.psrr/spec/psrr/typical_cload_20p
-and add a buffer netlist to try another buffer from the same settled state.
-"""
 import pathlib
 import re
 import sys
@@ -14,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.command_deck import simulate  # noqa: E402
+from benches.output_limits import own_files  # noqa: E402
 from measure.psrr import at_frequency, read_transfers, rejection_db  # noqa: E402
 from measure.sweep import MeasureError  # noqa: E402
 
@@ -36,12 +31,6 @@ def split_buffer(text):
     if count != 1:
         raise MeasureError("no drive device XMdrive OUT STAGE1 VDD VDD in the buffer")
     return drive
-
-
-def own_files(folder, text):
-    """Point the run's includes of its header and netlist at the folder given, wherever the run was made."""
-    return re.sub(r'^\.include ".*/(header|cells)\.spice"$', lambda found: f'.include "{folder}/{found.group(1)}.spice"',
-                  text, flags=re.M)
 
 
 def deck(folder, name, buffer, supplies):
@@ -80,7 +69,8 @@ def deck(folder, name, buffer, supplies):
 
 def main():
     if len(sys.argv) not in (2, 3):
-        raise MeasureError("usage: psrr_paths.py RUN_FOLDER [BUFFER_NETLIST]")
+        raise MeasureError("usage: psrr_paths.py PSRR_RUN_FOLDER [BUFFER_NETLIST], for example "
+                           "build/signoff/ashref.sim.psrr/spec/psrr/typical_cload_20p")
     folder = pathlib.Path(sys.argv[1]).resolve()
     buffer = pathlib.Path(sys.argv[2] if len(sys.argv) == 3 else ROOT / "spice/ashref_buffer.spice").resolve()
     print(f"supply paths from the settled state in {folder}, buffer {buffer}")

@@ -33,7 +33,8 @@ def test_sweep_must_start_at_zero():
 
 def test_includes_follow_the_folder(tmp_path):
     print("header and netlist of a run moved to another folder")
-    text = '.include "/elsewhere/run/header.spice"\n.include "/elsewhere/run/cells.spice"\n.include "/x/nominal.param"\n'
+    text = ('.include "/elsewhere/run/header.spice"\n.include "/elsewhere/run/cells.spice"\n'
+            '.include "/x/nominal.param"\n')
     moved = output_limits.own_files(tmp_path, text)
     assert f'"{tmp_path}/header.spice"' in moved and f'"{tmp_path}/cells.spice"' in moved
     assert '"/x/nominal.param"' in moved
