@@ -13,7 +13,7 @@ from benches.command_deck import (check_gap, live_check, preamble, settle,  # no
 from measure.params import param, read_params  # noqa: E402
 from measure.psrr import at_frequency, read_transfers, rejection_db, worst_between  # noqa: E402
 from measure.settle import recovery, steady  # noqa: E402
-from measure.sweep import MeasureError, read_columns  # noqa: E402
+from measure.sweep import MeasureError, interpolate, read_columns  # noqa: E402
 
 IP = "xbench.xdut.xip"
 POINTS = {"1k": 1e3, "10k": 1e4, "100k": 1e5, "1meg": 1e6}
@@ -93,8 +93,11 @@ def step_figures(folder, vr0_typ):
     times, vref, vr0 = read_columns(folder / "step.txt", 3)
     if times[-1] < (STEP_AT + STEP_RUN) * (1 - 1e-6):
         raise MeasureError(f"the step run ends at {times[-1] * 1e6:.3g} us")
-    if min(vr0) < 0.25 * vr0_typ:
-        raise MeasureError(f"R0 drop falls to {min(vr0) * 1e3:.2f} mV in the step run, the core died")
+    for moment in (STEP_AT, times[-1]):
+        drop = interpolate(times, vr0, moment)
+        if drop < 0.25 * vr0_typ:
+            raise MeasureError(f"R0 drop is {drop * 1e3:.2f} mV at {moment * 1e6:.3g} us in the step run, "
+                               f"the core died")
     steady(times, vref, 0, STEP_AT, 0.2 * STEP_BAND)
     print(f"VREF moves {(vref[-1] - vref[0]) * 1e3:+.3f} mV from before the step to the run's end")
     excursion, back = recovery(times, vref, STEP_AT, vref[-1], STEP_BAND)

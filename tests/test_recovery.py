@@ -141,3 +141,28 @@ def test_supply_step_stays_inside_the_range():
     assert psrr_run.step_target(1.2) == pytest.approx(1.1)
     assert psrr_run.step_target(1.32) == pytest.approx(1.22)
     assert psrr_run.step_target(1.08) == pytest.approx(1.18)
+
+
+def write_step(folder, vr0):
+    times = [step * 20e-9 for step in range(int(5.5e-6 / 20e-9) + 1)]
+    lines = []
+    for t in times:
+        vref = 0.646 + 0.011 * math.exp(-(t - 0.52e-6) / 0.1e-6) if t > 0.51e-6 else 0.647
+        lines.append(f"{t:.6e} {vref:.8e} {vr0:.6e}\n")
+    (folder / "step.txt").write_text("".join(lines))
+
+
+def test_supply_step_figures(tmp_path, capsys):
+    print("11 mV above a final value 1 mV down, tau 0.1 us")
+    write_step(tmp_path, 0.1)
+    psrr_run.step_figures(tmp_path, 0.102)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["step_mv"]) == pytest.approx(11, abs=0.1)
+    assert float(figures["step_us"]) == pytest.approx(0.02 + 0.1 * math.log(11 / 0.6), abs=0.02)
+
+
+def test_supply_step_on_a_dead_core_fails(tmp_path):
+    print("the same trace with no drop across R0")
+    write_step(tmp_path, 0.001)
+    with pytest.raises(MeasureError, match="core died"):
+        psrr_run.step_figures(tmp_path, 0.102)
