@@ -53,7 +53,7 @@ The stability bench (whole IP, loop broken at INN, midscale) gives 97.7°, 97.7�
 
 ## Offset from mismatch
 
-`signoff sim signoff/ashref.toml buffer_ac --corner typical --samples 40 -j 3` holds 120 buffers at nominal bias (three per sample). Their offset sigma is 1.88 mV with this buffer, 1.97 mV with the Miller-compensated one and 2.23 mV with the upper-half bias drawn as one 2 µm × 2 µm unit each. The pair alone accounts for about 1.7 mV, inside the 2 mV allowed for the buffer in the mismatch budget. The mismatch row (40 samples at slow) was not rerun.
+`signoff sim signoff/ashref.toml buffer_ac --corner typical --samples 40 -j 3` holds 120 buffers at nominal bias (three per sample). Their offset sigma is 1.88 mV with this buffer, 1.97 mV with the Miller-compensated one and 2.23 mV with the upper-half bias drawn as one 2 µm × 2 µm unit each. The pair alone accounts for about 1.7 mV, inside the 2 mV allowed for the buffer in the mismatch budget. The mismatch row gives a sigma of 0.604% of nominal over 40 samples at slow with this buffer (`signoff sim signoff/ashref.toml vref --corner slow --samples 40 -j 3`, extracted core, other blocks from schematics).
 
 ## Enable and slewing
 
