@@ -24,7 +24,7 @@ The reasons for the new sizes:
 - The pair keeps its 10 µm² and its 1 µm of total length, so its offset and its DC gain stay as they were. The halves are equal, because the lower half only needs to stay in its linear region and the upper half needs the length for gain.
 - The upper halves carry about 2 µA more than the pair (XMboostp, XMboostn), which lowers the impedance at SPLITP to about 1/(3.3 µA/n·V_T). Without it, the compensation current saw about 28 kΩ, the loop's zero at 1/(2π·28 kΩ·4.5 pF) fell near 1.3 MHz and the loop gain flattened near unity above it (see Design problems met).
 - The bias devices are 8 µm long and in strong inversion, because a mismatch in their currents enters STAGE1 unattenuated. With one 2 µm × 2 µm unit each, the offset sigma rose to 2.23 mV. Only their match to each other matters, so they are not units of the bias diode.
-- The mirror load is 2.5 times as wide for 2.6 times the current, at the same length, so the pair's drain stays as high as before at the slow corner.
+- The mirror load is 2.5 times as wide for 2.6 times the current, at the same length, so its gate-source voltage barely rises and the pair keeps 0.33 V from its tail to STAGE1 at slow (buffer_ac, nominal copy).
 - The compensation capacitor keeps its 4.5 pF. The nulling resistor is gone, because the upper half's own 1/g_m plays its part.
 
 The sink has 13 units rather than 15 because its drain sits at VREF, about 0.3 V above the diode, and channel-length modulation adds about 13% to its share. The supply current of the IP at typical is 87.3 µA (vref bench), of which the buffer takes 46.5 µA (buffer_ac bench, nominal copy, with the 3.2 µA that the second stage sends into the 200 kΩ of the ramp input); before the split pair it was 83.3 µA.
