@@ -58,6 +58,8 @@ generated:
 
 # everything CI runs
 test: build generated unit kit-rules
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
+	@echo "pending rows (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "  none"
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
