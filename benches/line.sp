@@ -11,7 +11,7 @@ Xbench SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
 * start from the live state at the top of the range (PMOS gates 0.55 V below the 1.32 V where
 * the sweep starts), the post-script rejects a sweep that leaves it. A nodeset on VGN as well
 * kept the operating point from converging at fs, 1.08 V, -20 C. Without the buffer's nodes the
-* split pair's operating point failed at ss with rppd at bcs, 1.32 V, -20 C.
+* split pair's operating point failed at ss with rppd at bcs, -20 C, where the sweep starts at 1.32 V.
 .nodeset v(xbench.xdut.xip.vgp)=0.77
 .nodeset v(xbench.xdut.xip.xbuffer.stage1)=0.85 v(xbench.xdut.xip.xbuffer.mirror)=0.85
 .nodeset v(xbench.xdut.xip.xbuffer.tail)=0.35 v(xbench.xdut.xip.xbuffer.splitp)=0.36 v(xbench.xdut.xip.xbuffer.splitn)=0.36

@@ -8,6 +8,7 @@ Finding 12 came from a review of the one change that the first circuit made to t
 Findings 13 to 18 came from a review of the first transistor-level circuit, with runs at the crossings, at trim codes 0 and 31 and on 300 mismatch samples.
 Row 19 holds two smaller repairs of the measurement code from the same review.
 Rows 20 and 21 were met while the planted faults and the model bench were built, not in a review, and are kept here with their tests.
+Findings 22 to 28 came from a review of the built specification, made as an image-sensor integrator would use the IP (every part trimmed, a noisy supply, a switched-capacitor load, EN driven by the chip's logic), and finding 29 from the review of the plan beyond the specification.
 The column "Covered by" names the bench, row or run that shows the fault closed, and "State" says whether that has been done.
 Figures marked CI come from the run of .ci/run that the results table of the README names, figures given with a make target or a signoff command from that run (the crossings notes hold the crossing and mismatch cases), and the others from the block notes under doc/notes. Each says what was simulated: the schematic, the extracted core (with the other blocks from their schematics) or the buffer's schematic.
 
@@ -26,43 +27,43 @@ Figures marked CI come from the run of .ci/run that the results table of the REA
      - high
      - Stack short gates so that the threshold stays the short-channel one, and place the nominal so that the fast corner keeps above 0.55 V.
      - core_ztc bench at typical, slow and fast; row vref_corners
-     - done. Stacks of 0.13 um gates put the zero-TC point at 0.83 V, so the first circuit used 0.2 um gates (finding 12) and the re-centred core uses units of 0.19 um gates (finding 13). VREF is 0.6465, 0.6891 and 0.6152 V at typical, slow and fast (CI, extracted core)
+     - done. Stacks of 0.13 um gates put the zero-TC point at 0.83 V, so the first circuit used 0.2 um gates (finding 12) and the re-centred core uses units of 0.19 um gates (finding 13). VREF is 0.6466, 0.6895 and 0.6150 V at typical, slow and fast (CI, extracted core)
    * - 2
      - The slow corner is about 10% high at 27 C, and the resistor crossings about 13%, against a ladder of 8%, so 2 to 3% is left after trim.
      - high
      - Graded ladder of equal VREF steps, wide enough for the crossings and three sigma of mismatch, with every core-fed block working over the current range it brings.
      - row trim_accuracy; trim search on 40 samples at slow and fast (outside CI)
-     - done. After the trim search VREF is 0.077, 0.032 and 0.538% from nominal at typical, slow and fast (CI, extracted core). On 40 samples at each of slow, fast, ss with rppd at bcs and ff with rppd at wcs every part trims to within 0.6%, the worst being 0.371, 0.477, 0.417 and 0.462% (``make mismatch``, extracted core)
+     - done. After the trim search VREF is 0.063, 0.096 and 0.557% from nominal at typical, slow and fast (CI, extracted core). On 40 samples at each of slow, fast, ss with rppd at bcs and ff with rppd at wcs every part trims to within 0.6%, the worst being 0.371, 0.477, 0.417 and 0.462% (``make mismatch``, extracted core)
    * - 3
      - At ss with rppd at bcs, 1.08 V and -20 C, VREF of 0.74 V plus a strong-inversion PMOS pair needs 1.16 V, so the mirror's cascode leaves saturation.
      - high
      - PMOS mirror in moderate inversion with a cascode bias about 50 mV above saturation.
      - row line_regulation at every corner; line bench at the crossing (outside CI)
-     - done. The row line_regulation is met at the three corners in CI, and the line bench gives 1.29 to 1.86 mV at the five crossings (``make crossings``, extracted core). The mirror's headroom at the corners and crossings is in finding 15
+     - done. The row line_regulation is met at the three corners in CI, and the line bench gives 1.27 to 1.86 mV at the five crossings (``make crossings``, extracted core). The mirror's headroom at the corners and crossings is in finding 15
    * - 4
      - A 2 uA weak-inversion tail with 3 pF of Miller capacitance puts the unity-gain frequency above the output pole at 20 pF, for about 35 degrees of margin.
      - high
      - Size the Miller capacitor from the pair's g_m, give the second stage about 30 uA in moderate inversion and put the nulling zero near the output pole.
      - row phase_margin at 2, 6.3 and 20 pF at every corner
-     - done. Worst margin 84.1 degrees at fast, 20 pF (CI, buffer schematic), and 84.1 degrees at ff_low_hot, 20 pF, at the crossings (``make crossings``, buffer schematic)
+     - done. Worst margin 96.7 degrees at fast, 20 pF (CI, buffer schematic), and 92.4 degrees at ss_bcs_cold, 20 pF, at the crossings (``make crossings``, buffer schematic). The buffer is now compensated through its split input pair (finding 24)
    * - 5
      - The start-up budget left out the buffer's slew at the slow corner, which takes it to 19 to 20.5 us against 20 us.
      - medium
      - Miller capacitor of about 4.5 pF for about 0.3 V/us at the slow corner.
      - row startup (40 samples at slow)
-     - done. Worst of 40 samples at slow is 13.3 us (CI, extracted core)
+     - done. Worst of 40 samples at slow is 13.18 us (CI, extracted core)
    * - 6
      - The mismatch budget counted M1's threshold twice and gave 0.8% where the loop gain of the core gives 1.3%.
      - medium
      - M1 of at least 6 um2 and PMOS mirror devices of at least 20 um2.
      - row mismatch (40 samples at slow); 300 samples and a run with +10 mV on M1's threshold (outside CI)
-     - done. Sigma is 0.598% of nominal on 300 samples at slow, VREF 0.6760 to 0.6989 V (``make mismatch``, extracted core). +10 mV of threshold on every unit of M1 moves VREF by 20.1 mV at slow, a gain of 2.01 against the 2.55 of the budget (``make runs/results/threshold-slow.txt``, schematic core). The row mismatch gives 0.566% on the 40 samples of CI (extracted core)
+     - done. Sigma is 0.598% of nominal on 300 samples at slow, VREF 0.6760 to 0.6989 V (``make mismatch``, extracted core). +10 mV of threshold on every unit of M1 moves VREF by 20.1 mV at slow, a gain of 2.01 against the 2.55 of the budget (``make runs/results/threshold-slow.txt``, schematic core). The row mismatch gives 0.604% on the 40 samples of CI (extracted core)
    * - 7
      - A part stuck at zero current ends near 0 V and meets "within 1% of final" at once, and a kick read as a tiny negative number meets a lone maximum.
      - medium
      - A run counts as settled only if VREF ends in 0.55 to 0.75 V and R0 carries more than a quarter of its typical drop, otherwise it reports its own length. The kick is printed as an absolute value.
-     - startup bench and its measurement tests (dead trace, starved core, negative kick); the planted fault tests/faults/startup_gate_on_enb.patch, the start-up device's gate drawn on enb in the layout script and the schematic, which must fail row startup
-     - done. With the fault every one of the 40 samples at slow stays dead, with 1.9 to 2.0 uV across R0 and VREF at 0.677 to 0.679 V, inside the window, and the bench prints the run's 60 us (start-up fault notes, extracted core). The faults check counts it as caught, startup failing at 60 us on all 40 samples (CI, extracted core; finding 20)
+     - startup bench and its measurement tests (dead trace, starved core, negative kick); the planted fault tests/faults/startup_gate_on_enb.patch, the start-up device's gate drawn on enb in the layout script and the schematic, which must fail a row (startup at first, bias_typical since finding 28)
+     - done. With the fault every one of the 40 samples at slow stays dead, with 1.9 to 2.0 uV across R0 and VREF at 0.677 to 0.679 V, inside the window, and the bench prints the run's 60 us (start-up fault notes, extracted core). The faults check caught it on the startup row, failing at 60 us on all 40 samples, until it was aimed at bias_typical, which it now fails at 99.99% (CI, extracted core; findings 20 and 28)
    * - 8
      - Once the core is drawn, the ends of R0 and of the start-up resistor become unnamed nets and the kick can't be read.
      - medium
@@ -80,7 +81,7 @@ Figures marked CI come from the run of .ci/run that the results table of the REA
      - medium
      - The startup bench ramps a second part, set to the code that the trim search picks at the slow corner (01000 on the final ladder, 01010 on the first), beside the midscale part and prints the worse of the two. The stacked core's overdrive goes as R to the power -0.71, not as 1/R, so the trimmed part keeps more current than the plan's estimate.
      - row startup (40 samples at slow, two parts each)
-     - done. Of 40 samples at slow, trimmed parts (code 8) settle in 10.8 to 13.3 us and midscale parts in 11.0 to 12.9 us (CI, extracted core)
+     - done. Of 40 samples at slow, trimmed parts (code 8) settle in 11.24 to 13.18 us and midscale parts in 11.30 to 13.18 us (CI, extracted core)
    * - 11
      - A drift or line sweep that converges in the zero-current state prints about 0 ppm/C or 0 mV and passes.
      - medium
@@ -122,28 +123,76 @@ Figures marked CI come from the run of .ci/run that the results table of the REA
      - medium
      - A part at a code other than midscale counts as alive when R0 carries more than a quarter of its typical drop and VREF ends above 0.3 V. The window stays for the midscale part. The second part's code is the deck parameter trimcode, so the bench can also ramp it at codes 0 and 31.
      - tests/test_settle.py (an alive trimmed trace at 0.526 V, dead and starved ones, the post-script on both); startup at the crossings (make crossings)
-     - done. At ff with rppd at wcs, 1.32 V, 85 C the second part (code 8, the slow corner's pick) ends at 0.5257 V and the bench prints 10.44 us and a kick of 0.00014% (``make runs/results/startup-ff_wcs_hot.txt``, extracted core). The other four crossings settle in 10.19 to 11.75 us (``make crossings``, extracted core), and 40 samples at slow with the second part at codes 0 and 31 in 11.16 to 13.69 us (``make mismatch``, extracted core)
+     - done. At ff with rppd at wcs, 1.32 V, 85 C the second part (code 8, the slow corner's pick) ended at 0.5257 V, alive, when the finding was closed. With the present buffer the bench prints 6.45 us and a kick of 0.00014% there (``make runs/results/startup-ff_wcs_hot.txt``, extracted core), and the other four crossings settle in 7.88 to 11.74 us (``make crossings``, extracted core). 40 samples at slow with the second part at codes 0 and 31 settled in 11.16 to 13.69 us on the circuit before the split pair (``make mismatch``, extracted core)
    * - 18
      - .noise with each device's share: M3 and M4 give 69 uV each, 86% of the noise power. M1's stack gives 28 uV, the buffer pair and loads 12 to 13 uV each and R0 5.8 uV.
      - medium (stretch row)
      - More gate area on M3, M4 and their copies: four fingers of 4 by 4 um (64 um2 each, against 20 um2 before), whose W/L of 4 also keeps the cascode headroom of finding 15.
      - noise row; the noise breakdown kept in the core notes
-     - done. M3 and M4 are 64 um2 each in four 4 by 4 um fingers. The output noise is 61.3 uV rms at typical (``signoff sim signoff/ashref.toml noise --corner typical --samples 0``, extracted core), so the stretch row is met. M3 and M4 give 27.1% of the noise power each, M1's units 25.6%, the buffer 17.0% and the rppd resistors about 2% (``signoff sim runs/crossings.toml noise_devices --corner typical --samples 0 --schematic``, breakdown in the core notes)
+     - done. M3 and M4 are 64 um2 each in four 4 by 4 um fingers. The output noise is 62.1 uV rms at typical (CI, extracted core), so the stretch row is met. M3 and M4 give 27.1% of the noise power each, M1's units 25.6%, the buffer 17.0% and the rppd resistors about 2% (``signoff sim runs/crossings.toml noise_devices --corner typical --samples 0 --schematic``, breakdown in the core notes)
    * - 19
      - The stability bench read the phase margin at the first downward unity crossing only, so a later crossing with less margin would pass unseen (none has been found). Separately, measure/trim.py kept three readers (read_start, read_points, by_code) that only their own tests called.
      - low
      - The bench lists every downward crossing and prints the smallest margin. The three readers and their tests are removed.
      - tests/test_phase.py (two crossings with the worse one first and second, through the measurement and the post-script); row phase_margin
-     - done. At ss with rppd at bcs, 1.08 V, -20 C the bench finds one crossing at each load, 84.88 degrees at 20 pF (``make runs/results/stability-ss_bcs_cold.txt``, buffer schematic)
+     - done. At ss with rppd at bcs, 1.08 V, -20 C the bench finds one crossing at each load, 92.43 degrees at 20 pF with the present buffer (``make runs/results/stability-ss_bcs_cold.txt``, buffer schematic)
    * - 20
      - With the start-up fault planted, every sample printed the same settle time (the run's 60 us) and nothing else, so signoff read the row as one whose mismatch does not act and could not count the fault as caught.
      - low
      - The post-script prints the smaller final R0 drop of the two parts (vr0_end_mv) beside the settle time on every run, so a dead part still shows its mismatch.
      - tests/test_settle.py (the drop printed for live and dead parts and in both orders); the faults check of CI
-     - done. ``signoff sim signoff/ashref.toml startup --corner slow --samples 4`` on a patched copy reports the row missed on all four samples (start-up fault notes, extracted core), and the faults check catches the fault on all 40 samples (CI, extracted core)
+     - done. ``signoff sim signoff/ashref.toml startup --corner slow --samples 4`` on a patched copy reports the row missed on all four samples (start-up fault notes, extracted core), and the faults check caught the fault on all 40 samples until it was aimed at bias_typical (finding 28)
    * - 21
      - A model with a threshold linear in temperature and a plain power law for the current factor, both fitted to the core at midscale, was 3.2 mV low at 85 C and 1.7 mV high near 27 C at typical, against 2 mV for model_agreement. One threshold and current factor for every code was 16 mV off at code 0, because the core's inversion level follows the code.
      - medium
      - The model's threshold gains a quadratic term and the mobility exponent a term in ln(T/T0), and both the threshold and the current factor gain terms in the log of the resistance ratio to midscale, all set from the core's block runs at each corner.
      - row model_agreement at every corner; code_err_mv printed by the model bench
-     - done. err_mv is 0.100, 0.075 and 0.207 mV at typical, slow and fast (CI, model against the extracted core), and the model's VGN is within 2.50, 1.18 and 3.75 mV of the core runs at codes 0, 8, 16, 24 and 31 (model notes, extracted core)
+     - done. err_mv is 0.093, 0.062 and 0.194 mV at typical, slow and fast (CI, model against the extracted core), and the model's VGN is within 2.50, 1.18 and 3.75 mV of the core runs at codes 0, 8, 16, 24 and 31 (model notes, extracted core)
+   * - 22
+     - The drift deck with TRIM forced to the code that the trim search picks gave 57.8, 173.9 and 270.6 ppm/C at typical (code 16), slow (code 8) and fast (code 21). The drift row is specified before trim, so no row failed, but every shipped part is trimmed.
+     - high
+     - The trim bench sweeps the part from -20 to 85 C at the code that it found and prints its drift, held to 250 ppm/C by the stretch row trimmed_drift. No re-centring was made. After trim the overdrive at 27 C is the target less the unit's threshold, so the trimmed slope follows the corner's threshold, and a balanced centring of the zero-TC point would still leave about 237 ppm/C for nominal parts and near 280 ppm/C at three sigma. A second, temperature trim is the way past it (notes on trimmed drift).
+     - stretch row trimmed_drift at every corner; the trim bench at the five crossings and the leakage bench at ff, 85 C (outside CI)
+     - open, in signoff/pending. 55.0, 177.0 and 265.9 ppm/C at typical, slow and fast (CI, extracted core), so the aim is missed at fast after three recorded attempts, all measurement and analysis. At the five crossings it is 88.8 to 283.4 ppm/C, missed at both ff crossings (``make crossings``, extracted core). The open taps, power-down switches and start-up path leak 0.12% of the core current at ff, 85 C, which moves the drift by at most 6 ppm/C (leakage bench, schematic core; notes on trimmed drift)
+   * - 23
+     - The buffer's sink is class A and follows the core current, and no figure stated it. At slow, code 8, 20 pF, +40 uA held drove VREF to 1.44 V.
+     - medium
+     - A kick bench in both directions at 2 and 20 pF and codes 16 and 0, and the source and sink limits stated over corners and codes. The sink stays class A, because even at the lowest core current (slow, code 0) it brings VREF back within 0.6 mV in 0.54 us, well inside the 2 us aim.
+     - kick bench and the stretch row kick_recovery at every corner; tests/test_recovery.py; output limits from benches/output_limits.py (outside CI)
+     - done. A 2 pF capacitor from VSS or VDD is back within 0.6 mV in at most 0.589, 0.543 and 0.534 us at typical, slow and fast (CI, extracted core). The sink holds VREF within 1% up to 16.5 uA at slow, code 0, and 39.7 uA at typical, midscale (datasheet, extracted core)
+   * - 24
+     - Supply rejection collapsed above 10 kHz: 44.2, 21.0 and 3.3 dB at 1 kHz, 100 kHz and 1 MHz at typical, 20 pF, because the Miller capacitor tied the drive's gate to VREF above the loop's bandwidth.
+     - high
+     - The paths were split by benches/psrr_paths.py (buffer notes). Each pair device is split into two halves of its length, and the compensation capacitor returns to the node between the halves, so the drive's gate follows VDD. The nulling resistor is gone, and 2 uA more through each upper half keeps the loop's zero above its crossing.
+     - psrr bench with a live operating point proven from a settled transient, and its supply-step case, at every corner and at 2 and 20 pF; the stretch rows psrr_low, psrr_100k and psrr_1meg; tests/test_psrr.py
+     - done. At least 41.7 dB up to 10 kHz, 38.1 dB at 100 kHz and 21.9 dB at 1 MHz at every corner and load, a 100 mV supply step moves VREF by at most 9.8 mV and it is back within 0.6 mV in 0.36 us (CI, extracted core). Phase margin is at least 96.7 degrees (CI, buffer schematic), and supply_current 87.9 uA (CI, extracted core)
+   * - 25
+     - With EN held at 0.6 V the IP drew 30.2 uA with VREF at 0, and on a supply ramp it started, collapsed and drew up to 113 uA. Nothing held an undriven EN low.
+     - medium
+     - A weak pull-down on EN inside the IP: four 0.15 by 10 um NMOS gates in series with their gates on VDD, in the bias outputs. It draws 0.61 uA at typical while EN is high. A stack of eight gates coupled the supply ramp into EN and half-enabled the IP on the way up (top-level notes).
+     - en_open deck with EN connected to nothing from power-up, at every corner, and its stretch rows en_open_current, en_open_vref and en_open_sel
+     - done. At most 0.250 uA, 0.018 mV and no decoder output high at every corner (CI, extracted core). The same deck on a copy without the pull-down reads 30.2, 9.2 and 101.7 uA at typical, slow and fast (top-level notes, extracted core)
+   * - 26
+     - The model agrees within 2 mV only at midscale; over codes and temperatures its error reaches 5.1 mV.
+     - medium
+     - Not taken up yet. The model bench keeps its midscale sweep for model_agreement.
+     - model bench (code_err_mv)
+     - open, not yet built (listed in signoff/pending)
+   * - 27
+     - Two clean-clone runs of .ci/run ended SIGNOFF FAIL. The kit's PCell library writes its preprocessed modules under the temporary folder with fixed names, so the R0 fault's layout build, run beside the start-up fault's, lost a module, went on, and the fault was judged on the unpatched layout.
+     - high
+     - Every KLayout run goes through scripts/klayout_build.py, which gives it its own temporary folder under build/tmp, removes the old GDS first and fails when KLayout exits non-zero, prints an error or leaves no GDS.
+     - tests/test_klayout_build.py (a script that writes its GDS, one that loses a module and goes on, and one that writes nothing); the faults check of CI
+     - done. Each planted fault is caught in the CI run named in the README, the R0 fault at 23.3% on bias_typical (CI, extracted core)
+   * - 28
+     - The start-up fault reran the 40-sample start-up row with dead cores running all 60 us, 646 s of a 22.5-minute CI run.
+     - low
+     - The fault is judged by bias_typical, because a dead core's sinks carry nothing while its VREF can sit inside the vref window. The vref bench also reads at 30 us, where every figure it prints already holds its value at 60 us.
+     - the faults check of CI; CI time in the README
+     - done. The start-up fault fails bias_typical at 99.99%, the four faults take 24 s, and .ci/run takes 685 s on a clean clone (CI)
+   * - 29
+     - A search on DC points can pick a dead part: a dead core ends near 0.678 V at slow, inside the window, and some codes' operating points fall into the zero-current state.
+     - high
+     - The trim bench's own transient search finds the code, refuses every code whose R0 drop is below a quarter of typical, and sweeps temperature from the chosen code's own settled state after a live check.
+     - trim bench at every corner; tests/test_trim.py (a dead code at 0.678 V and a sweep whose R0 drop collapses)
+     - done. The bench finds codes 16, 8 and 21 at typical, slow and fast and prints their trimmed drift (CI, extracted core)

@@ -20,36 +20,51 @@ ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS im
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit 88c63fe, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. Later commits change documents and the input of one unit test, and `.ci/run` on a clean clone of the last of them that touches code (23074e6) wrote identical values.csv files. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`. signoff/pending is empty, because every row is met.
+Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit b14e783, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
-| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6465 V | 0.6891 V | 0.6152 V | extracted core | vref | met |
+| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6466 V | 0.6895 V | 0.6150 V | extracted core | vref | met |
 | bias_typical | ≤ 10% | 2.10% | | | extracted core | vref | met |
-| supply_current | ≤ 100 µA | 83.3 µA | | | extracted core | vref | met |
-| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.566% | | extracted core | vref | met |
-| drift | ≤ 250 ppm/°C | 57.8 | 48.0 | 128.7 | extracted core | drift | met |
-| drift_typical (stretch) | ≤ 120 ppm/°C | 57.8 | | | extracted core | drift | met |
-| line_regulation | ≤ 8 mV | 1.51 | 1.41 | 1.81 | extracted core | line | met |
-| trim_accuracy (27 °C) | ≤ 0.6% | 0.077% (code 16) | 0.032% (code 8) | 0.538% (code 21) | extracted core | trim | met |
-| startup (worst of 40 samples) | ≤ 20 µs | | 13.3 µs | | extracted core | startup | met |
+| supply_current | ≤ 100 µA | 87.9 µA | | | extracted core | vref | met |
+| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.604% | | extracted core | vref | met |
+| drift | ≤ 250 ppm/°C | 55.0 | 49.6 | 125.5 | extracted core | drift | met |
+| drift_typical (stretch) | ≤ 120 ppm/°C | 55.0 | | | extracted core | drift | met |
+| line_regulation | ≤ 8 mV | 1.46 | 1.28 | 1.86 | extracted core | line | met |
+| trim_accuracy (27 °C) | ≤ 0.6% | 0.063% (code 16) | 0.096% (code 8) | 0.557% (code 21) | extracted core | trim | met |
+| startup (worst of 40 samples) | ≤ 20 µs | | 13.18 µs | | extracted core | startup | met |
 | startup_off | ≤ 1% | 7.5e-5% | 8.0e-5% | 1.0e-4% | extracted core | startup | met |
-| phase_margin (2, 6.3, 20 pF) | ≥ 55° | 85.0° | 86.0° | 84.1° | buffer schematic | stability | met (worst load, 20 pF) |
-| noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 61.3 µV | | | extracted core | noise | met |
+| phase_margin (2, 6.3, 20 pF) | ≥ 55° | 97.7° | 97.7° | 96.7° | buffer schematic | stability | met (worst load, 20 pF) |
+| noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 62.1 µV | | | extracted core | noise | met |
 | core_drift (core alone, midscale load) | ≤ 250 ppm/°C | 54.0 | 50.4 | 124.5 | extracted core | core | met |
 | DRC, LVS and extraction of the core | 0 errors, match | pass | | | layout | drc, lvs, pex | met, area 7078 µm² |
-| model_agreement (−20 to 85 °C, midscale) | ≤ 2 mV | 0.100 | 0.075 | 0.207 | model against extracted core | model | met |
+| model_agreement (−20 to 85 °C, midscale) | ≤ 2 mV | 0.093 | 0.062 | 0.194 | model against extracted core | model | met |
 | logic_bench (failures) | 0 | 0 | | | decoder RTL and gate netlist, model | logic | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | decoder RTL and gate netlist | logic | met |
 | logic_setup_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 6.80 ns | | | routed decoder | flow | met |
 | logic_hold_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 1.19 ns | | | routed decoder | flow | met |
 | logic_routing (violations) | 0 | 0 | | | routed decoder | flow | met |
 
-In that run both configurations ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met, and signoff/ashref_core.toml with DRC, LVS, extraction and core_drift. The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%, the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails startup on all 40 samples. The R0 fault also moves the model's R0: with the patch applied to a copy, the model bench at typical prints r0_kohm = 16.62 in place of 20.32 (model notes, extracted core). In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
+The project's own aims for the IP as an image sensor uses it are stretch rows of signoff/ashref.toml. Every CI run prints them, and none of them gates the verdict. The supply rejection and kick figures are the worse of 2 and 20 pF (and of codes 16 and 0 for the kick), from the same run.
 
-The datasheet (doc/datasheet.md) gives the same table with the pins, the operating conditions, the trim procedure, the sink and supply currents over corners and codes, and the curves in doc/plots.
+| Aim (stretch row) | Limit | Typical | Slow | Fast | Netlist | Bench | State |
+|---|---|---|---|---|---|---|---|
+| trimmed_drift (at the code that the trim search picks at 27 °C) | ≤ 250 ppm/°C | 55.0 (code 16) | 177.0 (code 8) | 265.9 (code 21) | extracted core | trim | missed at fast, in signoff/pending |
+| psrr_low (worst from 10 Hz to 10 kHz) | ≥ 40 dB | 44.5 | 41.7 | 45.5 | extracted core | psrr | met |
+| psrr_100k | ≥ 30 dB | 39.6 | 38.1 | 40.4 | extracted core | psrr | met |
+| psrr_1meg | ≥ 20 dB | 22.5 | 21.9 | 23.1 | extracted core | psrr | met |
+| kick_recovery (2 pF from VSS or VDD, back within 0.6 mV) | ≤ 2 µs | 0.589 µs | 0.543 µs | 0.534 µs | extracted core | kick | met |
+| en_open_current (EN unconnected from power-up) | ≤ 1 µA | 0.014 µA | 0.0014 µA | 0.250 µA | extracted core | en_open | met |
+| en_open_vref | ≤ 10 mV | 0.0019 mV | 0.00004 mV | 0.018 mV | extracted core | en_open | met |
+| en_open_sel (decoder outputs high) | 0 | 0 | 0 | 0 | extracted core | en_open | met |
 
-The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. Every case meets its own rows. The core, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
+In that run both configurations ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met, and signoff/ashref_core.toml with DRC, LVS, extraction and core_drift. The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical at 0.8 µV, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%, the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench with 195 failures, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails bias_typical at 99.99%, because the sinks of a dead core carry nothing. The R0 fault also moves the model's R0: with the patch applied to a copy, the model bench at typical prints r0_kohm = 16.62 in place of 20.32 (model notes, extracted core). In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
+
+signoff/pending, which `make test` prints before the sign-off runs, lists what is not met or not built yet. The one aim that is missed is the trimmed drift at the fast corner: after trim the drift is set by the corner's threshold, and the notes on trimmed drift record three attempts (measurement and analysis) and why centring alone can't hold 250 ppm/°C. The model's agreement over every code (finding 26 of the design review) is not built yet, and neither are the buffer, the bias outputs, the trim ladder and the macro as drawn blocks, whose locked limits have no configuration yet.
+
+The datasheet (doc/datasheet.md) gives the same tables with the pins, the operating conditions, the trim procedure and the trimmed drift, the supply rejection, the kick recovery and the output's source and sink limits, the disabled current and the unconnected EN, the sink and supply currents over corners and codes with the sinks' compliance, and the curves in doc/plots.
+
+The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. The crossings were last run at commit b14e783 (their line cases at 3bd38e4), and every case meets its own rows, while the trimmed drift misses its aim at both ff crossings (281.4 and 283.4 ppm/°C). The mismatch sets ran on the circuit before the buffer's split-pair compensation and the EN pull-down, and were not run again. The core, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
 
 ## Running it
 
@@ -60,7 +75,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit 88c63fe, `.ci/run` took 1245 s (20.8 minutes) on this machine's 8 cores, 1244 s of it in `make test`. Of that, signoff/ashref.toml took 614 s for its spec rows and 615 s for its planted faults, the longest being the start-up fault's 40 samples at slow. At 23074e6 it took 1407 s (23.5 minutes), 639 s for the spec rows and 742 s for the faults.
+`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit b14e783, `.ci/run` took 685 s (11.4 minutes) on this machine's 8 cores, 684 s of it in `make test`. Of that, signoff/ashref.toml took 632 s for its spec rows and 24 s for its four planted faults. The build, the unit tests, the kit rules and signoff/ashref_core.toml took the other 28 s. The faults are aimed at short rows, so each reruns one bench at typical.
 
 These targets are not part of CI:
 
@@ -100,8 +115,8 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 | rtl/ | the trim decoder in SystemVerilog |
 | model/ | the real-number SystemVerilog model of VREF and its guide |
 | flow/ | the decoder's configuration and constraints for the stock OpenROAD flow |
-| scripts/ | decoder synthesis and its pin-order check, the trim ladder's generator and its curves, the kit-rule script, the crossing cases, the decoder's flow script and the datasheet's plots |
-| benches/ | ngspice decks, their post-scripts, the command benches (trim, stability, model, logic, flow) with their testbenches, the nominal values (nominal.param), the core's curves for the ladder (core_curves.txt) and the shared loads (fixtures.inc) |
+| scripts/ | decoder synthesis and its pin-order check, the KLayout build that gives each run its own temporary folder, the trim ladder's generator and its curves, the kit-rule script, the crossing cases, the decoder's flow script and the datasheet's plots |
+| benches/ | ngspice decks, their post-scripts, the command benches (trim, stability, supply rejection, kick, model, logic, flow) with their testbenches, the design benches behind the datasheet's limits (sink compliance, output limits, supply paths, leakage), the nominal values (nominal.param), the core's curves for the ladder (core_curves.txt) and the shared loads (fixtures.inc) |
 | measure/ | the measurement code that turns waveforms and sweeps into figures |
 | tests/ | tests of the measurement code and the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |

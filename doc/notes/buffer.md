@@ -177,4 +177,4 @@ A plain operating point of the whole IP does not converge at the slow corner (ss
 | The kick post-script declared a live core dead | It judged the R0 drop at its lowest, and a kick at slow, code 0, 2 pF dips it from 40 to 22 mV for a moment. | The core is judged before each kick and at the end of each window. |
 | The first kick deck took 65 to 77 s per case | It settled two parts for 20 µs each in one 24 µs transient. | A command bench that settles one part once and kicks it twice from the operating point, 37 to 48 s. |
 | The supply step reran the 20 µs start-up | The step deck started from EN low. | The step starts from the settled operating point, 5 to 6 s. |
-| The line bench's operating point failed at ss with rppd at bcs, 1.32 V, −20 °C, with the split pair | Gmin stepping, source stepping and the transient operating point all failed from the deck's one nodeset on VGP (`make crossings` at commit b14e783). The new nodes between the pair's halves started far from their live values. | Nodesets on STAGE1, the mirror, the tail and both split nodes in benches/line.sp. The three corners give the same dv_mv as before, and the five crossings run (1.27 to 1.86 mV). |
+| The line bench's operating point failed at ss with rppd at bcs, −20 °C, where the sweep starts at 1.32 V, with the split pair | Gmin stepping, source stepping and the transient operating point all failed from the deck's one nodeset on VGP (`make crossings` at commit b14e783). The new nodes between the pair's halves started far from their live values. | Nodesets on STAGE1, the mirror, the tail and both split nodes in benches/line.sp. The three corners give the same dv_mv as before, and the five crossings run (1.27 to 1.86 mV). |

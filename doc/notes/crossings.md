@@ -52,11 +52,13 @@ The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itsel
 
 **Trim searches on samples failed their settle check.** The first 40-sample trim sets on the final circuit failed at code 8 on all 16 samples that had run at slow and on 7 of 16 at ff with rppd at wcs, code 8 still moving 0.47 to 0.61 mV against limits near 0.47 mV, because the lag built up down the run of 1 µs codes from 15 to 8. The sets were stopped after 16 samples each, the codes below midscale now dwell 2 µs (trim notes), and all four sets were run again in full.
 
+**The line bench lost its operating point at ss_bcs_cold with the split pair.** At commit b14e783 the line case at ss with rppd at bcs stopped at its first point (1.32 V) as the fs_cold case once did, because the nodes between the buffer's split pair halves started far from their live values. Nodesets on those nodes, STAGE1 and the mirror mend it (buffer notes), and the three corners give the same dv_mv as before.
+
 **Start-up at the crossings had no judged settling time.** The CI startup row carries samples, so `--samples 0` leaves it out and only the kick was judged. The row startup_crossings judges settle_us at the crossings without samples.
 
 ## Runs on the final circuit
 
-Every case of both sets ran on the final circuit, with the core extracted from its drawn layout, except the threshold case, which shifts M1 by its instance names and so runs on the core's schematic. The runs were made one set after another on the 8 cores of this machine, one simulation per core:
+The crossings were last run on a clean clone at commit b14e783, with the buffer's split-pair compensation and the EN pull-down in place, and their line cases again at 3bd38e4, after the line bench gained nodesets on the split pair's nodes (`make crossings JOBS=6`, then `make -j5 CASE_CORES=1 runs/results/line-CORNER.txt ...`). The mismatch sets and the threshold case ran on the circuit before those two changes and were not run again, so their figures below are the earlier circuit's. Every case uses the core extracted from its drawn layout, except the threshold case, which shifts M1 by its instance names and so runs on the core's schematic. The earlier runs were made one set after another on the 8 cores of this machine, one simulation per core:
 
 | Step | Command | Wall-clock time |
 |---|---|---|
@@ -69,7 +71,7 @@ Every case of both sets ran on the final circuit, with the core extracted from i
 
 `make crossings JOBS=8` and `make mismatch JOBS=8` run the same cases. Times are from the results files. The 300-sample VREF case ran before the last regrade of the ladder, which took its sigma into the span and changed only the segments below the midscale tap, so the midscale part that it simulates is unchanged. The other cases ran on the final netlists. Two cases failed on the first try on the final circuit and were mended at their cause (see the failures above): the line case at fs_cold and the 40-sample trim searches at slow and at ff with rppd at wcs.
 
-**Crossings.** Every block works at every crossing and meets its rows. Untrimmed VREF spans 0.5710 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7218 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.29 to 1.86 mV, start-up 10.19 to 11.75 us, and the worst phase margin is 84.12 degrees (ff_low_hot, 20 pF). The trim search reaches nominal within 0.21 to 0.46% at every crossing, with every dwell settled (at most 0.172 mV against limits of 0.48 to 0.55 mV). At ff_low_hot the untrimmed part draws 109.1 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets.
+**Crossings.** Every block works at every crossing and meets its rows. Untrimmed VREF spans 0.5708 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7222 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.27 to 1.86 mV, start-up 6.45 to 11.74 us, and the worst phase margin is 92.43 degrees (ss_bcs_cold, 20 pF). The trim search reaches nominal within 0.21 to 0.44% at every crossing, and the trimmed part drifts 88.8 to 283.4 ppm/°C (ff with rppd at wcs), which misses the 250 ppm/°C aim at both ff crossings (notes on trimmed drift). At ff_low_hot the untrimmed part draws 114.1 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets.
 
 **Mismatch of VREF.** On 300 samples at slow, sigma is 0.598% of nominal (3.87 mV), against 1.5%. VREF spans 0.6760 V (sample 135) to 0.6989 V (sample 289) around the nominal part's 0.6891 V. Three sigma, 1.79%, is what the ladder's span adds to the crossings (trim notes).
 
@@ -85,31 +87,31 @@ Every case of both sets ran on the final circuit, with the core extracted from i
 
 | Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
 |---|---|---|---|---|---|---|
-| line-ff_low_hot | 1 | dv_mv: 1.811 | pass: 1.811 mV (at most 8) at ff_low_hot | extracted core | 17 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
-| line-ff_wcs_hot | 1 | dv_mv: 1.291 | pass: 1.291 mV (at most 8) at ff_wcs_hot | extracted core | 10 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
-| line-fs_cold | 1 | dv_mv: 1.309 | pass: 1.309 mV (at most 8) at fs_cold | extracted core | 10 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
-| line-sf_cold | 1 | dv_mv: 1.361 | pass: 1.361 mV (at most 8) at sf_cold | extracted core | 10 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
-| line-ss_bcs_cold | 1 | dv_mv: 1.861 | pass: 1.861 mV (at most 8) at ss_bcs_cold | extracted core | 10 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
-| stability-ff_low_hot | 2 | pm_deg: 84.12 to 94.97 | pass: 84.12 deg (at least 55) at ff_low_hot cload=20p; 2 values from 84.12 to 94.97 | extracted core | 26 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
-| stability-ff_wcs_hot | 2 | pm_deg: 85.04 to 95.62 | pass: 85.04 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 85.04 to 95.62 | extracted core | 29 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
-| stability-fs_cold | 2 | pm_deg: 85.42 to 96.02 | pass: 85.42 deg (at least 55) at fs_cold cload=20p; 2 values from 85.42 to 96.02 | extracted core | 32 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
-| stability-sf_cold | 2 | pm_deg: 85.49 to 95.95 | pass: 85.49 deg (at least 55) at sf_cold cload=20p; 2 values from 85.49 to 95.95 | extracted core | 34 | `signoff sim runs/crossings.toml stability --corner sf_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-sf_cold` |
-| stability-ss_bcs_cold | 2 | pm_deg: 84.88 to 95.59 | pass: 84.88 deg (at least 55) at ss_bcs_cold cload=20p; 2 values from 84.88 to 95.59 | extracted core | 28 | `signoff sim runs/crossings.toml stability --corner ss_bcs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ss_bcs_cold` |
-| startup-ff_low_hot | 1 | kick_pct: 6.817e-05<br>settle_us: 10.19 | pass: 10.19 us (at most 20) at ff_low_hot; 6.817e-05 % (at most 1) at ff_low_hot | extracted core | 21 | `signoff sim runs/crossings.toml startup --corner ff_low_hot --samples 0 -j 1 --out build/crossings/startup-ff_low_hot` |
-| startup-ff_wcs_hot | 1 | kick_pct: 0.0001373<br>settle_us: 10.44 | pass: 10.44 us (at most 20) at ff_wcs_hot; 0.0001373 % (at most 1) at ff_wcs_hot | extracted core | 25 | `signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/startup-ff_wcs_hot` |
-| startup-fs_cold | 1 | kick_pct: 7.424e-05<br>settle_us: 10.41 | pass: 10.41 us (at most 20) at fs_cold; 7.424e-05 % (at most 1) at fs_cold | extracted core | 33 | `signoff sim runs/crossings.toml startup --corner fs_cold --samples 0 -j 1 --out build/crossings/startup-fs_cold` |
-| startup-sf_cold | 1 | kick_pct: 7e-05<br>settle_us: 10.39 | pass: 10.39 us (at most 20) at sf_cold; 7e-05 % (at most 1) at sf_cold | extracted core | 33 | `signoff sim runs/crossings.toml startup --corner sf_cold --samples 0 -j 1 --out build/crossings/startup-sf_cold` |
-| startup-ss_bcs_cold | 1 | kick_pct: 6.004e-05<br>settle_us: 11.75 | pass: 11.75 us (at most 20) at ss_bcs_cold; 6.004e-05 % (at most 1) at ss_bcs_cold | extracted core | 38 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
-| trim-ff_low_hot | 1 | code: 22<br>drift_curvature_ppm: 2.783<br>drift_linear_ppm: 258.1<br>drift_ppm: 287.3<br>error_pct: 0.2746<br>trimmed_code: 22 | pass: 0.2746 % (at most 0.6) at ff_low_hot temp=27; outside this case: trimmed_drift not met | extracted core | 194 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
-| trim-ff_wcs_hot | 1 | code: 29<br>drift_curvature_ppm: 2.824<br>drift_linear_ppm: 258.1<br>drift_ppm: 288.3<br>error_pct: 0.4609<br>trimmed_code: 29 | pass: 0.4609 % (at most 0.6) at ff_wcs_hot temp=27; outside this case: trimmed_drift not met | extracted core | 194 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
-| trim-fs_cold | 1 | code: 21<br>drift_curvature_ppm: 2.351<br>drift_linear_ppm: 120.7<br>drift_ppm: 156.5<br>error_pct: 0.2114<br>trimmed_code: 21 | pass: 0.2114 % (at most 0.6) at fs_cold temp=27 | extracted core | 204 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
-| trim-sf_cold | 1 | code: 11<br>drift_curvature_ppm: 1.527<br>drift_linear_ppm: -91.51<br>drift_ppm: 86.36<br>error_pct: 0.2568<br>trimmed_code: 11 | pass: 0.2568 % (at most 0.6) at sf_cold temp=27 | extracted core | 207 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
-| trim-ss_bcs_cold | 1 | code: 2<br>drift_curvature_ppm: 1.072<br>drift_linear_ppm: -194<br>drift_ppm: 182.5<br>error_pct: 0.3656<br>trimmed_code: 2 | pass: 0.3656 % (at most 0.6) at ss_bcs_cold temp=27 | extracted core | 205 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
-| vref-ff_low_hot | 1 | dev_pct: -5.189<br>ibias_err_pct: 34.42<br>idd_ua: 109.1<br>vref: 0.6134 | pass: 0.6134267 V (at least 0.55, at most 0.75) at ff_low_hot; outside this case: bias_typical, supply_current not met | extracted core | 17 | `signoff sim runs/crossings.toml vref --corner ff_low_hot --samples 0 -j 1 --out build/crossings/vref-ff_low_hot` |
-| vref-ff_wcs_hot | 1 | dev_pct: -11.75<br>ibias_err_pct: 3.523<br>idd_ua: 82.88<br>vref: 0.571 | pass: 0.5709975 V (at least 0.55, at most 0.75) at ff_wcs_hot | extracted core | 16 | `signoff sim runs/crossings.toml vref --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/vref-ff_wcs_hot` |
-| vref-fs_cold | 1 | dev_pct: -4.329<br>ibias_err_pct: 9.019<br>idd_ua: 75.11<br>vref: 0.619 | pass: 0.6189913 V (at least 0.55, at most 0.75) at fs_cold | extracted core | 22 | `signoff sim runs/crossings.toml vref --corner fs_cold --samples 0 -j 1 --out build/crossings/vref-fs_cold` |
-| vref-sf_cold | 1 | dev_pct: 4.599<br>ibias_err_pct: 8.925<br>idd_ua: 75.49<br>vref: 0.6768 | pass: 0.6767545 V (at least 0.55, at most 0.75) at sf_cold | extracted core | 22 | `signoff sim runs/crossings.toml vref --corner sf_cold --samples 0 -j 1 --out build/crossings/vref-sf_cold` |
-| vref-ss_bcs_cold | 1 | dev_pct: 11.56<br>ibias_err_pct: 4.056<br>idd_ua: 87.02<br>vref: 0.7218 | pass: 0.7218101 V (at least 0.55, at most 0.75) at ss_bcs_cold | extracted core | 20 | `signoff sim runs/crossings.toml vref --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/vref-ss_bcs_cold` |
+| line-ff_low_hot | 1 | dv_mv: 1.86 | pass: 1.86 mV (at most 8) at ff_low_hot | extracted core | 17 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
+| line-ff_wcs_hot | 1 | dv_mv: 1.32 | pass: 1.32 mV (at most 8) at ff_wcs_hot | extracted core | 7 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
+| line-fs_cold | 1 | dv_mv: 1.265 | pass: 1.265 mV (at most 8) at fs_cold | extracted core | 6 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
+| line-sf_cold | 1 | dv_mv: 1.268 | pass: 1.268 mV (at most 8) at sf_cold | extracted core | 8 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
+| line-ss_bcs_cold | 1 | dv_mv: 1.744 | pass: 1.744 mV (at most 8) at ss_bcs_cold | extracted core | 10 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
+| stability-ff_low_hot | 2 | pm_deg: 94.78 to 101.2 | pass: 94.78 deg (at least 55) at ff_low_hot cload=20p; 2 values from 94.78 to 101.2 | extracted core | 40 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
+| stability-ff_wcs_hot | 2 | pm_deg: 100.7 to 104.1 | pass: 100.7 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 100.7 to 104.1 | extracted core | 39 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
+| stability-fs_cold | 2 | pm_deg: 96.87 to 102.4 | pass: 96.87 deg (at least 55) at fs_cold cload=20p; 2 values from 96.87 to 102.4 | extracted core | 36 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
+| stability-sf_cold | 2 | pm_deg: 96.13 to 101.5 | pass: 96.13 deg (at least 55) at sf_cold cload=20p; 2 values from 96.13 to 101.5 | extracted core | 37 | `signoff sim runs/crossings.toml stability --corner sf_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-sf_cold` |
+| stability-ss_bcs_cold | 2 | pm_deg: 92.43 to 99.59 | pass: 92.43 deg (at least 55) at ss_bcs_cold cload=20p; 2 values from 92.43 to 99.59 | extracted core | 41 | `signoff sim runs/crossings.toml stability --corner ss_bcs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ss_bcs_cold` |
+| startup-ff_low_hot | 1 | kick_pct: 6.817e-05<br>settle_us: 7.881<br>vr0_end_mv: 86.49 | pass: 7.881 us (at most 20) at ff_low_hot; 6.817e-05 % (at most 1) at ff_low_hot | extracted core | 28 | `signoff sim runs/crossings.toml startup --corner ff_low_hot --samples 0 -j 1 --out build/crossings/startup-ff_low_hot` |
+| startup-ff_wcs_hot | 1 | kick_pct: 0.0001373<br>settle_us: 6.454<br>vr0_end_mv: 79.79 | pass: 6.454 us (at most 20) at ff_wcs_hot; 0.0001373 % (at most 1) at ff_wcs_hot | extracted core | 28 | `signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/startup-ff_wcs_hot` |
+| startup-fs_cold | 1 | kick_pct: 7.424e-05<br>settle_us: 10.24<br>vr0_end_mv: 64.12 | pass: 10.24 us (at most 20) at fs_cold; 7.424e-05 % (at most 1) at fs_cold | extracted core | 40 | `signoff sim runs/crossings.toml startup --corner fs_cold --samples 0 -j 1 --out build/crossings/startup-fs_cold` |
+| startup-sf_cold | 1 | kick_pct: 7e-05<br>settle_us: 10.64<br>vr0_end_mv: 64.01 | pass: 10.64 us (at most 20) at sf_cold; 7e-05 % (at most 1) at sf_cold | extracted core | 37 | `signoff sim runs/crossings.toml startup --corner sf_cold --samples 0 -j 1 --out build/crossings/startup-sf_cold` |
+| startup-ss_bcs_cold | 1 | kick_pct: 6.004e-05<br>settle_us: 11.74<br>vr0_end_mv: 66.56 | pass: 11.74 us (at most 20) at ss_bcs_cold; 6.004e-05 % (at most 1) at ss_bcs_cold | extracted core | 48 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
+| trim-ff_low_hot | 1 | code: 22<br>drift_curvature_ppm: 2.764<br>drift_linear_ppm: 252.2<br>drift_ppm: 281.4<br>error_pct: 0.2511<br>trimmed_code: 22 | pass: 0.2511 % (at most 0.6) at ff_low_hot temp=27; outside this case: trimmed_drift not met | extracted core | 208 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
+| trim-ff_wcs_hot | 1 | code: 29<br>drift_curvature_ppm: 2.808<br>drift_linear_ppm: 253.3<br>drift_ppm: 283.4<br>error_pct: 0.4399<br>trimmed_code: 29 | pass: 0.4399 % (at most 0.6) at ff_wcs_hot temp=27; outside this case: trimmed_drift not met | extracted core | 224 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
+| trim-fs_cold | 1 | code: 21<br>drift_curvature_ppm: 2.332<br>drift_linear_ppm: 115.3<br>drift_ppm: 151.7<br>error_pct: 0.2061<br>trimmed_code: 21 | pass: 0.2061 % (at most 0.6) at fs_cold temp=27 | extracted core | 200 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
+| trim-sf_cold | 1 | code: 11<br>drift_curvature_ppm: 1.51<br>drift_linear_ppm: -95.05<br>drift_ppm: 88.76<br>error_pct: 0.2959<br>trimmed_code: 11 | pass: 0.2959 % (at most 0.6) at sf_cold temp=27 | extracted core | 203 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
+| trim-ss_bcs_cold | 1 | code: 2<br>drift_curvature_ppm: 1.054<br>drift_linear_ppm: -196.8<br>drift_ppm: 185.5<br>error_pct: 0.2995<br>trimmed_code: 2 | pass: 0.2995 % (at most 0.6) at ss_bcs_cold temp=27 | extracted core | 217 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
+| vref-ff_low_hot | 1 | dev_pct: -5.232<br>ibias_err_pct: 34.42<br>idd_ua: 114.1<br>isink_ua: 6.721<br>vref: 0.6131 | pass: 0.6131478 V (at least 0.55, at most 0.75) at ff_low_hot; outside this case: bias_typical, supply_current not met | extracted core | 18 | `signoff sim runs/crossings.toml vref --corner ff_low_hot --samples 0 -j 1 --out build/crossings/vref-ff_low_hot` |
+| vref-ff_wcs_hot | 1 | dev_pct: -11.77<br>ibias_err_pct: 3.522<br>idd_ua: 87.08<br>isink_ua: 5.176<br>vref: 0.5708 | pass: 0.5708462 V (at least 0.55, at most 0.75) at ff_wcs_hot | extracted core | 22 | `signoff sim runs/crossings.toml vref --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/vref-ff_wcs_hot` |
+| vref-fs_cold | 1 | dev_pct: -4.306<br>ibias_err_pct: 9.019<br>idd_ua: 79.5<br>isink_ua: 4.549<br>vref: 0.6191 | pass: 0.6191417 V (at least 0.55, at most 0.75) at fs_cold | extracted core | 20 | `signoff sim runs/crossings.toml vref --corner fs_cold --samples 0 -j 1 --out build/crossings/vref-fs_cold` |
+| vref-sf_cold | 1 | dev_pct: 4.647<br>ibias_err_pct: 8.925<br>idd_ua: 80.21<br>isink_ua: 4.554<br>vref: 0.6771 | pass: 0.6770671 V (at least 0.55, at most 0.75) at sf_cold | extracted core | 22 | `signoff sim runs/crossings.toml vref --corner sf_cold --samples 0 -j 1 --out build/crossings/vref-sf_cold` |
+| vref-ss_bcs_cold | 1 | dev_pct: 11.62<br>ibias_err_pct: 4.056<br>idd_ua: 92.48<br>isink_ua: 5.203<br>vref: 0.7222 | pass: 0.7222128 V (at least 0.55, at most 0.75) at ss_bcs_cold | extracted core | 21 | `signoff sim runs/crossings.toml vref --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/vref-ss_bcs_cold` |
 
 ### Mismatch
 
