@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DECODER := build/trimdec/ashref_trimdec.spice
 CORE_GDS := build/layout/ashref_core.gds
 # every KLayout run gets its own TMPDIR under build/tmp and fails on a reported error or a missing GDS
-KLAYOUT_BUILD := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) scripts/klayout_build.py
+KLAYOUT_TMPDIR := build/tmp
+KLAYOUT_BUILD := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) scripts/klayout_build.py --tmp-root $(KLAYOUT_TMPDIR)
 
 .PHONY: all build sim unit generated kit-rules layout picture test clean crossings mismatch crossings-table core-curves FORCE
 

@@ -148,6 +148,24 @@ def live_check(ip, vr0_typ, supply=None, idd_min=None):
                     "  echo the core is not alive at the operating point"]
 
 
+def live_deck(lines, ip, vr0_typ, analysis, nodesets="settled.nodeset", supply=None, idd_min=None,
+              before=(), single_scale=True):
+    """Deck that starts from the nodesets, proves the core live at the operating point, then runs the analysis."""
+    return "\n".join(lines + [
+        f".include {nodesets}",
+        ".control",
+        "set num_threads=1",
+        *(["set wr_singlescale"] if single_scale else []),
+        *before,
+        *live_check(ip, vr0_typ, supply, idd_min),
+        "else",
+        *[f"  {line}" for line in analysis],
+        "end",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def check_gap(log, settled):
     """VREF at the operating point against the settled transient, raising on a gap or a dead core."""
     if "the core is not alive at the operating point" in log:

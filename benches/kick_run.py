@@ -8,7 +8,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import (check_gap, live_check, preamble, settle, signoff_paths,  # noqa: E402
+from benches.command_deck import (check_gap, live_deck, preamble, settle, signoff_paths,  # noqa: E402
                                   simulate, spiceinit, trim_code, trim_sources)
 from benches.kick_post import BAND, TIMES, kick_figures  # noqa: E402
 from measure.params import param, read_params  # noqa: E402
@@ -83,20 +83,11 @@ def circuit(header, netlist, cload, code, kicking):
 
 def kick_deck(lines, vr0_typ, idd_min, length):
     """Operating point from the settled nodes, then both kicks if the core is alive."""
-    return "\n".join(lines + [
-        ".include settled.nodeset",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        *live_check(IP, vr0_typ, "vsupply", idd_min),
-        "else",
-        f"  save v(vref) v({IP}.xcore.rtop) v({IP}.rb)",
-        f"  tran {MAX_STEP:g} {length:g} 0 {MAX_STEP:g}",
-        f"  wrdata kick.txt v(vref) v({IP}.xcore.rtop)-v({IP}.rb)",
-        "end",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return live_deck(lines, IP, vr0_typ, [
+        f"save v(vref) v({IP}.xcore.rtop) v({IP}.rb)",
+        f"tran {MAX_STEP:g} {length:g} 0 {MAX_STEP:g}",
+        f"wrdata kick.txt v(vref) v({IP}.xcore.rtop)-v({IP}.rb)",
+    ], supply="vsupply", idd_min=idd_min)
 
 
 def main():

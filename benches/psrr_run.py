@@ -8,7 +8,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import (check_gap, live_check, preamble, settle,  # noqa: E402
+from benches.command_deck import (check_gap, live_deck, preamble, settle,  # noqa: E402
                                   signoff_paths, simulate, spiceinit)
 from measure.params import param, read_params  # noqa: E402
 from measure.psrr import at_frequency, read_transfers, rejection_db, worst_between  # noqa: E402
@@ -38,37 +38,19 @@ def circuit(header, netlist, cload, supply, enable):
 
 def ac_deck(lines, vr0_typ, idd_min):
     """Operating point from the settled nodes, then VREF and VGN against the supply if the core is alive."""
-    return "\n".join(lines + [
-        ".include settled.nodeset",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        *live_check(IP, vr0_typ, "vsupply", idd_min),
-        "else",
-        "  ac dec 20 10 10meg",
-        f"  wrdata rejection.txt v(vref) v({IP}.vgn)",
-        "end",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return live_deck(lines, IP, vr0_typ, [
+        "ac dec 20 10 10meg",
+        f"wrdata rejection.txt v(vref) v({IP}.vgn)",
+    ], supply="vsupply", idd_min=idd_min)
 
 
 def step_deck(lines, vr0_typ, idd_min):
     """Operating point from the settled nodes, then the supply step if the core is alive."""
-    return "\n".join(lines + [
-        ".include settled.nodeset",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        *live_check(IP, vr0_typ, "vsupply", idd_min),
-        "else",
-        f"  save v(vref) v({IP}.xcore.rtop) v({IP}.rb)",
-        f"  tran {MAX_STEP:g} {STEP_AT + STEP_RUN:g} 0 {MAX_STEP:g}",
-        f"  wrdata step.txt v(vref) v({IP}.xcore.rtop)-v({IP}.rb)",
-        "end",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return live_deck(lines, IP, vr0_typ, [
+        f"save v(vref) v({IP}.xcore.rtop) v({IP}.rb)",
+        f"tran {MAX_STEP:g} {STEP_AT + STEP_RUN:g} 0 {MAX_STEP:g}",
+        f"wrdata step.txt v(vref) v({IP}.xcore.rtop)-v({IP}.rb)",
+    ], supply="vsupply", idd_min=idd_min)
 
 
 def step_target(vdd):

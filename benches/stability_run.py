@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import stability_post  # noqa: E402
-from benches.command_deck import (check_gap, live_check, preamble, settle, signoff_paths,  # noqa: E402
+from benches.command_deck import (check_gap, live_deck, preamble, settle, signoff_paths,  # noqa: E402
                                   simulate, spiceinit, trim_code, trim_sources)
 from measure.params import param, read_params  # noqa: E402
 from measure.phase import PhaseError  # noqa: E402
@@ -31,19 +31,11 @@ def circuit(header, netlist, cload, code):
 
 def loop_deck(lines, vr0_typ):
     """Operating point from the settled nodes, then the loop gain if the core is alive."""
-    return "\n".join(lines + [
-        ".include settled.nodeset",
-        ".control",
-        "set num_threads=1",
-        *live_check("xbench.xdut", vr0_typ),
-        "else",
-        "  ac dec 50 10 1g",
-        "  let loop = -v(vref) / v(inn)",
-        "  wrdata loop_gain.txt loop",
-        "end",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return live_deck(lines, "xbench.xdut", vr0_typ, [
+        "ac dec 50 10 1g",
+        "let loop = -v(vref) / v(inn)",
+        "wrdata loop_gain.txt loop",
+    ], single_scale=False)
 
 
 def main():

@@ -14,7 +14,7 @@ from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError, read_columns  # noqa: E402
 from measure.trim import (CODES, GRID, check_inside, check_live, check_settled, drift_terms,  # noqa: E402
                           movement, read_snapshot, sample_at, search, steps, sweep_drift, sweep_ranges)
-from benches.command_deck import (check_gap, live_check, preamble, signoff_paths, simulate,  # noqa: E402
+from benches.command_deck import (check_gap, live_deck, preamble, signoff_paths, simulate,  # noqa: E402
                                   spiceinit, trim_sources)
 
 EN_RISE = 1e-6             # s
@@ -121,21 +121,10 @@ def sweep_deck(lines, vr0_typ, ranges, name):
     body = []
     for part, points in ranges.items():
         step = points[1] - points[0] if len(points) > 1 else 1
-        body += [f"  dc temp {points[0]:g} {points[-1]:g} {step:g}",
-                 f"  wrdata {name}_{part}.txt v(vref) {DROP}"]
-    return "\n".join(lines + [
-        f".include {name}.nodeset",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"save v(vref) v({IP}.xcore.rtop) v({IP}.rb)",
-        *live_check(IP, vr0_typ),
-        "else",
-        *body,
-        "end",
-        ".endc",
-        ".end",
-    ]) + "\n"
+        body += [f"dc temp {points[0]:g} {points[-1]:g} {step:g}",
+                 f"wrdata {name}_{part}.txt v(vref) {DROP}"]
+    return live_deck(lines, IP, vr0_typ, body, nodesets=f"{name}.nodeset",
+                     before=[f"save v(vref) v({IP}.xcore.rtop) v({IP}.rb)"])
 
 
 def header_temp(header):
