@@ -1,6 +1,6 @@
 # ASHREF
 
-ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS image sensor on IHP SG13G2. It runs from the 1.2 V core supply (1.08 to 1.32 V, −20 to 85 °C) with sg13_lv devices only. A beta-multiplier core, sized so that the threshold's fall with temperature cancels the rise of its overdrive, sets a raw reference at the gate of its unit NMOS. A two-stage Miller buffer in unity gain drives the column ramp generator with it, and a mirror of the core current feeds four 5 µA bias sinks. A 5-bit rppd ladder in series with the core resistor trims VREF, and it sits at midscale (TRIM = 10000) when untrimmed.
+ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS image sensor on IHP SG13G2. It runs from the 1.2 V core supply (1.08 to 1.32 V, −20 to 85 °C) with sg13_lv devices only. A beta-multiplier core, sized so that the threshold's fall with temperature cancels the rise of its overdrive, sets a raw reference at the gate of its unit NMOS. A two-stage buffer in unity gain, compensated through the middle of its split input pair so that the supply does not reach VREF through it, drives the column ramp generator with it, and a mirror of the core current feeds four 5 µA bias sinks. A 5-bit rppd ladder in series with the core resistor trims VREF, and it sits at midscale (TRIM = 10000) when untrimmed.
 
 ```
  VDD ─┬──────────────┬───────────────────┬──────────────────┐

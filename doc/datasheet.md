@@ -1,6 +1,6 @@
 # ASHREF voltage reference
 
-ASHREF is a sub-1 V voltage reference for the analog core of a CMOS image sensor on IHP SG13G2. It uses sg13_lv MOS devices, rppd resistors and MIM capacitors only, and runs from the 1.2 V core supply. A beta-multiplier core, sized so that the fall of its threshold with temperature cancels the rise of its overdrive, sets a raw reference of about 647 mV. A two-stage buffer in unity gain drives the column ramp generator with it. It is compensated through the middle of its split input pair, so its output stage follows the supply instead of passing it to VREF. A mirror of the core current feeds four 5 µA bias sinks. A 5-bit rppd ladder below the core resistor trims VREF in steps of about 0.9% of nominal.
+ASHREF is a sub-1 V voltage reference for the analog core of a CMOS image sensor on IHP SG13G2. It uses sg13_lv MOS devices, rppd resistors and MIM capacitors only, and runs from the 1.2 V core supply. A beta-multiplier core, sized so that the fall of its threshold with temperature cancels the rise of its overdrive, sets a raw reference of about 647 mV. A two-stage buffer in unity gain drives the column ramp generator with it. It is compensated through the middle of its split input pair, so its output stage follows the supply instead of passing it to VREF. A mirror of the core current feeds four 5 µA bias sinks. A 5-bit rppd ladder below the core resistor trims VREF in steps of 0.74 to 1.15% of nominal at 27 °C.
 
 ## Pins
 
