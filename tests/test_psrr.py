@@ -11,34 +11,32 @@ sys.path.insert(0, str(ROOT))
 
 from measure.psrr import at_frequency, read_transfers, rejection_db, worst_between
 from measure.sweep import MeasureError
+from tests.traces import psrr_trace
 
-CASES = ROOT / "tests" / "cases"
-
-
-def known():
-    return read_transfers(CASES / "psrr_single_scale.txt", 2)
+def known(folder):
+    return read_transfers(psrr_trace(folder / "rejection.txt"), 2)
 
 
-def test_zero_at_10k_from_40_db():
+def test_zero_at_10k_from_40_db(tmp_path):
     print("VREF's transfer 0.01 (1 + jf/10 kHz)")
-    freqs, (vref, _) = known()
+    freqs, (vref, _) = known(tmp_path)
     rejection = rejection_db(vref)
     assert at_frequency(freqs, rejection, 1e3) == pytest.approx(40 - 10 * math.log10(1.01), abs=0.01)
     assert at_frequency(freqs, rejection, 1e4) == pytest.approx(40 - 10 * math.log10(2), abs=0.01)
     assert at_frequency(freqs, rejection, 1e6) == pytest.approx(0, abs=0.01)
 
 
-def test_core_transfer_with_pole_at_1meg():
+def test_core_transfer_with_pole_at_1meg(tmp_path):
     print("VGN's transfer -45 dB with a pole at 1 MHz")
-    freqs, (_, vgn) = known()
+    freqs, (_, vgn) = known(tmp_path)
     rejection = rejection_db(vgn)
     assert at_frequency(freqs, rejection, 1e3) == pytest.approx(45, abs=0.01)
     assert at_frequency(freqs, rejection, 1e6) == pytest.approx(45 + 10 * math.log10(2), abs=0.01)
 
 
-def test_worst_in_band_is_its_upper_end():
+def test_worst_in_band_is_its_upper_end(tmp_path):
     print("rejection falls with frequency, so the worst lies at the band's top")
-    freqs, (vref, _) = known()
+    freqs, (vref, _) = known(tmp_path)
     rejection = rejection_db(vref)
     assert worst_between(freqs, rejection, 10, 1e4) == pytest.approx(40 - 10 * math.log10(2), abs=0.01)
     assert worst_between(freqs, rejection, 10, 1e7) == pytest.approx(40 - 10 * math.log10(1e6 + 1), abs=0.01)
@@ -50,23 +48,23 @@ def test_between_points_interpolates_in_log_frequency():
     assert at_frequency(freqs, [40.0, 20.0], 10 ** 3.5) == pytest.approx(30.0)
 
 
-def test_dead_part_fails():
+def test_dead_part_fails(tmp_path):
     print("a transfer of zero, as from a part whose output does not move")
-    freqs, (vref, _) = read_transfers(CASES / "psrr_dead.txt", 2)
+    freqs, (vref, _) = read_transfers(psrr_trace(tmp_path / "rejection.txt", "dead"), 2)
     with pytest.raises(MeasureError):
         rejection_db(vref)
 
 
-def test_file_without_single_scale_is_refused():
+def test_file_without_single_scale_is_refused(tmp_path):
     print("six columns where five are expected")
     with pytest.raises(MeasureError):
-        read_transfers(CASES / "psrr_known.txt", 2)
+        read_transfers(psrr_trace(tmp_path / "rejection.txt", "six_columns"), 2)
 
 
-def test_garbled_file_is_refused():
+def test_garbled_file_is_refused(tmp_path):
     print("a line cut short")
     with pytest.raises(MeasureError):
-        read_transfers(CASES / "psrr_garbled.txt", 2)
+        read_transfers(psrr_trace(tmp_path / "rejection.txt", "garbled"), 2)
 
 
 def test_missing_file_is_refused(tmp_path):

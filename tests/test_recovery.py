@@ -13,8 +13,8 @@ from benches import kick_post, psrr_run
 from benches.command_deck import check_gap, live_check
 from measure.settle import recovery, steady
 from measure.sweep import MeasureError, read_columns
+from tests.traces import kick_trace
 
-CASES = ROOT / "tests" / "cases"
 TIMES = [step * 10e-9 for step in range(501)]
 
 
@@ -76,9 +76,9 @@ def test_steady_accepts_a_flat_trace_and_refuses_a_drifting_one():
         steady(TIMES, flat, 7e-6, 8e-6, 0.2e-3)
 
 
-def test_kick_trace_gives_both_recoveries(capsys):
+def test_kick_trace_gives_both_recoveries(tmp_path, capsys):
     print("kicks of -50 mV with tau 0.2 us and +40 mV with tau 0.3 us")
-    longest = kick_post.kick_figures(CASES / "kick_recovers.txt", 0.102)
+    longest = kick_post.kick_figures(kick_trace(tmp_path / "kick.txt"), 0.102)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["kick_zero_mv"]) == pytest.approx(50, abs=2)
     assert float(figures["kick_vdd_mv"]) == pytest.approx(40, abs=2)
@@ -86,27 +86,27 @@ def test_kick_trace_gives_both_recoveries(capsys):
     assert longest == pytest.approx(0.3e-6 * math.log(0.04 / 0.6e-3), abs=20e-9)
 
 
-def test_kick_trace_that_never_returns_fails():
+def test_kick_trace_that_never_returns_fails(tmp_path):
     print("the second kick leaves 5 mV behind")
     with pytest.raises(MeasureError, match="off at the end"):
-        kick_post.kick_figures(CASES / "kick_never_returns.txt", 0.102)
+        kick_post.kick_figures(kick_trace(tmp_path / "kick.txt", "never_returns"), 0.102)
 
 
-def test_kick_on_a_dead_core_fails():
+def test_kick_on_a_dead_core_fails(tmp_path):
     print("VREF in its window but no drop across R0")
     with pytest.raises(MeasureError, match="core died"):
-        kick_post.kick_figures(CASES / "kick_dead_core.txt", 0.102)
+        kick_post.kick_figures(kick_trace(tmp_path / "kick.txt", "dead_core"), 0.102)
 
 
-def test_kick_before_the_part_settled_fails():
+def test_kick_before_the_part_settled_fails(tmp_path):
     print("VREF still moving when the first kick comes")
     with pytest.raises(MeasureError, match="not settled"):
-        kick_post.kick_figures(CASES / "kick_not_settled.txt", 0.102)
+        kick_post.kick_figures(kick_trace(tmp_path / "kick.txt", "not_settled"), 0.102)
 
 
 def test_kick_run_cut_short_fails(tmp_path):
     print("a trace that ends at 3 us")
-    times, vref, vr0 = read_columns(CASES / "kick_recovers.txt", 3)
+    times, vref, vr0 = read_columns(kick_trace(tmp_path / "whole.txt"), 3)
     path = tmp_path / "kick.txt"
     path.write_text("".join(f"{t} {v} {r}\n" for t, v, r in zip(times, vref, vr0) if t <= 3e-6))
     with pytest.raises(MeasureError, match="ends at"):

@@ -8,6 +8,7 @@ import pytest
 from measure.sweep import MeasureError, read_columns
 from measure.trim import (GRID, check_inside, check_live, check_settled, check_values, drift_terms, error_pct,
                           movement, read_snapshot, sample_at, search, steps, sweep_drift, sweep_ranges)
+from tests import traces
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -284,30 +285,29 @@ def test_garbled_snapshot_fails():
 
 
 # drift of the trimmed part
-CASES = ROOT / "tests" / "cases"
 SWEEP_POINTS = 43
 
 
-def trimmed_sweeps(cold="trimmed_cold.txt"):
-    return [read_columns(CASES / name, 3, exact=True) for name in ("trimmed_hot.txt", cold)]
+def trimmed_sweeps(folder, dead=False):
+    return [read_columns(path, 3, exact=True) for path in traces.trimmed_sweeps(folder, dead)]
 
 
-def test_trimmed_drift_of_a_known_slope():
+def test_trimmed_drift_of_a_known_slope(tmp_path):
     print("100 ppm/C slope over both sweeps, either order")
-    sweeps = trimmed_sweeps()
+    sweeps = trimmed_sweeps(tmp_path)
     assert sweep_drift(sweeps, 0.102, SWEEP_POINTS) == pytest.approx(100.0, rel=1e-5)
     assert sweep_drift(sweeps[::-1], 0.102, SWEEP_POINTS) == pytest.approx(100.0, rel=1e-5)
 
 
-def test_trimmed_drift_of_a_dead_part_fails():
+def test_trimmed_drift_of_a_dead_part_fails(tmp_path):
     print("R0 drop collapses below 0 C while VREF stays inside the window")
     with pytest.raises(MeasureError, match="not alive at 0"):
-        sweep_drift(trimmed_sweeps("trimmed_cold_dead.txt"), 0.102, SWEEP_POINTS)
+        sweep_drift(trimmed_sweeps(tmp_path, dead=True), 0.102, SWEEP_POINTS)
 
 
-def test_trimmed_drift_with_missing_points_fails():
+def test_trimmed_drift_with_missing_points_fails(tmp_path):
     print("a lost sweep, a short column and a sweep that stops at 27 C")
-    hot, cold = trimmed_sweeps()
+    hot, cold = trimmed_sweeps(tmp_path)
     with pytest.raises(MeasureError):
         sweep_drift([hot], 0.102, SWEEP_POINTS)
     with pytest.raises(MeasureError):

@@ -1,0 +1,78 @@
+"""Traces that the measurement tests write into their temporary folders."""
+
+import math
+
+KICK_STEP = 10e-9           # s, as the kick bench's maximum step
+KICK_POINTS = 671           # 0 to 6.7 us
+KICK_ZERO = 0.3e-6          # s, kick from VSS
+KICK_VDD = 3.7e-6           # s, kick from VDD
+PSRR_FREQUENCIES = [10 ** (1 + index / 20) for index in range(121)]   # 10 Hz to 10 MHz, 20 a decade
+
+
+def write_rows(path, rows, digits=8):
+    """Rows of numbers in the column layout of ngspice's wrdata."""
+    path.write_text("".join(" " + "  ".join(f"{value:.{digits}e}" for value in row) + " \n" for row in rows))
+    return path
+
+
+def kick_trace(path, case="recovers"):
+    """VREF and the R0 drop around a kick of -50 mV (tau 0.2 us) and one of +40 mV (tau 0.3 us).
+
+    never_returns leaves 5 mV after the second kick, not_settled still falls by 2 mV/us until the
+    first kick, and dead_core sits at 0.678 V with no drop across R0.
+    """
+    rows = []
+    for index in range(KICK_POINTS):
+        time = index * KICK_STEP
+        if case == "dead_core":
+            rows.append((time, 0.678, 0.0004))
+            continue
+        vref = 0.647
+        if time >= KICK_ZERO:
+            vref -= 0.05 * math.exp(-(time - KICK_ZERO) / 0.2e-6)
+        elif case == "not_settled":
+            vref = 0.6476 - 2e3 * time
+        if time > KICK_VDD + 1e-12:
+            vref += 0.04 * math.exp(-(time - KICK_VDD) / 0.3e-6)
+            if case == "never_returns":
+                vref += 0.005
+        rows.append((time, vref, 0.1))
+    return write_rows(path, rows)
+
+
+def psrr_trace(path, case="single_scale"):
+    """VREF's transfer 0.01 (1 + jf/10 kHz) and VGN's -45 dB with a pole at 1 MHz.
+
+    six_columns repeats the frequency before each transfer, as wrdata does without wr_singlescale,
+    dead gives zero transfers, and garbled cuts its eleventh line short.
+    """
+    vgn = 10 ** (-45 / 20)
+    rows = []
+    for frequency in PSRR_FREQUENCIES:
+        pole = frequency / 1e6
+        vref = (0.01, 0.01 * frequency / 1e4)
+        core = (vgn / (1 + pole ** 2), -vgn * pole / (1 + pole ** 2))
+        if case == "dead":
+            rows.append((frequency, 0.0, 0.0, 0.0, 0.0))
+        elif case == "six_columns":
+            rows.append((frequency, *vref, frequency, *core))
+        else:
+            rows.append((frequency, *vref, *core))
+    if case == "garbled":
+        rows = [(frequency, 0.01, 0.0, 0.0056, 0.0) for frequency in PSRR_FREQUENCIES[:10]]
+        rows.append((PSRR_FREQUENCIES[10], 0.01, 0.0))
+    return write_rows(path, rows)
+
+
+def trimmed_sweeps(folder, dead=False):
+    """Sweeps outwards from 27 C of a part drifting 100 ppm/C, the cold one dead below 0 C if asked."""
+    hot = [27.5 + 2.5 * index for index in range(24)]
+    cold = [25 - 2.5 * index for index in range(19)]
+
+    def row(temp):
+        if dead and temp <= 0:
+            return (temp, 0.678, 0.002)
+        return (temp, 0.647 * (1 + 100e-6 * (temp - 27)), 0.08 + 0.00016 * (temp - 27))
+
+    return (write_rows(folder / "trimmed_hot.txt", [row(temp) for temp in hot]),
+            write_rows(folder / "trimmed_cold.txt", [row(temp) for temp in cold]))

@@ -118,7 +118,7 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 | scripts/ | decoder synthesis and its pin-order check, the KLayout build that gives each run its own temporary folder, the trim ladder's generator and its curves, the kit-rule script, the crossing cases, the decoder's flow script and the datasheet's plots |
 | benches/ | ngspice decks, their post-scripts, the command benches (trim, stability, supply rejection, kick, model, logic, flow) with their testbenches, the design benches behind the datasheet's limits (sink compliance, output limits, supply paths, leakage), the nominal values (nominal.param), the core's curves for the ladder (core_curves.txt) and the shared loads (fixtures.inc) |
 | measure/ | the measurement code that turns waveforms and sweeps into figures |
-| tests/ | tests of the measurement code and the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | tests of the measurement code and the scripts, with their inputs in tests/cases/ or written at run time by tests/traces.py, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | runs/ | the configuration of the crossings and mismatch runs, their results, and the model's records (runs/model) |
 | doc/ | the datasheet and its plots, the design review, the design notes of each block and the picture of the core's layout |
