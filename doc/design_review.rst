@@ -183,13 +183,13 @@ Figures marked CI come from the run of .ci/run that the results table of the REA
      - high
      - Every KLayout run goes through scripts/klayout_build.py, which gives it its own temporary folder under build/tmp, removes the old GDS first and fails when KLayout exits non-zero, prints an error or leaves no GDS.
      - tests/test_klayout_build.py (a script that writes its GDS, one that loses a module and goes on, and one that writes nothing); the faults check of CI
-     - done. Two clean-clone runs of .ci/run, at b14e783 and 0046b8e, caught every planted fault, the R0 fault at 23.3% on bias_typical in both (CI, extracted core)
+     - done. Three clean-clone runs of .ci/run, at b14e783, 0046b8e and ee57b31, caught every planted fault (4 of 4 in each), the R0 fault at 23.3% on bias_typical in the runs at b14e783 and ee57b31, whose reports were read item by item (CI, extracted core)
    * - 28
      - The start-up fault reran the 40-sample start-up row with dead cores running all 60 us, 646 s of a 22.5-minute CI run.
      - low
      - The fault is judged by bias_typical, because a dead core's sinks carry nothing while its VREF can sit inside the vref window. The vref bench also reads at 30 us, where every figure it prints already holds its value at 60 us.
      - the faults check of CI; CI time in the README
-     - done. The start-up fault fails bias_typical at 99.99%, the four faults take 24 s, and .ci/run took 685 and 694 s on clean clones of b14e783 and 0046b8e (CI)
+     - done. The start-up fault fails bias_typical at 99.99%, the four faults take 24 s, and .ci/run took 685, 694 and 709 s on clean clones of b14e783, 0046b8e and ee57b31 (CI)
    * - 29
      - A search on DC points can pick a dead part: a dead core ends near 0.678 V at slow, inside the window, and some codes' operating points fall into the zero-current state.
      - high

@@ -20,7 +20,7 @@ ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS im
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit b14e783, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. Later commits give the line bench nodesets for a crossing, build the benches' settled-start decks from one shared wrapper and change documents, and `.ci/run` on a clean clone of the last of them that touches code (0046b8e) wrote identical values.csv files. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
+Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit b14e783, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. Later commits give the line bench nodesets for a crossing, build the benches' settled-start decks from one shared wrapper, write the measurement tests' traces at test time and change documents. `.ci/run` on a clean clone of 0046b8e wrote identical values.csv files, and on a clean clone of ee57b31, the last commit that touches code or tests, it printed the same figure for every row of the tables below. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit b14e783, `.ci/run` took 685 s (11.4 minutes) on this machine's 8 cores, 684 s of it in `make test`, and at 0046b8e it took 694 s (11.6 minutes), 641 s for the spec rows and 24 s for the faults. Of that, signoff/ashref.toml took 632 s for its spec rows and 24 s for its four planted faults. The build, the unit tests, the kit rules and signoff/ashref_core.toml took the other 28 s. The faults are aimed at short rows, so each reruns one bench at typical.
+`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit b14e783, `.ci/run` took 685 s (11.4 minutes) on this machine's 8 cores, 684 s of it in `make test`, at 0046b8e it took 694 s (11.6 minutes), 641 s for the spec rows and 24 s for the faults, and at ee57b31 it took 709 s (11.8 minutes). Of that, signoff/ashref.toml took 632 s for its spec rows and 24 s for its four planted faults. The build, the unit tests, the kit rules and signoff/ashref_core.toml took the other 28 s. The faults are aimed at short rows, so each reruns one bench at typical.
 
 These targets are not part of CI:
 
