@@ -95,12 +95,13 @@ echo "vds_tail_high = $&vds_tail_high"
 
 ac dec 50 100 1e9
 
-* find each loop's unity crossing and margin
+* write each loop gain, then find its unity crossing and margin
 * A failed meas keeps its old value, so each crossing is cleared first and checked.
 let pm_worst = 360
 let failures = 0
 foreach case n2 n6 n20 l2 l6 l20 h2 h6 h20
   let gain = -v(OUT_$case) / v(INN_$case)
+  wrdata loop_gain_{$case}.txt gain
   let gain_db = db(gain)
   let phase_deg = 180 / pi * cph(gain)
   let unity = 0

@@ -10,6 +10,7 @@ Xbench SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
 
 * start from the live state, the post-script rejects a sweep that leaves it
 .nodeset v(xbench.xdut.xip.vgn)={vref_nom} v(xbench.xdut.xip.vgp)={vdd - 0.55}
+.nodeset v(xbench.xdut.xip.xbuffer.inpf)={vref_nom}
 
 .control
 set num_threads=1

@@ -1,9 +1,10 @@
-"""Excursion and recovery of VREF after a charged capacitor is switched onto it."""
+"""Excursions, ringing and recovery of VREF after a charged capacitor is switched onto it."""
 
-from measure.settle import recovery, steady
+from measure.settle import excursions, recovery, steady
 from measure.sweep import MeasureError, interpolate, read_columns
 
 BAND = 0.6e-3               # V, one step of a 10-bit ramp of 0.6 V
+RING_BAND = 10e-3           # V, exits from this band count the ringing
 
 # kick run, from the settled operating point
 TIMES = {
@@ -26,7 +27,7 @@ def until(times, values, stop):
 
 
 def kick_figures(path, vr0_typ):
-    """Print each kick's excursion and time back within the band; return the longer time."""
+    """Print each kick's excursions, ringing and time back within the band; return the longer time."""
     times, vref, vr0 = read_columns(path, 3)
     if times[-1] < TIMES["end"] * (1 - 1e-6):
         raise MeasureError(f"{path.name} ends at {times[-1] * 1e6:.3g} us, before {TIMES['end'] * 1e6:g} us")
@@ -50,9 +51,14 @@ def kick_figures(path, vr0_typ):
         part_times, part_vref = until(times, vref, TIMES[stop])
         offset = interpolate(times, vref, TIMES[start]) - reference
         excursion, back = recovery(part_times, part_vref, TIMES[start], reference, BAND)
+        above, below, exits = excursions(part_times, part_vref, TIMES[start], reference, RING_BAND)
         print(f"plate from {name}: {offset * 1e3:+.3f} mV at the kick, {excursion * 1e3:.4g} mV away, "
-              f"back within {BAND * 1e3:g} mV in {back * 1e6:.4g} us")
+              f"back within {BAND * 1e3:g} mV in {back * 1e6:.4g} us, "
+              f"{exits} exits from {RING_BAND * 1e3:g} mV")
         print(f"kick_{name}_mv = {excursion * 1e3:.4g}")
+        print(f"kick_{name}_above_mv = {above * 1e3:.4g}")
+        print(f"kick_{name}_below_mv = {below * 1e3:.4g}")
+        print(f"kick_{name}_exits = {exits}")
         print(f"recovery_{name}_us = {back * 1e6:.4g}")
         longest = max(longest, back)
     print(f"recovery_us = {longest * 1e6:.4g}")

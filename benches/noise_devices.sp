@@ -10,6 +10,8 @@ Xbench SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
 
 * start from the live state, checked below before the noise is read
 .nodeset v(xbench.xdut.xip.vgn)={vref_nom} v(xbench.xdut.xip.vgp)={vdd - 0.55}
+.nodeset v(xbench.xdut.xip.xbuffer.inpf)={vref_nom}
+.nodeset v(xbench.xdut.xip.xbuffer.stage1)={vdd - 0.41} v(xbench.xdut.xip.xbuffer.mirror)={vdd - 0.41}
 
 .control
 set num_threads=1

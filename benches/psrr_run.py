@@ -8,15 +8,16 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import (check_gap, live_deck, preamble, settle,  # noqa: E402
-                                  signoff_paths, simulate, spiceinit)
+from benches.command_deck import (check_gap, live_deck, preamble, settle, signoff_paths,  # noqa: E402
+                                  simulate, spiceinit, trim_code, trim_sources)
 from measure.params import param, read_params  # noqa: E402
-from measure.psrr import at_frequency, read_transfers, rejection_db, worst_between  # noqa: E402
+from measure.psrr import at_frequency, read_transfers, rejection_db, worst, worst_between  # noqa: E402
 from measure.settle import recovery, steady  # noqa: E402
 from measure.sweep import MeasureError, interpolate, read_columns  # noqa: E402
 
 IP = "xbench.xdut.xip"
 POINTS = {"1k": 1e3, "10k": 1e4, "100k": 1e5, "1meg": 1e6}
+SWEEP = (10, 100e6)         # Hz, 20 points a decade
 STEP = 0.1                  # V, with 100 ns edges
 STEP_AT = 0.5e-6            # s into the step run, which starts from the settled point
 STEP_RUN = 5e-6             # s after the step
@@ -26,20 +27,21 @@ MAX_STEP = 20e-9            # s
 SUPPLY_RANGE = (1.08, 1.32)
 
 
-def circuit(header, netlist, cload, supply, enable):
+def circuit(header, netlist, cload, code, supply, enable):
+    trim = " ".join(trim_sources(code))
     return preamble("ASHREF supply rejection", header, netlist) + [
         "",
-        "* supply and enable, midscale trim (10000)",
+        f"* supply, enable, trim code {code}",
         supply,
         enable,
-        f"Xbench SUPPLY 0 ENIN 0 0 0 0 SUPPLY VREF ashref_testbed cload={cload}",
+        f"Xbench SUPPLY 0 ENIN {trim} VREF ashref_testbed cload={cload}",
     ]
 
 
 def ac_deck(lines, vr0_typ, idd_min):
     """Operating point from the settled nodes, then VREF and VGN against the supply if the core is alive."""
     return live_deck(lines, IP, vr0_typ, [
-        "ac dec 20 10 10meg",
+        f"ac dec 20 {SWEEP[0]:g} {SWEEP[1]:g}",
         f"wrdata rejection.txt v(vref) v({IP}.vgn)",
     ], supply="vsupply", idd_min=idd_min)
 
@@ -62,11 +64,15 @@ def step_target(vdd):
 def rejection_figures(folder):
     freqs, (vref, vgn) = read_transfers(folder / "rejection.txt", 2)
     print(f"rejection: {len(freqs)} frequencies, {freqs[0]:g} to {freqs[-1]:g} Hz")
+    if freqs[0] > SWEEP[0] * (1 + 1e-9) or freqs[-1] < SWEEP[1] * (1 - 1e-9):
+        raise MeasureError(f"the sweep misses {SWEEP[0]:g} to {SWEEP[1]:g} Hz")
     out, core = rejection_db(vref), rejection_db(vgn)
     for name, frequency in POINTS.items():
         print(f"psrr_{name}_db = {at_frequency(freqs, out, frequency):.4g}")
     print(f"psrr_low_db = {worst_between(freqs, out, 10, 1e4):.4g}")
-    print(f"psrr_worst_db = {worst_between(freqs, out, 10, 1e7):.4g}")
+    lowest, frequency = worst(freqs, out)
+    print(f"psrr_worst_db = {lowest:.4g}")
+    print(f"psrr_worst_hz = {frequency:.4g}")
     for name, frequency in POINTS.items():
         print(f"vgn_{name}_db = {at_frequency(freqs, core, frequency):.4g}")
 
@@ -92,24 +98,26 @@ def step_figures(folder, vr0_typ):
 def main():
     header, netlist, folder = signoff_paths()
     cload = os.environ.get("SIGNOFF_CLOAD", "6.3p")
+    code = trim_code()
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"no supply voltage from signoff: {error}") from error
     nominal = read_params(ROOT / "benches/nominal.param")
     vr0_typ, idd_min = param(nominal, "vr0_typ"), param(nominal, "icore_typ")
-    print(f"supply rejection at {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')} with {cload} on VREF")
+    print(f"supply rejection at {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')} with {cload} on VREF, "
+          f"code {code}")
 
     # start the part from EN and keep its settled state
     spiceinit(folder)
     begun = time.monotonic()
     enable = "Ven ENIN 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})"
-    settled = settle(folder, circuit(header, netlist, cload, "Vsupply SUPPLY 0 {vdd}", enable))
+    settled = settle(folder, circuit(header, netlist, cload, code, "Vsupply SUPPLY 0 {vdd}", enable))
     print(f"settle run took {time.monotonic() - begun:.1f} s")
 
     # solve the operating point and the supply's transfer to VREF and VGN
     begun = time.monotonic()
-    lines = circuit(header, netlist, cload, "Vsupply SUPPLY 0 DC {vdd} AC 1", "Ven ENIN 0 {vdd}")
+    lines = circuit(header, netlist, cload, code, "Vsupply SUPPLY 0 DC {vdd} AC 1", "Ven ENIN 0 {vdd}")
     log = simulate(folder, "rejection", ac_deck(lines, vr0_typ, idd_min))
     print(f"rejection run took {time.monotonic() - begun:.1f} s")
     check_gap(log, settled)
@@ -120,8 +128,8 @@ def main():
     target = step_target(vdd)
     print(f"supply step from {vdd:g} V to {target:g} V at {STEP_AT * 1e6:g} us, 100 ns edge")
     supply = f"Vsupply SUPPLY 0 PWL(0 {{vdd}} {STEP_AT:g} {{vdd}} {STEP_AT + 100e-9:g} {target:g})"
-    log = simulate(folder, "step", step_deck(circuit(header, netlist, cload, supply, "Ven ENIN 0 {vdd}"),
-                                             vr0_typ, idd_min))
+    lines = circuit(header, netlist, cload, code, supply, "Ven ENIN 0 {vdd}")
+    log = simulate(folder, "step", step_deck(lines, vr0_typ, idd_min))
     print(f"step run took {time.monotonic() - begun:.1f} s")
     check_gap(log, settled)
     step_figures(folder, vr0_typ)

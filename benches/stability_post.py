@@ -1,4 +1,4 @@
-"""Phase margin of a stability run."""
+"""Phase margin, gain margin and peaking of a stability run."""
 
 import os
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.phase import PhaseError, phase_margin, read_loop_gain, unity_crossings
+from measure.phase import PhaseError, gain_margin, loop_peaking, phase_margin, read_loop_gain, unity_crossings
 
 LOOP_FILE = "loop_gain.txt"
 
@@ -27,8 +27,20 @@ def main():
     for frequency, margin in crossings:
         print(f"loop gain crosses unity at {frequency:.4g} Hz, margin {margin:.1f} deg")
     margin, frequency = phase_margin(freqs, reals, imags)
+
+    # read the gain margin and the peaking before printing any figure
+    gain, gain_frequency, bound = gain_margin(freqs, reals, imags)
+    peaking, peaking_frequency = loop_peaking(freqs, reals, imags)
+
     print(f"worst of {len(crossings)} crossings at {frequency:.4g} Hz")
     print(f"pm_deg = {margin:.4g}")
+    if bound:
+        print(f"the phase never reaches -180 deg up to {freqs[-1]:g} Hz, so the gain margin is a bound, "
+              f"from the highest gain above the unity crossing")
+    print(f"gain_margin_db = {gain:.4g}")
+    print(f"gain_margin_hz = {gain_frequency:.4g}")
+    print(f"loop_peaking = {peaking:.4g}")
+    print(f"loop_peaking_hz = {peaking_frequency:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Phase margin of a loop gain."""
+"""Stability margins of a loop gain."""
 
 import math
 
@@ -47,10 +47,9 @@ def _check(freqs, reals, imags):
         raise PhaseError("frequency is not increasing")
 
 
-def unity_crossings(freqs, reals, imags):
-    """Every downward unity crossing as (frequency, phase margin in degrees), lowest first.
+def polar(freqs, reals, imags):
+    """Magnitude in dB and unwrapped phase in degrees of a checked negative-feedback loop.
 
-    The magnitude in dB and the unwrapped phase are interpolated linearly in log frequency.
     The loop must have a gain above unity and a phase within 90 degrees of zero at its first
     sample, as a negative-feedback loop written as T = -v(return)/v(injected) has.
     """
@@ -65,6 +64,15 @@ def unity_crossings(freqs, reals, imags):
         raise PhaseError(f"loop gain starts at {gains_db[0]:.2f} dB, not above unity")
     if abs(phases[0]) > 90:
         raise PhaseError(f"loop phase starts at {phases[0]:.1f} deg, so the feedback is not negative")
+    return gains_db, phases
+
+
+def unity_crossings(freqs, reals, imags):
+    """Every downward unity crossing as (frequency, phase margin in degrees), lowest first.
+
+    The magnitude in dB and the unwrapped phase are interpolated linearly in log frequency.
+    """
+    gains_db, phases = polar(freqs, reals, imags)
 
     crossings = []
     for index in range(1, len(freqs)):
@@ -85,3 +93,43 @@ def phase_margin(freqs, reals, imags):
         raise PhaseError("loop gain never crosses unity")
     frequency, margin = min(crossings, key=lambda crossing: crossing[1])
     return margin, frequency
+
+
+def gain_margin(freqs, reals, imags):
+    """Gain margin in dB with its frequency in Hz, and whether the margin is only a bound.
+
+    The margin is read where the unwrapped phase first reaches -180 degrees, interpolated in
+    log frequency. Where the phase never gets there, it is the distance below unity of the
+    highest gain sampled above the first downward unity crossing, a lower bound.
+    """
+    gains_db, phases = polar(freqs, reals, imags)
+    for index in range(1, len(freqs)):
+        before, after = phases[index - 1], phases[index]
+        if before > -180 >= after:
+            share = (before + 180) / (before - after)
+            log_low, log_high = math.log10(freqs[index - 1]), math.log10(freqs[index])
+            frequency = 10 ** (log_low + share * (log_high - log_low))
+            gain = gains_db[index - 1] + share * (gains_db[index] - gains_db[index - 1])
+            return -gain, frequency, False
+
+    # fall back on the highest gain above the first crossing
+    crossings = unity_crossings(freqs, reals, imags)
+    if not crossings:
+        raise PhaseError("the phase never reaches -180 deg and the loop gain never crosses unity")
+    above = [(gain, frequency) for frequency, gain in zip(freqs, gains_db) if frequency > crossings[0][0]]
+    if not above:
+        raise PhaseError("no frequency above the unity crossing")
+    gain, frequency = max(above)
+    return -gain, frequency, True
+
+
+def loop_peaking(freqs, reals, imags):
+    """Highest 1/|1+T| over the sweep, with its frequency in Hz."""
+    polar(freqs, reals, imags)
+    peaks = []
+    for frequency, real, imag in zip(freqs, reals, imags):
+        distance = abs(complex(1 + real, imag))
+        if distance == 0:
+            raise PhaseError(f"loop gain is exactly -1 at {frequency:g} Hz")
+        peaks.append((1 / distance, frequency))
+    return max(peaks)

@@ -49,3 +49,11 @@ def worst_between(freqs, values, low, high):
     inside = [at_frequency(freqs, values, low), at_frequency(freqs, values, high)]
     inside += [value for frequency, value in zip(freqs, values) if low < frequency < high]
     return min(inside)
+
+
+def worst(freqs, values):
+    """Smallest value over the whole sweep, with its frequency."""
+    if len(freqs) != len(values) or not freqs:
+        raise MeasureError("no points or unequal points")
+    value, frequency = min(zip(values, freqs))
+    return value, frequency

@@ -106,3 +106,33 @@ def steady(times, values, start, stop, band):
     if drift > band:
         raise MeasureError(f"moves {drift * 1e3:.3g} mV from {start * 1e6:g} to {stop * 1e6:g} us, not settled")
     return drift
+
+
+def excursions(times, values, start, reference, band):
+    """Largest excursions above and below reference after start, and how often values leave band of it.
+
+    A value further than band from reference is outside. Each move from inside to outside counts,
+    as does a jump from one side to the other between samples, because the trace then passed
+    through the band.
+    """
+    if len(times) < 2 or len(times) != len(values):
+        raise MeasureError("too few or unequal samples")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError("time is not increasing")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    after = [value - reference for time, value in zip(times, values) if time >= start]
+    above = max(0.0, max(after))
+    below = max(0.0, -min(after))
+
+    # count from inside, so that the first departure is an exit
+    exits = 0
+    side = 0
+    for offset in after:
+        now = 1 if offset > band else -1 if offset < -band else 0
+        if now and now != side:
+            exits += 1
+        side = now
+    return above, below, exits

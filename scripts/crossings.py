@@ -17,7 +17,8 @@ SHORT = {  # bench: extra arguments and the rows that judge it
     "vref": ("--samples 0", ["vref_corners"]),
     "line": ("--samples 0", ["line_regulation"]),
     "startup": ("--samples 0", ["startup_crossings", "startup_off"]),
-    "stability": ("--samples 0 --at cload=2p,20p", ["phase_margin"]),
+    "stability": ("--samples 0 --at cload=2p,20p", ["phase_margin", "gain_margin", "loop_peaking",
+                                                   "gain_margin_codes", "loop_peaking_codes"]),
     "trim": ("--samples 0", ["trim_accuracy"]),
 }
 
@@ -154,7 +155,9 @@ def netlist_source(signoff):
         if not line.startswith("Not a sign-off."):
             continue
         if "Schematic of" in line:
-            return "schematic" if "ashref_core" in line else "extracted core"
+            # a command bench of the buffer alone takes every other block from its schematic
+            listed = line.split("Schematic of", 1)[1].split(";", 1)[0].replace(",", " ").split()
+            return "schematic" if "ashref_core" in listed or listed == ["ashref_buffer"] else "extracted core"
         if "xtracted" in line or "Configured netlists" in line:
             return "extracted core"
         return line

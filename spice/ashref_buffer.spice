@@ -16,37 +16,91 @@ XMtail TAIL IBUF VSS VSS sg13_lv_nmos w=2u l=2u
 * 13 units give about 37 uA, because this drain sits 0.3 V above the diode
 XMsink OUT IBUF VSS VSS sg13_lv_nmos w=26u l=2u ng=13
 
+* input filter
+* The pair's gates couple the supply on STAGE1 and MIRROR back into the core's VGN near 1 MHz.
+* The MIM takes that current at the gates, and 25 kOhm keeps it off VGN with a pole near 4 MHz,
+* which the trim search's 1 us dwells still allow.
+XRfil1 INP fil1 VSS rppd w=0.5u l=12u
+* four equal segments
+XRfil2 fil1 fil2 VSS rppd w=0.5u l=12u
+XRfil3 fil2 fil3 VSS rppd w=0.5u l=12u
+XRfil4 fil3 INPF VSS rppd w=0.5u l=12u
+* 33 um square, 1.6 pF, bottom plate on VSS
+XCfil INPF VSS cap_cmim w=33u l=33u
+
 * input pair, weak inversion, each device split into two halves of its length
 * 10 um2 each for a 1.7 mV offset sigma, 1 um long in all for gain
 XMinn_low SPLITN INN TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2
-* upper half, a common-gate stage for the current that enters SPLITN
+* upper half, cascode for the lower one
 XMinn_high MIRROR INN SPLITN VSS sg13_lv_nmos w=10u l=0.5u ng=2
 * same as its partner
-XMinp_low SPLITP INP TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2
-* carries the compensation current from SPLITP into STAGE1
-XMinp_high STAGE1 INP SPLITP VSS sg13_lv_nmos w=10u l=0.5u ng=2
+XMinp_low SPLITP INPF TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2
+* same as its partner
+XMinp_high STAGE1 INPF SPLITP VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
-* upper-half bias, about 2 uA each
-* More current through each upper half lowers the impedance of SPLITP, which keeps the loop's zero above its crossing.
-* Its mismatch goes straight to the input, so it is long and in strong inversion. Only its match with its partner counts.
-XMboostp SPLITP IBUF VSS VSS sg13_lv_nmos w=4u l=8u
-* same on the mirror side, so the two loads carry equal currents
-XMboostn SPLITN IBUF VSS VSS sg13_lv_nmos w=4u l=8u
+* compensation buffer
+* A common-gate device carries the capacitor's current into STAGE1. Its source sees nothing but
+* its sink, so none of that current leaks to the mirror side, and the loop keeps falling past unity.
+XMcomp STAGE1 INPF COMP VSS sg13_lv_nmos w=10u l=0.5u ng=2
+* same on the mirror side, so the loads carry equal currents
+XMcompn MIRROR INPF COMPN VSS sg13_lv_nmos w=10u l=0.5u ng=2
+
+* compensation sinks, six stacks of three bias units each, about 1.1 times the bias
+* Their mismatch enters STAGE1 unattenuated, so the stacks are long and share the diode's unit.
+XMcsinkp1a COMP IBUF cp1a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp1b cp1a IBUF cp1b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp1c cp1b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp2a COMP IBUF cp2a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp2b cp2a IBUF cp2b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp2c cp2b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp3a COMP IBUF cp3a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp3b cp3a IBUF cp3b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp3c cp3b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp4a COMP IBUF cp4a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp4b cp4a IBUF cp4b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp4c cp4b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp5a COMP IBUF cp5a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp5b cp5a IBUF cp5b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp5c cp5b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp6a COMP IBUF cp6a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp6b cp6a IBUF cp6b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkp6c cp6b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+* same on the mirror side
+XMcsinkn1a COMPN IBUF cn1a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn1b cn1a IBUF cn1b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn1c cn1b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn2a COMPN IBUF cn2a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn2b cn2a IBUF cn2b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn2c cn2b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn3a COMPN IBUF cn3a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn3b cn3a IBUF cn3b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn3c cn3b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn4a COMPN IBUF cn4a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn4b cn4a IBUF cn4b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn4c cn4b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn5a COMPN IBUF cn5a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn5b cn5a IBUF cn5b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn5c cn5b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn6a COMPN IBUF cn6a VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn6b cn6a IBUF cn6b VSS sg13_lv_nmos w=2u l=2u
+XMcsinkn6c cn6b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
 
 * mirror load
-* W/L of 10 for three times the current of the pair alone, which keeps the drain of the pair high at slow
-XMload1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=20u l=2u ng=2
+* Four 10 um fingers carry the pair and the compensation branch at the current density of the old
+* 20 um load, which keeps the drain of the pair high at slow. At 2 um their gate-source voltage
+* tracks the drive's over temperature. Fingers 4 um long added 9 to 11 ppm/C of drift.
+XMload1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=40u l=2u ng=4
 * same as its partner
-XMload2 STAGE1 MIRROR VDD VDD sg13_lv_pmos w=20u l=2u ng=2
+XMload2 STAGE1 MIRROR VDD VDD sg13_lv_pmos w=40u l=2u ng=4
 
 * second stage
-* current density of the mirror load, for low systematic offset, and g_m near 0.6 mS
+* g_m near 0.7 mS
 XMdrive OUT STAGE1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8
 
 * indirect compensation
-* Returned to SPLITP, not to STAGE1, so the drive's gate follows VDD and not VREF above the loop's bandwidth.
-* 55 um square, 4.5 pF
-XCcomp SPLITP OUT cap_cmim w=55u l=55u
+* Returned to COMP, not to STAGE1, so the drive's gate follows VDD and not VREF above the loop's bandwidth.
+* 55 um square, 4.5 pF, bottom plate on OUT
+XCcomp COMP OUT cap_cmim w=55u l=55u
 
 * power-down switches
 * Minimum length keeps these off at 85 C, where the longer channels of this kit leak more.
@@ -62,6 +116,8 @@ Cwire_ibuf IBUF VSS 15f
 Cwire_tail TAIL VSS 5f
 Cwire_splitp SPLITP VSS 5f
 Cwire_splitn SPLITN VSS 5f
+Cwire_comp COMP VSS 5f
+Cwire_inpf INPF VSS 5f
 Cwire_stage1 STAGE1 VSS 10f
 Cwire_out OUT VSS 20f
 

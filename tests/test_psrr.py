@@ -9,9 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.psrr import at_frequency, read_transfers, rejection_db, worst_between
+from benches import psrr_run
+from measure.psrr import at_frequency, read_transfers, rejection_db, worst, worst_between
 from measure.sweep import MeasureError
 from tests.traces import psrr_trace
+
 
 def known(folder):
     return read_transfers(psrr_trace(folder / "rejection.txt"), 2)
@@ -40,6 +42,47 @@ def test_worst_in_band_is_its_upper_end(tmp_path):
     rejection = rejection_db(vref)
     assert worst_between(freqs, rejection, 10, 1e4) == pytest.approx(40 - 10 * math.log10(2), abs=0.01)
     assert worst_between(freqs, rejection, 10, 1e7) == pytest.approx(40 - 10 * math.log10(1e6 + 1), abs=0.01)
+
+
+def test_worst_over_the_sweep_is_its_last_point(tmp_path):
+    print("rejection still falling at 100 MHz")
+    freqs, (vref, _) = known(tmp_path)
+    lowest, frequency = worst(freqs, rejection_db(vref))
+    assert lowest == pytest.approx(40 - 10 * math.log10(1 + 1e8), abs=0.01)
+    assert frequency == pytest.approx(1e8)
+
+
+def test_worst_over_the_sweep_finds_a_dip():
+    print("a resonance at 3.16 MHz that recovers by 100 MHz")
+    freqs = [10 ** (1 + index / 20) for index in range(141)]
+    values = [30 - 25 / (1 + (20 * math.log10(f / 10 ** 6.5)) ** 2) for f in freqs]
+    lowest, frequency = worst(freqs, values)
+    assert lowest == pytest.approx(5)
+    assert frequency == pytest.approx(10 ** 6.5)
+
+
+def figures(output):
+    return dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+
+
+def test_bench_prints_the_worst_with_its_frequency(tmp_path, capsys):
+    print("the bench's figures from a sweep of 10 Hz to 100 MHz")
+    psrr_trace(tmp_path / "rejection.txt")
+    psrr_run.rejection_figures(tmp_path)
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["psrr_worst_db"]) == pytest.approx(-40, abs=0.01)
+    assert float(printed["psrr_worst_hz"]) == pytest.approx(1e8, rel=1e-3)
+    assert float(printed["psrr_low_db"]) == pytest.approx(40 - 10 * math.log10(2), abs=0.01)
+    assert float(printed["psrr_1meg_db"]) == pytest.approx(0, abs=0.01)
+    assert float(printed["vgn_1meg_db"]) == pytest.approx(45 + 10 * math.log10(2), abs=0.01)
+
+
+def test_bench_refuses_a_sweep_that_stops_at_10meg(tmp_path, capsys):
+    print("a rejection.txt from the old sweep, which ended at 10 MHz")
+    psrr_trace(tmp_path / "rejection.txt", "to_10meg")
+    with pytest.raises(MeasureError, match="misses"):
+        psrr_run.rejection_figures(tmp_path)
+    assert "psrr_" not in capsys.readouterr().out
 
 
 def test_between_points_interpolates_in_log_frequency():
@@ -79,6 +122,8 @@ def test_frequency_outside_the_sweep_is_refused():
         at_frequency([1e3, 1e6], [40.0, 20.0], 1e7)
     with pytest.raises(MeasureError):
         worst_between([1e3, 1e6], [40.0, 20.0], 1e4, 1e3)
+    with pytest.raises(MeasureError):
+        worst([], [])
 
 
 def test_frequency_that_does_not_rise_is_refused(tmp_path):

@@ -1,4 +1,4 @@
-"""Recovery of VREF after a kick or a supply step, and the benches' refusals."""
+"""Recovery and ringing of VREF after a kick or a supply step, and the benches' refusals."""
 
 import math
 import sys
@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from benches import kick_post, psrr_run
 from benches.command_deck import check_gap, live_check
-from measure.settle import recovery, steady
+from measure.settle import excursions, recovery, steady
 from measure.sweep import MeasureError, read_columns
-from tests.traces import kick_trace
+from tests.traces import RING_VDD, RING_ZERO, kick_trace, ring
 
 TIMES = [step * 10e-9 for step in range(501)]
 
@@ -76,6 +76,41 @@ def test_steady_accepts_a_flat_trace_and_refuses_a_drifting_one():
         steady(TIMES, flat, 7e-6, 8e-6, 0.2e-3)
 
 
+def test_ringing_gives_known_excursions_and_exits():
+    print("turning points of -50, +30, -18, +11 and -6 mV from 1 us")
+    values = [0.647 + ring(t, 1e-6, RING_ZERO) for t in TIMES]
+    above, below, exits = excursions(TIMES, values, 1e-6, 0.647, 10e-3)
+    assert above == pytest.approx(0.03, abs=1e-9)
+    assert below == pytest.approx(0.05, abs=1e-9)
+    assert exits == 4
+
+
+def test_jump_across_the_band_counts_as_an_exit():
+    print("-50 mV, then +30 mV at the next sample, then back to the reference")
+    offsets = [0.0, -0.05, 0.03, 0.0, 0.0]
+    above, below, exits = excursions(TIMES[:5], [0.647 + v for v in offsets], 0, 0.647, 10e-3)
+    assert (above, below, exits) == (pytest.approx(0.03), pytest.approx(0.05), 2)
+
+
+def test_kick_inside_the_band_has_no_exit():
+    print("a kick of 9.9 mV that decays")
+    values = decay(0.0099, 0.2e-6, 1e-6)
+    assert excursions(TIMES, values, 1e-6, 0.647, 10e-3) == (pytest.approx(0.0099), 0.0, 0)
+
+
+def test_excursions_refuse_bad_input():
+    print("unequal columns, time going back, a start outside the run, no band")
+    values = decay(0.05, 0.2e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        excursions(TIMES, values[:-1], 1e-6, 0.647, 10e-3)
+    with pytest.raises(MeasureError):
+        excursions(list(reversed(TIMES)), values, 1e-6, 0.647, 10e-3)
+    with pytest.raises(MeasureError):
+        excursions(TIMES, values, 6e-6, 0.647, 10e-3)
+    with pytest.raises(MeasureError):
+        excursions(TIMES, values, 1e-6, 0.647, 0)
+
+
 def test_kick_trace_gives_both_recoveries(tmp_path, capsys):
     print("kicks of -50 mV with tau 0.2 us and +40 mV with tau 0.3 us")
     longest = kick_post.kick_figures(kick_trace(tmp_path / "kick.txt"), 0.102)
@@ -84,6 +119,29 @@ def test_kick_trace_gives_both_recoveries(tmp_path, capsys):
     assert float(figures["kick_vdd_mv"]) == pytest.approx(40, abs=2)
     assert float(figures["recovery_zero_us"]) == pytest.approx(0.2 * math.log(0.05 / 0.6e-3), abs=0.02)
     assert longest == pytest.approx(0.3e-6 * math.log(0.04 / 0.6e-3), abs=20e-9)
+    assert float(figures["kick_zero_below_mv"]) == pytest.approx(50, abs=0.01)
+    assert float(figures["kick_zero_above_mv"]) == 0
+    assert float(figures["kick_vdd_above_mv"]) == pytest.approx(40 * math.exp(-10e-9 / 0.3e-6), abs=0.01)
+    assert float(figures["kick_vdd_below_mv"]) == pytest.approx(0, abs=1e-3)
+    assert figures["kick_zero_exits"] == "1"
+    assert figures["kick_vdd_exits"] == "1"
+
+
+def test_ringing_kicks_give_their_excursions_and_exits(tmp_path, capsys):
+    print("each kick rings through five turning points, 100 ns apart")
+    kick_post.kick_figures(kick_trace(tmp_path / "kick.txt", "ringing"), 0.102)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["kick_zero_above_mv"]) == pytest.approx(1e3 * max(RING_ZERO), abs=1e-3)
+    assert float(figures["kick_zero_below_mv"]) == pytest.approx(-1e3 * min(RING_ZERO), abs=1e-3)
+    assert float(figures["kick_vdd_above_mv"]) == pytest.approx(1e3 * max(RING_VDD), abs=1e-3)
+    assert float(figures["kick_vdd_below_mv"]) == pytest.approx(-1e3 * min(RING_VDD), abs=1e-3)
+    assert figures["kick_zero_exits"] == "4"
+    assert figures["kick_vdd_exits"] == "3"
+    assert float(figures["kick_zero_mv"]) == pytest.approx(50, abs=1e-3)
+
+    # the last turning point decays linearly over 100 ns, inside 0.6 mV for its last tenth or so
+    assert float(figures["recovery_zero_us"]) == pytest.approx(0.01 + 0.4 + 0.1 * (1 - 0.6 / 6), abs=1e-3)
+    assert float(figures["recovery_vdd_us"]) == pytest.approx(0.01 + 0.4 + 0.1 * (1 - 0.6 / 5), abs=1e-3)
 
 
 def test_kick_trace_that_never_returns_fails(tmp_path):

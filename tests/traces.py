@@ -6,7 +6,10 @@ KICK_STEP = 10e-9           # s, as the kick bench's maximum step
 KICK_POINTS = 671           # 0 to 6.7 us
 KICK_ZERO = 0.3e-6          # s, kick from VSS
 KICK_VDD = 3.7e-6           # s, kick from VDD
-PSRR_FREQUENCIES = [10 ** (1 + index / 20) for index in range(121)]   # 10 Hz to 10 MHz, 20 a decade
+RING_ZERO = [-0.05, 0.03, -0.018, 0.011, -0.006]     # V, turning points after the kick from VSS
+RING_VDD = [0.04, -0.025, 0.015, -0.009, 0.005]      # V, turning points after the kick from VDD
+RING_HALF = 100e-9          # s between turning points
+PSRR_FREQUENCIES = [10 ** (1 + index / 20) for index in range(141)]   # 10 Hz to 100 MHz, 20 a decade
 
 
 def write_rows(path, rows, digits=8):
@@ -19,7 +22,8 @@ def kick_trace(path, case="recovers"):
     """VREF and the R0 drop around a kick of -50 mV (tau 0.2 us) and one of +40 mV (tau 0.3 us).
 
     never_returns leaves 5 mV after the second kick, not_settled still falls by 2 mV/us until the
-    first kick, and dead_core sits at 0.678 V with no drop across R0.
+    first kick, and dead_core sits at 0.678 V with no drop across R0. ringing replaces each decay
+    by straight lines through the RING_ turning points, the first of them 10 ns after the kick.
     """
     rows = []
     for index in range(KICK_POINTS):
@@ -28,6 +32,9 @@ def kick_trace(path, case="recovers"):
             rows.append((time, 0.678, 0.0004))
             continue
         vref = 0.647
+        if case == "ringing":
+            rows.append((time, vref + ring(time, KICK_ZERO, RING_ZERO) + ring(time, KICK_VDD, RING_VDD), 0.1))
+            continue
         if time >= KICK_ZERO:
             vref -= 0.05 * math.exp(-(time - KICK_ZERO) / 0.2e-6)
         elif case == "not_settled":
@@ -40,11 +47,22 @@ def kick_trace(path, case="recovers"):
     return write_rows(path, rows)
 
 
+def ring(time, start, turns):
+    """Offset on straight lines from zero at start through each turning point and back to zero."""
+    points = [(start, 0.0), (start + KICK_STEP, turns[0])]
+    points += [(start + KICK_STEP + RING_HALF * index, turn) for index, turn in enumerate(turns[1:], 1)]
+    points.append((points[-1][0] + RING_HALF, 0.0))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (time - t0) / (t1 - t0) * (v1 - v0)
+    return 0.0
+
+
 def psrr_trace(path, case="single_scale"):
-    """VREF's transfer 0.01 (1 + jf/10 kHz) and VGN's -45 dB with a pole at 1 MHz.
+    """VREF's transfer 0.01 (1 + jf/10 kHz) and VGN's -45 dB with a pole at 1 MHz, 10 Hz to 100 MHz.
 
     six_columns repeats the frequency before each transfer, as wrdata does without wr_singlescale,
-    dead gives zero transfers, and garbled cuts its eleventh line short.
+    dead gives zero transfers, garbled cuts its eleventh line short, and to_10meg stops at 10 MHz.
     """
     vgn = 10 ** (-45 / 20)
     rows = []
@@ -58,6 +76,8 @@ def psrr_trace(path, case="single_scale"):
             rows.append((frequency, *vref, frequency, *core))
         else:
             rows.append((frequency, *vref, *core))
+    if case == "to_10meg":
+        rows = rows[:121]
     if case == "garbled":
         rows = [(frequency, 0.01, 0.0, 0.0056, 0.0) for frequency in PSRR_FREQUENCIES[:10]]
         rows.append((PSRR_FREQUENCIES[10], 0.01, 0.0))
