@@ -30,9 +30,11 @@ SIMULATIONS = {
     "line": ("line", "typical,slow,fast", 0, None),
     "trim": ("trim", "typical,slow,fast", 0, None),
     "startup": ("startup", "slow", 0, None),
-    "stability": ("stability", "typical", 0, None),
+    "stability": ("stability", "typical", 0, ["cload=2p,6.3p,20p"]),
+    "rejection": ("psrr", "typical,slow,fast", 0, ["cload=20p", "trimcode=16,0"]),
+    "kick": ("kick", "typical", 0, ["cload=2p", "trimcode=16"]),
     "mismatch": ("vref", "slow", 40, None),
-    "currents": ("vref", "typical,slow,fast", 0, "trimcode=0,8,16,21,31"),
+    "currents": ("vref", "typical,slow,fast", 0, ["trimcode=0,8,16,21,31"]),
 }
 CODES = (0, 8, 16, 21, 31)
 
@@ -52,8 +54,8 @@ def commit():
 def command(name):
     bench, corners, samples, sweep = SIMULATIONS[name]
     line = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--samples", str(samples)]
-    if sweep:
-        line += ["--at", sweep]
+    for values in sweep or []:
+        line += ["--at", values]
     return line + ["--out", f"build/datasheet/{name}"]
 
 
@@ -198,20 +200,49 @@ def startup():
 
 def loop_gain():
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(5.6, 4.6), sharex=True)
-    for load, colour in (("2p", "tab:blue"), ("20p", "tab:red")):
-        frequency, real, imaginary = columns(folder("stability", f"typical_cload_{load}") / "loop_gain.txt", 3)[:3]
+    for load, colour in (("2p", "tab:blue"), ("6.3p", "tab:green"), ("20p", "tab:red")):
+        run = folder("stability", f"typical_cload_{load}")
+        frequency, real, imaginary = columns(run / "loop_gain.txt", 3)[:3]
         gain = [20 * math.log10(math.hypot(x, y)) for x, y in zip(real, imaginary)]
         phase = [math.degrees(math.atan2(y, x)) for x, y in zip(real, imaginary)]
         unwrapped = [phase[0]]
         for value in phase[1:]:
             step = value - unwrapped[-1]
             unwrapped.append(value - 360 * round(step / 360))
-        gain_axes.semilogx(frequency, gain, color=colour, label=f"{load}F")
+        margin = printed(run / "command.log", "gain_margin_db")
+        gain_axes.semilogx(frequency, gain, color=colour, label=f"{load}F, gain margin {margin:.1f} dB")
         phase_axes.semilogx(frequency, unwrapped, color=colour, label=f"{load}F")
     gain_axes.axhline(0, color="0.4", linewidth=0.8)
-    gain_axes.set(ylabel="loop gain (dB)", title="Buffer loop gain at typical, ramp input load")
-    phase_axes.set(xlabel="frequency (Hz)", ylabel="phase (°)")
-    finish(figure, [gain_axes, phase_axes], "buffer schematic, extracted core", "stability", "loop_gain.png")
+    phase_axes.axhline(-180, color="0.4", linewidth=0.8)
+    gain_axes.set(ylabel="loop gain (dB)", title="Buffer loop gain at typical, ramp input load", ylim=(-80, 80))
+    phase_axes.set(xlabel="frequency (Hz)", ylabel="phase (°)", ylim=(-360, 0))
+    finish(figure, [gain_axes, phase_axes], "schematics", "stability", "loop_gain.png")
+
+
+def rejection():
+    figure, axes = plt.subplots(figsize=(5.6, 3.6))
+    for corner in CORNERS:
+        for code, style in ((16, "-"), (0, "--")):
+            run = folder("rejection", f"{corner}_cload_20p_trimcode_{code}.0")
+            frequency, real, imaginary = columns(run / "rejection.txt", 3)[:3]
+            axes.semilogx(frequency, [-20 * math.log10(math.hypot(x, y)) for x, y in zip(real, imaginary)],
+                          color=COLOURS[corner], linestyle=style, label=f"{corner}, code {code}")
+    axes.set(xlabel="frequency (Hz)", ylabel="rejection (dB)", title="Supply rejection at VREF, 20 pF")
+    finish(figure, [axes], "extracted core", "rejection", "rejection.png")
+
+
+def kick():
+    run = folder("kick", "typical_cload_2p_trimcode_16.0")
+    time, vref = columns(run / "kick.txt", 2)[:2]
+    figure, panels = plt.subplots(1, 2, figsize=(5.6, 3.2), sharey=True)
+    for axes, (start, label) in zip(panels, ((0.3e-6, "plate from VSS"), (3.7e-6, "plate from VDD"))):
+        shown = [(moment, value) for moment, value in zip(time, vref) if start - 0.05e-6 <= moment <= start + 0.6e-6]
+        axes.plot([(moment - start) * 1e9 for moment, _ in shown], [value for _, value in shown],
+                  color=COLOURS["typical"], label=label)
+        axes.set(xlabel="time after the switch closes (ns)")
+    panels[0].set(ylabel="VREF (V)")
+    figure.suptitle("2 pF switched onto VREF at typical, code 16", fontsize=9)
+    finish(figure, list(panels), "extracted core", "kick", "kick.png")
 
 
 def mismatch():
@@ -261,7 +292,8 @@ def main():
             simulate(names, options.j)
         elif not options.no_run:
             simulate(SIMULATIONS, options.j)
-        for plot in (vref_temperature, vref_supply, vref_trim, startup, loop_gain, mismatch, currents):
+        for plot in (vref_temperature, vref_supply, vref_trim, startup, loop_gain, rejection, kick, mismatch,
+                     currents):
             plot()
     except DataError as problem:
         print(f"datasheet plots failed: {problem}", file=sys.stderr)
