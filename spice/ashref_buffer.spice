@@ -45,7 +45,7 @@ XMcomp STAGE1 INPF COMP VSS sg13_lv_nmos w=10u l=0.5u ng=2
 * same on the mirror side, so the loads carry equal currents
 XMcompn MIRROR INPF COMPN VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
-* compensation sinks, six stacks of three bias units each, about 1.1 times the bias
+* compensation sinks, six stacks of three bias units each, about 1.9 times the bias
 * Their mismatch enters STAGE1 unattenuated, so the stacks are long and share the diode's unit.
 XMcsinkp1a COMP IBUF cp1a VSS sg13_lv_nmos w=2u l=2u
 XMcsinkp1b cp1a IBUF cp1b VSS sg13_lv_nmos w=2u l=2u
@@ -86,12 +86,12 @@ XMcsinkn6b cn6a IBUF cn6b VSS sg13_lv_nmos w=2u l=2u
 XMcsinkn6c cn6b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
 
 * mirror load
-* Four 10 um fingers carry the pair and the compensation branch at the current density of the old
-* 20 um load, which keeps the drain of the pair high at slow. At 2 um their gate-source voltage
-* tracks the drive's over temperature. Fingers 4 um long added 9 to 11 ppm/C of drift.
-XMload1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=40u l=2u ng=4
+* Eight 10 um fingers 4 um long at the current density of a 20 um, 2 um load. The area halves their
+* mismatch, which the compensation branch's current would otherwise double against the pair's g_m,
+* and the aspect ratio keeps the drive's systematic offset, and with it the drift, as it was.
+XMload1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=80u l=4u ng=8
 * same as its partner
-XMload2 STAGE1 MIRROR VDD VDD sg13_lv_pmos w=40u l=2u ng=4
+XMload2 STAGE1 MIRROR VDD VDD sg13_lv_pmos w=80u l=4u ng=8
 
 * second stage
 * g_m near 0.7 mS

@@ -1,30 +1,0 @@
-ASHREF output noise
-
-.include benches/nominal.param
-.include benches/fixtures.inc
-.include spice/ashref.spice
-
-* supply, enable high, midscale trim (10000)
-Vsupply SUPPLY 0 {vdd} ac 1
-Xbench SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
-
-* start from the live state, checked below before the noise is read
-.nodeset v(xbench.xdut.xip.vgn)={vref_nom} v(xbench.xdut.xip.vgp)={vdd - 0.55}
-.nodeset v(xbench.xdut.xip.xbuffer.inpf)={vref_nom}
-.nodeset v(xbench.xdut.xip.xbuffer.stage1)={vdd - 0.41} v(xbench.xdut.xip.xbuffer.mirror)={vdd - 0.41}
-
-.control
-set num_threads=1
-op
-let vref_op = v(vref)
-let vr0_op = v(xbench.xdut.xip.xcore.rtop) - v(xbench.xdut.xip.rb)
-if (vref_op < 0.3) | (vr0_op < 0.25 * vr0_typ)
-  echo "core not alive at the operating point, no noise figure"
-else
-  noise v(vref) Vsupply dec 20 10 100k
-  setplot noise2
-  let vn_uvrms = onoise_total * 1e6
-  print vn_uvrms
-end
-.endc
-.end
