@@ -128,7 +128,7 @@ def made_at(name):
 
 
 def stamp(figure, source, name):
-    figure.text(0.01, 0.01, f"{source}; {' '.join(command(name)[:-2])}; commit {made_at(name)}",
+    figure.text(0.01, 0.005, f"{source}; commit {made_at(name)}\n{' '.join(command(name)[:-2])}",
                 fontsize=5.5, color="0.35")
 
 
