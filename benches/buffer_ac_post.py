@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.phase import PhaseError, gain_margin, loop_peaking, phase_margin, read_loop_gain
+from measure.phase import PhaseError, gain_margin, loop_peaking, margin_lines, phase_margin, read_loop_gain
 
 BIASES = {"n": "nominal", "l": "low", "h": "high"}
 LOADS = {"2": "2p", "6": "6.3p", "20": "20p"}
@@ -37,13 +37,7 @@ def main():
     for case, (margin, frequency, gain, gain_frequency, bound, peaking, peaking_frequency) in results.items():
         print(f"{case}: {BIASES[case[0]]} bias, {LOADS[case[1:]]}, phase margin {margin:.1f} deg "
               f"at {frequency:.4g} Hz")
-        if bound:
-            print(f"{case}: the phase never reaches -180 deg, so the gain margin is a bound, "
-                  f"from the highest gain above the unity crossing")
-        print(f"gain_margin_db_{case} = {gain:.4g}")
-        print(f"gain_margin_hz_{case} = {gain_frequency:.4g}")
-        print(f"loop_peaking_{case} = {peaking:.4g}")
-        print(f"loop_peaking_hz_{case} = {peaking_frequency:.4g}")
+        print("\n".join(margin_lines(f"_{case}", gain, gain_frequency, bound, peaking, peaking_frequency)))
 
     # report the worst copy
     print(f"gain_margin_db = {min(result[2] for result in results.values()):.4g}")

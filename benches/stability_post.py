@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.phase import PhaseError, gain_margin, loop_peaking, phase_margin, read_loop_gain, unity_crossings
+from measure.phase import (PhaseError, gain_margin, loop_peaking, margin_lines, phase_margin,  # noqa: E402
+                           read_loop_gain, unity_crossings)
 
 LOOP_FILE = "loop_gain.txt"
 
@@ -35,12 +36,8 @@ def main():
     print(f"worst of {len(crossings)} crossings at {frequency:.4g} Hz")
     print(f"pm_deg = {margin:.4g}")
     if bound:
-        print(f"the phase never reaches -180 deg up to {freqs[-1]:g} Hz, so the gain margin is a bound, "
-              f"from the highest gain above the unity crossing")
-    print(f"gain_margin_db = {gain:.4g}")
-    print(f"gain_margin_hz = {gain_frequency:.4g}")
-    print(f"loop_peaking = {peaking:.4g}")
-    print(f"loop_peaking_hz = {peaking_frequency:.4g}")
+        print(f"sweep ends at {freqs[-1]:g} Hz")
+    print("\n".join(margin_lines("", gain, gain_frequency, bound, peaking, peaking_frequency)))
 
 
 if __name__ == "__main__":

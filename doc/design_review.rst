@@ -9,8 +9,9 @@ Findings 13 to 18 came from a review of the first transistor-level circuit, with
 Row 19 holds two smaller repairs of the measurement code from the same review.
 Rows 20 and 21 were met while the planted faults and the model bench were built, not in a review, and are kept here with their tests.
 Findings 22 to 28 came from a review of the built specification, made as an image-sensor integrator would use the IP (every part trimmed, a noisy supply, a switched-capacitor load, EN driven by the chip's logic), and finding 29 from the review of the plan beyond the specification.
+Findings 32 to 35 came from a review of the IP in use: the stability bench's own loop gain read to 1 GHz at every corner, the rejection deck rerun at other codes and swept to 1 GHz, the kick waveform of CI's run read, and ``.ci/run`` run with the system's PATH only.
 The column "Covered by" names the bench, row or run that shows the fault closed, and "State" says whether that has been done.
-Figures marked CI come from the run of .ci/run that the results table of the README names, figures given with a make target or a signoff command from that run (the crossings notes hold the crossing and mismatch cases), and the others from the block notes under doc/notes. Each says what was simulated: the schematic, the extracted core (with the other blocks from their schematics) or the buffer's schematic.
+Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone at b14e783, on the split-pair buffer, and those in rows 32 to 35 from the run at bbfa5bc that the results table of the README names, figures given with a make target or a signoff command from that run (the crossings notes hold the crossing and mismatch cases), and the others from the block notes under doc/notes. Each says what was simulated: the schematic, the extracted core (with the other blocks from their schematics) or the buffer's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +197,27 @@ Figures marked CI come from the run of .ci/run that the results table of the REA
      - The trim bench's own transient search finds the code, refuses every code whose R0 drop is below a quarter of typical, and sweeps temperature from the chosen code's own settled state after a live check.
      - trim bench at every corner; tests/test_trim.py (a dead code at 0.678 V and a sweep whose R0 drop collapses)
      - done. The bench finds codes 16, 8 and 21 at typical, slow and fast and prints their trimmed drift (CI, extracted core)
+   * - 32
+     - The buffer's loop had 6 to 8 dB of gain margin, and the phase-margin bench could not see it. Above its first unity crossing (3.2 MHz, 97.7 degrees at typical, 20 pF) the loop gain levelled off between -2.3 and -4 dB from 5 to 15 MHz while its phase fell through -180 degrees: 6.2 dB and a peak of 1/\|1+T\| of 2.10 at fast, 20 pF, and 5.8 to 8.2 dB over the other loads and codes 0 and 31.
+     - high
+     - The capacitor returns to the source of a common-gate device of its own (XMcomp), whose drain is STAGE1 and whose sinks are six stacks of three bias units (1.9 times the bias), with a twin on the mirror side. None of the capacitor's current now leaks through the pair's lower halves to the mirror side. The attempts on the split pair (boost sinks two and four times as wide, a tail of two units in series, other capacitors, drive and split lengths) are in the buffer notes.
+     - stability bench prints gain_margin_db and loop_peaking, held by the stretch rows gain_margin and loop_peaking (at least 10 dB, at most 1.5) at 2, 6.3 and 20 pF and gain_margin_codes and loop_peaking_codes at 2 and 20 pF with codes 0 and 31; buffer_ac at three bias levels; tests/test_phase.py (a loop with 6.02 dB of margin, a phase that never reaches -180 degrees, a loop that is not a negative-feedback loop, a garbled file, a known peak)
+     - done. At least 18.79 dB of gain margin and at most 1.214 of peaking at every corner, load and code, with 91.66 degrees of phase margin at worst (CI, schematics). At the five crossings at least 19.13 dB and at most 1.212 (``make crossings`` at 2021363, schematics). The buffer alone gives at least 18.4 dB at 0.25, 1 and 2.6 times its bias (buffer_ac, buffer schematic)
+   * - 33
+     - Supply rejection was benched at midscale only, and missed its 1 MHz aim at code 0: 19.60 dB at slow, 20 pF (VGN 21.2 dB). Swept to 1 GHz, VREF passed the supply almost whole near 10 MHz (2.9 dB), where the bench's "worst to 10 MHz" was the sweep's end.
+     - medium
+     - The psrr bench takes the trim code from the run, sweeps to 100 MHz and prints the worst over the sweep with its frequency. Inside the buffer, 25 kOhm of rppd and a 1.6 pF MIM in front of the pair keep the supply that the pair's gates couple from STAGE1 and the mirror off VGN. Its pole near 4 MHz leaves the trim search's dwells settled (a 100 kOhm filter failed the settle check at slow). The core is not changed.
+     - psrr rows at 2 and 20 pF with codes 16 and 0 at every corner, the supply step at both codes; trim_accuracy; kick at code 0; startup; noise
+     - done. At least 40.94 dB to 10 kHz, 33.49 dB at 100 kHz and 21.30 dB at 1 MHz at every corner, load and code (CI, extracted core). The worst over the sweep is 13.0 dB at 10 MHz at 20 pF and 5.1 dB at 31.6 MHz at 2 pF (slow, code 0)
+   * - 34
+     - A kick rang. In CI's run at typical, 2 pF, code 16, the kick from VSS pulled VREF from 0.6466 to 0.379 V, the drive lifted it to 1.175 V, and it rang at about 33 MHz (0.677, 0.617, 0.654, 0.633 V) before settling.
+     - medium
+     - Follows finding 32. The kick bench prints the largest excursion above and below VREF and the number of exits from a +-10 mV band after each kick.
+     - kick rows at 2 and 20 pF with codes 16 and 0; tests/test_recovery.py (a ringing trace with known excursions and exits); the datasheet's plot of the case
+     - done. The overshoot to 1.17 V at 2 pF stays, because it is the drive slewing while the pair is fully steered, and VREF leaves the band four or five times at 2 pF and three times at 20 pF before it settles. Recovery is at most 1.065 us (slow, 2 pF, code 0) against 2 us (CI, extracted core)
+   * - 35
+     - ``.ci/run`` failed before any test where python3 is the distribution's own: ``python3 -m pip install pytest`` stopped with "externally-managed-environment".
+     - medium
+     - ``.ci/run`` makes a virtual environment in build/venv with the system's site packages (so the kit-rule script still imports klayout), installs pytest into it, puts it first on PATH and checks that it imports klayout.db and pytest. It installs python3-venv from the distribution when the venv module is missing.
+     - ``.ci/run`` on a clean clone with the system's PATH only
+     - done. At bbfa5bc, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin (python3 the distribution's 3.13), ``.ci/run`` ran every test and ended SIGNOFF PASS on both configurations in 852 s on 8 cores

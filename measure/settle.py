@@ -69,11 +69,8 @@ def worst(results):
     return settle, kick
 
 
-def recovery(times, values, start, reference, band):
-    """Largest excursion from reference after start, and the time from start until values stay within band.
-
-    Raise when the trace ends outside the band, because the run then can't say when it recovers.
-    """
+def _check_trace(times, values, start, band):
+    """Raise on a trace that can't be read after start against a band."""
     if len(times) < 2 or len(times) != len(values):
         raise MeasureError("too few or unequal samples")
     if any(b < a for a, b in zip(times, times[1:])):
@@ -82,6 +79,14 @@ def recovery(times, values, start, reference, band):
         raise MeasureError(f"start {start:g} s lies outside the run")
     if band <= 0:
         raise MeasureError("band must be positive")
+
+
+def recovery(times, values, start, reference, band):
+    """Largest excursion from reference after start, and the time from start until values stay within band.
+
+    Raise when the trace ends outside the band, because the run then can't say when it recovers.
+    """
+    _check_trace(times, values, start, band)
     after = [(time, value) for time, value in zip(times, values) if time >= start]
     excursion = max(abs(value - reference) for _, value in after)
     if abs(after[-1][1] - reference) > band:
@@ -115,14 +120,7 @@ def excursions(times, values, start, reference, band):
     as does a jump from one side to the other between samples, because the trace then passed
     through the band.
     """
-    if len(times) < 2 or len(times) != len(values):
-        raise MeasureError("too few or unequal samples")
-    if any(b < a for a, b in zip(times, times[1:])):
-        raise MeasureError("time is not increasing")
-    if not times[0] <= start < times[-1]:
-        raise MeasureError(f"start {start:g} s lies outside the run")
-    if band <= 0:
-        raise MeasureError("band must be positive")
+    _check_trace(times, values, start, band)
     after = [value - reference for time, value in zip(times, values) if time >= start]
     above = max(0.0, max(after))
     below = max(0.0, -min(after))

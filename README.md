@@ -1,6 +1,6 @@
 # ASHREF
 
-ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS image sensor on IHP SG13G2. It runs from the 1.2 V core supply (1.08 to 1.32 V, −20 to 85 °C) with sg13_lv devices only. A beta-multiplier core, sized so that the threshold's fall with temperature cancels the rise of its overdrive, sets a raw reference at the gate of its unit NMOS. A two-stage buffer in unity gain, compensated through the middle of its split input pair so that the supply does not reach VREF through it, drives the column ramp generator with it, and a mirror of the core current feeds four 5 µA bias sinks. A 5-bit rppd ladder in series with the core resistor trims VREF, and it sits at midscale (TRIM = 10000) when untrimmed.
+ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS image sensor on IHP SG13G2. It runs from the 1.2 V core supply (1.08 to 1.32 V, −20 to 85 °C) with sg13_lv devices only. A beta-multiplier core, sized so that the threshold's fall with temperature cancels the rise of its overdrive, sets a raw reference at the gate of its unit NMOS. A two-stage buffer in unity gain, compensated through a common-gate device of its own so that the supply does not reach VREF through it and its loop falls well below unity beyond the crossing, drives the column ramp generator with it, and a mirror of the core current feeds four 5 µA bias sinks. A 5-bit rppd ladder in series with the core resistor trims VREF, and it sits at midscale (TRIM = 10000) when untrimmed.
 
 ```
  VDD ─┬──────────────┬───────────────────┬──────────────────┐
@@ -20,51 +20,55 @@ ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS im
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit b14e783, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. Later commits give the line bench nodesets for a crossing, build the benches' settled-start decks from one shared wrapper, write the measurement tests' traces at test time and change documents. `.ci/run` on a clean clone of 0046b8e wrote identical values.csv files, and on a clean clone of ee57b31, the last commit that touches code or tests, it printed the same figure for every row of the tables below. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. signoff prints "met on the schematic" for such rows because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
+Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit bbfa5bc, with HOME empty and the system's PATH only (python3 the distribution's 3.13), which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. Later commits change documents only. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. "Schematics" means that every block, the core included, comes from its schematic: the stability bench is a command bench of the buffer, and signoff hands it the buffer's netlist alone. signoff prints "met on the schematic" for the rows of deck benches because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
-| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6466 V | 0.6895 V | 0.6150 V | extracted core | vref | met |
+| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6464 V | 0.6891 V | 0.6150 V | extracted core | vref | met |
 | bias_typical | ≤ 10% | 2.10% | | | extracted core | vref | met |
-| supply_current | ≤ 100 µA | 87.9 µA | | | extracted core | vref | met |
-| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.604% | | extracted core | vref | met |
-| drift | ≤ 250 ppm/°C | 55.0 | 49.6 | 125.5 | extracted core | drift | met |
-| drift_typical (stretch) | ≤ 120 ppm/°C | 55.0 | | | extracted core | drift | met |
-| line_regulation | ≤ 8 mV | 1.46 | 1.28 | 1.86 | extracted core | line | met |
-| trim_accuracy (27 °C) | ≤ 0.6% | 0.063% (code 16) | 0.096% (code 8) | 0.557% (code 21) | extracted core | trim | met |
-| startup (worst of 40 samples) | ≤ 20 µs | | 13.18 µs | | extracted core | startup | met |
+| supply_current | ≤ 100 µA | 93.4 µA | | | extracted core | vref | met |
+| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.545% | | extracted core | vref | met |
+| drift | ≤ 250 ppm/°C | 56.1 | 49.4 | 126.9 | extracted core | drift | met |
+| drift_typical (stretch) | ≤ 120 ppm/°C | 56.1 | | | extracted core | drift | met |
+| line_regulation | ≤ 8 mV | 1.54 | 1.41 | 1.84 | extracted core | line | met |
+| trim_accuracy (27 °C) | ≤ 0.6% | 0.093% (code 16) | 0.028% (code 8) | 0.559% (code 22) | extracted core | trim | met |
+| startup (worst of 40 samples) | ≤ 20 µs | | 16.09 µs | | extracted core | startup | met |
 | startup_off | ≤ 1% | 7.5e-5% | 8.0e-5% | 1.0e-4% | extracted core | startup | met |
-| phase_margin (2, 6.3, 20 pF) | ≥ 55° | 97.7° | 97.7° | 96.7° | buffer schematic | stability | met (worst load, 20 pF) |
-| noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 62.1 µV | | | extracted core | noise | met |
+| phase_margin (2, 6.3, 20 pF) | ≥ 55° | 93.3° | 94.7° | 91.7° | schematics | stability | met (worst load, 20 pF) |
+| noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 67.2 µV | | | extracted core | noise | met |
 | core_drift (core alone, midscale load) | ≤ 250 ppm/°C | 54.0 | 50.4 | 124.5 | extracted core | core | met |
 | DRC, LVS and extraction of the core | 0 errors, match | pass | | | layout | drc, lvs, pex | met, area 7078 µm² |
-| model_agreement (−20 to 85 °C, midscale) | ≤ 2 mV | 0.093 | 0.062 | 0.194 | model against extracted core | model | met |
+| model_agreement (−20 to 85 °C, midscale) | ≤ 2 mV | 0.091 | 0.066 | 0.199 | model against extracted core | model | met |
 | logic_bench (failures) | 0 | 0 | | | decoder RTL and gate netlist, model | logic | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | decoder RTL and gate netlist | logic | met |
 | logic_setup_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 6.80 ns | | | routed decoder | flow | met |
 | logic_hold_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 1.19 ns | | | routed decoder | flow | met |
 | logic_routing (violations) | 0 | 0 | | | routed decoder | flow | met |
 
-The project's own aims for the IP as an image sensor uses it are stretch rows of signoff/ashref.toml. Every CI run prints them, and none of them gates the verdict. The supply rejection and kick figures are the worse of 2 and 20 pF (and of codes 16 and 0 for the kick), from the same run.
+The project's own aims for the IP as an image sensor uses it are stretch rows of signoff/ashref.toml. Every CI run prints them, and none of them gates the verdict. The supply rejection and kick figures are the worst of 2 and 20 pF at codes 16 and 0, and the loop figures the worst of their loads, from the same run.
 
 | Aim (stretch row) | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
-| trimmed_drift (at the code that the trim search picks at 27 °C) | ≤ 250 ppm/°C | 55.0 (code 16) | 177.0 (code 8) | 265.9 (code 21) | extracted core | trim | missed at fast, in signoff/pending |
-| psrr_low (worst from 10 Hz to 10 kHz) | ≥ 40 dB | 44.5 | 41.7 | 45.5 | extracted core | psrr | met |
-| psrr_100k | ≥ 30 dB | 39.6 | 38.1 | 40.4 | extracted core | psrr | met |
-| psrr_1meg | ≥ 20 dB | 22.5 | 21.9 | 23.1 | extracted core | psrr | met |
-| kick_recovery (2 pF from VSS or VDD, back within 0.6 mV) | ≤ 2 µs | 0.589 µs | 0.543 µs | 0.534 µs | extracted core | kick | met |
-| en_open_current (EN unconnected from power-up) | ≤ 1 µA | 0.014 µA | 0.0014 µA | 0.250 µA | extracted core | en_open | met |
-| en_open_vref | ≤ 10 mV | 0.0019 mV | 0.00004 mV | 0.018 mV | extracted core | en_open | met |
+| trimmed_drift (at the code that the trim search picks at 27 °C) | ≤ 250 ppm/°C | 55.95 (code 16) | 176.7 (code 8) | 298.7 (code 22) | extracted core | trim | missed at fast, in signoff/pending |
+| psrr_low (worst from 10 Hz to 10 kHz) | ≥ 40 dB | 44.1 | 40.9 | 45.5 | extracted core | psrr | met |
+| psrr_100k | ≥ 30 dB | 35.1 | 33.5 | 36.5 | extracted core | psrr | met |
+| psrr_1meg | ≥ 20 dB | 21.4 | 21.3 | 21.5 | extracted core | psrr | met |
+| kick_recovery (2 pF from VSS or VDD, back within 0.6 mV) | ≤ 2 µs | 0.645 µs | 1.065 µs | 0.629 µs | extracted core | kick | met |
+| gain_margin (2, 6.3 and 20 pF, midscale) | ≥ 10 dB | 19.92 | 19.71 | 20.04 | schematics | stability | met |
+| loop_peaking (peak of 1/\|1+T\|, 2, 6.3 and 20 pF) | ≤ 1.5 | 1.195 | 1.203 | 1.189 | schematics | stability | met |
+| gain_margin_codes (2 and 20 pF, codes 0 and 31) | ≥ 10 dB | 19.16 | 18.79 | 19.57 | schematics | stability | met |
+| loop_peaking_codes (2 and 20 pF, codes 0 and 31) | ≤ 1.5 | 1.204 | 1.214 | 1.191 | schematics | stability | met |
+| en_open_current (EN unconnected from power-up) | ≤ 1 µA | 0.015 µA | 0.0015 µA | 0.264 µA | extracted core | en_open | met |
+| en_open_vref | ≤ 10 mV | 0.0023 mV | 0.00005 mV | 0.018 mV | extracted core | en_open | met |
 | en_open_sel (decoder outputs high) | 0 | 0 | 0 | 0 | extracted core | en_open | met |
 
-In that run both configurations ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met, and signoff/ashref_core.toml with DRC, LVS, extraction and core_drift. The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical at 0.8 µV, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%, the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench with 195 failures, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails bias_typical at 99.99%, because the sinks of a dead core carry nothing. The R0 fault also moves the model's R0: with the patch applied to a copy, the model bench at typical prints r0_kohm = 16.62 in place of 20.32 (model notes, extracted core). In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
+In that run both configurations ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met, and signoff/ashref_core.toml with DRC, LVS, extraction and core_drift. Because the clone had no copy of the shared lock beside it, signoff reported its lock check as not applicable there, and `signoff lock` in the work tree at the same commit printed LOCK PASS (0 of 6 locked files missing or changed). The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical at 1.19 V, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%, the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench with 195 failures, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails bias_typical at 99.99%, because the sinks of a dead core carry nothing. The R0 fault also moves the model's R0: with the patch applied to a copy, the model bench at typical prints r0_kohm = 16.62 in place of 20.32 (model notes, extracted core). In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
 
 signoff/pending, which `make test` prints before the sign-off runs, lists what is not met or not built yet. The one aim that is missed is the trimmed drift at the fast corner: after trim the drift is set by the corner's threshold, and the notes on trimmed drift record three attempts (measurement and analysis) and why centring alone can't hold 250 ppm/°C. The model's agreement over every code (finding 26 of the design review) is not built yet, and neither are the buffer, the bias outputs, the trim ladder and the macro as drawn blocks, whose locked limits have no configuration yet.
 
-The datasheet (doc/datasheet.md) gives the same tables with the pins, the operating conditions, the trim procedure and the trimmed drift, the supply rejection, the kick recovery and the output's source and sink limits, the disabled current and the unconnected EN, the sink and supply currents over corners and codes with the sinks' compliance, and the curves in doc/plots.
+The datasheet (doc/datasheet.md) gives the same tables with the pins, the operating conditions, the trim procedure and the trimmed drift, the supply rejection to 100 MHz, the kick recovery with its excursions and the output's source and sink limits, the buffer's loop gain to 1 GHz, the disabled current and the unconnected EN, the sink and supply currents over corners and codes with the sinks' compliance, and the curves in doc/plots.
 
-The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. The crossings were last run at commit b14e783 (their line cases at 3bd38e4), and every case meets its own rows, while the trimmed drift misses its aim at both ff crossings (281.4 and 283.4 ppm/°C). The mismatch sets ran on the circuit before the buffer's split-pair compensation and the EN pull-down, and were not run again. The core, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
+The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. The crossings were last run at commit 2021363, on the buffer of this run, and every case meets its own rows, with a gain margin of at least 19.13 dB and a peak of 1/|1+T| of at most 1.212 in every stability case, while the trimmed drift misses its aim at both ff crossings (284.5 and 285.6 ppm/°C). The 300-sample VREF set, the 40-sample trim searches and the 40-sample start-up at codes 0 and 31 ran on the Miller-compensated buffer, before the split pair, the common-gate branch and the EN pull-down, and were not run again. The core, the buffer, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
 
 ## Running it
 
@@ -75,7 +79,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs (`.ci/run` installs pytest, checks the tools and calls it). It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit b14e783, `.ci/run` took 685 s (11.4 minutes) on this machine's 8 cores, 684 s of it in `make test`, at 0046b8e it took 694 s (11.6 minutes), 641 s for the spec rows and 24 s for the faults, and at ee57b31 it took 709 s (11.8 minutes). Of that, signoff/ashref.toml took 632 s for its spec rows and 24 s for its four planted faults. The build, the unit tests, the kit rules and signoff/ashref_core.toml took the other 28 s. The faults are aimed at short rows, so each reruns one bench at typical.
+`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit bbfa5bc, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 852 s (14.2 minutes) on this machine's 8 cores, 848 s of it in `make test`. Of that, signoff/ashref.toml took 794 s for its spec rows and 25 s for its four planted faults, and the build, the unit tests, the kit rules and signoff/ashref_core.toml took the rest. The stability bench now runs at codes 0 and 31 as well and the supply rejection at code 0, which took the run from about 710 s to 852 s. The faults are aimed at short rows, so each reruns one bench at typical.
 
 These targets are not part of CI:
 
@@ -102,7 +106,7 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 | Verilator 5 | the real-number model in the model and logic benches |
 | Icarus Verilog 13 | the reset test of the trim decoder |
 | OpenROAD-flow-scripts in $FLOW_HOME, with OpenROAD | the decoder's stock flow and its timing |
-| Python 3.11 and pytest | measurement scripts and their tests |
+| Python 3.11 or newer, with python3-venv, and pytest | measurement scripts and their tests (`.ci/run` installs pytest into build/venv) |
 | matplotlib | the datasheet's plots (`make datasheet` only) |
 | GNU make | the targets above |
 
@@ -116,7 +120,7 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 | model/ | the real-number SystemVerilog model of VREF and its guide |
 | flow/ | the decoder's configuration and constraints for the stock OpenROAD flow |
 | scripts/ | decoder synthesis and its pin-order check, the KLayout build that gives each run its own temporary folder, the trim ladder's generator and its curves, the kit-rule script, the crossing cases, the decoder's flow script and the datasheet's plots |
-| benches/ | ngspice decks, their post-scripts, the command benches (trim, stability, supply rejection, kick, model, logic, flow) with their testbenches, the design benches behind the datasheet's limits (sink compliance, output limits, supply paths, leakage), the nominal values (nominal.param), the core's curves for the ladder (core_curves.txt) and the shared loads (fixtures.inc) |
+| benches/ | ngspice decks, their post-scripts, the command benches (trim, stability, supply rejection, kick, noise, model, logic, flow) with their testbenches, the design benches behind the datasheet's limits (sink compliance, output limits, supply paths, leakage), the nominal values (nominal.param), the core's curves for the ladder (core_curves.txt) and the shared loads (fixtures.inc) |
 | measure/ | the measurement code that turns waveforms and sweeps into figures |
 | tests/ | tests of the measurement code and the scripts, with their inputs in tests/cases/ or written at run time by tests/traces.py, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |

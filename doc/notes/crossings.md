@@ -58,7 +58,7 @@ The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itsel
 
 ## Runs on the final circuit
 
-The crossings were last run on a clean clone at commit b14e783, with the buffer's split-pair compensation and the EN pull-down in place, and their line cases again at 3bd38e4, after the line bench gained nodesets on the split pair's nodes (`make crossings JOBS=6`, then `make -j5 CASE_CORES=1 runs/results/line-CORNER.txt ...`). The mismatch sets and the threshold case ran on the circuit before those two changes and were not run again, so their figures below are the earlier circuit's. Every case uses the core extracted from its drawn layout, except the threshold case, which shifts M1 by its instance names and so runs on the core's schematic. The earlier runs were made one set after another on the 8 cores of this machine, one simulation per core:
+The crossings were last run at commit 2021363, on the buffer with its common-gate compensation branch, its input filter and its 80 µm by 4 µm load, with the EN pull-down in place (`make crossings JOBS=5`, 6 to 30 s for a vref, line or startup case, 95 to 153 s for a stability case, which now runs codes 0 and 31 as well, and 239 to 267 s for a trim case). They ran before at b14e783 on the split-pair buffer, with their line cases again at 3bd38e4. The mismatch sets and the threshold case ran on the circuit before the split pair and the EN pull-down and were not run again, so their figures below are the earlier circuit's. Every case uses the core extracted from its drawn layout, except the threshold case, which shifts M1 by its instance names and so runs on the core's schematic. The earlier runs were made one set after another on the 8 cores of this machine, one simulation per core:
 
 | Step | Command | Wall-clock time |
 |---|---|---|
@@ -71,7 +71,7 @@ The crossings were last run on a clean clone at commit b14e783, with the buffer'
 
 `make crossings JOBS=8` and `make mismatch JOBS=8` run the same cases. Times are from the results files. The 300-sample VREF case ran before the last regrade of the ladder, which took its sigma into the span and changed only the segments below the midscale tap, so the midscale part that it simulates is unchanged. The other cases ran on the final netlists. Two cases failed on the first try on the final circuit and were mended at their cause (see the failures above): the line case at fs_cold and the 40-sample trim searches at slow and at ff with rppd at wcs.
 
-**Crossings.** Every block works at every crossing and meets its rows. Untrimmed VREF spans 0.5708 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7222 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.27 to 1.86 mV, start-up 6.45 to 11.74 us, and the worst phase margin is 92.43 degrees (ss_bcs_cold, 20 pF). The trim search reaches nominal within 0.21 to 0.44% at every crossing, and the trimmed part drifts 88.8 to 283.4 ppm/°C (ff with rppd at wcs), which misses the 250 ppm/°C aim at both ff crossings (notes on trimmed drift). At ff_low_hot the untrimmed part draws 114.1 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets.
+**Crossings.** Every block works at every crossing and meets its rows (at 2021363). Untrimmed VREF spans 0.5708 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7218 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.32 to 1.88 mV and start-up 7.84 to 12.69 us. The stability cases run 2 and 20 pF at codes 16, 0 and 31: the worst phase margin is 88.96 degrees (ff_low_hot, 20 pF, code 31), the worst gain margin 19.13 dB (sf_cold, 2 pF, code 0) and the largest peak of 1/|1+T| 1.212 (ff_wcs_hot, 20 pF, code 0). On the split-pair buffer at b14e783 the worst phase margin was 92.43 degrees, and its gain margin was not printed. The trim search reaches nominal within 0.18 to 0.43% at every crossing, and the trimmed part drifts 88.3 to 285.6 ppm/°C (ff with rppd at wcs), which misses the 250 ppm/°C aim at both ff crossings (284.5 and 285.6 ppm/°C, notes on trimmed drift). At ff_low_hot the untrimmed part draws 122.8 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets.
 
 **Mismatch of VREF.** On 300 samples at slow, sigma is 0.598% of nominal (3.87 mV), against 1.5%. VREF spans 0.6760 V (sample 135) to 0.6989 V (sample 289) around the nominal part's 0.6891 V. Three sigma, 1.79%, is what the ladder's span adds to the crossings (trim notes).
 

@@ -91,23 +91,23 @@ The decoder's RTL and the real-number model have no state for a floating pin. In
 
 The deck benches/en_open.sp ramps the supply from 0 to the corner's supply in 10 µs with EN connected to nothing outside the IP (the testbed ashref_openbed keeps every other load of the usual testbed), runs to 15 µs and reads the IP's own supply current (idd_ua, from a 0 V source in its VDD), |VREF| (vref_mv) and the number of SEL outputs above half the supply (sel_high) at the end. The IP's current is within 2% of its value at 15 µs from 13 µs on, at every corner. It also prints the highest EN (en_peak_mv) and the highest IP current (idd_peak_ua) on the way up, which no row judges. The stretch rows are en_open_current (at most 1 µA), en_open_vref (at most 10 mV) and en_open_sel (none). A vector that does not exist, or a transient that stops short, leaves the deck's figures undefined and prints an error, so the run gives no figure.
 
-The figures below come from `signoff sim signoff/ashref.toml en_open --corner CORNER --samples 0 -j 1` at each corner (7.8, 9.5 and 6.4 s) and from `signoff sim runs/crossings.toml en_open --corner ss_bcs_cold,ff_low_hot,ff_wcs_hot,sf_cold,fs_cold --samples 0 -j 2` (18 s for all five), extracted core, other blocks from schematics. The last row of each corner is the same deck on a copy of the tree with XMPD1 to XMPD4 removed, run once by hand with `signoff sim signoff/ashref.toml en_open --corner typical,slow,fast --samples 0 -j 2`.
+The rows with the pull-down in place come from the buffer with its common-gate compensation branch: the three corners from the CI run that the README's results table names (commit bbfa5bc) and the crossings from `signoff sim runs/crossings.toml en_open --corner ss_bcs_cold,ff_low_hot,ff_wcs_hot,sf_cold,fs_cold --samples 0 -j 2` at the same commit, extracted core, other blocks from schematics. The rows with the pull-down removed are the same deck on a copy of the tree with XMPD1 to XMPD4 removed, run once by hand with `signoff sim signoff/ashref.toml en_open --corner typical,slow,fast --samples 0 -j 2` on an earlier revision of the circuit, and not rerun.
 
 | Corner | Pull-down | idd_ua | vref_mv | sel_high | en_peak_mv | idd_peak_ua |
 |---|---|---|---|---|---|---|
-| typical | in place | 0.0112 | 0.00026 | 0 | 135 | 4.02 |
-| slow | in place | 0.00139 | 0.000015 | 0 | 195 | 4.97 |
-| fast | in place | 0.228 | 0.014 | 0 | 91 | 3.61 |
-| ss_bcs_cold | in place | 0.00139 | 0.000015 | 0 | 195 | 4.63 |
-| ff_low_hot | in place | 0.167 | 0.017 | 0 | 82 | 2.73 |
-| ff_wcs_hot | in place | 0.228 | 0.014 | 0 | 91 | 4.01 |
-| sf_cold | in place | 0.00367 | 0.000089 | 0 | 175 | 3.14 |
-| fs_cold | in place | 0.00640 | 0.000033 | 0 | 128 | 6.67 |
+| typical | in place | 0.0148 | 0.0023 | 0 | 125 | 0.209 |
+| slow | in place | 0.00147 | 0.000051 | 0 | 178 | 0.448 |
+| fast | in place | 0.264 | 0.018 | 0 | 88 | 0.919 |
+| ss_bcs_cold | in place | 0.00147 | 0.000051 | 0 | 179 | 0.448 |
+| ff_low_hot | in place | 0.202 | 0.022 | 0 | 79 | 0.796 |
+| ff_wcs_hot | in place | 0.266 | 0.019 | 0 | 88 | 0.947 |
+| sf_cold | in place | 0.00386 | 0.00018 | 0 | 161 | 0.246 |
+| fs_cold | in place | 0.00722 | 0.00052 | 0 | 118 | 0.292 |
 | typical | removed | 30.2 | 0.00039 | 0 | 600 | 74.6 |
 | slow | removed | 9.23 | 261 | 1 | 550 | 13.6 |
 | fast | removed | 101.7 | 0.017 | 0 | 648 | 102.1 |
 
-Without the pull-down every corner misses the current row, and the slow corner also misses the VREF and SEL rows, so the deck sees the half-enabled IP. With the pull-down the settled current equals that of the same deck with EN tied to VSS at each corner (11.2, 1.39 and 228 nA at typical, slow and fast, raw ngspice runs of the deck with a 0 V source from EN to VSS added). On the way up the IP draws up to 4.0, 5.0 and 3.6 µA with EN open and 2.8, 3.4 and 2.2 µA with EN tied to VSS. The highest EN comes while the supply is still between 0.2 and 0.35 V, where the stack is not yet on and the gates on the net divide the ramp between them. Once the supply passes 0.6 V, EN stays below 33 mV at every corner.
+Without the pull-down every corner misses the current row, and the slow corner also misses the VREF and SEL rows, so the deck sees the half-enabled IP. With the pull-down the settled current equalled that of the same deck with EN tied to VSS at each corner (11.2, 1.39 and 228 nA at typical, slow and fast on an earlier revision of the circuit, raw ngspice runs of the deck with a 0 V source from EN to VSS added). On the way up the IP now draws at most 0.209, 0.448 and 0.919 µA at typical, slow and fast with EN open (idd_peak_ua above). The 4.0, 5.0 and 3.6 µA that these notes gave before came from an earlier revision of the circuit. The highest EN comes while the supply is still between 0.2 and 0.35 V, where the stack is not yet on and the gates on the net divide the ramp between them. Once the supply passes 0.6 V, EN stays below 33 mV at every corner.
 
 ## Sink compliance and disabled current
 

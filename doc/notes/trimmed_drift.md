@@ -37,7 +37,7 @@ The figures are printed by the trim bench on the extracted core with the other b
 | sf_cold | 11 | 0.64866 | 0.65367 / 0.64853 | 86.36 | −91.5 | +1.527 | 48.9 |
 | fs_cold | 21 | 0.64837 | 0.64810 / 0.65800 | 156.5 | +120.7 | +2.351 | 75.3 |
 
-These runs were made with the buffer as it was before its split-pair compensation (buffer notes). With the present buffer the CI run at commit b14e783 prints the figures below from the same bench (extracted core, other blocks from schematics). The codes are unchanged, and the buffer's offset moves the drift by at most 4.7 ppm/°C.
+These runs were made with the buffer as it was before its split-pair compensation (buffer notes). With the split-pair buffer the CI run at commit b14e783 prints the figures below from the same bench (extracted core, other blocks from schematics). The codes are unchanged, and the buffer's offset moves the drift by at most 4.7 ppm/°C.
 
 | Corner | Code | drift_ppm | Linear (ppm/°C) | Curvature (ppm/°C²) |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ These runs were made with the buffer as it was before its split-pair compensatio
 | slow | 8 | 177.0 | −188.5 | +1.074 |
 | fast | 21 | 265.9 | +235.5 | +2.776 |
 
-The crossings were rerun with the present buffer on a clean clone at commit b14e783 (`make crossings JOBS=6`, results files runs/results/trim-CORNER.txt): 185.5 ppm/°C at ss_bcs_cold (code 2), 281.4 at ff_low_hot (code 22), 283.4 at ff_wcs_hot (code 29), 88.76 at sf_cold (code 11) and 151.7 at fs_cold (code 21), with the same codes as before. The analysis below was not rerun with the present buffer.
+The crossings were rerun with the split-pair buffer on a clean clone at commit b14e783 (`make crossings JOBS=6`, results files runs/results/trim-CORNER.txt): 185.5 ppm/°C at ss_bcs_cold (code 2), 281.4 at ff_low_hot (code 22), 283.4 at ff_wcs_hot (code 29), 88.76 at sf_cold (code 11) and 151.7 at fs_cold (code 21), with the same codes as before. The analysis below was not rerun with the present buffer.
 
 The typical, slow and fast figures of the first table agree with those that the design review of the built specification (finding 22) read from the drift deck with TRIM forced to the same codes (57.8, 173.9 and 270.6 ppm/°C). The sweep and its fit took 2.8 to 4.1 s of each run, against 188 to 203 s for the search. At midscale the same sweep gives 57.67, 47.96 and 128.7 ppm/°C at typical, slow and fast, with linear terms of −8.0, −32.5 and +82.0 ppm/°C (trim_codes runs above). The drift bench gives 57.79, 47.95 and 128.7 ppm/°C (`signoff sim signoff/ashref.toml drift --corner typical,slow,fast --samples 0 -j 1`, extracted core). The 0.12 ppm/°C at typical is 8 µV of VREF, within the solver's tolerance, because the drift bench sweeps down from 85 °C and the trim bench outwards from 27 °C.
 
@@ -110,7 +110,7 @@ The column "Linear at 0.647 V" removes each part's trim residual at 4.243 ppm/°
 
 ## Aim missed
 
-The aim of at most 250 ppm/°C is missed at fast (270.6 ppm/°C with the previous buffer, 265.9 ppm/°C with the present one) and at the ff crossings (287.3 and 288.3 ppm/°C with the previous buffer, 281.4 and 283.4 ppm/°C with the present one). No design change is made in this work, so all three attempts below are measurement and analysis, and none of them changes a figure. The row stays printed with its best figure at fast, 265.9 ppm/°C with the present buffer (CI run at commit b14e783).
+The aim of at most 250 ppm/°C is missed at fast (270.6 ppm/°C with the previous buffer, 265.9 ppm/°C with the split-pair one, 298.7 ppm/°C with the common-gate one) and at the ff crossings (287.3 and 288.3 ppm/°C with the previous buffer, 281.4 and 283.4 ppm/°C with the split-pair one, 284.5 and 285.6 ppm/°C with the common-gate one). No design change is made in this work, so all three attempts below are measurement and analysis, and none of them changes a figure. The row stays printed with its figure at fast. That was 265.9 ppm/°C at code 21 with the split-pair buffer (CI run at commit b14e783), and it is 298.7 ppm/°C at code 22 with the buffer's common-gate compensation branch (CI run at commit bbfa5bc), because the fast part lies 0.559% from nominal, almost midway between codes 21 and 22, and the new buffer's small change of offset moved the search to the higher code. At the ff crossings it is 284.5 and 285.6 ppm/°C (`make crossings` at 2021363).
 
 | Attempt | What was done | Figure | Run and netlist |
 |---|---|---|---|
