@@ -25,7 +25,9 @@ set num_threads=1
 set wr_singlescale
 save v(vrefmid) v(xmid.xdut.xip.xcore.rtop) v(xmid.xdut.xip.rb) v(xmid.xdut.xip.xcore.sua) v(xmid.xdut.xip.xcore.sub)
 save v(vreftrim) v(xtrimmed.xdut.xip.xcore.rtop) v(xtrimmed.xdut.xip.rb) v(xtrimmed.xdut.xip.xcore.sua) v(xtrimmed.xdut.xip.xcore.sub)
-tran 100n 60u
+* Take steps of up to 400 ns rather than the 100 ns print step, which held a quarter of the run's
+* time points. On eight samples at slow, settle_us moved by 0.01 us at most.
+tran 100n 60u 0 400n
 wrdata startup_mid.txt v(vrefmid) v(xmid.xdut.xip.xcore.rtop)-v(xmid.xdut.xip.rb) v(xmid.xdut.xip.xcore.sua)-v(xmid.xdut.xip.xcore.sub)
 wrdata startup_trimmed.txt v(vreftrim) v(xtrimmed.xdut.xip.xcore.rtop)-v(xtrimmed.xdut.xip.rb) v(xtrimmed.xdut.xip.xcore.sua)-v(xtrimmed.xdut.xip.xcore.sub)
 .endc

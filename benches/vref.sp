@@ -21,7 +21,9 @@ Vtbit4 TBIT4 0 {vdd*(floor(trimcode/16) - 2*floor(trimcode/32))}
 .control
 set num_threads=1
 save v(vref) i(vsupply) i(v.xbench.xaround.vsink0) i(v.xbench.xaround.vsink1) i(v.xbench.xaround.vsink2) i(v.xbench.xaround.vsink3)
-tran 100n 30u
+* Take steps of up to 400 ns rather than the 100 ns print step, which only slowed the settled
+* tail. VREF, the supply and the sinks read the same to eight digits.
+tran 100n 30u 0 400n
 
 * read the settled point at 30 us
 let last = length(time) - 1
