@@ -85,6 +85,23 @@ def trim_sources(code, high="SUPPLY", low="0"):
     return [high if code >> bit & 1 else low for bit in range(5)]
 
 
+# EN rising at 1 us for the settling run, and held high for the analyses that start from its end
+EN_RISING = "Ven ENIN 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})"
+EN_HIGH = "Ven ENIN 0 {vdd}"
+
+
+def testbed(title, header, netlist, supply, enable, cload="6.3p", code=16):
+    """The IP in its testbed with its drivers and loads, fed by the given supply and enable sources."""
+    trim = " ".join(trim_sources(code))
+    return preamble(title, header, netlist) + [
+        "",
+        f"* supply, enable, trim code {code}",
+        supply,
+        enable,
+        f"Xbench SUPPLY 0 ENIN {trim} VREF ashref_testbed cload={cload}",
+    ]
+
+
 def trim_code(default=16):
     """Trim code that signoff passes (--at trimcode=0), midscale otherwise."""
     text = os.environ.get("SIGNOFF_TRIMCODE", str(default))

@@ -8,8 +8,8 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import (check_gap, live_deck, preamble, settle, signoff_paths,  # noqa: E402
-                                  simulate, spiceinit, trim_code, trim_sources)
+from benches.command_deck import (EN_HIGH, EN_RISING, check_gap, live_deck, preamble, settle,  # noqa: E402
+                                  signoff_paths, simulate, spiceinit, trim_code, trim_sources)
 from benches.kick_post import BAND, TIMES, kick_figures  # noqa: E402
 from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError  # noqa: E402
@@ -54,14 +54,14 @@ def circuit(header, netlist, cload, code, kicking):
     """The IP with its kick switch; the controls stay at their idle levels unless kicking."""
     trim = " ".join(trim_sources(code))
     if kicking:
-        enable = "Ven ENIN 0 {vdd}"
+        enable = EN_HIGH
         switch = [TIMES["zero"], TIMES["open"], TIMES["vdd"]]
         controls = [control("low", True, [TIMES["release"]]),
                     control("highb", True, [TIMES["hold"], TIMES["release_high"]]),
                     control("kick", False, switch),
                     control("kickb", True, switch)]
     else:
-        enable = "Ven ENIN 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})"
+        enable = EN_RISING
         controls = [control("low", True, []), control("highb", True, []),
                     control("kick", False, []), control("kickb", True, [])]
     return preamble("ASHREF kick recovery", header, netlist) + [

@@ -8,22 +8,13 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import (check_gap, live_deck, preamble, settle,  # noqa: E402
-                                  signoff_paths, simulate, spiceinit)
+from benches.command_deck import (EN_HIGH, EN_RISING, check_gap, live_deck, settle,  # noqa: E402
+                                  signoff_paths, simulate, spiceinit, testbed)
 from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError  # noqa: E402
 
 IP = "xbench.xdut.xip"
-
-
-def circuit(header, netlist, supply, enable):
-    return preamble("ASHREF output noise", header, netlist) + [
-        "",
-        "* supply and enable, midscale trim (10000)",
-        supply,
-        enable,
-        "Xbench SUPPLY 0 ENIN 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p",
-    ]
+TITLE = "ASHREF output noise"
 
 
 def noise_deck(lines, vr0_typ, idd_min):
@@ -44,11 +35,10 @@ def main():
 
     # start the part from EN and keep its settled state
     spiceinit(folder)
-    enable = "Ven ENIN 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})"
-    settled = settle(folder, circuit(header, netlist, "Vsupply SUPPLY 0 {vdd}", enable))
+    settled = settle(folder, testbed(TITLE, header, netlist, "Vsupply SUPPLY 0 {vdd}", EN_RISING))
 
     # solve the operating point and integrate the noise
-    lines = circuit(header, netlist, "Vsupply SUPPLY 0 DC {vdd} AC 1", "Ven ENIN 0 {vdd}")
+    lines = testbed(TITLE, header, netlist, "Vsupply SUPPLY 0 DC {vdd} AC 1", EN_HIGH)
     log = simulate(folder, "noise", noise_deck(lines, vr0_typ, idd_min))
     check_gap(log, settled)
     found = re.findall(r"^output noise (\S+) uV rms", log, re.M)

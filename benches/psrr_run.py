@@ -8,8 +8,8 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import (check_gap, live_deck, preamble, settle, signoff_paths,  # noqa: E402
-                                  simulate, spiceinit, trim_code, trim_sources)
+from benches.command_deck import (EN_HIGH, EN_RISING, check_gap, live_deck, settle,  # noqa: E402
+                                  signoff_paths, simulate, spiceinit, testbed, trim_code)
 from measure.params import param, read_params  # noqa: E402
 from measure.psrr import at_frequency, read_transfers, rejection_db, worst, worst_between  # noqa: E402
 from measure.settle import recovery, steady  # noqa: E402
@@ -28,14 +28,7 @@ SUPPLY_RANGE = (1.08, 1.32)
 
 
 def circuit(header, netlist, cload, code, supply, enable):
-    trim = " ".join(trim_sources(code))
-    return preamble("ASHREF supply rejection", header, netlist) + [
-        "",
-        f"* supply, enable, trim code {code}",
-        supply,
-        enable,
-        f"Xbench SUPPLY 0 ENIN {trim} VREF ashref_testbed cload={cload}",
-    ]
+    return testbed("ASHREF supply rejection", header, netlist, supply, enable, cload, code)
 
 
 def ac_deck(lines, vr0_typ, idd_min):
@@ -111,13 +104,12 @@ def main():
     # start the part from EN and keep its settled state
     spiceinit(folder)
     begun = time.monotonic()
-    enable = "Ven ENIN 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})"
-    settled = settle(folder, circuit(header, netlist, cload, code, "Vsupply SUPPLY 0 {vdd}", enable))
+    settled = settle(folder, circuit(header, netlist, cload, code, "Vsupply SUPPLY 0 {vdd}", EN_RISING))
     print(f"settle run took {time.monotonic() - begun:.1f} s")
 
     # solve the operating point and the supply's transfer to VREF and VGN
     begun = time.monotonic()
-    lines = circuit(header, netlist, cload, code, "Vsupply SUPPLY 0 DC {vdd} AC 1", "Ven ENIN 0 {vdd}")
+    lines = circuit(header, netlist, cload, code, "Vsupply SUPPLY 0 DC {vdd} AC 1", EN_HIGH)
     log = simulate(folder, "rejection", ac_deck(lines, vr0_typ, idd_min))
     print(f"rejection run took {time.monotonic() - begun:.1f} s")
     check_gap(log, settled)
@@ -128,7 +120,7 @@ def main():
     target = step_target(vdd)
     print(f"supply step from {vdd:g} V to {target:g} V at {STEP_AT * 1e6:g} us, 100 ns edge")
     supply = f"Vsupply SUPPLY 0 PWL(0 {{vdd}} {STEP_AT:g} {{vdd}} {STEP_AT + 100e-9:g} {target:g})"
-    lines = circuit(header, netlist, cload, code, supply, "Ven ENIN 0 {vdd}")
+    lines = circuit(header, netlist, cload, code, supply, EN_HIGH)
     log = simulate(folder, "step", step_deck(lines, vr0_typ, idd_min))
     print(f"step run took {time.monotonic() - begun:.1f} s")
     check_gap(log, settled)

@@ -8,8 +8,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import stability_post  # noqa: E402
-from benches.command_deck import (check_gap, live_deck, preamble, settle, signoff_paths,  # noqa: E402
-                                  simulate, spiceinit, trim_code, trim_sources)
+from benches.command_deck import (EN_RISING, check_gap, live_deck, preamble, settle,  # noqa: E402
+                                  signoff_paths, simulate, spiceinit, trim_code, trim_sources)
 from measure.params import param, read_params  # noqa: E402
 from measure.phase import PhaseError  # noqa: E402
 from measure.sweep import MeasureError  # noqa: E402
@@ -21,7 +21,7 @@ def circuit(header, netlist, cload, code):
         "",
         f"* supply, enable high in DC and rising at 1 us in the transient, trim code {code}",
         "Vsupply SUPPLY 0 {vdd}",
-        "Ven ENIN 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})",
+        EN_RISING,
         f"Xbench SUPPLY 0 ENIN {trim} VREF INN ashref_loopbed cload={cload}",
         "",
         "* loop broken at the buffer's inverting input, a MOS gate",

@@ -214,7 +214,7 @@ Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone 
      - medium
      - Follows finding 32. The kick bench prints the largest excursion above and below VREF and the number of exits from a +-10 mV band after each kick.
      - kick rows at 2 and 20 pF with codes 16 and 0; tests/test_recovery.py (a ringing trace with known excursions and exits); the datasheet's plot of the case
-     - done. The overshoot to 1.17 V at 2 pF stays, because it is the drive slewing while the pair is fully steered, and VREF leaves the band four or five times at 2 pF and three times at 20 pF before it settles. Recovery is at most 1.065 us (slow, 2 pF, code 0) against 2 us (CI, extracted core)
+     - done. The overshoot to 1.17 V at 2 pF stays, because it is the drive slewing while the pair is fully steered. VREF then rings at about 40 MHz, each swing about half the one before, and leaves the band four or five times at 2 pF and three times at 20 pF before it settles. Recovery is at most 1.065 us (slow, 2 pF, code 0) against 2 us (CI, extracted core)
    * - 35
      - ``.ci/run`` failed before any test where python3 is the distribution's own: ``python3 -m pip install pytest`` stopped with "externally-managed-environment".
      - medium

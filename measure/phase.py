@@ -139,7 +139,8 @@ def margin_lines(suffix, gain, gain_frequency, bound, peaking, peaking_frequency
     """Printed lines of a gain margin and a peaking, each name ending in suffix."""
     lines = []
     if bound:
-        lines.append(f"the phase never reaches -180 deg{suffix and ' in ' + suffix.lstrip('_')}, so the gain margin "
-                     f"is a bound, from the highest gain above the unity crossing")
+        where = f" in {suffix.lstrip('_')}" if suffix else ""
+        lines.append(f"the phase never reaches -180 deg{where}, so the gain margin is a bound, "
+                     f"from the highest gain above the unity crossing")
     return lines + [f"gain_margin_db{suffix} = {gain:.4g}", f"gain_margin_hz{suffix} = {gain_frequency:.4g}",
                     f"loop_peaking{suffix} = {peaking:.4g}", f"loop_peaking_hz{suffix} = {peaking_frequency:.4g}"]

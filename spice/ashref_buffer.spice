@@ -40,7 +40,7 @@ XMinp_high STAGE1 INPF SPLITP VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
 * compensation buffer
 * A common-gate device carries the capacitor's current into STAGE1. Its source sees nothing but
-* its sink, so none of that current leaks to the mirror side, and the loop keeps falling past unity.
+* its sink, so none of that current leaks to the mirror side, and the loop stays below unity past its crossing.
 XMcomp STAGE1 INPF COMP VSS sg13_lv_nmos w=10u l=0.5u ng=2
 * same on the mirror side, so the loads carry equal currents
 XMcompn MIRROR INPF COMPN VSS sg13_lv_nmos w=10u l=0.5u ng=2
@@ -87,7 +87,7 @@ XMcsinkn6c cn6b IBUF VSS VSS sg13_lv_nmos w=2u l=2u
 
 * mirror load
 * Eight 10 um fingers 4 um long at the current density of a 20 um, 2 um load. The area halves their
-* mismatch, which the compensation branch's current would otherwise double against the pair's g_m,
+* mismatch, which the compensation branch's current would otherwise raise against the pair's g_m,
 * and the aspect ratio keeps the drive's systematic offset, and with it the drift, as it was.
 XMload1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=80u l=4u ng=8
 * same as its partner

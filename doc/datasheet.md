@@ -71,7 +71,7 @@ The same run prints the aims below for the IP in an image sensor (stretch rows, 
 | abs(VREF), EN unconnected | ≤ 10 mV | 0.0023 mV | 0.00005 mV | 0.018 mV | extracted core |
 | decoder outputs high, EN unconnected | 0 | 0 | 0 | 0 | extracted core |
 
-The buffer's loop falls through unity near 1.2 MHz at typical, midscale, with at least 91.7° of phase margin, and stays below unity to 1 GHz (loop gain plot under Curves).
+The buffer's loop falls through unity near 1.2 MHz at typical, midscale, with at least 91.7° of phase margin. Above the crossing it dips and then rises again to a local peak of −11.1 to −13.6 dB between 9 and 100 MHz, the resonance of the loop inside the second stage, before it falls for good, so it stays at least 11.1 dB below unity to 1 GHz (read from the loop gains of the stability runs in the CI run above, schematics, and plotted under Curves).
 
 ## Enable and start-up
 
@@ -108,7 +108,7 @@ The table gives the rejection of supply ripple at VREF, 20·log10 of the supply'
 
 ## Kick recovery and output limits
 
-The ramp generator switches its sampling capacitor onto VREF. The kick bench switches a 2 pF capacitor, precharged to VSS and then to VDD, onto the settled VREF through about 100 Ω. The table gives the largest excursion above and below VREF, the time until VREF stays within 0.6 mV (one step of a 10-bit ramp of 0.6 V), and how many times VREF leaves a ±10 mV band after each kick. The figures come from the CI run above (extracted core). With 2 pF of load a kick from VSS first pulls VREF down by charge sharing, and the output stage then slews it up past its value, to about 1.17 V at typical within 10 ns, before the loop brings it back (plot under Curves). That overshoot is large-signal slewing, and VREF settles within 0.43 µs at typical.
+The ramp generator switches its sampling capacitor onto VREF. The kick bench switches a 2 pF capacitor, precharged to VSS and then to VDD, onto the settled VREF through about 100 Ω. The table gives the largest excursion above and below VREF, the time until VREF stays within 0.6 mV (one step of a 10-bit ramp of 0.6 V), and how many times VREF leaves a ±10 mV band after each kick. The figures come from the CI run above (extracted core). With 2 pF of load a kick from VSS first pulls VREF down by charge sharing, and the output stage then slews it up past its value, to about 1.17 V at typical within 10 ns, before the loop brings it back (plot under Curves). That overshoot is large-signal slewing. VREF then rings at about 40 MHz, each swing about half the one before, and settles within 0.43 µs at typical (the datasheet's kick run at commit 2021363, extracted core).
 
 | Corner, load, code | Plate from VSS: above / below VREF, back within 0.6 mV | Plate from VDD: above / below VREF, back within 0.6 mV | Exits from ±10 mV, VSS and VDD |
 |---|---|---|---|

@@ -49,9 +49,9 @@ Every row of this section comes from `signoff sim signoff/ashref.toml buffer_ac 
 | fast | 2.52 µA | 94.3° / 93.9° / 92.8° | 20.0 / 20.9 / 22.6 | 1.17 / 1.19 / 1.17 | 1.24 MHz | 61.6 dB | −0.10 mV |
 | fast | 6.55 µA | 91.7° / 91.2° / 89.7° | 20.1 / 21.3 / 23.3 | 1.16 / 1.18 / 1.16 | 2.61 MHz | 61.1 dB | +0.29 mV |
 
-The loop falls at 20 dB a decade through unity, near g_m1/(2π·C_c), and keeps falling: the gain margin is at least 18.4 dB and 1/|1+T| never exceeds 1.25 for any bias level or load. The pair's drain-source voltage is 0.32 V at slow (nominal copy, the whole pair from TAIL to STAGE1) and the tail keeps 0.28 V.
+The loop falls at 20 dB a decade through unity, near g_m1/(2π·C_c). Above the crossing it dips and then rises to a local peak well below unity, the resonance of the inner loop through the drive, the load and the capacitor, before it falls for good: the gain margin is at least 18.4 dB and 1/|1+T| never exceeds 1.25 for any bias level or load. The pair's drain-source voltage is 0.32 V at slow (nominal copy, the whole pair from TAIL to STAGE1) and the tail keeps 0.28 V.
 
-In the whole IP the stability bench gives the figures of the README's table at every corner, and at codes 0 and 31 as well. The crossings (doc/notes/crossings.md) give at least 88.96° of phase margin, 19.13 dB of gain margin and a peak of 1.212 at every crossing, load and code.
+In the whole IP the stability bench gives the figures of the README's table at every corner, and at codes 0 and 31 as well. In the CI run of the README (schematics) the loop crosses unity at 0.51 to 2.75 MHz, and, read from the loop_gain.txt files of the same runs, the local peak above the crossing lies 11.1 to 13.6 dB below unity, between 9 and 100 MHz. The highest is −11.1 dB at 9.1 MHz (slow, 20 pF, code 0). The crossings (doc/notes/crossings.md) give at least 88.96° of phase margin, 19.13 dB of gain margin and a peak of 1.212 at every crossing, load and code.
 
 ## Compensation
 
@@ -81,7 +81,7 @@ Each row below is a buffer netlist that differs from the split-pair buffer only 
 
 None of the changes to the split pair reached both aims, and the ones that came near spent current and moved VREF. A separate common-gate device, whose source carries nothing but the capacitor's current and its own sink, sends all of that current into STAGE1, and the loop falls through unity and stays below it. Keeping the split pair for its DC gain, the committed netlist adds the filter (see Supply rejection), stacks of three units for matching, and the 80 µm by 4 µm load (see Offset from mismatch).
 
-The load was chosen on three netlists that differ only in the load, each with the filter. Drift is from `signoff sim signoff/ashref.toml drift --corner CORNER --samples 0` (extracted core), the offset sigma from `signoff sim signoff/ashref.toml buffer_ac --corner typical --samples 40` (6.3 pF copy), the noise from the noise bench at typical, and the gain margin from raw runs of the stability decks as above, worst of the cases run.
+The load was chosen on three netlists that differ only in the load, each with the filter. Drift is from `signoff sim signoff/ashref.toml drift --corner CORNER --samples 0` (extracted core), the offset sigma from `signoff sim signoff/ashref.toml buffer_ac --corner typical --samples 40` (6.3 pF copy, buffer schematic), the noise from `signoff sim signoff/ashref.toml noise --corner typical --samples 0` (extracted core), and the gain margin from raw runs of the stability decks as above, worst of the cases run.
 
 | Load | VREF at typical | Drift at typical and fast | Offset sigma | Noise | Gain margin |
 |---|---|---|---|---|---|
@@ -201,7 +201,7 @@ A ramp generator switches its sampling capacitor onto VREF once a row. The kick 
 | fast, 20 pF, 16 | 39.0 / 55.2 mV, 3, 0.22 µs | 62.3 / 19.6 mV, 2, 0.23 µs |
 | fast, 20 pF, 0 | 36.0 / 46.4 mV, 3, 0.38 µs | 72.7 / 17.7 mV, 2, 0.37 µs |
 
-Figures from the CI run of the README (kick rows, extracted core, other blocks from schematics). The worst recovery is 1.06 µs (slow, 2 pF, code 0, plate from VSS), against 0.54 µs with the split pair, because the loop now falls through unity at its integrator's own frequency, near 0.5 MHz at slow, code 0, 20 pF (raw runs of the stability decks), where the split pair's plateau had pushed its crossing up. At 2 pF a kick from VSS first pulls VREF down by charge sharing (to 0.384 V at typical, 262 mV below), and the drive then slews it up past its value within about 10 ns, to 1.17 V at typical, before the sink brings it back. That overshoot is a large-signal event: the pair is fully steered, STAGE1 is pulled down by the tail and the compensation branch together, and the drive's gate can only be lifted again by those few microamperes. VREF then leaves the ±10 mV band four or five times in all, each time less, and settles within 0.43 µs at typical (doc/plots/kick.png). At 20 pF VREF leaves the band three times at most and moves by 73 mV at most.
+Figures from the CI run of the README (kick rows, extracted core, other blocks from schematics). The worst recovery is 1.06 µs (slow, 2 pF, code 0, plate from VSS), against 0.54 µs with the split pair, because the loop now falls through unity at its integrator's own frequency, 0.51 MHz at slow, code 0, 20 pF (the stability run of the same CI run, schematics), where the split pair's plateau had pushed its crossing up. At 2 pF a kick from VSS first pulls VREF down by charge sharing (to 0.384 V at typical, 262 mV below), and the drive then slews it up past its value within about 10 ns, to 1.17 V at typical, before the sink brings it back. That overshoot is a large-signal event: the pair is fully steered, STAGE1 is pulled down by the tail and the compensation branch together, and the drive's gate can only be lifted again by those few microamperes. VREF then rings at about 40 MHz, each swing about half the one before (0.662, 0.630, 0.647 and 0.638 V from 87 to 124 ns after the kick, the datasheet's kick run at commit 2021363), leaves the ±10 mV band four or five times in all and settles within 0.43 µs at typical (doc/plots/kick.png). The ring is the same inner-loop resonance that lifts the loop gain to its local peak near 55 MHz at 2 pF. At 20 pF VREF leaves the band three times at most and moves by 73 mV at most.
 
 The output stage stays class A. Its sink is 13 units of the buffer's bias and follows the core current, but even at the lowest core current (slow, code 0) it brings VREF back within 0.6 mV in 1.06 µs, inside 2 µs, so no class-AB sink is needed. The DC limits come from `python3 benches/output_limits.py FOLDER`, which sweeps a current source on VREF in each direction from the settled state of a kick run (the CI run's 20 pF folders, the ramp input's 200 kΩ included) and reports where VREF leaves 1% and 0.6 mV of its unloaded value. The sweep stops at 300 µA.
 
