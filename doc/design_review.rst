@@ -11,7 +11,7 @@ Rows 20 and 21 were met while the planted faults and the model bench were built,
 Findings 22 to 28 came from a review of the built specification, made as an image-sensor integrator would use the IP (every part trimmed, a noisy supply, a switched-capacitor load, EN driven by the chip's logic), and finding 29 from the review of the plan beyond the specification.
 Findings 32 to 35 came from a review of the IP in use: the stability bench's own loop gain read to 1 GHz at every corner, the rejection deck rerun at other codes and swept to 1 GHz, the kick waveform of CI's run read, and ``.ci/run`` run with the system's PATH only.
 The column "Covered by" names the bench, row or run that shows the fault closed, and "State" says whether that has been done.
-Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone at b14e783, on the split-pair buffer, and those in rows 32 to 35 from the run at add8f9c that the results table of the README names, figures given with a make target or a signoff command from that run (the crossings notes hold the crossing and mismatch cases), and the others from the block notes under doc/notes. Each says what was simulated: the schematic, the extracted core (with the other blocks from their schematics) or the buffer's schematic.
+Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone at b14e783, on the split-pair buffer, and those in rows 32 to 35 from the run at b7916ad that the results table of the README names, figures given with a make target or a signoff command from that run (the crossings notes hold the crossing and mismatch cases), and the others from the block notes under doc/notes. Each says what was simulated: the schematic, the extracted core (with the other blocks from their schematics) or the buffer's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -220,4 +220,4 @@ Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone 
      - medium
      - ``.ci/run`` makes a virtual environment in build/venv with the system's site packages (so the kit-rule script still imports klayout), installs pytest into it, puts it first on PATH and checks that it imports klayout.db and pytest. It installs python3-venv from the distribution when the venv module is missing.
      - ``.ci/run`` on a clean clone with the system's PATH only
-     - done. At add8f9c, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin (python3 the distribution's 3.13), ``.ci/run`` ran every test and ended SIGNOFF PASS on both configurations in 784 s on 8 cores (852 s at bbfa5bc)
+     - done. At b7916ad, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin (python3 the distribution's 3.13), ``.ci/run`` ran every test and ended SIGNOFF PASS on both configurations in 764 s on 8 cores (852 s at bbfa5bc)

@@ -28,7 +28,7 @@ The ramp generator's input, which every figure below assumes on VREF, is a MIM c
 
 ## Electrical characteristics
 
-Every row of the specification is below, with its limit and its figure at each corner. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, rppd and MIM at bcs). VREF is untrimmed (TRIM = 10000) unless a row says otherwise. The column Netlist says what was simulated. "Extracted core" means the core extracted from its drawn layout, with the trim ladder, decoder, buffer and bias outputs from their schematics. "Schematics" means every block from its schematic, as the stability bench simulates it. The figures come from one run of `.ci/run` on a clean clone at commit add8f9c (build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv), in which both configurations ended SIGNOFF PASS.
+Every row of the specification is below, with its limit and its figure at each corner. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, rppd and MIM at bcs). VREF is untrimmed (TRIM = 10000) unless a row says otherwise. The column Netlist says what was simulated. "Extracted core" means the core extracted from its drawn layout, with the trim ladder, decoder, buffer and bias outputs from their schematics. "Schematics" means every block from its schematic, as the stability bench simulates it. The figures come from one run of `.ci/run` on a clean clone at commit b7916ad (build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv), in which both configurations ended SIGNOFF PASS.
 
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|

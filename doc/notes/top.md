@@ -91,7 +91,7 @@ The decoder's RTL and the real-number model have no state for a floating pin. In
 
 The deck benches/en_open.sp ramps the supply from 0 to the corner's supply in 10 µs with EN connected to nothing outside the IP (the testbed ashref_openbed keeps every other load of the usual testbed), runs to 15 µs and reads the IP's own supply current (idd_ua, from a 0 V source in its VDD), |VREF| (vref_mv) and the number of SEL outputs above half the supply (sel_high) at the end. The IP's current is within 2% of its value at 15 µs from 13 µs on, at every corner. It also prints the highest EN (en_peak_mv) and the highest IP current (idd_peak_ua) on the way up, which no row judges. The stretch rows are en_open_current (at most 1 µA), en_open_vref (at most 10 mV) and en_open_sel (none). A vector that does not exist, or a transient that stops short, leaves the deck's figures undefined and prints an error, so the run gives no figure.
 
-The rows with the pull-down in place come from the buffer with its common-gate compensation branch: the three corners from the CI run that the README's results table names (commit add8f9c) and the crossings from `signoff sim runs/crossings.toml en_open --corner ss_bcs_cold,ff_low_hot,ff_wcs_hot,sf_cold,fs_cold --samples 0 -j 2` at the same commit, extracted core, other blocks from schematics. The rows with the pull-down removed are the same deck on a copy of the tree with XMPD1 to XMPD4 removed, run once with `signoff sim signoff/ashref.toml en_open --corner typical,slow,fast --samples 0 -j 2` on an earlier revision of the circuit, and not rerun.
+The rows with the pull-down in place come from the buffer with its common-gate compensation branch: the three corners from the CI run that the README's results table names (commit b7916ad) and the crossings from `signoff sim runs/crossings.toml en_open --corner ss_bcs_cold,ff_low_hot,ff_wcs_hot,sf_cold,fs_cold --samples 0 -j 2` at the same commit, extracted core, other blocks from schematics. The rows with the pull-down removed are the same deck on a copy of the tree with XMPD1 to XMPD4 removed, run once with `signoff sim signoff/ashref.toml en_open --corner typical,slow,fast --samples 0 -j 2` on an earlier revision of the circuit, and not rerun.
 
 | Corner | Pull-down | idd_ua | vref_mv | sel_high | en_peak_mv | idd_peak_ua |
 |---|---|---|---|---|---|---|

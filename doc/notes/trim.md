@@ -110,7 +110,7 @@ After the search, the bench sweeps the trimmed part in temperature and prints it
 
 All rows come from the extracted core with the other blocks from their schematics. The typical, slow and fast rows are from `signoff sim signoff/ashref.toml trim --corner CORNER --samples 0 -j 1 --out build/runs/trim-CORNER`, and the crossing rows from `make -j2 CASE_CORES=1 runs/results/trim-CORNER.txt` for the five crossings, whose results files hold the command and the printed figures. Search and sweep are the wall-clock times that the bench prints, with other simulations sharing the machine. The sweep adds 3 to 4 s to a search of 188 to 203 s. The stops themselves cost nothing measurable: a raw ngspice run of the first transient at typical, as the bench wrote it, took 47.9 s with its stops and 49.9 s with them removed, one after the other on one core. The lowest R0 drop of any code is 44.8 mV (slow, code 0) against the 25.5 mV limit.
 
-The table's runs were made on the Miller-compensated buffer. With the buffer's common-gate compensation branch and its input filter, the CI run that the README's results table names (commit add8f9c) picks codes 16, 8 and 22 at typical, slow and fast, 0.0927, 0.0282 and 0.5591% from nominal, with steps of 5.13 to 6.65, 4.76 to 6.17 and 5.46 to 7.46 mV, largest movements of 0.122, 0.244 and 0.045 mV against limits of 0.513, 0.476 and 0.546 mV, and trimmed drifts of 55.95, 176.7 and 298.7 ppm/°C. The filter's pole had to stay near 4 MHz for these dwells: with 100 kΩ in place of 25 kΩ, code 19 at slow moved 0.721 mV over its 1 µs dwell (buffer notes). The crossings at commit 2021363 pick codes 2, 22, 29, 11 and 21 at ss_bcs_cold, ff_low_hot, ff_wcs_hot, sf_cold and fs_cold, within 0.18 to 0.43% of nominal (crossings notes).
+The table's runs were made on the Miller-compensated buffer. With the buffer's common-gate compensation branch and its input filter, the CI run that the README's results table names (commit b7916ad) picks codes 16, 8 and 22 at typical, slow and fast, 0.0927, 0.0282 and 0.5591% from nominal, with steps of 5.13 to 6.65, 4.76 to 6.17 and 5.46 to 7.46 mV, largest movements of 0.122, 0.244 and 0.045 mV against limits of 0.513, 0.476 and 0.546 mV, and trimmed drifts of 55.95, 176.7 and 298.7 ppm/°C. The filter's pole had to stay near 4 MHz for these dwells: with 100 kΩ in place of 25 kΩ, code 19 at slow moved 0.721 mV over its 1 µs dwell (buffer notes). The crossings at commit 2021363 pick codes 2, 22, 29, 11 and 21 at ss_bcs_cold, ff_low_hot, ff_wcs_hot, sf_cold and fs_cold, within 0.18 to 0.43% of nominal (crossings notes).
 
 The stops change the transient's time steps slightly, so some figures moved in their last digits against the runs before the sweep was added: error_pct at fast from 0.5381 to 0.5383, at ff_low_hot from 0.2750 to 0.2746, at ff_wcs_hot from 0.4615 to 0.4609 and at fs_cold from 0.2124 to 0.2114, and the largest movements by up to 0.02 mV. Every chosen code stayed the same. On 40 mismatch samples at slow, fast, ss_bcs_cold and ff_wcs_hot every part ended within 0.48% of nominal before the sweep was added (crossings notes). With 1 µs on every code, code 0 had moved 0.40 mV at typical on the first circuit, and on the regraded ladder code 8 moved up to 0.61 mV at slow, which is why the codes below midscale now dwell 2 µs. The search exceeds the 30 s asked of one run.
 
