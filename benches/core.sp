@@ -1,7 +1,7 @@
 ASHREF core drift with the midscale ladder
 
-.include benches/nominal.param
-.include benches/fixtures.inc
+.include benches/common/nominal.param
+.include benches/common/fixtures.inc
 .include spice/ashref_trim.spice
 
 * supply through 1 Ohm, logic on its own rail, enable high

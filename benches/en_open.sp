@@ -1,7 +1,7 @@
 ASHREF with EN left open from power-up
 
-.include benches/nominal.param
-.include benches/fixtures.inc
+.include benches/common/nominal.param
+.include benches/common/fixtures.inc
 .include spice/ashref.spice
 
 .csparam vdd_half = {vdd / 2}

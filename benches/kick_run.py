@@ -8,9 +8,9 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import (EN_HIGH, EN_RISING, check_gap, live_deck, preamble, settle,  # noqa: E402
-                                  signoff_paths, simulate, spiceinit, trim_code, trim_sources)
-from benches.kick_post import BAND, TIMES, kick_figures  # noqa: E402
+from benches.common.command_deck import (EN_HIGH, EN_RISING, check_gap, live_deck, preamble, settle,  # noqa: E402
+                                         signoff_paths, simulate, spiceinit, trim_code, trim_sources)
+from benches.post.kick_post import BAND, TIMES, kick_figures  # noqa: E402
 from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError  # noqa: E402
 
@@ -94,7 +94,7 @@ def main():
     header, netlist, folder = signoff_paths()
     cload = os.environ.get("SIGNOFF_CLOAD", "6.3p")
     code = trim_code()
-    nominal = read_params(ROOT / "benches/nominal.param")
+    nominal = read_params(ROOT / "benches/common/nominal.param")
     vr0_typ = param(nominal, "vr0_typ")
     print(f"kick recovery at {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')} with {cload} on VREF, "
           f"code {code}, band {BAND * 1e3:g} mV")

@@ -1,7 +1,7 @@
 ASHREF line regulation
 
-.include benches/nominal.param
-.include benches/fixtures.inc
+.include benches/common/nominal.param
+.include benches/common/fixtures.inc
 .include spice/ashref.spice
 
 * supply swept, enable high, midscale trim (10000)

@@ -62,7 +62,7 @@ def verilator_bench(folder):
     objects = folder / "verilator"
     run(["verilator", "--binary", "--timing", "--sched-zero-delay", "-j", "1", "--Mdir", objects,
          "--top-module", "logic_tb", "-o", "logic_tb",
-         ROOT / "benches/logic_tb.sv", MODEL, DECODER], folder, "logic_build")
+         ROOT / "rtl/tb/logic_tb.sv", MODEL, DECODER], folder, "logic_build")
     log = run([objects / "logic_tb"], folder, "logic_tb")
     return read_bench(log)
 
@@ -70,7 +70,7 @@ def verilator_bench(folder):
 def icarus_reset(folder, name, sources, defines=()):
     """Compile and run the reset test on one view of the decoder."""
     command = ["iverilog", "-g2012", "-o", f"{name}.vvp", "-s", "reset_tb"]
-    command += [f"-D{define}" for define in defines] + [ROOT / "benches/reset_tb.sv"] + list(sources)
+    command += [f"-D{define}" for define in defines] + [ROOT / "rtl/tb/reset_tb.sv"] + list(sources)
     log = run(command, folder, f"{name}_build")
     odd = [line for line in log.splitlines() if line.strip() and not line.rstrip().endswith(HARMLESS)]
     if odd:

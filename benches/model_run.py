@@ -12,7 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import leaf_cells, preamble, signoff_paths, simulate, spiceinit  # noqa: E402
+from benches.common.command_deck import leaf_cells, preamble, signoff_paths, simulate, spiceinit  # noqa: E402
 from measure.model import (body_tc, core_point, inversion_fit, ladder_fit, ladder_length,  # noqa: E402
                            ladder_segments, largest_error, largest_relative, linear_tc, mobility_fit, offset_fit,
                            parse_failures, parse_points, relative_tc, resistor_chain, slope, supply_floor,
@@ -36,7 +36,7 @@ SETTLE_BAND = 0.01
 PARAMS = "model.params"
 INCLUDE = "model_params.svh"
 MODEL = ROOT / "model/ashref_vref.sv"
-TESTBENCH = ROOT / "benches/model_tb.sv"
+TESTBENCH = ROOT / "model/tb/model_tb.sv"
 
 
 def sel_nodes(code):
@@ -328,7 +328,7 @@ def main():
     header, netlist, folder = signoff_paths()
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
     vdd = param(read_params(header), "vdd")
-    nominal = read_params(ROOT / "benches/nominal.param")
+    nominal = read_params(ROOT / "benches/common/nominal.param")
     vr0_typ = param(nominal, "vr0_typ")
     print(f"model bench at {corner}, {vdd:g} V")
     spiceinit(folder)

@@ -8,8 +8,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import (EN_HIGH, EN_RISING, check_gap, live_deck, settle,  # noqa: E402
-                                  signoff_paths, simulate, spiceinit, testbed)
+from benches.common.command_deck import (EN_HIGH, EN_RISING, check_gap, live_deck, settle,  # noqa: E402
+                                         signoff_paths, simulate, spiceinit, testbed)
 from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError  # noqa: E402
 
@@ -29,7 +29,7 @@ def noise_deck(lines, vr0_typ, idd_min):
 
 def main():
     header, netlist, folder = signoff_paths()
-    nominal = read_params(ROOT / "benches/nominal.param")
+    nominal = read_params(ROOT / "benches/common/nominal.param")
     vr0_typ, idd_min = param(nominal, "vr0_typ"), param(nominal, "icore_typ")
     print(f"output noise at {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}")
 

@@ -8,8 +8,8 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import (EN_HIGH, EN_RISING, check_gap, live_deck, settle,  # noqa: E402
-                                  signoff_paths, simulate, spiceinit, testbed, trim_code)
+from benches.common.command_deck import (EN_HIGH, EN_RISING, check_gap, live_deck, settle,  # noqa: E402
+                                         signoff_paths, simulate, spiceinit, testbed, trim_code)
 from measure.params import param, read_params  # noqa: E402
 from measure.psrr import at_frequency, read_transfers, rejection_db, worst, worst_between  # noqa: E402
 from measure.settle import recovery, steady  # noqa: E402
@@ -96,7 +96,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"no supply voltage from signoff: {error}") from error
-    nominal = read_params(ROOT / "benches/nominal.param")
+    nominal = read_params(ROOT / "benches/common/nominal.param")
     vr0_typ, idd_min = param(nominal, "vr0_typ"), param(nominal, "icore_typ")
     print(f"supply rejection at {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')} with {cload} on VREF, "
           f"code {code}")

@@ -7,9 +7,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import stability_post  # noqa: E402
-from benches.command_deck import (EN_RISING, check_gap, live_deck, preamble, settle,  # noqa: E402
-                                  signoff_paths, simulate, spiceinit, trim_code, trim_sources)
+from benches.common.command_deck import (EN_RISING, check_gap, live_deck, preamble, settle,  # noqa: E402
+                                         signoff_paths, simulate, spiceinit, trim_code, trim_sources)
+from benches.post import stability_post  # noqa: E402
 from measure.params import param, read_params  # noqa: E402
 from measure.phase import PhaseError  # noqa: E402
 from measure.sweep import MeasureError  # noqa: E402
@@ -42,7 +42,7 @@ def main():
     header, netlist, folder = signoff_paths()
     cload = os.environ.get("SIGNOFF_CLOAD", "6.3p")
     code = trim_code()
-    nominal = read_params(ROOT / "benches/nominal.param")
+    nominal = read_params(ROOT / "benches/common/nominal.param")
     lines = circuit(header, netlist, cload, code)
     print(f"loop gain at {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')} with {cload} on VREF, code {code}")
 

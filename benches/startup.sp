@@ -1,7 +1,7 @@
 ASHREF start-up on a supply ramp
 
-.include benches/nominal.param
-.include benches/fixtures.inc
+.include benches/common/nominal.param
+.include benches/common/fixtures.inc
 .include spice/ashref.spice
 
 * 10 us supply ramp with enable tied high

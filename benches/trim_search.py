@@ -14,8 +14,8 @@ from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError, read_columns  # noqa: E402
 from measure.trim import (CODES, GRID, check_inside, check_live, check_settled, drift_terms,  # noqa: E402
                           movement, read_snapshot, sample_at, search, steps, sweep_drift, sweep_ranges)
-from benches.command_deck import (check_gap, live_deck, preamble, signoff_paths, simulate,  # noqa: E402
-                                  spiceinit, trim_sources)
+from benches.common.command_deck import (check_gap, live_deck, preamble, signoff_paths, simulate,  # noqa: E402
+                                         spiceinit, trim_sources)
 
 EN_RISE = 1e-6             # s
 START = 20e-6               # s, untrimmed start-up at midscale
@@ -196,7 +196,7 @@ def main():
         # read the corner and the target
         values = read_params(header)
         vdd = param(values, "vdd")
-        nominal_values = read_params(ROOT / "benches/nominal.param")
+        nominal_values = read_params(ROOT / "benches/common/nominal.param")
         nominal = param(nominal_values, "vref_nom")
         vr0_typ = param(nominal_values, "vr0_typ")
         print(f"trim search at {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}, "

@@ -1,7 +1,7 @@
 ASHREF output after enable
 
-.include benches/nominal.param
-.include benches/fixtures.inc
+.include benches/common/nominal.param
+.include benches/common/fixtures.inc
 .include spice/ashref.spice
 
 * supply, enable rising at 1 us, midscale trim (10000)

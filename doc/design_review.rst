@@ -159,12 +159,12 @@ Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone 
      - The buffer's sink is class A and follows the core current, and no figure stated it. At slow, code 8, 20 pF, +40 uA held drove VREF to 1.44 V.
      - medium
      - A kick bench in both directions at 2 and 20 pF and codes 16 and 0, and the source and sink limits stated over corners and codes. The sink stays class A, because even at the lowest core current (slow, code 0) it brings VREF back within 0.6 mV in 0.54 us, well inside the 2 us aim.
-     - kick bench and the stretch row kick_recovery at every corner; tests/test_recovery.py; output limits from benches/output_limits.py (outside CI)
+     - kick bench and the stretch row kick_recovery at every corner; tests/test_recovery.py; output limits from benches/design/output_limits.py (outside CI)
      - done. A 2 pF capacitor from VSS or VDD is back within 0.6 mV in at most 0.589, 0.543 and 0.534 us at typical, slow and fast (CI, extracted core). The sink holds VREF within 1% up to 16.5 uA at slow, code 0, and 39.7 uA at typical, midscale (datasheet, extracted core)
    * - 24
      - Supply rejection collapsed above 10 kHz: 44.2, 21.0 and 3.3 dB at 1 kHz, 100 kHz and 1 MHz at typical, 20 pF, because the Miller capacitor tied the drive's gate to VREF above the loop's bandwidth.
      - high
-     - The paths were split by benches/psrr_paths.py (buffer notes). Each pair device is split into two halves of its length, and the compensation capacitor returns to the node between the halves, so the drive's gate follows VDD. The nulling resistor is gone, and 2 uA more through each upper half keeps the loop's zero above its crossing.
+     - The paths were split by benches/design/psrr_paths.py (buffer notes). Each pair device is split into two halves of its length, and the compensation capacitor returns to the node between the halves, so the drive's gate follows VDD. The nulling resistor is gone, and 2 uA more through each upper half keeps the loop's zero above its crossing.
      - psrr bench with a live operating point proven from a settled transient, and its supply-step case, at every corner and at 2 and 20 pF; the stretch rows psrr_low, psrr_100k and psrr_1meg; tests/test_psrr.py
      - done. At least 41.7 dB up to 10 kHz, 38.1 dB at 100 kHz and 21.9 dB at 1 MHz at every corner and load, a 100 mV supply step moves VREF by at most 9.8 mV and it is back within 0.6 mV in 0.36 us (CI, extracted core). Phase margin is at least 96.7 degrees (CI, buffer schematic), and supply_current 87.9 uA (CI, extracted core)
    * - 25

@@ -11,7 +11,7 @@ CONFIG = "runs/crossings.toml"
 CORNERS = ["typical", "slow", "fast", "ss_bcs_cold", "ff_low_hot", "ff_wcs_hot", "sf_cold", "fs_cold"]
 LENGTHS = [0.5, 5, 10, 15, 20, 30, 43.7, 55, 70, 90, 110, 130, 160, 200]
 MISMATCH = "runs/results/mismatch-vref-slow.txt"
-OUTPUT = "benches/core_curves.txt"
+OUTPUT = "runs/core_curves.txt"
 
 
 def r0_length(path="spice/ashref_core.spice"):
@@ -23,7 +23,7 @@ def r0_length(path="spice/ashref_core.spice"):
     return sum(float(length) for length in lengths)
 
 
-def midscale_length(path="benches/core_ztc.sp"):
+def midscale_length(path="benches/design/core_ztc.sp"):
     text = open(os.path.join(ROOT, path), encoding="utf-8").read()
     match = re.search(r"^\.param rtmid_len = ([0-9.]+)u", text, re.M)
     if not match:

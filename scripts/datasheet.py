@@ -35,7 +35,10 @@ SIMULATIONS = {
     "kick": ("kick", "typical", 0, ["cload=2p", "trimcode=16"]),
     "mismatch": ("vref", "slow", 40, None),
     "currents": ("vref", "typical,slow,fast", 0, ["trimcode=0,8,16,21,31"]),
+    "en_levels": ("en_levels", "typical,slow,fast", 0, ["en_ramp=0.25m,1m"]),
 }
+EN_FIGURES = ("en_low_v", "en_high_v", "en_start_rise_v", "en_stop_fall_v", "cell_vil_v", "cell_vih_v",
+              "idd_at_cell_vil_ua", "vref_err_at_cell_vih_pct")
 CODES = (0, 8, 16, 21, 31)
 
 
@@ -277,6 +280,29 @@ def currents():
                   f"| {printed(log, 'idd_ua'):.1f} |")
 
 
+def en_levels():
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.6, 5.0), sharex=True)
+    for corner in CORNERS:
+        _, en, vref, idd, _ = columns(folder("en_levels", f"{corner}_en_ramp_1m") / "en_levels.txt", 5)
+        top = max(en)
+        first = en.index(top)
+        last = len(en) - 1 - en[::-1].index(top)
+        for part, style, way in ((slice(0, first + 1), "-", "up"), (slice(last, len(en)), "--", "down")):
+            upper.plot(en[part], vref[part], style, color=COLOURS[corner], label=f"{corner}, EN {way}")
+            lower.plot(en[part], [max(value, 1e-9) * 1e6 for value in idd[part]], style,
+                       color=COLOURS[corner], label=f"{corner}, EN {way}")
+    upper.set(ylabel="VREF (V)", title="EN swept over 1 ms each way after power-up, midscale")
+    lower.set(xlabel="EN (V)", ylabel="IP supply current (µA)", yscale="log", ylim=(1e-3, 300))
+    finish(figure, [upper, lower], "extracted core", "en_levels", "en_levels.png")
+    print(f"en_levels, commit {made_at('en_levels')}")
+    print("| Corner | Ramp | " + " | ".join(EN_FIGURES) + " |")
+    print("|---|---|" + "---|" * len(EN_FIGURES))
+    for corner in CORNERS:
+        for ramp in ("0.25m", "1m"):
+            log = folder("en_levels", f"{corner}_en_ramp_{ramp}") / "post.log"
+            print(f"| {corner} | {ramp} | " + " | ".join(f"{printed(log, name):g}" for name in EN_FIGURES) + " |")
+
+
 def main():
     parser = argparse.ArgumentParser(description="run the datasheet's benches and plot them")
     parser.add_argument("--no-run", action="store_true", help="plot the runs already in build/datasheet")
@@ -293,7 +319,7 @@ def main():
         elif not options.no_run:
             simulate(SIMULATIONS, options.j)
         for plot in (vref_temperature, vref_supply, vref_trim, startup, loop_gain, rejection, kick, mismatch,
-                     currents):
+                     currents, en_levels):
             plot()
     except DataError as problem:
         print(f"datasheet plots failed: {problem}", file=sys.stderr)

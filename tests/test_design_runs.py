@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import output_limits, psrr_paths
+from benches.design import output_limits, psrr_paths
 from measure.sweep import MeasureError
 
 

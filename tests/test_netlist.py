@@ -122,7 +122,7 @@ def test_missing_top_or_cell_fails():
 def test_m1_found_in_the_schematics():
     print("M1 of the present core, below the bench's testbed")
     sources = [ROOT / "spice" / name for name in ("ashref_core.spice", "ashref.spice")]
-    text = "\n".join(path.read_text() for path in sources + [ROOT / "benches/fixtures.inc"])
+    text = "\n".join(path.read_text() for path in sources + [ROOT / "benches/common/fixtures.inc"])
     text += "\nXbench SUPPLY 0 ENIN 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p\n"
     devices = device_paths(text, "Xbench", "xm1")
     print(f"{len(devices)} devices, first {devices[0] if devices else None}")

@@ -270,7 +270,7 @@ def test_bad_loop(case, measure):
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "stability_post.py")],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "stability_post.py")],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -346,7 +346,7 @@ def test_post_prints_the_worst_crossing(tmp_path, first, second):
 
 def run_buffer_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "buffer_ac_post.py")],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "buffer_ac_post.py")],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 

@@ -9,8 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import kick_post, psrr_run
-from benches.command_deck import check_gap, live_check
+from benches import psrr_run
+from benches.common.command_deck import check_gap, live_check
+from benches.post import kick_post
 from measure.settle import excursions, recovery, steady
 from measure.sweep import MeasureError, read_columns
 from tests.traces import RING_VDD, RING_ZERO, kick_trace, ring

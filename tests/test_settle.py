@@ -137,7 +137,7 @@ def write_part(path, vref, vr0, vsu):
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "startup_post.py")],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -159,7 +159,7 @@ def test_post_keeps_a_trimmed_part_at_0526(tmp_path):
     assert result.returncode == 0
     found = figures(result.stdout)
     assert found["settle_us"] == pytest.approx(6.5 + 1.2 * math.log(100), abs=0.05)
-    nominal = read_params(Path(__file__).resolve().parents[1] / "benches" / "nominal.param")
+    nominal = read_params(Path(__file__).resolve().parents[1] / "benches" / "common" / "nominal.param")
     lengths = param(nominal, "r0_len") / param(nominal, "rsu_len")
     assert found["kick_pct"] == pytest.approx(1e-4 / 0.098 * lengths * 100, rel=1e-3)
     assert found["vr0_end_mv"] == pytest.approx(98.0)

@@ -1,7 +1,7 @@
 ASHREF sink compliance and disabled current
 
-.include benches/nominal.param
-.include benches/fixtures.inc
+.include benches/common/nominal.param
+.include benches/common/fixtures.inc
 .include spice/ashref.spice
 
 .param ramp_start = 20u

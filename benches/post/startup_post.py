@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from measure.params import param, read_params
@@ -33,7 +33,7 @@ def part_figures(path, nominal, midscale):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    nominal = read_params(ROOT / "benches" / "nominal.param")
+    nominal = read_params(ROOT / "benches" / "common" / "nominal.param")
     parts = [part_figures(folder / f"startup_{part}.txt", nominal, midscale) for part, midscale in PARTS.items()]
     settle, kick = worst([part[:2] for part in parts])
     print(f"settle_us = {settle * 1e6:.4g}")

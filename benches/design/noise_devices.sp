@@ -1,7 +1,7 @@
 ASHREF output noise by device
 
-.include benches/nominal.param
-.include benches/fixtures.inc
+.include benches/common/nominal.param
+.include benches/common/fixtures.inc
 .include spice/ashref.spice
 
 * supply, enable high, midscale trim (10000)

@@ -1,6 +1,6 @@
 * ASHREF core zero-TC bench
 
-.include fixtures.inc
+.include benches/common/fixtures.inc
 
 * midscale trim ladder, same rppd width as R0
 .param rtmid_len = 43.7u

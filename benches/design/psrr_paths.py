@@ -4,11 +4,11 @@ import pathlib
 import re
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import simulate  # noqa: E402
-from benches.output_limits import own_files  # noqa: E402
+from benches.common.command_deck import simulate  # noqa: E402
+from benches.design.output_limits import own_files  # noqa: E402
 from measure.psrr import at_frequency, read_transfers, rejection_db  # noqa: E402
 from measure.sweep import MeasureError  # noqa: E402
 

@@ -8,7 +8,7 @@ import tomllib
 
 from measure.sweep import MeasureError, read_columns
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = [f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi"
@@ -47,7 +47,7 @@ def preamble(title, header, netlist):
     includes = [header, netlist] + leaf_cells(netlist)
     if STDCELLS not in header.read_text():
         includes.append(STDCELLS)
-    includes += [ROOT / "benches/nominal.param", ROOT / "benches/fixtures.inc", ROOT / "spice/ashref.spice"]
+    includes += [ROOT / "benches/common/nominal.param", ROOT / "benches/common/fixtures.inc", ROOT / "spice/ashref.spice"]
     return [title] + [f'.include "{path}"' for path in includes]
 
 

@@ -4,10 +4,10 @@ import pathlib
 import re
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import simulate  # noqa: E402
+from benches.common.command_deck import simulate  # noqa: E402
 from measure.sweep import MeasureError, read_columns  # noqa: E402
 
 LARGEST = 300e-6            # A, end of each sweep

@@ -4,10 +4,10 @@ import os
 import pathlib
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.command_deck import leaf_cells, preamble, signoff_paths, simulate, spiceinit  # noqa: E402
+from benches.common.command_deck import leaf_cells, preamble, signoff_paths, simulate, spiceinit  # noqa: E402
 from measure.netlist import device_paths  # noqa: E402
 from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError, read_columns  # noqa: E402
@@ -59,12 +59,12 @@ def settled(folder, name, vr0_typ):
 def main():
     header, netlist, folder = signoff_paths()
     shift = float(os.environ.get("SIGNOFF_M1_DVT", SHIFT))
-    vr0_typ = param(read_params(ROOT / "benches/nominal.param"), "vr0_typ")
+    vr0_typ = param(read_params(ROOT / "benches/common/nominal.param"), "vr0_typ")
     lines = circuit(header, netlist)
     print(f"threshold shift of {shift * 1e3:g} mV on M1 at {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}")
 
     # find every device of M1 below the bench's top instance
-    sources = [netlist] + leaf_cells(netlist) + [ROOT / "benches/fixtures.inc", ROOT / "spice/ashref.spice"]
+    sources = [netlist] + leaf_cells(netlist) + [ROOT / "benches/common/fixtures.inc", ROOT / "spice/ashref.spice"]
     text = "\n".join(path.read_text() for path in sources) + "\n" + lines[-1] + "\n"
     devices = device_paths(text, TOP, GROUP)
     if not devices:

@@ -1,6 +1,6 @@
 ASHREF buffer loop gain in unity gain
 
-.include benches/fixtures.inc
+.include benches/common/fixtures.inc
 
 * loads and bias levels
 .param ibias_nom = 2.52u

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from measure.params import param, read_params
@@ -13,7 +13,7 @@ from measure.sweep import MeasureError, box_drift_ppm, check_alive, line_mv, rea
 
 def main(kind):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    nominal = read_params(ROOT / "benches" / "nominal.param")
+    nominal = read_params(ROOT / "benches" / "common" / "nominal.param")
     sweep, vref, vr0 = read_columns(folder / f"{kind}.txt", 3)
     print(f"{kind}: {len(sweep)} points from {sweep[0]:g} to {sweep[-1]:g}")
 

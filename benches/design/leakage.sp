@@ -1,7 +1,7 @@
 ASHREF leakage of the core's and the ladder's off switches
 
-.include benches/nominal.param
-.include benches/fixtures.inc
+.include benches/common/nominal.param
+.include benches/common/fixtures.inc
 .include spice/ashref_trim.spice
 
 .param trimcode = 16

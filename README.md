@@ -87,7 +87,7 @@ These targets are not part of CI:
 |---|---|
 | `make layout`, `make picture` | redraw the core, and write doc/ashref_core.png |
 | `make kit-rules` | the kit's latch-up rule LU.b and the wide-metal spacing rules, measured on the drawn core by scripts/kit_rules.py (also part of `make test`) |
-| `make core-curves JOBS=N` | VGN of the drawn core against the ladder length at every corner and crossing, into benches/core_curves.txt, which the ladder generator reads |
+| `make core-curves JOBS=N` | VGN of the drawn core against the ladder length at every corner and crossing, into runs/core_curves.txt, which the ladder generator reads |
 | `make generated` | checks that spice/ashref_trim.spice is what scripts/gen_trim.py writes from that file (also part of `make test`) |
 | `make crossings JOBS=N` | each block's shortest bench at the five crossings of process, passives, supply and temperature (runs/crossings.toml) |
 | `make mismatch JOBS=N` | 300 mismatch samples of VREF at slow, M1's threshold raised by 10 mV, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 |
@@ -116,13 +116,16 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 |---|---|
 | spice/ | one subcircuit per block, and the top cell ashref.spice |
 | layout/ | the core's layout script |
-| rtl/ | the trim decoder in SystemVerilog |
-| model/ | the real-number SystemVerilog model of VREF and its guide |
+| rtl/ | the trim decoder in SystemVerilog, and its testbenches in rtl/tb/ |
+| model/ | the real-number SystemVerilog model of VREF and its guide, and its testbench in model/tb/ |
 | flow/ | the decoder's configuration and constraints for the stock OpenROAD flow |
 | scripts/ | decoder synthesis and its pin-order check, the KLayout build that gives each run its own temporary folder, the trim ladder's generator and its curves, the kit-rule script, the crossing cases, the decoder's flow script and the datasheet's plots |
-| benches/ | ngspice decks, their post-scripts, the command benches (trim, stability, supply rejection, kick, noise, model, logic, flow) with their testbenches, the design benches behind the datasheet's limits (sink compliance, output limits, supply paths, leakage), the nominal values (nominal.param), the core's curves for the ladder (core_curves.txt) and the shared loads (fixtures.inc) |
+| benches/ | the decks and command benches that rows judge, a line each in benches/README.md |
+| benches/post/ | the post-scripts that turn a bench's run folder into figures |
+| benches/design/ | the design benches that no row judges, behind the notes and the datasheet's limits (core curves, buffer loop alone, sink compliance, EN input levels, output limits, supply paths, leakage, noise by device, threshold shift) |
+| benches/common/ | the testbeds and loads that every bench shares (fixtures.inc), the nominal values (nominal.param) and the command benches' helpers (command_deck.py) |
 | measure/ | the measurement code that turns waveforms and sweeps into figures |
 | tests/ | tests of the measurement code and the scripts, with their inputs in tests/cases/ or written at run time by tests/traces.py, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
-| runs/ | the configuration of the crossings and mismatch runs, their results, and the model's records (runs/model) |
+| runs/ | the configuration of the crossings and mismatch runs, their results, the core's curves for the ladder generator (runs/core_curves.txt) and the model's records (runs/model) |
 | doc/ | the datasheet and its plots, the design review, the design notes of each block and the picture of the core's layout |

@@ -125,7 +125,7 @@ The ramp generator switches its sampling capacitor onto VREF. The kick bench swi
 | fast, 20 pF, 16 | +39.0 / −55.2 mV, 0.22 µs | +62.3 / −19.6 mV, 0.23 µs | 3, 2 |
 | fast, 20 pF, 0 | +36.0 / −46.4 mV, 0.38 µs | +72.7 / −17.7 mV, 0.37 µs | 3, 2 |
 
-The output stage is class A. It sources through its PMOS drive, and its sink is a mirror of the buffer's bias, which follows the core current and so the code and the corner. The table gives the DC current that VREF can source and sink while it stays within 1% and within 0.6 mV of its unloaded value, with 20 pF and the ramp generator's 200 kΩ in place (`python3 benches/output_limits.py` on the 20 pF kick runs of the CI run above at codes 16 and 0, extracted core). The sweep stops at 300 µA. Don't draw a DC current into VREF beyond the sink figures, because VREF then rises towards VDD.
+The output stage is class A. It sources through its PMOS drive, and its sink is a mirror of the buffer's bias, which follows the core current and so the code and the corner. The table gives the DC current that VREF can source and sink while it stays within 1% and within 0.6 mV of its unloaded value, with 20 pF and the ramp generator's 200 kΩ in place (`python3 benches/design/output_limits.py` on the 20 pF kick runs of the CI run above at codes 16 and 0, extracted core). The sweep stops at 300 µA. Don't draw a DC current into VREF beyond the sink figures, because VREF then rises towards VDD.
 
 | Corner, code | Source within 1% | Source within 0.6 mV | Sink within 1% | Sink within 0.6 mV |
 |---|---|---|---|---|

@@ -59,9 +59,9 @@ You run the model bench at one corner with
 signoff sim signoff/ashref.toml model --corner typical --samples 0
 ```
 
-It prints r0_kohm (R0 at 27 °C), icore_ua (the core's branch current at midscale, 27 °C), vtn27_mv, offset_mv, startup_us, code_err_mv (the largest difference between the model's VGN and the core runs at codes 0, 8, 16, 24 and 31) and err_mv. err_mv is the largest |model − transistors| of VREF over −20 to 85 °C in 2.5 °C steps at midscale and the corner's supply, against a DC sweep of the whole IP (ashref_testbed), and the row model_agreement holds it to 2 mV. The testbench benches/model_tb.sv checks the model's enable, start-up, supply floor and code order before it sweeps, and the bench fails on any failed check.
+It prints r0_kohm (R0 at 27 °C), icore_ua (the core's branch current at midscale, 27 °C), vtn27_mv, offset_mv, startup_us, code_err_mv (the largest difference between the model's VGN and the core runs at codes 0, 8, 16, 24 and 31) and err_mv. err_mv is the largest |model − transistors| of VREF over −20 to 85 °C in 2.5 °C steps at midscale and the corner's supply, against a DC sweep of the whole IP (ashref_testbed), and the row model_agreement holds it to 2 mV. The testbench model/tb/model_tb.sv checks the model's enable, start-up, supply floor and code order before it sweeps, and the bench fails on any failed check.
 
-To use the model in your own testbench, compile model/ashref_vref.sv with Verilator (`--binary --timing`) and either keep the defaults or pass one corner's parameters, for example by including that corner's model_params.svh in the parameter list of the instance as benches/model_tb.sv does.
+To use the model in your own testbench, compile model/ashref_vref.sv with Verilator (`--binary --timing`) and either keep the defaults or pass one corner's parameters, for example by including that corner's model_params.svh in the parameter list of the instance as model/tb/model_tb.sv does.
 
 ## Records
 

@@ -35,7 +35,7 @@ The sink has 13 units rather than 15 because its drain sits at VREF, about 0.3 V
 
 ## Loop gain
 
-Every row of this section comes from `signoff sim signoff/ashref.toml buffer_ac --corner typical,slow,fast --samples 0 -j 3` (the buffer's schematic alone). The bench holds nine copies of the buffer, each with its loop broken at INN by a series source, at IBUF = 0.63, 2.52 and 6.55 µA (0.25, 1 and 2.6 times typical) and a ramp input of 2, 6.3 and 20 pF. INP is 0.64 V. Its post-script (benches/buffer_ac_post.py) reads each copy's loop gain to 1 GHz and prints the gain margin, where the phase first reaches −180°, and the peak of 1/|1+T|. The unity-gain frequency, the DC gain and the offset (DC output less INP, without mismatch) are those of the 6.3 pF copy.
+Every row of this section comes from `signoff sim signoff/ashref.toml buffer_ac --corner typical,slow,fast --samples 0 -j 3` (the buffer's schematic alone). The bench holds nine copies of the buffer, each with its loop broken at INN by a series source, at IBUF = 0.63, 2.52 and 6.55 µA (0.25, 1 and 2.6 times typical) and a ramp input of 2, 6.3 and 20 pF. INP is 0.64 V. Its post-script (benches/post/buffer_ac_post.py) reads each copy's loop gain to 1 GHz and prints the gain margin, where the phase first reaches −180°, and the peak of 1/|1+T|. The unity-gain frequency, the DC gain and the offset (DC output less INP, without mismatch) are those of the 6.3 pF copy.
 
 | Corner | IBUF | Phase margin, 2 / 6.3 / 20 pF | Gain margin (dB) | Peak of 1/\|1+T\| | Unity gain | DC gain | Offset |
 |---|---|---|---|---|---|---|---|
@@ -124,7 +124,7 @@ The MIM does most of the work: even 10 kΩ lifts VGN by 4 dB, while a smaller MI
 
 ### Where the supply enters
 
-The table splits the supply's transfer by the parts that see it. `python3 benches/psrr_paths.py RUN_FOLDER [BUFFER]` reruns the rejection deck of a finished psrr run from its settled state with the buffer on its own supply node and its drive on another, and gives each part the AC in turn. Both columns come from the folder of `signoff sim signoff/ashref.toml psrr --corner typical --samples 0 --at cload=20p` (extracted core, other blocks from schematics), the left with the Miller-compensated buffer of the previous revision, the right with the split pair.
+The table splits the supply's transfer by the parts that see it. `python3 benches/design/psrr_paths.py RUN_FOLDER [BUFFER]` reruns the rejection deck of a finished psrr run from its settled state with the buffer on its own supply node and its drive on another, and gives each part the AC in turn. Both columns come from the folder of `signoff sim signoff/ashref.toml psrr --corner typical --samples 0 --at cload=20p` (extracted core, other blocks from schematics), the left with the Miller-compensated buffer of the previous revision, the right with the split pair.
 
 | Rejection (dB) at 1 kHz, 10 kHz, 100 kHz, 1 MHz | Miller | Split pair |
 |---|---|---|
@@ -184,7 +184,7 @@ Rejection in dB from the CI run of the README (psrr rows at 2 and 20 pF, codes 1
 
 ## Kick recovery and output limits
 
-A ramp generator switches its sampling capacitor onto VREF once a row. The kick bench (benches/kick_run.py, with benches/kick_post.py) settles the part from EN, starts from the settled operating point after the same live check as the psrr bench, and switches a 2 pF MIM capacitor through a transmission gate and 80 Ω of rppd (about 100 Ω in all) onto VREF twice on one part: at 0.3 µs with the plate held at VSS until then, and at 3.7 µs after the switch has opened at 3.3 µs and the plate has been pulled to VDD. For each kick it prints the largest excursion above and below VREF before the first kick, the number of times VREF leaves a ±10 mV band around it, and the time until VREF stays within 0.6 mV (one step of a 10-bit ramp of 0.6 V). It fails when VREF moves before the first kick, when the core's R0 drop is below a quarter of typical before a kick or at the end of a window, or when VREF is still outside the band at the end of a window. The transient takes steps of at most 10 ns for the 6.7 µs it runs.
+A ramp generator switches its sampling capacitor onto VREF once a row. The kick bench (benches/kick_run.py, with benches/post/kick_post.py) settles the part from EN, starts from the settled operating point after the same live check as the psrr bench, and switches a 2 pF MIM capacitor through a transmission gate and 80 Ω of rppd (about 100 Ω in all) onto VREF twice on one part: at 0.3 µs with the plate held at VSS until then, and at 3.7 µs after the switch has opened at 3.3 µs and the plate has been pulled to VDD. For each kick it prints the largest excursion above and below VREF before the first kick, the number of times VREF leaves a ±10 mV band around it, and the time until VREF stays within 0.6 mV (one step of a 10-bit ramp of 0.6 V). It fails when VREF moves before the first kick, when the core's R0 drop is below a quarter of typical before a kick or at the end of a window, or when VREF is still outside the band at the end of a window. The transient takes steps of at most 10 ns for the 6.7 µs it runs.
 
 | Corner, load, code | Plate from VSS: above / below, exits, back within 0.6 mV | Plate from VDD: above / below, exits, back within 0.6 mV |
 |---|---|---|
@@ -203,7 +203,7 @@ A ramp generator switches its sampling capacitor onto VREF once a row. The kick 
 
 Figures from the CI run of the README (kick rows, extracted core, other blocks from schematics). The worst recovery is 1.06 µs (slow, 2 pF, code 0, plate from VSS), against 0.54 µs with the split pair, because the loop now falls through unity at its integrator's own frequency, 0.51 MHz at slow, code 0, 20 pF (the stability run of the same CI run, schematics), where the split pair's plateau had pushed its crossing up. At 2 pF a kick from VSS first pulls VREF down by charge sharing (to 0.384 V at typical, 262 mV below), and the drive then slews it up past its value within about 10 ns, to 1.17 V at typical, before the sink brings it back. That overshoot is a large-signal event: the pair is fully steered, STAGE1 is pulled down by the tail and the compensation branch together, and the drive's gate can only be lifted again by those few microamperes. VREF then rings at about 40 MHz, each swing about half the one before (0.662, 0.630, 0.647 and 0.638 V from 87 to 124 ns after the kick, the datasheet's kick run at commit 2021363), leaves the ±10 mV band four or five times in all and settles within 0.43 µs at typical (doc/plots/kick.png). The ring is the same inner-loop resonance that lifts the loop gain to its local peak near 55 MHz at 2 pF. At 20 pF VREF leaves the band three times at most and moves by 73 mV at most.
 
-The output stage stays class A. Its sink is 13 units of the buffer's bias and follows the core current, but even at the lowest core current (slow, code 0) it brings VREF back within 0.6 mV in 1.06 µs, inside 2 µs, so no class-AB sink is needed. The DC limits come from `python3 benches/output_limits.py FOLDER`, which sweeps a current source on VREF in each direction from the settled state of a kick run (the CI run's 20 pF folders, the ramp input's 200 kΩ included) and reports where VREF leaves 1% and 0.6 mV of its unloaded value. The sweep stops at 300 µA.
+The output stage stays class A. Its sink is 13 units of the buffer's bias and follows the core current, but even at the lowest core current (slow, code 0) it brings VREF back within 0.6 mV in 1.06 µs, inside 2 µs, so no class-AB sink is needed. The DC limits come from `python3 benches/design/output_limits.py FOLDER`, which sweeps a current source on VREF in each direction from the settled state of a kick run (the CI run's 20 pF folders, the ramp input's 200 kΩ included) and reports where VREF leaves 1% and 0.6 mV of its unloaded value. The sweep stops at 300 µA.
 
 | Corner, code | Source within 1% | Source within 0.6 mV | Sink within 1% | Sink within 0.6 mV |
 |---|---|---|---|---|
@@ -218,7 +218,7 @@ The sink limit within 1% is the class-A sink itself, and beyond it VREF rises to
 
 ## Stability bench
 
-The stability bench (benches/stability_run.py) is a command bench of the buffer on the top cell (ashref_open, in `ashref_loopbed` of benches/fixtures.inc), with its loop broken at INN by a series source and the trim code that signoff passes (midscale unless a row names another). Its cell is the buffer, so every other block, the core included, comes from its schematic. It runs ngspice twice. The first run brings the part up with a 20 µs transient from EN and writes every node voltage at its end (wrnodev). The second run takes those voltages as .nodeset values, solves the operating point with EN held high, and writes the loop gain from 10 Hz to 1 GHz to loop_gain.txt only if VREF is above 0.3 V and R0 carries more than a quarter of its typical drop. The script rejects an operating point more than 5 mV from the settled VREF, and then benches/stability_post.py prints (measure/phase.py):
+The stability bench (benches/stability_run.py) is a command bench of the buffer on the top cell (ashref_open, in `ashref_loopbed` of benches/common/fixtures.inc), with its loop broken at INN by a series source and the trim code that signoff passes (midscale unless a row names another). Its cell is the buffer, so every other block, the core included, comes from its schematic. It runs ngspice twice. The first run brings the part up with a 20 µs transient from EN and writes every node voltage at its end (wrnodev). The second run takes those voltages as .nodeset values, solves the operating point with EN held high, and writes the loop gain from 10 Hz to 1 GHz to loop_gain.txt only if VREF is above 0.3 V and R0 carries more than a quarter of its typical drop. The script rejects an operating point more than 5 mV from the settled VREF, and then benches/post/stability_post.py prints (measure/phase.py):
 
 - pm_deg, the least phase margin over every downward unity crossing,
 - gain_margin_db, how far the gain lies below unity where the unwrapped phase first reaches −180°, with its frequency (where the phase never gets there, the distance below unity of the highest gain above the first crossing, a lower bound, and the bench says so),

@@ -94,7 +94,7 @@ The diode's width alone cannot give both sides much more. One step in its width 
 
 The output noise of the whole IP at typical, midscale, from 10 Hz to 100 kHz, is 61.31 µV rms on the extracted core, against the stretch limit of 100 µV rms (`signoff sim signoff/ashref.toml noise --corner typical --samples 0`). That run was made before the layout drew XMPB at 3.3 µm. On the schematic with the 3.3 µm diode it is 61.35 µV rms.
 
-You get the share of each device with the noise_devices design bench. It runs the same .noise analysis with one summary over the band, and its post script (benches/noise_post.py) adds the integrated output noise power of every generator into its group:
+You get the share of each device with the noise_devices design bench. It runs the same .noise analysis with one summary over the band, and its post script (benches/post/noise_post.py) adds the integrated output noise power of every generator into its group:
 
 ```
 signoff sim runs/crossings.toml noise_devices --corner typical --samples 0 --schematic

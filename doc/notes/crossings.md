@@ -40,7 +40,7 @@ The startup bench ramps a second part at the deck parameter trimcode (8, the cod
 
 ## Threshold shift on M1
 
-The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itself (0, or the mismatch draw in the mismatch libraries) and passes no shift of its own through. The threshold bench (benches/threshold_run.py) therefore finds every sg13_lv_nmos below the instances named XM1 or XM1_* of ashref_core, at any depth, so that unit stacks written as subcircuit instances are caught as well, and raises each device's delvto by m1_dvt with ngspice's alter before the transient, on top of the device's own mismatch draw. It checks that the shift reached the devices and that the core is alive in both runs. In a raw ngspice run of one sg13_lv_nmos of 2/0.2 um at 5 uA (tt), +10 mV of delvto raised V_GS by 9.4 mV.
+The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itself (0, or the mismatch draw in the mismatch libraries) and passes no shift of its own through. The threshold bench (benches/design/threshold_run.py) therefore finds every sg13_lv_nmos below the instances named XM1 or XM1_* of ashref_core, at any depth, so that unit stacks written as subcircuit instances are caught as well, and raises each device's delvto by m1_dvt with ngspice's alter before the transient, on top of the device's own mismatch draw. It checks that the shift reached the devices and that the core is alive in both runs. In a raw ngspice run of one sg13_lv_nmos of 2/0.2 um at 5 uA (tt), +10 mV of delvto raised V_GS by 9.4 mV.
 
 ## Failures met
 

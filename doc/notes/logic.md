@@ -11,7 +11,7 @@ You can run it alone with `signoff sim signoff/ashref.toml logic --corner typica
 
 ## Verilator bench
 
-benches/logic_tb.sv instantiates the decoder RTL and the model, with the model's parameters left at their defaults. It reads the start-up time from the model's STARTUP_NS and runs at a 1.2 V supply. The checks are these:
+rtl/tb/logic_tb.sv instantiates the decoder RTL and the model, with the model's parameters left at their defaults. It reads the start-up time from the model's STARTUP_NS and runs at a 1.2 V supply. The checks are these:
 
 - With EN low, every code gives SEL all low and VREF at 0.
 - After EN rises, every code gives its own tap alone at once. VREF is 0 at once and 1 ns before the start-up time, and above 0 at 1 ns after it. When EN falls, SEL and VREF return to 0.
@@ -22,7 +22,7 @@ Each failed check is printed as a line beginning with FAIL, and the bench ends w
 
 ## Reset test
 
-benches/reset_tb.sv runs in Icarus Verilog, on the RTL and on the synthesised netlist that `make build` writes (build/trimdec/ashref_trimdec.v). The kit's cell models have no supply pins, so the script writes a copy of the netlist without them into the run folder and reads the kit's cell file as a library. The bench fails if the netlist is missing. The netlist is not rebuilt by the bench, so remake it after changing the RTL (the Makefile's test target builds first).
+rtl/tb/reset_tb.sv runs in Icarus Verilog, on the RTL and on the synthesised netlist that `make build` writes (build/trimdec/ashref_trimdec.v). The kit's cell models have no supply pins, so the script writes a copy of the netlist without them into the run folder and reads the kit's cell file as a library. The bench fails if the netlist is missing. The netlist is not rebuilt by the bench, so remake it after changing the RTL (the Makefile's test target builds first).
 
 The test starts with TRIM and EN undriven (z) and reports what SEL does then, without counting it, because the decoder has no defined output before EN is driven. It then drives EN low, first with TRIM undriven and then with TRIM unknown, and steps TRIM through every code with EN low and again with EN high. It ends with EN low. At each of these 67 steps, every SEL bit is checked with `$isunknown`. The unknown bits are summed, and a known SEL that differs from the expected one counts as a wrong step.
 

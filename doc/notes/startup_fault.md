@@ -52,4 +52,4 @@ The first faults check, with only this fault listed, failed:
 
 The cause lay in the post-script of the bench, not in the fault. A dead part printed the run's length and no kick, so every sample printed the same single figure, settle_us = 60. signoff then took the row as an error, because the mismatch seemed not to act, and an error is not a catch. The mismatch does act, as the spread of VREF and of the R0 drop in the table shows.
 
-benches/startup_post.py now prints vr0_end_mv, the smaller final R0 drop of the two parts, beside settle_us on every run (tests/test_settle.py checks it for live and dead parts and in both orders). With that figure printed, `signoff sim signoff/ashref.toml startup --corner slow --samples 4 -j 2` on a patched copy reported the row as missed, at 60 µs against at most 20 µs with all 4 samples outside. The whole faults check runs in CI.
+benches/post/startup_post.py now prints vr0_end_mv, the smaller final R0 drop of the two parts, beside settle_us on every run (tests/test_settle.py checks it for live and dead parts and in both orders). With that figure printed, `signoff sim signoff/ashref.toml startup --corner slow --samples 4 -j 2` on a patched copy reported the row as missed, at 60 µs against at most 20 µs with all 4 samples outside. The whole faults check runs in CI.

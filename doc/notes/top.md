@@ -1,6 +1,6 @@
 # Top cell and benches
 
-The top cell (spice/ashref.spice) wires the five leaves as the block diagram shows. `ashref_open` brings out the buffer's inverting input for the stability bench, and `ashref` closes it on VREF. Estimated wire loads of 10 to 30 fF sit on the nets between blocks. Every bench hangs the same loads on the IP through `ashref_testbed` in benches/fixtures.inc: the supply through 1 Ω, EN and TRIM through sg13g2_buf_1 from sources with 1 ns edges, the ramp input (MIM capacitor and 200 kΩ of rppd) on VREF, and on each sink a diode-connected PMOS with 5 pF of MIM line.
+The top cell (spice/ashref.spice) wires the five leaves as the block diagram shows. `ashref_open` brings out the buffer's inverting input for the stability bench, and `ashref` closes it on VREF. Estimated wire loads of 10 to 30 fF sit on the nets between blocks. Every bench hangs the same loads on the IP through `ashref_testbed` in benches/common/fixtures.inc: the supply through 1 Ω, EN and TRIM through sg13g2_buf_1 from sources with 1 ns edges, the ramp input (MIM capacitor and 200 kΩ of rppd) on VREF, and on each sink a diode-connected PMOS with 5 pF of MIM line.
 
 ## Bias outputs
 
@@ -111,7 +111,7 @@ Without the pull-down every corner misses the current row, and the slow corner a
 
 ## Sink compliance and disabled current
 
-The design bench sink_compliance (benches/sink_compliance.sp) holds EN low for 5 µs, raises it, and lets the IP settle for 15 µs at midscale with the usual column load on each sink (a diode-connected PMOS and 5 pF). A source in series with each load then pulls its IB pin down by up to VDD − 0.45 V over 20 µs. The bench prints each sink's current at the load's own pin voltage, and the lowest pin voltage at which that sink is still within 5% of it (knee_voltage0 to knee_voltage3, the worst as compliance_v). It also prints the IP's own supply current 4.9 µs after power-up with EN low (idd_off_a). It has no row, because these figures are for the datasheet. The four sinks give the same figures to every printed digit, because no mismatch is run.
+The design bench sink_compliance (benches/design/sink_compliance.sp) holds EN low for 5 µs, raises it, and lets the IP settle for 15 µs at midscale with the usual column load on each sink (a diode-connected PMOS and 5 pF). A source in series with each load then pulls its IB pin down by up to VDD − 0.45 V over 20 µs. The bench prints each sink's current at the load's own pin voltage, and the lowest pin voltage at which that sink is still within 5% of it (knee_voltage0 to knee_voltage3, the worst as compliance_v). It also prints the IP's own supply current 4.9 µs after power-up with EN low (idd_off_a). It has no row, because these figures are for the datasheet. The four sinks give the same figures to every printed digit, because no mismatch is run.
 
 The figures come from `signoff sim signoff/ashref.toml sink_compliance --corner CORNER --samples 0 -j 1` at each corner (18.3, 21.8 and 16.5 s) and `signoff sim runs/crossings.toml sink_compliance --corner ss_bcs_cold,ff_low_hot,ff_wcs_hot,sf_cold,fs_cold --samples 0 -j 2` (56 s for all five), extracted core, other blocks from schematics, with the pull-down in place.
 

@@ -57,7 +57,7 @@ Leakage does not cause the hot-end rise. At ff and 85 °C with the part at code 
 
 ## Leakage at ff, 85 °C
 
-The leakage design bench (benches/leakage.sp, in runs/crossings.toml) puts the core on the trim ladder with the SEL line of the deck parameter trimcode driven high, checks that the core is alive and prints the whole drain current of each off device (PSP's ide, which includes junction and gate currents). It reads device currents, which the extraction renumbers, so it runs on the schematic core. No row judges it, so it stays outside CI. You run it with:
+The leakage design bench (benches/design/leakage.sp, in runs/crossings.toml) puts the core on the trim ladder with the SEL line of the deck parameter trimcode driven high, checks that the core is alive and prints the whole drain current of each off device (PSP's ide, which includes junction and gate currents). It reads device currents, which the extraction renumbers, so it runs on the schematic core. No row judges it, so it stays outside CI. You run it with:
 
 ```
 signoff sim runs/crossings.toml leakage --corner fast --samples 0 --schematic --at trimcode=21,16
