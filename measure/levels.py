@@ -81,11 +81,14 @@ def levels(en, vref, idd, off_current=1e-6, off_vref=10e-3, band=1e-3):
         raise MeasureError("the part is not off at the end of the run")
     off_fall = en[awake[-1] + 1]
 
-    # where VREF itself rises above and falls below off_vref, and its peak on the rising ramp
-    start_rise = next((en[index] for index in rise if abs(vref[index]) >= off_vref), None)
-    stop_fall = next((en[index] for index in fall if abs(vref[index]) < off_vref), None)
-    if start_rise is None or stop_fall is None:
+    # the EN from which VREF stays above off_vref on the way up and below it on the way down (a
+    # start that falls back does not count), and VREF's peak on the way up
+    low = [index for index in range(rise[0], top + 1) if abs(vref[index]) < off_vref]
+    high = [index for index in fall if abs(vref[index]) >= off_vref]
+    if not low or low[-1] >= top or not high or high[-1] == fall[-1]:
         raise MeasureError("VREF does not cross the off level on both ramps")
+    start_rise = en[low[-1] + 1]
+    stop_fall = en[high[-1] + 1]
     return {"off_rise": off_rise, "on_rise": on_rise, "on_fall": on_fall, "off_fall": off_fall,
             "vref_on": vref_on, "idd_on": idd[top], "start_rise": start_rise, "stop_fall": stop_fall,
             "peak_rise": max(vref[index] for index in range(rise[0], top + 1))}

@@ -108,3 +108,12 @@ def test_a_cell_without_gain_is_refused():
     rise, _, _ = split_sweep(en)
     with pytest.raises(MeasureError, match="never reaches one"):
         unity_gain_points(en, out, rise)
+
+
+def test_a_start_that_falls_back_does_not_count():
+    print("VREF reaches 50 mV at 0.6 V on the way up and falls back before the part starts at 0.85 V")
+    en = triangle()
+    vref, idd = part(en)
+    blip = next(index for index, value in enumerate(en) if value >= 0.6)
+    vref[blip] = 0.05
+    assert levels(en, vref, idd)["start_rise"] == pytest.approx(0.85, abs=1e-9)
