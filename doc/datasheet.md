@@ -14,6 +14,14 @@ ASHREF is a sub-1 V voltage reference for the analog core of a CMOS image sensor
 
 EN and TRIM are 1.2 V logic levels, driven by the kit's standard cells. EN may be left unconnected, because a weak pull-down inside the IP (four 0.15 µm by 10 µm NMOS gates in series, gates on VDD) holds it low from power-up. While EN is driven high the pull-down draws 0.61 µA at typical (0.48 µA at slow, 0.69 µA at fast) from the EN driver, read as the vref bench's supply current with and without it (top-level notes, extracted core). TRIM may change while EN is high. After a change of one code, allow VREF the dwell that the trim search uses (1 µs above midscale, 2 µs below it, 3 µs for the first code of a run). By the end of that dwell VREF moves by less than a tenth of the smallest step, which the trim bench checks at every corner.
 
+EN's input levels come from a slow sweep of the pin after power-up, from VSS to VDD and back, at midscale. At or below the low level the IP is off (its supply current at most 1 µA and VREF under 10 mV), and at or above the high level VREF is within 0.1% of its value with EN at VDD. Between them the IP is partly on: it draws current while VREF is still at VSS (30 µA with EN at 0.6 V on the way up at typical), and it starts and stops at different levels (0.83 V up and 0.69 V down at typical). The levels lie outside the kit's standard cells' own input levels (those of the kit's inverter on the same pin and supply, where the slope of its transfer is −1), so drive EN from a kit cell on VDD, which takes it to a rail as every figure in this datasheet assumes, and don't leave it between the levels. Each figure is the worse of a 0.25 ms and a 1 ms ramp each way, rounded outward, from the design bench en_levels (`signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 6`, run by `python3 scripts/datasheet.py --only en_levels -j 6` at commit 2589c4c, extracted core, other blocks from schematics; top-level notes, EN input levels).
+
+| Corner | EN low level (IP off) | EN high level (VREF within 0.1%) | Kit inverter's input low / high level |
+|---|---|---|---|
+| typical (tt, 1.2 V, 27 °C) | ≤ 0.381 V | ≥ 0.929 V | 0.529 / 0.678 V |
+| slow (ss, 1.08 V, −20 °C) | ≤ 0.496 V | ≥ 0.667 V | 0.497 / 0.589 V |
+| fast (ff, 1.32 V, 85 °C) | ≤ 0.242 V | ≥ 1.209 V | 0.554 / 0.763 V |
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -168,7 +176,7 @@ The core (beta-multiplier, its mirror, the start-up device and R0) is drawn in a
 
 ## Curves
 
-Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`). The runs were made at commit 2021363, whose circuit is that of the CI run that gives the tables above. The loop gain comes from the stability bench, which simulates every block from its schematic, and the other plots from the extracted core with the other blocks from their schematics. The histogram's 40 samples give the same sigma as the mismatch row of that CI run, 0.545%.
+Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`). The runs were made at commit 2021363, whose circuit is that of the CI run that gives the tables above, and the EN sweep at commit 2589c4c, which has the same circuit. The loop gain comes from the stability bench, which simulates every block from its schematic, and the other plots from the extracted core with the other blocks from their schematics. The histogram's 40 samples give the same sigma as the mismatch row of that CI run, 0.545%.
 
 ![VREF against temperature](plots/vref_temperature.png)
 
@@ -185,6 +193,8 @@ Every plot is made by scripts/datasheet.py from the runs it names in its footer 
 ![A 2 pF kick at typical, code 16](plots/kick.png)
 
 ![Mismatch at the slow corner](plots/mismatch_slow.png)
+
+![EN swept slowly up and down at each corner](plots/en_levels.png)
 
 ![Layout of the core](ashref_core.png)
 

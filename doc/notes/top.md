@@ -109,6 +109,38 @@ The rows with the pull-down in place come from the buffer with its common-gate c
 
 Without the pull-down every corner misses the current row, and the slow corner also misses the VREF and SEL rows, so the deck sees the half-enabled IP. With the pull-down the settled current equalled that of the same deck with EN tied to VSS at each corner (11.2, 1.39 and 228 nA at typical, slow and fast on an earlier revision of the circuit, raw ngspice runs of the deck with a 0 V source from EN to VSS added). On the way up the IP now draws at most 0.209, 0.448 and 0.919 µA at typical, slow and fast with EN open (idd_peak_ua above). The 4.0, 5.0 and 3.6 µA that these notes gave before came from an earlier revision of the circuit. The highest EN comes while the supply is still between 0.2 and 0.35 V, where the stack is not yet on and the gates on the net divide the ramp between them. Once the supply passes 0.6 V, EN stays below 33 mV at every corner.
 
+## EN input levels
+
+EN reaches the core's power-down devices, the buffer's and the decoder as the pin itself, so a level between the rails leaves part of the IP on. The design bench en_levels (benches/design/en_levels.sp, with benches/post/en_levels_post.py and measure/levels.py) ramps the supply in 10 µs with EN at VSS, keeps the part off until 30 µs, raises EN to the corner's supply in en_ramp, holds it there 50 µs, lowers it to VSS in en_ramp and holds it 20 µs, at midscale. Its testbed ashref_enbed (benches/common/fixtures.inc) drives the EN pin straight from the bench, keeps every other load of the usual testbed and reads the IP's own supply current. Steps are at most 125 ns, which moves EN by 0.15 mV on a 1 ms ramp. The kit's inverter sg13g2_inv_1 sits on the same pin and the same supply, and the two points where the slope of its transfer is −1 on the way up are a standard cell's own input levels (cell_vil_v, cell_vih_v). Off means an IP supply current of at most 1 µA and |VREF| under 10 mV. The script prints:
+
+- en_low_v: the lower of the highest EN at which the part is still off on the way up and the EN from which it stays off on the way down;
+- en_high_v: the higher of the lowest EN from which VREF stays within 0.1% of its value at the end of the hold (EN at VDD) on the way up, and the lowest EN down to which it stays there on the way down;
+- en_start_rise_v and en_stop_fall_v: the EN from which VREF stays above 10 mV on the way up, and below it on the way down, and vref_peak_rise_v, VREF's highest value on the way up;
+- idd_at_cell_vil_ua and vref_err_at_cell_vih_pct: the IP's current with EN at the inverter's low level, and VREF's distance from its EN-at-VDD value with EN at the inverter's high level, both on the way up.
+
+The table comes from `python3 scripts/datasheet.py --only en_levels -j 6` at commit 2589c4c, which runs `signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 6` into build/datasheet/en_levels (extracted core, other blocks from schematics). Its figures are those of the 1 ms ramps. On the 0.25 ms ramps en_low_v and en_high_v move by at most 0.8 mV, so the sweep is slow enough for the levels. The start and stop points move by up to 25 mV (slow: a start at 0.637 V on the 0.25 ms ramp against 0.612 V on the 1 ms ramp).
+
+| Corner | en_low_v | en_high_v | en_start_rise_v | en_stop_fall_v | cell_vil_v | cell_vih_v | IP current at cell_vil_v | VREF at cell_vih_v | vref_peak_rise_v |
+|---|---|---|---|---|---|---|---|---|---|
+| typical (1.2 V) | 0.3819 V | 0.9274 V | 0.8281 V | 0.6907 V | 0.5291 V | 0.6779 V | 15.77 µA | −99.94% | 0.7547 V |
+| slow (1.08 V) | 0.4966 V | 0.6653 V | 0.6121 V | 0.5439 V | 0.4973 V | 0.5886 V | 1.019 µA | −99.89% | 1.0171 V |
+| fast (1.32 V) | 0.2431 V | 1.2074 V | 1.0671 V | 0.9093 V | 0.5539 V | 0.7633 V | 61.49 µA | −99.65% | 0.7944 V |
+
+The waveform (doc/plots/en_levels.png) shows what the figures sum up, and the figures of this paragraph that the script does not print were read from the written waveforms of the 1 ms ramps. On the way up the IP's current rises from about 0.2 V of EN to 30 µA at 0.6 V at typical and 83 µA at fast, with VREF still at VSS; which devices carry it was not split here. The part then starts abruptly, within about 0.1 µs, and VREF overshoots to vref_peak_rise_v before it settles. It stays more than 1% above its final value for 0.02 µs at typical, 0.05 µs at slow and 0.45 µs at fast. At slow, a first start at 0.546 V reaches 53 mV and falls back. On the way down the part stays on to en_stop_fall_v, with VREF low by more and more (2.2% low at 0.8 V at typical, where the IP draws 71.5 µA), so the IP has a hysteresis of 0.14 V at typical, 0.07 V at slow and 0.16 V at fast. The start-up bench shows a like overshoot at slow with EN tied to VDD (0.79 V at 12 µs, doc/plots/startup_slow.png).
+
+EN's levels fall outside a standard cell's own at every corner. Its high level lies above the inverter's: 0.93 against 0.68 V at typical, 0.67 against 0.59 V at slow and 1.21 against 0.76 V at fast, where it is 91% of the supply. Its low level lies below the inverter's at typical (0.38 against 0.53 V) and fast (0.24 against 0.55 V), and on it at slow (0.497 V). With EN at the inverter's low level the IP draws 15.8 µA at typical and 61.5 µA at fast, and with EN at the inverter's high level VREF has not started at any corner. A kit cell on the IP's own supply drives EN to within millivolts of a rail, as the EN driver of every bench does (sg13g2_buf_1 with a 1 ns edge), so the part works as specified when EN comes from the kit's standard cells on VDD. The levels matter for an EN that comes from another supply, has a slow edge, or carries noise of more than the margins in the table.
+
+What a buffered EN inside the IP (one inverter pair in the bias outputs, between the pin and every power-down gate and the decoder) would change, from these figures and the circuit, without a run of it:
+
+- The power-down gates and the decoder would see EN at a rail and switch together at the first inverter's threshold, so EN's input levels would become that inverter's own, the table's cell_vil_v and cell_vih_v, inside a standard cell's at every corner by construction.
+- The half-on states of the table would go. Between the levels only the first inverter would draw current, its own crossbar current, which this bench does not measure; the IP's blocks would be either off or on.
+- The hysteresis between en_start_rise_v and en_stop_fall_v would shrink to the inverter's single threshold, so an EN that lingers there with noise could toggle the IP, where today it holds its state over 0.07 to 0.16 V.
+- The pull-down stays on the pin, so an open EN still holds the IP off through the inverters, and the en_open rows hold as they stand. The pin's load becomes one inverter's gate beside the pull-down.
+- The inverters add two kit cells on the IP's supply in the bias outputs and a delay of nanoseconds, nothing against a start-up of up to 16 µs.
+- Whether the overshoot at the start changes is not known: on the way up it comes from the core's own start, which the start-up bench shows with EN tied to VDD.
+
+That change is made when the core is reworked for drawing. This revision keeps EN as it is, and the datasheet states its levels.
+
 ## Sink compliance and disabled current
 
 The design bench sink_compliance (benches/design/sink_compliance.sp) holds EN low for 5 µs, raises it, and lets the IP settle for 15 µs at midscale with the usual column load on each sink (a diode-connected PMOS and 5 pF). A source in series with each load then pulls its IB pin down by up to VDD − 0.45 V over 20 µs. The bench prints each sink's current at the load's own pin voltage, and the lowest pin voltage at which that sink is still within 5% of it (knee_voltage0 to knee_voltage3, the worst as compliance_v). It also prints the IP's own supply current 4.9 µs after power-up with EN low (idd_off_a). It has no row, because these figures are for the datasheet. The four sinks give the same figures to every printed digit, because no mismatch is run.
