@@ -10,6 +10,7 @@ Row 19 holds two smaller repairs of the measurement code from the same review.
 Rows 20 and 21 were met while the planted faults and the model bench were built, not in a review, and are kept here with their tests.
 Findings 22 to 28 came from a review of the built specification, made as an image-sensor integrator would use the IP (every part trimmed, a noisy supply, a switched-capacitor load, EN driven by the chip's logic), and finding 29 from the review of the plan beyond the specification.
 Findings 32 to 35 came from a review of the IP in use: the stability bench's own loop gain read to 1 GHz at every corner, the rejection deck rerun at other codes and swept to 1 GHz, the kick waveform of CI's run read, and ``.ci/run`` run with the system's PATH only.
+Row 40 comes from the review of the plan for the buffer's margin and the drawn blocks: its finding 40 and its minor point on EN's raw pin, with the minor point of the review before it that the benches were one folder of five kinds of file.
 The column "Covered by" names the bench, row or run that shows the fault closed, and "State" says whether that has been done.
 Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone at b14e783, on the split-pair buffer, and those in rows 32 to 35 from the run at b7916ad that the results table of the README names, figures given with a make target or a signoff command from that run (the crossings notes hold the crossing and mismatch cases), and the others from the block notes under doc/notes. Each says what was simulated: the schematic, the extracted core (with the other blocks from their schematics) or the buffer's schematic.
 
@@ -221,3 +222,9 @@ Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone 
      - ``.ci/run`` makes a virtual environment in build/venv with the system's site packages (so the kit-rule script still imports klayout), installs pytest into it, puts it first on PATH and checks that it imports klayout.db and pytest. It installs python3-venv from the distribution when the venv module is missing.
      - ``.ci/run`` on a clean clone with the system's PATH only
      - done. At b7916ad, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin (python3 the distribution's 3.13), ``.ci/run`` ran every test and ended SIGNOFF PASS on both configurations in 764 s on 8 cores (852 s at bbfa5bc)
+   * - 40
+     - The benches were 31 files of five kinds in one folder, so a reader could not tell which benches sign a row off, and EN reaches the power-down gates of the core and the buffer as the pin itself, with no input levels stated.
+     - medium
+     - The benches are sorted by kind with a README in each folder: those that rows judge in benches/, their post-scripts in benches/post/, the design benches in benches/design/, the shared testbeds and helpers in benches/common/, the SystemVerilog testbenches in rtl/tb/ and model/tb/, and the core's curves in runs/. The design bench en_levels sweeps EN slowly up and down after power-up at every corner, and the datasheet states EN's input levels beside those of the kit's inverter. A buffered EN (one inverter pair in the bias outputs) comes with the core's rework for drawing.
+     - the values.csv files and the planted faults' figures of a clean-clone ``.ci/run`` before and after the move; the en_levels bench at every corner (top-level notes)
+     - done for the move and the levels. At b63fe3d, after the move, ``.ci/run`` on a clean clone wrote values.csv files identical to those of the run at b7916ad, and every planted fault failed its row with the same figure, in 771 s on 8 cores. EN's levels fall outside a standard cell's own: the IP is off up to 0.381, 0.496 and 0.242 V and VREF within 0.1% from 0.929, 0.667 and 1.209 V at typical, slow and fast, against the kit inverter's 0.529/0.678, 0.497/0.589 and 0.554/0.763 V (en_levels at 2589c4c, extracted core). The buffered EN is open until the core's rework.
