@@ -21,10 +21,10 @@ Vtbit4 TBIT4 0 PWL(0 0 10u {vdd})
 
 .control
 set num_threads=1
-save v(vref) i(v.xbench.vip) v(xbench.en)
+save v(vref) i(v.xbench.xbed.vip) v(xbench.en)
 let bit = 0
 while bit < 32
-  save v(xbench.xdut.xip.sel$&bit)
+  save v(xbench.xbed.xdut.xip.sel$&bit)
   let bit = bit + 1
 end
 tran 100n $&tstop
@@ -39,12 +39,12 @@ end
 
 * read the settled state at the end
 * A vector that does not exist is an error and leaves its figure undefined, so the print fails.
-let idd_ua = i(v.xbench.vip)[last] * 1e6
+let idd_ua = i(v.xbench.xbed.vip)[last] * 1e6
 let vref_mv = abs(v(vref)[last]) * 1e3
 
 * peaks on the way up
 let en_peak_mv = vecmax(v(xbench.en)) * 1e3
-let idd_peak_ua = vecmax(i(v.xbench.vip)) * 1e6
+let idd_peak_ua = vecmax(i(v.xbench.xbed.vip)) * 1e6
 
 * count decoder outputs above half the supply
 * Each step unsets what it reads, so a missing output undefines the count instead of skipping.
@@ -52,7 +52,7 @@ let sel_high = 0
 let bit = 0
 while bit < 32
   unlet level
-  let level = v(xbench.xdut.xip.sel$&bit)[last]
+  let level = v(xbench.xbed.xdut.xip.sel$&bit)[last]
   let count = sel_high + (level gt vdd_half)
   unlet sel_high
   let sel_high = count

@@ -82,7 +82,8 @@ def levels(en, vref, idd, off_current=1e-6, off_vref=10e-3, band=1e-3):
     off_fall = en[awake[-1] + 1]
 
     # the EN from which VREF stays above off_vref on the way up and below it on the way down (a
-    # start that falls back does not count), and VREF's peak on the way up
+    # start that falls back does not count), VREF's peak on the way up and the IP current's peak
+    # on each ramp
     low = [index for index in range(rise[0], top + 1) if abs(vref[index]) < off_vref]
     high = [index for index in fall if abs(vref[index]) >= off_vref]
     if not low or low[-1] >= top or not high or high[-1] == fall[-1]:
@@ -91,7 +92,9 @@ def levels(en, vref, idd, off_current=1e-6, off_vref=10e-3, band=1e-3):
     stop_fall = en[high[-1] + 1]
     return {"off_rise": off_rise, "on_rise": on_rise, "on_fall": on_fall, "off_fall": off_fall,
             "vref_on": vref_on, "idd_on": idd[top], "start_rise": start_rise, "stop_fall": stop_fall,
-            "peak_rise": max(vref[index] for index in range(rise[0], top + 1))}
+            "peak_rise": max(vref[index] for index in range(rise[0], top + 1)),
+            "idd_peak_rise": max(idd[index] for index in range(rise[0], top + 1)),
+            "idd_peak_fall": max(idd[index] for index in fall)}
 
 
 def unity_gain_points(en, out, rise, width=5):

@@ -50,6 +50,15 @@ def startup_figures(times, vref, vr0, vr0_typ, midscale=True, band=0.01):
     return settle_time(times, vref, band), True
 
 
+def overshoot_percent(vref):
+    """Highest VREF above its last value, in percent of that value; 0 when it never rises above it."""
+    if not vref:
+        raise MeasureError("empty run")
+    if vref[-1] <= 0:
+        raise MeasureError("final value is not positive")
+    return max(0.0, (max(vref) - vref[-1]) / vref[-1] * 100)
+
+
 def kick_percent(v_startup, startup_length, v_core, core_length):
     """Start-up current in percent of the core branch current, from two equal-width rppd drops."""
     if startup_length <= 0 or core_length <= 0:

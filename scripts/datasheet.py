@@ -38,7 +38,8 @@ SIMULATIONS = {
     "en_levels": ("en_levels", "typical,slow,fast", 0, ["en_ramp=0.25m,1m"]),
 }
 EN_FIGURES = ("en_low_v", "en_high_v", "en_start_rise_v", "en_stop_fall_v", "cell_vil_v", "cell_vih_v",
-              "idd_at_cell_vil_ua", "vref_err_at_cell_vih_pct")
+              "idd_at_cell_vil_ua", "vref_err_at_cell_vih_pct", "vref_peak_rise_v", "idd_peak_rise_ua",
+              "idd_peak_fall_ua")
 CODES = (0, 8, 16, 21, 31)
 
 
@@ -292,7 +293,7 @@ def en_levels():
             lower.plot(en[part], [max(value, 1e-9) * 1e6 for value in idd[part]], style,
                        color=COLOURS[corner], label=f"{corner}, EN {way}")
     upper.set(ylabel="VREF (V)", title="EN swept over 1 ms each way after power-up, midscale")
-    lower.set(xlabel="EN (V)", ylabel="IP supply current (µA)", yscale="log", ylim=(1e-3, 300))
+    lower.set(xlabel="EN (V)", ylabel="IP supply current (µA)", yscale="log", ylim=(1e-3, 1000))
     finish(figure, [upper, lower], "extracted core", "en_levels", "en_levels.png")
     print(f"en_levels, commit {made_at('en_levels')}")
     print("| Corner | Ramp | " + " | ".join(EN_FIGURES) + " |")

@@ -50,6 +50,8 @@ def test_levels_of_a_part_with_hysteresis():
     assert found["start_rise"] == pytest.approx(0.85, abs=1e-9)
     assert found["stop_fall"] == pytest.approx(0.679, abs=1e-9)
     assert found["peak_rise"] == pytest.approx(0.64)
+    assert found["idd_peak_rise"] == pytest.approx(70e-6)
+    assert found["idd_peak_fall"] == pytest.approx(70e-6)
 
 
 def test_split_finds_both_ramps():

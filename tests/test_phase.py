@@ -2,8 +2,6 @@
 
 import cmath
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.phase import (PhaseError, gain_margin, loop_peaking, phase_margin, read_loop_gain,
                            unity_crossings)
+from tests.traces import printed, run_post
 
 CASES = ROOT / "tests" / "cases"
 
@@ -268,16 +267,10 @@ def test_bad_loop(case, measure):
         measure(freqs, reals, imags)
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "stability_post.py")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-
-
 def test_post_prints_margin(tmp_path):
     freqs = log_frequencies(1.0, 1e9, 50)
     write_loop(tmp_path / "loop_gain.txt", freqs, two_pole_loop(1000.0, 1e3, 1e6, freqs))
-    result = run_post(tmp_path)
+    result = run_post("stability_post.py", tmp_path)
     print(result.stdout)
     assert result.returncode == 0
     figures = [line for line in result.stdout.splitlines() if line.startswith("pm_deg = ")]
@@ -285,14 +278,10 @@ def test_post_prints_margin(tmp_path):
     assert float(figures[0].split("=")[1]) == pytest.approx(51.8, abs=0.5)
 
 
-def printed(output):
-    return dict(line.split(" = ") for line in output.splitlines() if " = " in line)
-
-
 def test_post_prints_gain_margin_and_peaking(tmp_path):
     freqs = log_frequencies(1.0, 1e9, 50)
     write_loop(tmp_path / "loop_gain.txt", freqs, equal_poles(4.0, 1e5, 3, freqs))
-    result = run_post(tmp_path)
+    result = run_post("stability_post.py", tmp_path)
     print(result.stdout)
     assert result.returncode == 0
     figures = printed(result.stdout)
@@ -306,7 +295,7 @@ def test_post_says_when_the_gain_margin_is_a_bound(tmp_path):
     gain, pole = 12.0, 1e5 / math.sqrt(15)
     freqs = log_frequencies(1.0, 1e9, 50)
     write_loop(tmp_path / "loop_gain.txt", freqs, equal_poles(gain, pole, 2, freqs))
-    result = run_post(tmp_path)
+    result = run_post("stability_post.py", tmp_path)
     print(result.stdout)
     assert result.returncode == 0
     figures = printed(result.stdout)
@@ -326,7 +315,7 @@ def test_post_fails_without_figure(tmp_path, content):
     elif content == "flat":
         freqs = log_frequencies(1.0, 1e3, 10)
         write_loop(path, freqs, two_pole_loop(1000.0, 1e6, 1e7, freqs))
-    result = run_post(tmp_path)
+    result = run_post("stability_post.py", tmp_path)
     print(result.stderr)
     assert result.returncode != 0
     assert " = " not in result.stdout
@@ -336,18 +325,12 @@ def test_post_fails_without_figure(tmp_path, content):
 def test_post_prints_the_worst_crossing(tmp_path, first, second):
     freqs, values = two_crossings(first, second)
     write_loop(tmp_path / "loop_gain.txt", freqs, values)
-    result = run_post(tmp_path)
+    result = run_post("stability_post.py", tmp_path)
     print(result.stdout)
     assert result.returncode == 0
     figures = [line for line in result.stdout.splitlines() if line.startswith("pm_deg = ")]
     assert len(figures) == 1
     assert float(figures[0].split("=")[1]) == pytest.approx(90 + min(first, second) / 2, abs=0.01)
-
-
-def run_buffer_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "buffer_ac_post.py")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 BUFFER_CASES = ["n2", "n6", "n20", "l2", "l6", "l20", "h2", "h6", "h20"]
@@ -359,7 +342,7 @@ def test_buffer_post_prints_every_copy(tmp_path):
     gains = {case: 3 + index / 4 for index, case in enumerate(BUFFER_CASES)}
     for case, gain in gains.items():
         write_loop(tmp_path / f"loop_gain_{case}.txt", freqs, equal_poles(gain, 1e6, 3, freqs))
-    result = run_buffer_post(tmp_path)
+    result = run_post("buffer_ac_post.py", tmp_path)
     print(result.stdout)
     assert result.returncode == 0
     figures = printed(result.stdout)
@@ -384,7 +367,7 @@ def test_buffer_post_fails_without_figure(tmp_path, fault):
     else:
         values = [-value for value in equal_poles(4.0, 1e6, 3, freqs)]
         write_loop(tmp_path / "loop_gain_l6.txt", freqs, values)
-    result = run_buffer_post(tmp_path)
+    result = run_post("buffer_ac_post.py", tmp_path)
     print(result.stderr)
     assert result.returncode != 0
     assert " = " not in result.stdout

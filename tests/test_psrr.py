@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches import psrr_run
 from measure.psrr import at_frequency, read_transfers, rejection_db, worst, worst_between
 from measure.sweep import MeasureError
-from tests.traces import psrr_trace
+from tests.traces import printed, psrr_trace
 
 
 def known(folder):
@@ -61,20 +61,16 @@ def test_worst_over_the_sweep_finds_a_dip():
     assert frequency == pytest.approx(10 ** 6.5)
 
 
-def figures(output):
-    return dict(line.split(" = ") for line in output.splitlines() if " = " in line)
-
-
 def test_bench_prints_the_worst_with_its_frequency(tmp_path, capsys):
     print("the bench's figures from a sweep of 10 Hz to 100 MHz")
     psrr_trace(tmp_path / "rejection.txt")
     psrr_run.rejection_figures(tmp_path)
-    printed = figures(capsys.readouterr().out)
-    assert float(printed["psrr_worst_db"]) == pytest.approx(-40, abs=0.01)
-    assert float(printed["psrr_worst_hz"]) == pytest.approx(1e8, rel=1e-3)
-    assert float(printed["psrr_low_db"]) == pytest.approx(40 - 10 * math.log10(2), abs=0.01)
-    assert float(printed["psrr_1meg_db"]) == pytest.approx(0, abs=0.01)
-    assert float(printed["vgn_1meg_db"]) == pytest.approx(45 + 10 * math.log10(2), abs=0.01)
+    figures = printed(capsys.readouterr().out)
+    assert figures["psrr_worst_db"] == pytest.approx(-40, abs=0.01)
+    assert figures["psrr_worst_hz"] == pytest.approx(1e8, rel=1e-3)
+    assert figures["psrr_low_db"] == pytest.approx(40 - 10 * math.log10(2), abs=0.01)
+    assert figures["psrr_1meg_db"] == pytest.approx(0, abs=0.01)
+    assert figures["vgn_1meg_db"] == pytest.approx(45 + 10 * math.log10(2), abs=0.01)
 
 
 def test_bench_refuses_a_sweep_that_stops_at_10meg(tmp_path, capsys):

@@ -14,7 +14,7 @@ from benches.common.command_deck import check_gap, live_check
 from benches.post import kick_post
 from measure.settle import excursions, recovery, steady
 from measure.sweep import MeasureError, read_columns
-from tests.traces import RING_VDD, RING_ZERO, kick_trace, ring
+from tests.traces import RING_VDD, RING_ZERO, kick_trace, printed, ring
 
 TIMES = [step * 10e-9 for step in range(501)]
 
@@ -53,17 +53,18 @@ def test_trace_that_never_returns_fails():
         recovery(TIMES, values, 1e-6, 0.647, 0.6e-3)
 
 
-def test_bad_input_is_refused():
-    print("unequal columns, time going back, a start outside the run, no band")
+@pytest.mark.parametrize("measure, band", [(recovery, 0.6e-3), (excursions, 10e-3)])
+def test_bad_input_is_refused(measure, band):
+    print(f"{measure.__name__}: unequal columns, time going back, a start outside the run, no band")
     values = decay(0.05, 0.2e-6, 1e-6)
     with pytest.raises(MeasureError):
-        recovery(TIMES, values[:-1], 1e-6, 0.647, 0.6e-3)
+        measure(TIMES, values[:-1], 1e-6, 0.647, band)
     with pytest.raises(MeasureError):
-        recovery(list(reversed(TIMES)), values, 1e-6, 0.647, 0.6e-3)
+        measure(list(reversed(TIMES)), values, 1e-6, 0.647, band)
     with pytest.raises(MeasureError):
-        recovery(TIMES, values, 6e-6, 0.647, 0.6e-3)
+        measure(TIMES, values, 6e-6, 0.647, band)
     with pytest.raises(MeasureError):
-        recovery(TIMES, values, 1e-6, 0.647, 0)
+        measure(TIMES, values, 1e-6, 0.647, 0)
 
 
 def test_steady_accepts_a_flat_trace_and_refuses_a_drifting_one():
@@ -99,50 +100,37 @@ def test_kick_inside_the_band_has_no_exit():
     assert excursions(TIMES, values, 1e-6, 0.647, 10e-3) == (pytest.approx(0.0099), 0.0, 0)
 
 
-def test_excursions_refuse_bad_input():
-    print("unequal columns, time going back, a start outside the run, no band")
-    values = decay(0.05, 0.2e-6, 1e-6)
-    with pytest.raises(MeasureError):
-        excursions(TIMES, values[:-1], 1e-6, 0.647, 10e-3)
-    with pytest.raises(MeasureError):
-        excursions(list(reversed(TIMES)), values, 1e-6, 0.647, 10e-3)
-    with pytest.raises(MeasureError):
-        excursions(TIMES, values, 6e-6, 0.647, 10e-3)
-    with pytest.raises(MeasureError):
-        excursions(TIMES, values, 1e-6, 0.647, 0)
-
-
 def test_kick_trace_gives_both_recoveries(tmp_path, capsys):
     print("kicks of -50 mV with tau 0.2 us and +40 mV with tau 0.3 us")
     longest = kick_post.kick_figures(kick_trace(tmp_path / "kick.txt"), 0.102)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["kick_zero_mv"]) == pytest.approx(50, abs=2)
-    assert float(figures["kick_vdd_mv"]) == pytest.approx(40, abs=2)
-    assert float(figures["recovery_zero_us"]) == pytest.approx(0.2 * math.log(0.05 / 0.6e-3), abs=0.02)
+    figures = printed(capsys.readouterr().out)
+    assert figures["kick_zero_mv"] == pytest.approx(50, abs=2)
+    assert figures["kick_vdd_mv"] == pytest.approx(40, abs=2)
+    assert figures["recovery_zero_us"] == pytest.approx(0.2 * math.log(0.05 / 0.6e-3), abs=0.02)
     assert longest == pytest.approx(0.3e-6 * math.log(0.04 / 0.6e-3), abs=20e-9)
-    assert float(figures["kick_zero_below_mv"]) == pytest.approx(50, abs=0.01)
-    assert float(figures["kick_zero_above_mv"]) == 0
-    assert float(figures["kick_vdd_above_mv"]) == pytest.approx(40 * math.exp(-10e-9 / 0.3e-6), abs=0.01)
-    assert float(figures["kick_vdd_below_mv"]) == pytest.approx(0, abs=1e-3)
-    assert figures["kick_zero_exits"] == "1"
-    assert figures["kick_vdd_exits"] == "1"
+    assert figures["kick_zero_below_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["kick_zero_above_mv"] == 0
+    assert figures["kick_vdd_above_mv"] == pytest.approx(40 * math.exp(-10e-9 / 0.3e-6), abs=0.01)
+    assert figures["kick_vdd_below_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["kick_zero_exits"] == 1
+    assert figures["kick_vdd_exits"] == 1
 
 
 def test_ringing_kicks_give_their_excursions_and_exits(tmp_path, capsys):
     print("each kick rings through five turning points, 100 ns apart")
     kick_post.kick_figures(kick_trace(tmp_path / "kick.txt", "ringing"), 0.102)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["kick_zero_above_mv"]) == pytest.approx(1e3 * max(RING_ZERO), abs=1e-3)
-    assert float(figures["kick_zero_below_mv"]) == pytest.approx(-1e3 * min(RING_ZERO), abs=1e-3)
-    assert float(figures["kick_vdd_above_mv"]) == pytest.approx(1e3 * max(RING_VDD), abs=1e-3)
-    assert float(figures["kick_vdd_below_mv"]) == pytest.approx(-1e3 * min(RING_VDD), abs=1e-3)
-    assert figures["kick_zero_exits"] == "4"
-    assert figures["kick_vdd_exits"] == "3"
-    assert float(figures["kick_zero_mv"]) == pytest.approx(50, abs=1e-3)
+    figures = printed(capsys.readouterr().out)
+    assert figures["kick_zero_above_mv"] == pytest.approx(1e3 * max(RING_ZERO), abs=1e-3)
+    assert figures["kick_zero_below_mv"] == pytest.approx(-1e3 * min(RING_ZERO), abs=1e-3)
+    assert figures["kick_vdd_above_mv"] == pytest.approx(1e3 * max(RING_VDD), abs=1e-3)
+    assert figures["kick_vdd_below_mv"] == pytest.approx(-1e3 * min(RING_VDD), abs=1e-3)
+    assert figures["kick_zero_exits"] == 4
+    assert figures["kick_vdd_exits"] == 3
+    assert figures["kick_zero_mv"] == pytest.approx(50, abs=1e-3)
 
     # the last turning point decays linearly over 100 ns, inside 0.6 mV for its last tenth or so
-    assert float(figures["recovery_zero_us"]) == pytest.approx(0.01 + 0.4 + 0.1 * (1 - 0.6 / 6), abs=1e-3)
-    assert float(figures["recovery_vdd_us"]) == pytest.approx(0.01 + 0.4 + 0.1 * (1 - 0.6 / 5), abs=1e-3)
+    assert figures["recovery_zero_us"] == pytest.approx(0.01 + 0.4 + 0.1 * (1 - 0.6 / 6), abs=1e-3)
+    assert figures["recovery_vdd_us"] == pytest.approx(0.01 + 0.4 + 0.1 * (1 - 0.6 / 5), abs=1e-3)
 
 
 def test_kick_trace_that_never_returns_fails(tmp_path):
@@ -215,9 +203,9 @@ def test_supply_step_figures(tmp_path, capsys):
     print("11 mV above a final value 1 mV down, tau 0.1 us")
     write_step(tmp_path, 0.1)
     psrr_run.step_figures(tmp_path, 0.102)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["step_mv"]) == pytest.approx(11, abs=0.1)
-    assert float(figures["step_us"]) == pytest.approx(0.02 + 0.1 * math.log(11 / 0.6), abs=0.02)
+    figures = printed(capsys.readouterr().out)
+    assert figures["step_mv"] == pytest.approx(11, abs=0.1)
+    assert figures["step_us"] == pytest.approx(0.02 + 0.1 * math.log(11 / 0.6), abs=0.02)
 
 
 def test_supply_step_on_a_dead_core_fails(tmp_path):

@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,8 +10,9 @@ import pytest
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.params import param, read_params
-from measure.settle import is_alive, kick_percent, settle_time, startup_figures, worst
+from measure.settle import is_alive, kick_percent, overshoot_percent, settle_time, startup_figures, worst
 from measure.sweep import MeasureError
+from tests.traces import printed, run_post
 
 TIMES = [step * 0.1e-6 for step in range(601)]
 
@@ -126,7 +126,6 @@ def test_trimmed_floor_and_quarter_current_edges():
 
 
 # post-script on both parts
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def write_part(path, vref, vr0, vsu):
@@ -135,29 +134,14 @@ def write_part(path, vref, vr0, vsu):
             handle.write(f" {time:.8e} {value:.8e} {vr0:.8e} {vsu:.8e}\n")
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "startup_post.py")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, sign, value = line.partition(" = ")
-        if sign:
-            found[name] = float(value)
-    return found
-
-
 def test_post_keeps_a_trimmed_part_at_0526(tmp_path):
     print("midscale part settles at 12 us, trimmed part at 0.526 V settles at 10.3 us")
     write_part(tmp_path / "startup_mid.txt", first_order(1.2e-6, 6.5e-6), 0.130, 1e-4)
     write_part(tmp_path / "startup_trimmed.txt", first_order(1e-6, 5.7e-6, final=0.526), 0.098, 1e-4)
-    result = run_post(tmp_path)
+    result = run_post("startup_post.py", tmp_path)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    found = figures(result.stdout)
+    found = printed(result.stdout)
     assert found["settle_us"] == pytest.approx(6.5 + 1.2 * math.log(100), abs=0.05)
     nominal = read_params(Path(__file__).resolve().parents[1] / "benches" / "common" / "nominal.param")
     lengths = param(nominal, "r0_len") / param(nominal, "rsu_len")
@@ -165,31 +149,55 @@ def test_post_keeps_a_trimmed_part_at_0526(tmp_path):
     assert found["vr0_end_mv"] == pytest.approx(98.0)
 
 
+def test_overshoot_is_read_against_the_final_value():
+    print("a rise to 0.8 V that settles at 0.64 V, and one that never passes its final value")
+    spike = first_order(1e-6, 5e-6)
+    spike[100] = 0.8
+    assert overshoot_percent(spike) == pytest.approx(25, rel=1e-3)
+    assert overshoot_percent(first_order(1e-6, 5e-6)) == 0
+    with pytest.raises(MeasureError):
+        overshoot_percent([0.1, 0.0])
+
+
+def test_post_prints_the_larger_overshoot_of_the_two_parts(tmp_path):
+    print("the midscale part peaks at 0.8 V before it settles at 0.64 V, the trimmed part at 0.55 V")
+    spike = first_order(1.2e-6, 6.5e-6)
+    spike[120] = 0.8
+    write_part(tmp_path / "startup_mid.txt", spike, 0.130, 1e-4)
+    trimmed = first_order(1e-6, 5.7e-6, final=0.526)
+    trimmed[120] = 0.55
+    write_part(tmp_path / "startup_trimmed.txt", trimmed, 0.098, 1e-4)
+    result = run_post("startup_post.py", tmp_path)
+    assert result.returncode == 0
+    assert printed(result.stdout)["overshoot_pct"] == pytest.approx(25, rel=1e-3)
+
+
 def test_post_prints_the_smaller_r0_drop_in_both_orders(tmp_path):
     print("live parts with R0 drops of 130 and 98 mV, then swapped")
     for first, second in ((0.130, 0.098), (0.098, 0.130)):
         write_part(tmp_path / "startup_mid.txt", first_order(1.2e-6, 6.5e-6), first, 1e-4)
         write_part(tmp_path / "startup_trimmed.txt", first_order(1e-6, 5.7e-6, final=0.526), second, 1e-4)
-        result = run_post(tmp_path)
+        result = run_post("startup_post.py", tmp_path)
         assert result.returncode == 0
-        assert figures(result.stdout)["vr0_end_mv"] == pytest.approx(98.0)
+        assert printed(result.stdout)["vr0_end_mv"] == pytest.approx(98.0)
 
 
 def test_post_reports_a_dead_trimmed_part(tmp_path):
     print("trimmed part dead: run length and no kick")
     write_part(tmp_path / "startup_mid.txt", first_order(1.2e-6, 6.5e-6), 0.130, 1e-4)
     write_part(tmp_path / "startup_trimmed.txt", [2e-3] * len(TIMES), 1e-4, 0.0)
-    result = run_post(tmp_path)
+    result = run_post("startup_post.py", tmp_path)
     print(result.stdout)
     assert result.returncode == 0
-    found = figures(result.stdout)
+    found = printed(result.stdout)
     assert found["settle_us"] == pytest.approx(60.0)
     assert "kick_pct" not in found
+    assert "overshoot_pct" not in found
     assert found["vr0_end_mv"] == pytest.approx(0.1)
 
 
 def test_post_without_files_fails(tmp_path):
     print("no waveform files")
-    result = run_post(tmp_path)
+    result = run_post("startup_post.py", tmp_path)
     assert result.returncode != 0
     assert "settle_us" not in result.stdout

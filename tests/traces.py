@@ -1,6 +1,12 @@
-"""Traces that the measurement tests write into their temporary folders."""
+"""Traces that the measurement tests write into their temporary folders, and the figures read back."""
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 KICK_STEP = 10e-9           # s, as the kick bench's maximum step
 KICK_POINTS = 671           # 0 to 6.7 us
@@ -96,3 +102,20 @@ def trimmed_sweeps(folder, dead=False):
 
     return (write_rows(folder / "trimmed_hot.txt", [row(temp) for temp in hot]),
             write_rows(folder / "trimmed_cold.txt", [row(temp) for temp in cold]))
+
+
+def run_post(script, folder):
+    """Run a post-script of benches/post on a run folder, as signoff does."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / script)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def printed(output):
+    """The figures printed as "name = number", as numbers."""
+    found = {}
+    for line in output.splitlines():
+        name, sign, value = line.partition(" = ")
+        if sign:
+            found[name] = float(value)
+    return found

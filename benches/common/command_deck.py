@@ -47,7 +47,8 @@ def preamble(title, header, netlist):
     includes = [header, netlist] + leaf_cells(netlist)
     if STDCELLS not in header.read_text():
         includes.append(STDCELLS)
-    includes += [ROOT / "benches/common/nominal.param", ROOT / "benches/common/fixtures.inc", ROOT / "spice/ashref.spice"]
+    includes += [ROOT / "benches/common/nominal.param", ROOT / "benches/common/fixtures.inc",
+                 ROOT / "spice/ashref.spice"]
     return [title] + [f'.include "{path}"' for path in includes]
 
 

@@ -60,17 +60,6 @@ Xaround VDD VSS ENIN TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN EN TRIM0 TRIM1 TRIM
 + VREF IB0 IB1 IB2 IB3 ashref_periphery cload={cload}
 .ends ashref_loopbed
 
-* the same with EN left open at the IP
-* The EN driver stays, its input at VSS and its output on a spare net, so the loads match the
-* other testbeds. The IP's own supply current is read from Vip.
-.subckt ashref_openbed SUPPLY VSS TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN VREF cload=6.3p
-Rsupply SUPPLY VDD 1
-Vip VDD VDDIP 0
-Xdut VDDIP VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IB0 IB1 IB2 IB3 ashref
-Xaround VDD VSS VSS TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN ENSPARE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ VREF IB0 IB1 IB2 IB3 ashref_periphery cload={cload}
-.ends ashref_openbed
-
 * the same with EN driven straight from the bench, for slow sweeps of its level
 * The EN driver stays, its input at VSS and its output on a spare net, so the loads match the
 * other testbeds. The IP's own supply current is read from Vip.
@@ -81,3 +70,8 @@ Xdut VDDIP VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IB0 IB1 IB2 IB3 ashref
 Xaround VDD VSS VSS TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN ENSPARE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + VREF IB0 IB1 IB2 IB3 ashref_periphery cload={cload}
 .ends ashref_enbed
+
+* the same with EN left open at the IP, on a net that nothing outside the IP drives
+.subckt ashref_openbed SUPPLY VSS TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN VREF cload=6.3p
+Xbed SUPPLY VSS EN TRIM0IN TRIM1IN TRIM2IN TRIM3IN TRIM4IN VREF ashref_enbed cload={cload}
+.ends ashref_openbed

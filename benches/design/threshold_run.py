@@ -64,7 +64,8 @@ def main():
     print(f"threshold shift of {shift * 1e3:g} mV on M1 at {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}")
 
     # find every device of M1 below the bench's top instance
-    sources = [netlist] + leaf_cells(netlist) + [ROOT / "benches/common/fixtures.inc", ROOT / "spice/ashref.spice"]
+    sources = leaf_cells(netlist) + [ROOT / "benches/common/fixtures.inc", ROOT / "spice/ashref.spice"]
+    sources = [netlist] + sources
     text = "\n".join(path.read_text() for path in sources) + "\n" + lines[-1] + "\n"
     devices = device_paths(text, TOP, GROUP)
     if not devices:

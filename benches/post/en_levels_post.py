@@ -37,6 +37,8 @@ def main():
     print(f"en_start_rise_v = {found['start_rise']:.4f}")
     print(f"en_stop_fall_v = {found['stop_fall']:.4f}")
     print(f"vref_peak_rise_v = {found['peak_rise']:.4f}")
+    print(f"idd_peak_rise_ua = {found['idd_peak_rise'] * 1e6:.4g}")
+    print(f"idd_peak_fall_ua = {found['idd_peak_fall'] * 1e6:.4g}")
     print(f"vref_on_v = {found['vref_on']:.5f}")
     print(f"idd_on_ua = {found['idd_on'] * 1e6:.3f}")
     print(f"cell_vil_v = {vil:.4f}")
