@@ -288,7 +288,9 @@ def en_levels():
         top = max(en)
         first = en.index(top)
         last = len(en) - 1 - en[::-1].index(top)
-        for part, style, way in ((slice(0, first + 1), "-", "up"), (slice(last, len(en)), "--", "down")):
+        # from the last sample at VSS before the rise, so that the power-up before it is left out
+        start = max(index for index in range(first) if en[index] <= 1e-4)
+        for part, style, way in ((slice(start, first + 1), "-", "up"), (slice(last, len(en)), "--", "down")):
             upper.plot(en[part], vref[part], style, color=COLOURS[corner], label=f"{corner}, EN {way}")
             lower.plot(en[part], [max(value, 1e-9) * 1e6 for value in idd[part]], style,
                        color=COLOURS[corner], label=f"{corner}, EN {way}")

@@ -14,7 +14,7 @@ ASHREF is a sub-1 V voltage reference for the analog core of a CMOS image sensor
 
 EN and TRIM are 1.2 V logic levels, driven by the kit's standard cells. EN may be left unconnected, because a weak pull-down inside the IP (four 0.15 µm by 10 µm NMOS gates in series, gates on VDD) holds it low from power-up. While EN is driven high the pull-down draws 0.61 µA at typical (0.48 µA at slow, 0.69 µA at fast) from the EN driver, read as the vref bench's supply current with and without it (top-level notes, extracted core). TRIM may change while EN is high. After a change of one code, allow VREF the dwell that the trim search uses (1 µs above midscale, 2 µs below it, 3 µs for the first code of a run). By the end of that dwell VREF moves by less than a tenth of the smallest step, which the trim bench checks at every corner.
 
-EN's input levels come from a slow sweep of the pin after power-up, from VSS to VDD and back, at midscale. At or below the low level the IP is off (its supply current at most 1 µA and VREF under 10 mV), and at or above the high level VREF is within 0.1% of its value with EN at VDD. Between them the IP is partly on: it draws current while VREF is still at VSS (30 µA with EN at 0.6 V on the way up at typical), and it starts and stops at different levels (0.83 V up and 0.69 V down at typical). The levels lie outside the kit's standard cells' own input levels (those of the kit's inverter on the same pin and supply, where the slope of its transfer is −1), so drive EN from a kit cell on VDD, which takes it to a rail as every figure in this datasheet assumes, and don't leave it between the levels. Each figure is the worse of a 0.25 ms and a 1 ms ramp each way, rounded outward, from the design bench en_levels (`signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 6`, run by `python3 scripts/datasheet.py --only en_levels -j 6` at commit 2589c4c, extracted core, other blocks from schematics; top-level notes, EN input levels).
+EN's input levels come from a slow sweep of the pin after power-up, from VSS to VDD and back, at midscale. At or below the low level the IP is off (its supply current at most 1 µA and VREF under 10 mV), and at or above the high level VREF is within 0.1% of its value with EN at VDD. Between them the IP is partly on: it draws current while VREF is still at VSS (30 µA with EN at 0.6 V on the way up at typical), and it starts and stops at different levels (0.83 V up and 0.69 V down at typical). It starts abruptly, with VREF overshooting to 0.75 V at typical, 1.02 V at slow and 0.79 V at fast for well under a microsecond and the IP's current peaking at 521, 317 and 576 µA. The levels lie outside the kit's standard cells' own input levels (those of the kit's inverter on the same pin and supply, where the slope of its transfer is −1), so drive EN from a kit cell on VDD, which takes it to a rail as every figure in this datasheet assumes, and don't leave it between the levels. Each figure is the worse of a 0.25 ms and a 1 ms ramp each way, rounded outward, from the design bench en_levels (`signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 6`, run by `python3 scripts/datasheet.py --only en_levels -j 6` at commit 7c0302f, extracted core, other blocks from schematics; top-level notes, EN input levels).
 
 | Corner | EN low level (IP off) | EN high level (VREF within 0.1%) | Kit inverter's input low / high level |
 |---|---|---|---|
@@ -83,7 +83,7 @@ The buffer's loop falls through unity near 1.2 MHz at typical, midscale, with at
 
 ## Enable and start-up
 
-With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until it conducts, and then turns itself off. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 16.1 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to.
+With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until it conducts, and then turns itself off. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 16.1 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to. On the way up VREF overshoots: at slow without mismatch it peaks at 0.791 V (14.8% above its final value) at midscale and at 0.803 V (22.6%) at code 8, near 12 µs, and at midscale it then dips to 0.406 V within 0.1 µs before it settles (`python3 scripts/datasheet.py --only startup`, that is `signoff sim signoff/ashref.toml startup --corner slow --samples 0`, at commit 7c0302f, extracted core; the post-script prints overshoot_pct, and the dip is read from the written waveform; plot under Curves). A slowly rising EN gives a like overshoot (EN input levels above).
 
 With EN low the IP draws 11.9 nA at typical, 1.3 nA at slow and 0.259 µA at fast, most of it the leakage of the core and the buffer at 85 °C (`signoff sim signoff/ashref.toml sink_compliance --corner typical,slow,fast --samples 0` at commit bbfa5bc, extracted core). With EN unconnected from power-up the pull-down keeps the IP off: after a 10 µs supply ramp it draws at most 0.27 µA with VREF within 0.02 mV of VSS and no tap selected, at every corner (table above), and at most 0.92 µA while the supply ramps (en_open bench, same run).
 
@@ -176,7 +176,7 @@ The core (beta-multiplier, its mirror, the start-up device and R0) is drawn in a
 
 ## Curves
 
-Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`). The runs were made at commit 2021363, whose circuit is that of the CI run that gives the tables above, and the EN sweep at commit 2589c4c, which has the same circuit. The loop gain comes from the stability bench, which simulates every block from its schematic, and the other plots from the extracted core with the other blocks from their schematics. The histogram's 40 samples give the same sigma as the mismatch row of that CI run, 0.545%.
+Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`). The runs were made at commit 2021363, whose circuit is that of the CI run that gives the tables above, and the start-up and EN sweep runs at commit 7c0302f, which has the same circuit. The loop gain comes from the stability bench, which simulates every block from its schematic, and the other plots from the extracted core with the other blocks from their schematics. The histogram's 40 samples give the same sigma as the mismatch row of that CI run, 0.545%.
 
 ![VREF against temperature](plots/vref_temperature.png)
 

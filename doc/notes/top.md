@@ -115,18 +115,18 @@ EN reaches the core's power-down devices, the buffer's and the decoder as the pi
 
 - en_low_v: the lower of the highest EN at which the part is still off on the way up and the EN from which it stays off on the way down;
 - en_high_v: the higher of the lowest EN from which VREF stays within 0.1% of its value at the end of the hold (EN at VDD) on the way up, and the lowest EN down to which it stays there on the way down;
-- en_start_rise_v and en_stop_fall_v: the EN from which VREF stays above 10 mV on the way up, and below it on the way down, and vref_peak_rise_v, VREF's highest value on the way up;
+- en_start_rise_v and en_stop_fall_v: the EN from which VREF stays above 10 mV on the way up, and below it on the way down, vref_peak_rise_v, VREF's highest value on the way up, and idd_peak_rise_ua and idd_peak_fall_ua, the IP's highest current on each ramp;
 - idd_at_cell_vil_ua and vref_err_at_cell_vih_pct: the IP's current with EN at the inverter's low level, and VREF's distance from its EN-at-VDD value with EN at the inverter's high level, both on the way up.
 
-The table comes from `python3 scripts/datasheet.py --only en_levels -j 6` at commit 2589c4c, which runs `signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 6` into build/datasheet/en_levels (extracted core, other blocks from schematics). Its figures are those of the 1 ms ramps. On the 0.25 ms ramps en_low_v and en_high_v move by at most 0.8 mV, so the sweep is slow enough for the levels. The start and stop points move by up to 25 mV (slow: a start at 0.637 V on the 0.25 ms ramp against 0.612 V on the 1 ms ramp).
+The table comes from `python3 scripts/datasheet.py --only en_levels -j 6` at commit 7c0302f, which runs `signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 6` into build/datasheet/en_levels (extracted core, other blocks from schematics). Its figures are those of the 1 ms ramps. On the 0.25 ms ramps en_low_v and en_high_v move by at most 0.8 mV, so the sweep is slow enough for the levels. The start and stop points move by up to 25 mV (slow: a start at 0.637 V on the 0.25 ms ramp against 0.612 V on the 1 ms ramp).
 
-| Corner | en_low_v | en_high_v | en_start_rise_v | en_stop_fall_v | cell_vil_v | cell_vih_v | IP current at cell_vil_v | VREF at cell_vih_v | vref_peak_rise_v |
-|---|---|---|---|---|---|---|---|---|---|
-| typical (1.2 V) | 0.3819 V | 0.9274 V | 0.8281 V | 0.6907 V | 0.5291 V | 0.6779 V | 15.77 µA | −99.94% | 0.7547 V |
-| slow (1.08 V) | 0.4966 V | 0.6653 V | 0.6121 V | 0.5439 V | 0.4973 V | 0.5886 V | 1.019 µA | −99.89% | 1.0171 V |
-| fast (1.32 V) | 0.2431 V | 1.2074 V | 1.0671 V | 0.9093 V | 0.5539 V | 0.7633 V | 61.49 µA | −99.65% | 0.7944 V |
+| Corner | en_low_v | en_high_v | en_start_rise_v | en_stop_fall_v | cell_vil_v | cell_vih_v | IP current at cell_vil_v | VREF at cell_vih_v | vref_peak_rise_v | idd_peak_rise_ua / idd_peak_fall_ua |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical (1.2 V) | 0.3819 V | 0.9274 V | 0.8281 V | 0.6907 V | 0.5291 V | 0.6779 V | 15.77 µA | −99.94% | 0.7547 V | 520.7 / 72.41 µA |
+| slow (1.08 V) | 0.4966 V | 0.6653 V | 0.6121 V | 0.5439 V | 0.4973 V | 0.5886 V | 1.019 µA | −99.89% | 1.0171 V | 317.0 / 56.86 µA |
+| fast (1.32 V) | 0.2431 V | 1.2074 V | 1.0671 V | 0.9093 V | 0.5539 V | 0.7633 V | 61.49 µA | −99.65% | 0.7944 V | 575.9 / 168.3 µA |
 
-The waveform (doc/plots/en_levels.png) shows what the figures sum up, and the figures of this paragraph that the script does not print were read from the written waveforms of the 1 ms ramps. On the way up the IP's current rises from about 0.2 V of EN to 30 µA at 0.6 V at typical and 83 µA at fast, with VREF still at VSS; which devices carry it was not split here. The part then starts abruptly, within about 0.1 µs, and VREF overshoots to vref_peak_rise_v before it settles. It stays more than 1% above its final value for 0.02 µs at typical, 0.05 µs at slow and 0.45 µs at fast. At slow, a first start at 0.546 V reaches 53 mV and falls back. On the way down the part stays on to en_stop_fall_v, with VREF low by more and more (2.2% low at 0.8 V at typical, where the IP draws 71.5 µA), so the IP has a hysteresis of 0.14 V at typical, 0.07 V at slow and 0.16 V at fast. The start-up bench shows a like overshoot at slow with EN tied to VDD (0.79 V at 12 µs, doc/plots/startup_slow.png).
+The waveform (doc/plots/en_levels.png) shows what the figures sum up, and the figures of this paragraph that the script does not print were read from the written waveforms of the 1 ms ramps. On the way up the IP's current rises from about 0.2 V of EN to 30 µA at 0.6 V at typical and 83 µA at fast, with VREF still at VSS; which devices carry it was not split here. The part then starts abruptly, within about 0.1 µs: VREF overshoots to vref_peak_rise_v before it settles, and the IP's current peaks at idd_peak_rise_ua, some seven times its settled current at typical. It stays more than 1% above its final value for 0.02 µs at typical, 0.05 µs at slow and 0.45 µs at fast. At slow, a first start at 0.546 V reaches 53 mV and falls back. On the way down the part stays on to en_stop_fall_v, with VREF low by more and more (2.2% low at 0.8 V at typical, where the IP draws 71.5 µA), so the IP has a hysteresis of 0.14 V at typical, 0.07 V at slow and 0.16 V at fast. On the way down its current never exceeds its settled value at typical and slow. At fast it peaks at 168.3 µA (96.7 µA settled) with EN at 0.67 V, after VREF has stopped, in the half-on state that the way up passes through as well. The start-up bench shows a like overshoot with EN tied to VDD: at slow its post-script prints overshoot_pct = 22.62, the larger of 14.8% at midscale (0.791 V near 12 µs) and 22.6% at code 8 (`signoff sim signoff/ashref.toml startup --corner slow --samples 0` at commit 7c0302f, extracted core, doc/plots/startup_slow.png).
 
 EN's levels fall outside a standard cell's own at every corner. Its high level lies above the inverter's: 0.93 against 0.68 V at typical, 0.67 against 0.59 V at slow and 1.21 against 0.76 V at fast, where it is 91% of the supply. Its low level lies below the inverter's at typical (0.38 against 0.53 V) and fast (0.24 against 0.55 V), and on it at slow (0.497 V). With EN at the inverter's low level the IP draws 15.8 µA at typical and 61.5 µA at fast, and with EN at the inverter's high level VREF has not started at any corner. A kit cell on the IP's own supply drives EN to within millivolts of a rail, as the EN driver of every bench does (sg13g2_buf_1 with a 1 ns edge), so the part works as specified when EN comes from the kit's standard cells on VDD. The levels matter for an EN that comes from another supply, has a slow edge, or carries noise of more than the margins in the table.
 
