@@ -20,7 +20,7 @@ ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS im
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit b7916ad, with HOME empty and the system's PATH only (python3 the distribution's 3.13) and the shared lock beside the clone, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. Later commits move the benches and change documents only. The same run at b63fe3d, after the benches were sorted into the folders of the layout below and the EN input-levels design bench was added, wrote values.csv files identical to these, and every planted fault failed its row with the same figure as at b7916ad, so the move changed no figure. The same run at add8f9c wrote identical values.csv files, and at bbfa5bc, before the start-up and vref decks took steps longer than their print step, wrote the same values.csv files to eight digits, except that four of the 40 start-up samples read 0.01 µs higher. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. "Schematics" means that every block, the core included, comes from its schematic: the stability bench is a command bench of the buffer, and signoff hands it the buffer's netlist alone. signoff prints "met on the schematic" for the rows of deck benches because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
+Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit b7916ad, with HOME empty and the system's PATH only (python3 the distribution's 3.13) and the shared lock beside the clone, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. Later commits move the benches, add a design bench and printed figures that no row judges, and change tests and documents. The same run at b63fe3d, after the benches were sorted into the folders of the layout below and the EN input-levels design bench was added, wrote values.csv files identical to these, and every planted fault failed its row with the same figure as at b7916ad, so the move changed no figure. The run at c75d8ce, whose start-up post-script also prints the overshoot, wrote the same values.csv files again with the same fault figures. The same run at add8f9c wrote identical values.csv files, and at bbfa5bc, before the start-up and vref decks took steps longer than their print step, wrote the same values.csv files to eight digits, except that four of the 40 start-up samples read 0.01 µs higher. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. "Schematics" means that every block, the core included, comes from its schematic: the stability bench is a command bench of the buffer, and signoff hands it the buffer's netlist alone. signoff prints "met on the schematic" for the rows of deck benches because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit b63fe3d, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 771 s (12.9 minutes) on this machine's 8 cores (`nproc` is 8), 767 s of it in `make test`, of which signoff/ashref.toml took 717 s for its spec rows and 23 s for its faults. At b7916ad, before the benches were sorted, it took 764 s (12.7 minutes), 760 s of it in `make test`. Of that, signoff/ashref.toml took 711 s for its spec rows and 21 s for its four planted faults, and the build, the unit tests, the kit rules and signoff/ashref_core.toml took the rest. The stability bench now runs at codes 0 and 31 as well and the supply rejection at code 0, and every whole-IP transient takes about a fifth more time points with the buffer's compensation branch, which took the run from about 710 s to 852 s at bbfa5bc and 901 s at bbe9b3e. The start-up and vref decks then let their steps grow past the 100 ns print step, which brought it to 784 s at add8f9c and 764 s at b7916ad with the same figures. The faults are aimed at short rows, so each reruns one bench at typical.
+`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit c75d8ce, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 816 s (13.6 minutes) on this machine's 8 cores (`nproc` is 8), 813 s of it in `make test`, of which signoff/ashref.toml took 763 s for its spec rows and 22 s for its faults. At b63fe3d, just after the benches were sorted, it took 771 s, 717 s of it for the spec rows. At b7916ad, before the benches were sorted, it took 764 s (12.7 minutes), 760 s of it in `make test`. Of that, signoff/ashref.toml took 711 s for its spec rows and 21 s for its four planted faults, and the build, the unit tests, the kit rules and signoff/ashref_core.toml took the rest. The stability bench now runs at codes 0 and 31 as well and the supply rejection at code 0, and every whole-IP transient takes about a fifth more time points with the buffer's compensation branch, which took the run from about 710 s to 852 s at bbfa5bc and 901 s at bbe9b3e. The start-up and vref decks then let their steps grow past the 100 ns print step, which brought it to 784 s at add8f9c and 764 s at b7916ad with the same figures. The faults are aimed at short rows, so each reruns one bench at typical.
 
 These targets are not part of CI:
 

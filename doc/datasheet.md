@@ -83,7 +83,7 @@ The buffer's loop falls through unity near 1.2 MHz at typical, midscale, with at
 
 ## Enable and start-up
 
-With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until it conducts, and then turns itself off. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 16.1 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to. On the way up VREF overshoots: at slow without mismatch it peaks at 0.791 V (14.8% above its final value) at midscale and at 0.803 V (22.6%) at code 8, near 12 µs, and at midscale it then dips to 0.406 V within 0.1 µs before it settles (`python3 scripts/datasheet.py --only startup`, that is `signoff sim signoff/ashref.toml startup --corner slow --samples 0`, at commit 7c0302f, extracted core; the post-script prints overshoot_pct, and the dip is read from the written waveform; plot under Curves). A slowly rising EN gives a like overshoot (EN input levels above).
+With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until it conducts, and then turns itself off. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 16.1 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to. On the way up VREF overshoots: at slow without mismatch it peaks at 0.791 V (14.8% above its final value) at midscale and at 0.803 V (22.6%) at code 8, near 12 µs, and at midscale it then dips to 0.406 V within 0.1 µs before it settles (`python3 scripts/datasheet.py --only startup`, that is `signoff sim signoff/ashref.toml startup --corner slow --samples 0`, at commit 7c0302f, extracted core; the post-script prints overshoot_pct, and the dip is read from the written waveform; plot under Curves). With mismatch the overshoot at slow is larger: over the 40 samples of the CI run at commit c75d8ce the larger overshoot of the two parts ranges from 7.7 to 41.2% (0.922 V at code 8 in the worst sample), while at typical and fast without mismatch it is 0.30% and 0.43% (startup bench, its post-script's overshoot_pct, extracted core). A slowly rising EN gives a like overshoot (EN input levels above).
 
 With EN low the IP draws 11.9 nA at typical, 1.3 nA at slow and 0.259 µA at fast, most of it the leakage of the core and the buffer at 85 °C (`signoff sim signoff/ashref.toml sink_compliance --corner typical,slow,fast --samples 0` at commit bbfa5bc, extracted core). With EN unconnected from power-up the pull-down keeps the IP off: after a 10 µs supply ramp it draws at most 0.27 µA with VREF within 0.02 mV of VSS and no tap selected, at every corner (table above), and at most 0.92 µA while the supply ramps (en_open bench, same run).
 
