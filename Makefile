@@ -4,7 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DECODER := build/trimdec/ashref_trimdec.spice
-CORE_GDS := build/layout/ashref_core.gds
+BLOCKS := ashref_core ashref_buffer ashref_biasout ashref_trim
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
+EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
 # every KLayout run gets its own TMPDIR under build/tmp and fails on a reported error or a missing GDS
 KLAYOUT_TMPDIR := build/tmp
 KLAYOUT_BUILD := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) scripts/klayout_build.py --tmp-root $(KLAYOUT_TMPDIR)
@@ -13,8 +15,8 @@ KLAYOUT_BUILD := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON)
 
 all: build
 
-# synthesise the trim decoder to the kit's standard cells, draw the core
-build: $(DECODER) $(CORE_GDS)
+# synthesise the trim decoder to the kit's standard cells, draw and extract every analog block
+build: $(DECODER) $(LAYOUTS) $(EXTRACTED)
 
 $(DECODER): rtl/ashref_trimdec.sv scripts/synth_trimdec.tcl scripts/trimdec_spice.py
 	@echo "synthesising the trim decoder"
@@ -23,20 +25,33 @@ $(DECODER): rtl/ashref_trimdec.sv scripts/synth_trimdec.tcl scripts/trimdec_spic
 	TMPDIR=/tmp TERM=dumb yosys -q -l build/trimdec/yosys.log -c scripts/synth_trimdec.tcl
 	$(PYTHON) scripts/trimdec_spice.py check build/trimdec
 
-$(CORE_GDS): layout/ashref_core.py scripts/klayout_build.py
-	$(KLAYOUT_BUILD) layout/ashref_core.py $(CORE_GDS)
+build/layout/%.gds: layout/%.py layout/parts.py scripts/klayout_build.py
+	$(KLAYOUT_BUILD) layout/$*.py $@
 
-# redraw the core whatever its date
+# Extract each drawn block with signoff's own extraction, which also matches it to its
+# schematic. signoff hands a command bench its one cell, and the command benches of the
+# whole IP take the other drawn blocks from these netlists (benches/common/command_deck.py).
+build/extracted/%.spice: build/layout/%.gds spice/%.spice
+	$(SIGNOFF) extract signoff/ashref.toml $*
+
+# redraw every block whatever its date, one KLayout run after another
 layout:
-	$(KLAYOUT_BUILD) layout/ashref_core.py $(CORE_GDS)
+	@for block in $(BLOCKS); do \
+	    $(KLAYOUT_BUILD) layout/$$block.py build/layout/$$block.gds || exit 1; \
+	done
 
-# picture of the core for the docs
+# pictures of the blocks for the docs
 picture:
-	$(KLAYOUT_BUILD) layout/ashref_core.py $(CORE_GDS) -rd png=doc/ashref_core.png
+	@for block in $(BLOCKS); do \
+	    $(KLAYOUT_BUILD) layout/$$block.py build/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
+	done
 
-# the kit's latch-up and wide-metal rules, measured on the drawn core
-kit-rules: $(CORE_GDS)
-	$(PYTHON) scripts/kit_rules.py $(CORE_GDS) --top ashref_core
+# the kit's latch-up and wide-metal rules, measured on every drawn block
+kit-rules: $(LAYOUTS)
+	@for block in $(BLOCKS); do \
+	    echo "kit rules on $$block"; \
+	    $(PYTHON) scripts/kit_rules.py build/layout/$$block.gds --top $$block || exit 1; \
+	done
 
 # whole circuit at typical
 sim: build

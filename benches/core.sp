@@ -12,11 +12,12 @@ VENABLE enable 0 {vdd}
 XDRIVE enable en vlogic 0 logic_drive
 
 * core on its own ladder at midscale (10000), every other tap open
-XCORE vdd 0 en vgn vgp vcp rb ashref_core
+* the mirror's copies sink into VSS
+XCORE vdd 0 en vgn 0 0 rb ashref_core
 XLADDER rb 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vlogic 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ashref_trim
 
 * start from the live state
-.nodeset v(vgn)={vref_nom} v(vgp)={vdd - 0.55}
+.nodeset v(vgn)={vref_nom} v(xcore.vgp)={vdd - 0.55}
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@ ASHREF with EN left open from power-up
 
 .include benches/common/nominal.param
 .include benches/common/fixtures.inc
+.include benches/common/blocks.inc
 .include spice/ashref.spice
 
 .csparam vdd_half = {vdd / 2}

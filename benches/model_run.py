@@ -51,8 +51,8 @@ def core_circuit(header, netlist, code):
         "Vsupply VDD 0 {vdd}",
         f"Ven EN 0 DC {{vdd}} PWL(0 0 {EN_RISE:g} 0 {EN_RISE + 1e-9:.9g} {{vdd}})",
         "",
-        "* core, its ladder with one tap closed",
-        "Xcore VDD 0 EN VGN VGP VCP RB ashref_core",
+        "* core, its ladder with one tap closed, the mirror's copies into VSS",
+        "Xcore VDD 0 EN VGN 0 0 RB ashref_core",
         "Vsense RB LADDER 0",
         f"Xtrim LADDER 0 VDD {sel_nodes(code)} ashref_trim",
     ]
@@ -73,13 +73,13 @@ def nodeset_from(folder, source, target):
 
 
 def core_runs(header, netlist, folder, vr0_typ):
-    """VGN, branch current, total and R0 resistance, and V_SG of VGP and VCP at each code and temperature."""
+    """VGN, branch current, and total and R0 resistance at each code and temperature."""
     print("core: start-up transient at midscale for the first guess")
     simulate(folder, "core_start", control(core_circuit(header, netlist, MIDSCALE), [
         "save v(vgn)", f"tran 50n {STARTUP_RUN:g}", "wrnodev core_start.ic"]))
     nodeset_from(folder, "core_start.ic", "core_16.nodeset")
 
-    columns = "v(vgn) i(vsense) v(xcore.rtop) v(rb) v(vdd)-v(vgp) v(vdd)-v(vcp)"
+    columns = "v(vgn) i(vsense) v(xcore.rtop) v(rb)"
     runs = {}
     for code in CODES:
         start = PREVIOUS.get(code, MIDSCALE)
@@ -87,10 +87,10 @@ def core_runs(header, netlist, folder, vr0_typ):
         simulate(folder, f"core_{code}", control(lines, [
             f"dc temp {BLOCK_TEMPS}", f"wrdata core_{code}.txt {columns}", f"wrnodev core_{code}.ic"]))
         nodeset_from(folder, f"core_{code}.ic", f"core_{code}.nodeset")
-        temps, vgn, current, top, bottom, vgp, vcp = read_columns(folder / f"core_{code}.txt", 7, exact=True)
+        temps, vgn, current, top, bottom = read_columns(folder / f"core_{code}.txt", 5, exact=True)
         check_alive(temps, vgn, [a - b for a, b in zip(top, bottom)], vr0_typ)
-        runs[code] = [dict(temp=t, vgn=v, current=i, total=r / i, r0=(r - b) / i, vgp=p, vcp=c)
-                      for t, v, i, r, b, p, c in zip(temps, vgn, current, top, bottom, vgp, vcp)]
+        runs[code] = [dict(temp=t, vgn=v, current=i, total=r / i, r0=(r - b) / i)
+                      for t, v, i, r, b in zip(temps, vgn, current, top, bottom)]
         middle = runs[code][len(temps) // 2]
         print(f"core code {code:2d}: live at {len(temps)} temperatures, at {middle['temp']:g} C "
               f"VGN {middle['vgn']:.5f} V, {middle['current'] * 1e6:.3f} uA, R {middle['total'] / 1e3:.3f} kOhm")
@@ -121,22 +121,23 @@ def pwl_of_temper(points):
 
 
 def buffer_circuit(header, netlist, midscale):
-    """Buffer and bias outputs fed from the core's voltages at each temperature."""
+    """Buffer and bias outputs fed from the core's VGN and its copied currents at each temperature."""
     vgn = pwl_of_temper([(point["temp"], point["vgn"]) for point in midscale])
-    vgp = pwl_of_temper([(point["temp"], point["vgp"]) for point in midscale])
-    vcp = pwl_of_temper([(point["temp"], point["vcp"]) for point in midscale])
+    iref = pwl_of_temper([(point["temp"], point["current"]) for point in midscale])
+    ibuf = pwl_of_temper([(point["temp"], point["current"] / 2) for point in midscale])
     return preamble("ASHREF buffer and bias outputs", header, netlist) + [
         "",
-        "* supply, enable, and the core's nodes as they were in the core run",
+        "* supply, enable, and the core's VGN and copies as they were in the core run",
+        "* The sinks' copy has the branch's fingers and the buffer's half of them.",
         "Vsupply VDD 0 {vdd}",
         "Ven EN 0 {vdd}",
         f"Binp INP 0 V = {vgn}",
-        f"Bvgp VDD VGP V = {vgp}",
-        f"Bvcp VDD VCP V = {vcp}",
+        f"Biref VDD IREF I = {iref}",
+        f"Bibuf VDD IBUF I = {ibuf}",
         "",
         "* bias outputs with their sink loads, buffer in unity gain into the ramp input",
-        "Xbias VDD 0 EN VGP VCP IB0 IB1 IB2 IB3 IBUF ashref_biasout",
-        "Xbuffer VDD 0 EN INP OUT OUT IBUF ashref_buffer",
+        "Xbias VDD 0 EN IREF IB0 IB1 IB2 IB3 ENI ashref_biasout",
+        "Xbuffer VDD 0 ENI INP OUT OUT IBUF ashref_buffer",
         "Xramp OUT 0 ramp_input cload=6.3p",
         "Xsink0 VDD IB0 0 sink_load",
         "Xsink1 VDD IB1 0 sink_load",
@@ -171,7 +172,7 @@ def ip_sweep(header, netlist, folder, vr0_typ):
     lines = ip_lines(header, netlist, "ASHREF output against temperature") + [
         "Vsupply SUPPLY 0 {vdd}",
         "Xbench SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p",
-        ".nodeset v(xbench.xdut.xip.vgn)={vref_nom} v(xbench.xdut.xip.vgp)={vdd - 0.55}",
+        ".nodeset v(xbench.xdut.xip.vgn)={vref_nom} v(xbench.xdut.xip.xcore.vgp)={vdd - 0.55}",
     ]
     simulate(folder, "ip_sweep", control(lines, [
         "save v(vref) v(xbench.xdut.xip.xcore.rtop) v(xbench.xdut.xip.rb)",
@@ -334,7 +335,7 @@ def main():
     spiceinit(folder)
 
     # design data: ladder segments and the R0 chain in the core that signoff passed
-    trim_path = [path for path in leaf_cells(netlist) if path.name == "ashref_trim.spice"]
+    trim_path = [path for path in leaf_cells(netlist, drawn=False) if path.name == "ashref_trim.spice"]
     if len(trim_path) != 1:
         raise MeasureError("no schematic of the trim ladder")
     segments, width = ladder_segments(trim_path[0].read_text())

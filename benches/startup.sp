@@ -2,6 +2,7 @@ ASHREF start-up on a supply ramp
 
 .include benches/common/nominal.param
 .include benches/common/fixtures.inc
+.include benches/common/blocks.inc
 .include spice/ashref.spice
 
 * 10 us supply ramp with enable tied high

@@ -189,6 +189,8 @@ def main():
     options = argparse.ArgumentParser(description="trim search and the drift of the trimmed part")
     options.add_argument("--neighbours", type=int, default=0, metavar="N",
                          help="also sweep midscale and the codes N either side of the chosen one")
+    options.add_argument("--drawn", action="store_true",
+                         help="take the other drawn blocks from their extracted netlists")
     arguments = options.parse_args()
     try:
         header, netlist, folder = signoff_paths()

@@ -2,6 +2,7 @@ ASHREF output after enable
 
 .include benches/common/nominal.param
 .include benches/common/fixtures.inc
+.include benches/common/blocks.inc
 .include spice/ashref.spice
 
 * supply, enable rising at 1 us, midscale trim (10000)

@@ -2,8 +2,18 @@
 
 import math
 import os
+import sys
 
 import klayout.db as db
+
+# the shared layer table, rules and kit PCell calls beside this script
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import parts  # noqa: E402
+from parts import (ACTIV, ACTIV_OVER_CONT, CONT, CONT_PITCH, CONT_SIZE, CONT_TO_GATE,  # noqa: E402
+                   GATE_EXTENSION, GATE_SPACE, GATPOLY, METAL1, METAL2, METAL3, NWELL,
+                   POLY_OVER_CONT, PSD, TRACK_PITCH, TRACK_WIDTH, VIA1, VIA2, VIA_PAD, VIA_SIZE, Pin,
+                   box, place_mos, tap_strip, um)
 
 OUTPUT = "build/layout/ashref_core.gds"
 
@@ -24,9 +34,16 @@ R0_SEGMENTS = 4
 R0_SEGMENT_LENGTH = 19.5
 STARTUP_RES_LENGTH = 20.0
 
-# PMOS mirror, cascodes and bias diode (total w, l, fingers)
-MIRROR = (16.0, 4.0, 4)
-CASCODE = (80.0, 0.5, 20)
+# PMOS mirror and its copies, one finger size each: name, fingers, drain, source
+MIRROR_FINGER = (4.0, 4.0)
+MIRROR = [("M3", 4, "cascode1"), ("M4", 4, "cascode2"), ("MP", 4, "copy1"), ("MB", 2, "copy2")]
+
+# their cascodes, every one of them and its mirror device at the same finger count ratio
+CASCODE_FINGER = (4.0, 0.5)
+CASCODE = [("M3C", 20, "VGN", "cascode1"), ("M4C", 20, "VGP", "cascode2"),
+           ("MPC", 20, "IREF", "copy1"), ("MBC", 10, "IBUF", "copy2")]
+
+# cascode bias diode (total w, l, fingers)
 BIAS_DIODE = (3.3, 4.0, 1)
 
 # switches and start-up: name, w, l, drain, gate, source
@@ -45,63 +62,14 @@ SMALL_PMOS = [
     ("XMSPULL", 0.15, 30.0, "startgate", "enb", "VDD"),
 ]
 
-PORTS = ["VDD", "VSS", "EN", "VGN", "VGP", "VCP", "RB"]
-PROBED = ["rtop", "sua", "sub"]
+PORTS = ["VDD", "VSS", "EN", "VGN", "IREF", "IBUF", "RB"]
+PROBED = ["rtop", "sua", "sub", "VGP", "VCP"]
 
-# GDS layers of the kit
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-TEXTS = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
-
-# drawing rules used below (um)
-CONT_SIZE = 0.16
-CONT_PITCH = 0.35
-CONT_TO_GATE = 0.11
-ACTIV_OVER_CONT = 0.07
-POLY_OVER_CONT = 0.07
-GATE_SPACE = 0.18
-GATE_EXTENSION = 0.18
-VIA_SIZE = 0.19
-VIA_PAD = 0.29
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.6
-STUB_WIDTH = 0.16
+# spacing of this block's channels and rows (um)
 CHANNEL_MARGIN = 0.5
 ROW_GAP = 0.6
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ashref_core")
-
-
-def layer(spec):
-    return layout.layer(*spec)
-
-
-def box(cell, spec, left, bottom, right, top_):
-    cell.shapes(layer(spec)).insert(db.DBox(left, bottom, right, top_))
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
-
-
-# pin: a spot on Metal1 where a stub to a routing track starts
-class Pin:
-    def __init__(self, x, y, net, direction, width=STUB_WIDTH):
-        self.x, self.y, self.net, self.direction, self.width = x, y, net, direction, width
-
-    def moved(self, dx, dy):
-        return Pin(self.x + dx, self.y + dy, self.net, self.direction, self.width)
+layout, top = parts.new_layout("ashref_core")
 
 
 # draw the unit stack once, so every unit is the same
@@ -143,77 +111,9 @@ def unit_cell():
     return cell, length, pins
 
 
-# read the strips and gates of a kit MOS
-def mos_cell(model, width, length, fingers):
-    if width / fingers > 10.0 + 1e-9:
-        raise SystemExit(f"{model} w={width} ng={fingers}: fingers wider than 10 um")
-    params = {"model": model, "w": um(width), "l": um(length), "ng": fingers}
-    cell = layout.create_cell("pmos" if "pmos" in model else "nmos", "SG13_dev", params)
-    metal = db.Region(cell.begin_shapes_rec(layer(METAL1))).merged()
-    poly = db.Region(cell.begin_shapes_rec(layer(GATPOLY))).merged()
-    activ = db.Region(cell.begin_shapes_rec(layer(ACTIV))).merged()
-    strips = sorted((polygon.bbox() for polygon in metal.each()), key=lambda b: b.left)
-    gates = sorted((polygon.bbox() for polygon in poly.each()), key=lambda b: b.left)
-    return cell, strips, gates, activ.bbox()
-
-
-# place a kit MOS with its gates brought out on one side
-def place_mos(row, x, model, size, drain, gate, source, gate_side):
-    width, length, fingers = size
-    cell, strips, gates, activ = mos_cell(model, width, length, fingers)
-    row.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0)))
-    dbu = layout.dbu
-    pins = []
-    side = "down" if gate_side == "up" else "up"
-    for index, strip in enumerate(strips):
-        net = source if index % 2 == 0 else drain
-        y = strip.bottom if side == "down" else strip.top
-        pins.append(Pin(x + strip.center().x * dbu, y * dbu, net, side))
-
-    # join the gates with a poly bar and contact each one
-    # keep the bar's contact pads clear of the source and drain strips
-    bar_height = CONT_SIZE + 2 * POLY_OVER_CONT
-    if gate_side == "up":
-        start = max(max(g.top for g in gates), max(s.top for s in strips) + 220) * dbu
-    else:
-        start = min(min(g.bottom for g in gates),
-                    min(s.bottom for s in strips) - 220) * dbu - bar_height
-    bar = (start, start + bar_height)
-    centers = [g.center().x * dbu for g in gates]
-    left = min(min(g.left for g in gates) * dbu, centers[0] - 0.15)
-    right = max(max(g.right for g in gates) * dbu, centers[-1] + 0.15)
-    box(row, GATPOLY, x + left, bar[0], x + right, bar[1])
-    for g in gates:
-        if gate_side == "down":
-            box(row, GATPOLY, x + g.left * dbu, bar[1] - 0.01, x + g.right * dbu, g.bottom * dbu)
-        else:
-            box(row, GATPOLY, x + g.left * dbu, g.top * dbu, x + g.right * dbu, bar[0] + 0.01)
-    for center in centers:
-        cont = bar[0] + POLY_OVER_CONT
-        box(row, CONT, x + center - CONT_SIZE / 2, cont, x + center + CONT_SIZE / 2, cont + CONT_SIZE)
-        box(row, METAL1, x + center - 0.13, cont - 0.05, x + center + 0.13, cont + CONT_SIZE + 0.05)
-        edge = cont + CONT_SIZE + 0.05 if gate_side == "up" else cont - 0.05
-        pins.append(Pin(x + center, edge, gate, gate_side, 0.26))
-    return pins, (activ.right - activ.left) * dbu
-
-
-# place a kit rppd, vertical, with its two ends as pins
+# place a kit rppd of R0's width, on its side with both heads up
 def place_resistor(row, x, length, left_net, right_net):
-    params = {"w": um(RES_WIDTH), "l": um(length), "b": 0}
-    cell = layout.create_cell("rppd", "SG13_dev", params)
-
-    # lay it on its side, both ends brought up
-    turn = db.DTrans(db.DTrans.R90)
-    shift = x - cell.dbbox().transformed(turn).left
-    trans = db.DTrans(shift, 0) * turn
-    row.insert(db.DCellInstArray(cell.cell_index(), trans))
-    metal = db.Region(cell.begin_shapes_rec(layer(METAL1))).merged()
-    pads = sorted((polygon.bbox().to_dtype(layout.dbu).transformed(trans)
-                   for polygon in metal.each()), key=lambda b: b.left)
-    left, right = pads[0], pads[-1]
-    pins = [Pin(left.center().x, left.top, left_net, "up", 0.3),
-            Pin(right.center().x, right.top, right_net, "up", 0.3)]
-    return pins, cell.dbbox().transformed(trans).right
+    return parts.place_resistor(row, x, RES_WIDTH, length, left_net, right_net)
 
 
 # The unit is drawn from plain shapes, so compare its layers with the kit's own NMOS of the
@@ -308,30 +208,38 @@ def resistor_rows():
     return rows
 
 
-def pmos_row(name):
+# Halves of every device in mirror order, then again in reverse, so that each device's
+# centroid sits in the middle of the row.
+def halves(devices):
+    for device in devices:
+        if device[1] % 2:
+            raise SystemExit(f"{device[0]} needs an even finger count to be split in halves")
+    return list(devices) + list(reversed(devices))
+
+
+# M3, M4 and the copies interleaved
+def mirror_row(name):
     row = layout.create_cell(name)
     pins = []
     x = 0.0
-
-    # M3 and M4 interleaved A B B A, half of each device per cell
-    width, length, fingers = MIRROR
-    if fingers % 2:
-        raise SystemExit("the mirror needs an even finger count to interleave M3 and M4")
-    half = (width / 2, length, fingers // 2)
-    for device in ("M3", "M4", "M4", "M3"):
-        drain = "cascode1" if device == "M3" else "cascode2"
-        device_pins, extent = place_mos(row, x, "sg13_lv_pmos", half, drain, "VGP", "VDD", "up")
+    width, length = MIRROR_FINGER
+    for _, fingers, drain in halves(MIRROR):
+        size = (width * fingers / 2, length, fingers // 2)
+        device_pins, extent = place_mos(row, x, "sg13_lv_pmos", size, drain, "VGP", "VDD", "up")
         pins += device_pins
         x += extent + 1.0
+    return row, pins
 
-    # cascodes the same way
-    width, length, fingers = CASCODE
-    if fingers % 2:
-        raise SystemExit("the cascodes need an even finger count to interleave M3C and M4C")
-    half = (width / 2, length, fingers // 2)
-    for device in ("M3C", "M4C", "M4C", "M3C"):
-        drain, source = ("VGN", "cascode1") if device == "M3C" else ("VGP", "cascode2")
-        device_pins, extent = place_mos(row, x, "sg13_lv_pmos", half, drain, "VCP", source, "up")
+
+# cascodes the same way, then the bias diode and the small switches
+def cascode_row(name):
+    row = layout.create_cell(name)
+    pins = []
+    x = 0.0
+    width, length = CASCODE_FINGER
+    for _, fingers, drain, source in halves(CASCODE):
+        size = (width * fingers / 2, length, fingers // 2)
+        device_pins, extent = place_mos(row, x, "sg13_lv_pmos", size, drain, "VCP", source, "up")
         pins += device_pins
         x += extent + 1.0
 
@@ -345,26 +253,6 @@ def pmos_row(name):
         pins += device_pins
         x += extent + 1.6
     return row, pins
-
-
-# tap strip: active with a row of contacts, Metal1 and Metal2 along it
-def tap_strip(name, left, right, well):
-    cell = layout.create_cell(name)
-    height = CONT_SIZE + 2 * 0.1
-    box(cell, ACTIV, left, 0, right, height)
-    if not well:
-        box(cell, PSD, left - 0.1, -0.1, right + 0.1, height + 0.1)
-    box(cell, METAL1, left, 0, right, height)
-    box(cell, METAL2, left, 0, right, height)
-    x = left + 0.12
-    while x + CONT_SIZE <= right - 0.12:
-        box(cell, CONT, x, 0.1, x + CONT_SIZE, 0.1 + CONT_SIZE)
-        x += 0.4
-    x = left + 0.15
-    while x + VIA_SIZE <= right - 0.15:
-        box(cell, VIA1, x, (height - VIA_SIZE) / 2, x + VIA_SIZE, (height + VIA_SIZE) / 2)
-        x += 0.5
-    return cell, height
 
 
 # assemble the stack of rows and channels
@@ -386,10 +274,11 @@ for row, pins in resistor_rows():
 stack.append(("tap", "VSS", False))
 stack.append(("well", 0.5))
 stack.append(("tap", "VDD", True))
-stack.append(("row", *pmos_row("pmos_row"), 0.0))
+stack.append(("row", *mirror_row("mirror_row"), 0.0))
+stack.append(("row", *cascode_row("cascode_row"), 0.0))
 stack.append(("tap", "VDD", True))
 
-ORDER = ["VSS", "VDD", "rtop", "VGN", "VGP", "VCP", "EN", "enb", "startgate", "sub", "sua", "RB",
+ORDER = ["VSS", "VDD", "rtop", "VGN", "VGP", "VCP", "IREF", "IBUF", "EN", "enb", "startgate", "sub", "sua", "RB",
          "cascode1", "cascode2"]
 
 
@@ -409,12 +298,15 @@ class Track:
 
 # collect the nets of each channel; channel k lies below item k of the stack
 channel_nets = [[] for _ in range(len(stack) + 1)]
+from_below = [set() for _ in range(len(stack) + 1)]
 for index, item in enumerate(stack):
     if item[0] == "row":
         for pin in item[2]:
             channel = index if pin.direction == "down" else index + 1
             if pin.net not in channel_nets[channel]:
                 channel_nets[channel].append(pin.net)
+            if pin.direction == "up":
+                from_below[channel].add(pin.net)
 
 tap_left = -1.0
 array_right = max(item[3] + item[1].dbbox().right for item in stack[:len(plan) + 2]
@@ -431,7 +323,13 @@ tap_spans = []
 for index in range(len(stack) + 1):
     y += CHANNEL_MARGIN
     channel = {}
-    for k, net in enumerate(sorted(channel_nets[index], key=net_key)):
+    # Where the mirror's gates come up into the cascodes' channel, their net takes the lowest
+    # track, so that no stub from below crosses a stub from above.
+    nets = sorted(channel_nets[index], key=net_key)
+    below = stack[index - 1] if index > 0 else None
+    if below and below[0] == "row" and below[1].name == "mirror_row":
+        nets.sort(key=lambda net: net not in from_below[index])
+    for k, net in enumerate(nets):
         channel[net] = Track(y + (k + 0.5) * TRACK_PITCH)
         tracks.setdefault(net, []).append(channel[net])
     channels.append(channel)
@@ -461,7 +359,10 @@ for index in range(len(stack) + 1):
             stubs.append((pin.moved(x0, offset), index if pin.direction == "down" else index + 1))
         y += bbox.height()
 
-# stubs from each pin to its track, with a via at the track
+# Stubs from each pin to its track, with a via at the track. Two stubs of one net that land
+# closer than the via spacing share one via, their pads joined on Metal1.
+VIA_SPACE = 0.22
+vias = {}
 for pin, channel in stubs:
     track = channels[channel][pin.net]
     low, high = sorted((pin.y, track.y))
@@ -470,10 +371,17 @@ for pin, channel in stubs:
     else:
         low = track.y - VIA_PAD / 2
     box(top, METAL1, pin.x - pin.width / 2, low, pin.x + pin.width / 2, high)
-    box(top, METAL1, pin.x - VIA_PAD / 2, track.y - VIA_PAD / 2, pin.x + VIA_PAD / 2,
-        track.y + VIA_PAD / 2)
-    box(top, VIA1, pin.x - VIA_SIZE / 2, track.y - VIA_SIZE / 2, pin.x + VIA_SIZE / 2,
-        track.y + VIA_SIZE / 2)
+    placed = vias.setdefault(id(track), [])
+    near = [x for x in placed if abs(x - pin.x) < VIA_SIZE + VIA_SPACE]
+    if near:
+        box(top, METAL1, min(near[0], pin.x) - VIA_PAD / 2, track.y - VIA_PAD / 2,
+            max(near[0], pin.x) + VIA_PAD / 2, track.y + VIA_PAD / 2)
+    else:
+        box(top, METAL1, pin.x - VIA_PAD / 2, track.y - VIA_PAD / 2, pin.x + VIA_PAD / 2,
+            track.y + VIA_PAD / 2)
+        box(top, VIA1, pin.x - VIA_SIZE / 2, track.y - VIA_SIZE / 2, pin.x + VIA_SIZE / 2,
+            track.y + VIA_SIZE / 2)
+        placed.append(pin.x)
     track.reach(pin.x)
 
 # Spines on Metal3 at the left for every net that spans channels, VDD between the bias
@@ -526,29 +434,17 @@ box(top, NWELL, tap_left - 0.6, well_bottom, tap_right + 0.6, well_top)
 for net in PORTS + PROBED:
     first = tracks[net][0]
     if net in spines:
-        where, text_layer = (spines[net], first.y), TEXTS[METAL3]
+        parts.label(top, net, spines[net], first.y, METAL3)
     else:
-        where, text_layer = (first.left, first.y), TEXTS[METAL2]
-    top.shapes(layer(text_layer)).insert(db.DText(net, db.DTrans(*where)))
+        parts.label(top, net, first.left, first.y, METAL2)
 
 # the schematic must hold one dummy unit, every terminal on VSS, for each drawn here
 dummies = sum(row.count("dummy") + 2 for row in plan) + 2
 print(f"units: {M1_UNITS} of M1, {M1_UNITS * RATIO} of M2, {COPY_UNITS} copy, {dummies} dummies")
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+parts.write(top, OUTPUT)
 
 # picture of the layout with the kit's colours, when run with -rd png=FILE
 picture = globals().get("png")
 if picture:
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(OUTPUT, False)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
-                                       "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(picture, 800, 660)
-    print(f"wrote {picture}")
+    parts.picture(OUTPUT, picture)

@@ -1,36 +1,40 @@
 * ASHREF bias outputs
 
-.subckt ashref_biasout VDD VSS EN VGP VCP IB0 IB1 IB2 IB3 IBUF
+* IREF is the core's copy of its branch current; ENI is EN through two inverters, for the
+* core's and the buffer's power-down gates.
+.subckt ashref_biasout VDD VSS EN IREF IB0 IB1 IB2 IB3 ENI
 
-* copy of the core branch, the fingers of M3 and M3C
-XMP VCOPY VGP VDD VDD sg13_lv_pmos w=16u l=4u ng=4
-XMPC NREF VCP VCOPY VDD sg13_lv_pmos w=80u l=0.5u ng=20
+* reference diode and four 1:1 sinks, each as the two 1 um fingers 8 um long that are drawn
+* The long, narrow fingers put the diode's V_GS near 0.55 V, close to the sinks' drains, so a
+* 1:1 copy is only about 1.3% high from channel-length modulation and needs no extra finger.
+* Row as drawn: dummy, IB0 IB1 IB2 IB3, the diode twice, IB3 IB2 IB1 IB0, dummy.
+XMNA IREF IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMNB IREF IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMS0A IB0 IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMS0B IB0 IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMS1A IB1 IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMS1B IB1 IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMS2A IB2 IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMS2B IB2 IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMS3A IB3 IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMS3B IB3 IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 
-* reference diode, two 1 um fingers 8 um long
-* The long, narrow fingers put its V_GS near 0.55 V, close to the sinks' drains, so a 1:1
-* copy is only about 1.3% high from channel-length modulation and needs no extra finger.
-XMN NREF NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
+* dummies at the ends of the sink row
+XMDL VSS VSS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XMDR VSS VSS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 
-* four sinks, 1:1 with the diode
-XMS0 IB0 NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
-XMS1 IB1 NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
-XMS2 IB2 NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
-XMS3 IB3 NREF VSS VSS sg13_lv_nmos w=2u l=8u ng=2
-
-* buffer bias, 2 of the 4 mirror fingers and 10 of the 20 cascode fingers
-XMB BCOPY VGP VDD VDD sg13_lv_pmos w=8u l=4u ng=2
-XMBC IBUF VCP BCOPY VDD sg13_lv_pmos w=40u l=0.5u ng=10
-
-* enable complement
-XMINP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMINN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* EN inverter pair, each of the kit's inv_1 sizes, so the IP switches at the standard cells'
+* input levels rather than at the thresholds of the core's and the buffer's switches
+XMINP enb EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMINN enb EN VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMBUFP ENI enb VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMBUFN ENI enb VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 
 * sinks off while disabled, short channel to stay off at 85 C
-XMOFF NREF enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMOFF IREF enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * EN pull-down, four 10 um gates of 0.15 um in series, gate on VDD
-* It holds an undriven EN at VSS from power-up, so the IP stays off. It sits in this block because
-* the block already takes EN and is not drawn yet, while the core's array is drawn and matched.
+* It holds an undriven EN at VSS from power-up, so the IP stays off, and sits beside the EN port.
 * With EN high it draws 0.61, 0.48 and 0.69 uA at typical, slow and fast, and with EN low its
 * gates leak 5.5, 0.5 and 48 nA. A longer stack draws less, but its larger gate couples the
 * supply ramp into EN and half-enables the IP on the way up.
@@ -39,6 +43,4 @@ XMPD2 pd1 VDD pd2 VSS sg13_lv_nmos w=0.15u l=10u
 XMPD3 pd2 VDD pd3 VSS sg13_lv_nmos w=0.15u l=10u
 XMPD4 pd3 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u
 
-* estimated wire loads
-CWREF NREF VSS 20f
 .ends ashref_biasout

@@ -111,14 +111,17 @@ XMoffout OUT ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * holds the second stage off
 XMoffgate STAGE1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* estimated wire loads
-Cwire_ibuf IBUF VSS 15f
-Cwire_tail TAIL VSS 5f
-Cwire_splitp SPLITP VSS 5f
-Cwire_splitn SPLITN VSS 5f
-Cwire_comp COMP VSS 5f
-Cwire_inpf INPF VSS 5f
-Cwire_stage1 STAGE1 VSS 10f
-Cwire_out OUT VSS 20f
+* dummies, every terminal on VSS
+* one at each end of the three rows of 2u/2u units
+XMdummy_unit1 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u
+XMdummy_unit2 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u
+XMdummy_unit3 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u
+XMdummy_unit4 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u
+XMdummy_unit5 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u
+XMdummy_unit6 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u
+* at the ends of the pair and of the common-gate devices, one finger of the pair each
+XMdummy_pair1 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.5u
+XMdummy_pair2 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.5u
+XMdummy_pair3 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.5u
 
 .ends ashref_buffer

@@ -23,7 +23,9 @@ XM16 n15 G n16 B sg13_lv_nmos w=1.1u l=0.19u ng=1
 XM17 n16 G S B sg13_lv_nmos w=1.1u l=0.19u ng=1
 .ends ashref_unit
 
-.subckt ashref_core VDD VSS EN VGN VGP VCP RB
+* EN comes from the bias outputs' inverter pair, so it switches rail to rail at the kit's
+* standard-cell levels. IREF and IBUF are the mirror's copies, into the sinks' diode and the buffer.
+.subckt ashref_core VDD VSS EN VGN IREF IBUF RB
 
 * M1, P = 2 units, diode-connected: 7.1 um2 of gate for matching
 XM1_1 VGN VGN VSS VSS ashref_unit
@@ -62,6 +64,14 @@ XM4 cascode2 VGP VDD VDD sg13_lv_pmos w=16u l=4u ng=4
 * mirror cascodes, twenty 4 um fingers 0.5 um long, in weak inversion for a small V_SG
 XM3C VGN VCP cascode1 VDD sg13_lv_pmos w=80u l=0.5u ng=20
 XM4C VGP VCP cascode2 VDD sg13_lv_pmos w=80u l=0.5u ng=20
+
+* copy for the sinks' diode, the fingers of M3 and M3C, interleaved with them in one row
+XMP copy1 VGP VDD VDD sg13_lv_pmos w=16u l=4u ng=4
+XMPC IREF VCP copy1 VDD sg13_lv_pmos w=80u l=0.5u ng=20
+
+* copy for the buffer's bias, 2 of the 4 mirror fingers and 10 of the 20 cascode fingers
+XMB copy2 VGP VDD VDD sg13_lv_pmos w=8u l=4u ng=2
+XMBC IBUF VCP copy2 VDD sg13_lv_pmos w=40u l=0.5u ng=10
 
 * cascode bias, one unit of M1 sinks half the branch current from the bias diode
 XMCB_1 VCP VGN VSS VSS ashref_unit

@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 import tomllib
 
 from measure.sweep import MeasureError, read_columns
@@ -24,22 +25,51 @@ def signoff_paths():
         raise MeasureError(f"{missing} is not set") from missing
 
 
-def leaf_cells(netlist, config=ROOT / "signoff/ashref.toml"):
-    """Schematics of the listed cells that the netlist signoff passed does not define."""
+# Run with this flag, a command bench takes every other drawn block from the netlist that
+# `make extracted` wrote with signoff's own extraction, because signoff hands a command bench
+# its one cell alone. Without it the other blocks come from their schematics.
+DRAWN = "--drawn"
+
+
+def leaf_cells(netlist, config=ROOT / "signoff/ashref.toml", drawn=None):
+    """Netlists of the listed cells that the netlist signoff passed does not define: the
+    extracted netlist of a drawn cell when drawn is set, otherwise the schematic."""
+    if drawn is None:
+        drawn = DRAWN in sys.argv[1:]
     settings = tomllib.loads(config.read_text())
     library = settings["library"]
     paths = {cell: library["schematic"].format(cell=cell) for cell in library["cells"]}
+    layouts = {}
     for entry in settings.get("cell", []):
         if entry["name"] in paths and "schematic" in entry:
             paths[entry["name"]] = entry["schematic"]
+        if entry["name"] in paths and entry.get("layout"):
+            layouts[entry["name"]] = entry["layout"]
     defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)}
     missing = []
     for cell, path in paths.items():
-        if cell.lower() not in defined:
-            if not (ROOT / path).exists():
-                raise MeasureError(f"no schematic for {cell} at {path}")
+        if cell.lower() in defined:
+            continue
+        if not (ROOT / path).exists():
+            raise MeasureError(f"no schematic for {cell} at {path}")
+        if drawn and cell in layouts:
+            missing.append(extracted_netlist(cell, ROOT / layouts[cell], ROOT / path))
+        else:
             missing.append(ROOT / path)
     return missing
+
+
+def extracted_netlist(cell, layout, schematic):
+    """The extracted netlist of a drawn cell, refused when its layout or schematic is newer."""
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not extracted.is_file():
+        raise MeasureError(f"no extracted netlist for {cell} at {extracted}; run make extracted")
+    for source in (layout, schematic):
+        if not source.is_file():
+            raise MeasureError(f"no {source} for {cell}")
+        if source.stat().st_mtime > extracted.stat().st_mtime:
+            raise MeasureError(f"{extracted} is older than {source}; run make extracted")
+    return extracted
 
 
 def preamble(title, header, netlist):

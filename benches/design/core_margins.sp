@@ -48,12 +48,13 @@ VSEL30 sel30 0 {trimcode == 30 ? vdd : 0}
 VSEL31 sel31 0 {trimcode == 31 ? vdd : 0}
 
 * core on its own ladder
-XCORE vdd 0 en vgn vgp vcp rb ashref_core
+* the mirror's copies sink into VSS
+XCORE vdd 0 en vgn 0 0 rb ashref_core
 XLADDER rb 0 vlogic sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 ashref_trim
 
 * start from the live state
-.nodeset v(vgn)={vref_nom} v(vgp)={vdd - 0.55}
+.nodeset v(vgn)={vref_nom} v(xcore.vgp)={vdd - 0.55}
 
 .control
 set num_threads=1

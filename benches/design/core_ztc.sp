@@ -15,12 +15,13 @@ VENABLE enable 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})
 XDRIVE enable en vlogic 0 logic_drive
 
 * core, ladder sensed by a zero-volt source
-XCORE vdd 0 en vgn vgp vcp rb ashref_core
+* the mirror's copies sink into VSS
+XCORE vdd 0 en vgn 0 0 rb ashref_core
 VSENSE rb ladder 0
 XRTMID ladder 0 0 rppd w=1u l={rtmid_len}
 
 * live-state guess for the temperature sweep
-.nodeset v(vgn)=0.65 v(vgp)=0.77 v(vcp)=0.57
+.nodeset v(vgn)=0.65 v(xcore.vgp)=0.77 v(xcore.vcp)=0.57
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@ ASHREF input levels of EN, from a slow sweep of the pin
 
 .include benches/common/nominal.param
 .include benches/common/fixtures.inc
+.include benches/common/blocks.inc
 .include spice/ashref.spice
 
 * The supply ramps in 10 us with EN at VSS, and the part sits off until 30 us. EN then rises to

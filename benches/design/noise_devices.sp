@@ -2,6 +2,7 @@ ASHREF output noise by device
 
 .include benches/common/nominal.param
 .include benches/common/fixtures.inc
+.include benches/common/blocks.inc
 .include spice/ashref.spice
 
 * supply, enable high, midscale trim (10000)
@@ -9,7 +10,7 @@ Vsupply SUPPLY 0 {vdd} ac 1
 Xbench SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
 
 * start from the live state, checked below before the noise is read
-.nodeset v(xbench.xdut.xip.vgn)={vref_nom} v(xbench.xdut.xip.vgp)={vdd - 0.55}
+.nodeset v(xbench.xdut.xip.vgn)={vref_nom} v(xbench.xdut.xip.xcore.vgp)={vdd - 0.55}
 .nodeset v(xbench.xdut.xip.xbuffer.inpf)={vref_nom}
 .nodeset v(xbench.xdut.xip.xbuffer.stage1)={vdd - 0.41} v(xbench.xdut.xip.xbuffer.mirror)={vdd - 0.41}
 

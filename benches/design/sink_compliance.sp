@@ -2,6 +2,7 @@ ASHREF sink compliance and disabled current
 
 .include benches/common/nominal.param
 .include benches/common/fixtures.inc
+.include benches/common/blocks.inc
 .include spice/ashref.spice
 
 .param ramp_start = 20u

@@ -17,6 +17,7 @@ GROUPS = [
     ("m4c", "M4C", ("xcore.xm4c.",)),
     ("r0", "R0 segments", ("xcore.xr0_",)),
     ("cascode_bias", "cascode bias (XMCB, XMPB)", ("xcore.xmcb_", "xcore.xmpb.")),
+    ("copies", "mirror copies (XMP, XMPC, XMB, XMBC)", ("xcore.xmp.", "xcore.xmpc.", "xcore.xmb.", "xcore.xmbc.")),
     ("core_other", "start-up, enable, dummies", ("xcore.",)),
     ("ladder", "trim ladder and taps", ("xtrim.",)),
     ("decoder", "trim decoder", ("xdecoder.",)),

@@ -3,20 +3,34 @@
 ASHREF is a sub-1 V, MOS-only voltage reference for the analog core of a CMOS image sensor on IHP SG13G2. It runs from the 1.2 V core supply (1.08 to 1.32 V, −20 to 85 °C) with sg13_lv devices only. A beta-multiplier core, sized so that the threshold's fall with temperature cancels the rise of its overdrive, sets a raw reference at the gate of its unit NMOS. A two-stage buffer in unity gain, compensated through a common-gate device of its own so that the supply does not reach VREF through it and its loop falls well below unity beyond the crossing, drives the column ramp generator with it, and a mirror of the core current feeds four 5 µA bias sinks. A 5-bit rppd ladder in series with the core resistor trims VREF, and it sits at midscale (TRIM = 10000) when untrimmed.
 
 ```
- VDD ─┬──────────────┬───────────────────┬──────────────────┐
-      │              │                   │                  │
-  ┌───┴─────────┐ VGP,VCP ┌───────────┐  │ IBUF   ┌────────┴─────┐
-  │ ashref_core ├────────►│ ashref_   ├──┴───────►│ ashref_buffer├──► VREF
-  │ mirror,     │         │ biasout   ├──► IB[3:0]│ (unity gain) │
-  │ cascode bias│         └───────────┘           └──────▲───────┘
-  │ start-up    │ VGN (raw reference) ───────────────────┘
-  │ M1 : M2=K   │
-  │ R0          │  RB    ┌─────────────┐ SEL[31:0] ┌────────────────┐
-  └─────────────┴───────►│ ashref_trim ├◄──────────┤ ashref_trimdec │◄── TRIM[4:0], EN
+ VDD ─┬──────────────────────────────────────┬──────────────────┐
+      │                                      │                  │
+  ┌───┴──────────┐  IREF  ┌───────────────┐  │                  │
+  │ ashref_core  ├───────►│ ashref_biasout├──► IB[3:0]          │
+  │ mirror and   │◄───────┤ diode, sinks, │◄── EN               │
+  │ its copies,  │  ENI   │ EN inverters  │                     │
+  │ cascode bias │        └───────────────┘ IBUF ┌──────────────┴┐
+  │ start-up     ├─────────────────────────────► │ ashref_buffer ├──► VREF
+  │ M1 : M2 = K  │ VGN (raw reference) ──────────►│ (unity gain)  │
+  │ R0           │                                └───────────────┘
+  │              │  RB    ┌─────────────┐ SEL[31:0] ┌────────────────┐
+  └──────────────┴───────►│ ashref_trim ├◄──────────┤ ashref_trimdec │◄── TRIM[4:0], ENI
                           │ rppd ladder │           │ (SystemVerilog)│
                           └──────┬──────┘           └────────────────┘
                                 VSS
 ```
+
+## Blocks
+
+Each analog block is one subcircuit in spice/, drawn by one short klayout.db script in layout/ and signed off alone by its own configuration in signoff/, whose one row is judged on its extracted layout. In the whole IP (signoff/ashref.toml) every drawn block is simulated from its extracted layout. The pin EN reaches only the bias outputs, whose inverter pair hands ENI to the core, the buffer and the decoder.
+
+| Block | Ports, in order | Drawn by | Its own configuration and row |
+|---|---|---|---|
+| ashref_core | VDD VSS EN VGN IREF IBUF RB | layout/ashref_core.py | signoff/ashref_core.toml, core_drift |
+| ashref_biasout | VDD VSS EN IREF IB0 IB1 IB2 IB3 ENI | layout/ashref_biasout.py | signoff/ashref_biasout.toml, sinks_typical |
+| ashref_buffer | VDD VSS EN INP INN OUT IBUF | layout/ashref_buffer.py | signoff/ashref_buffer.toml, buffer_phase_margin |
+| ashref_trim | RB VSS VDD SEL0 to SEL31 | layout/ashref_trim.py | signoff/ashref_trim.toml, ladder_drift |
+| ashref_trimdec | VDD VSS EN TRIM0 to TRIM4 SEL0 to SEL31 | rtl/ashref_trimdec.sv, synthesised to the kit's standard cells | none (its rows are in signoff/ashref.toml) |
 
 ## Results
 

@@ -19,7 +19,7 @@ Every ratio is set by finger count at one finger width, exactly as layout/ashref
 | Cascode bias | one unit (XMCB_1) into XMPB, sg13_lv_pmos 3.3 µm by 4 µm | a diode of the mirror's own length at 2.4 times its current density (Cascode headroom) |
 | Start-up resistor | rppd, 1 µm by 20 µm (sua to sub) | |
 
-The start-up path runs from VDD through a PMOS enabled by the inverted EN, the start-up resistor and an NMOS (gate startgate) into VGN. An NMOS with its gate at VGN pulls startgate low once VGN passes its threshold, against a PMOS pull-up 30 µm long that draws about 0.2 µA. While EN is low, startgate is held low, VGN is pulled to VSS and VGP and VCP are pulled to VDD. The inner nets that benches probe are rtop (top of R0), sua and sub (ends of the start-up resistor), and all three are labelled in the layout.
+The start-up path runs from VDD through a PMOS enabled by the inverted EN, the start-up resistor and an NMOS (gate startgate) into VGN. An NMOS with its gate at VGN pulls startgate low once VGN passes its threshold, against a PMOS pull-up 30 µm long that draws about 0.2 µA. While EN is low, startgate is held low, VGN is pulled to VSS and VGP and VCP are pulled to VDD. The inner nets that benches probe or give nodesets to are rtop (top of R0), sua and sub (ends of the start-up resistor), VGP and VCP, and all five are labelled in the layout. EN here is ENI, the pin through the inverter pair in the bias outputs.
 
 ## Results
 

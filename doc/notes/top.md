@@ -4,18 +4,19 @@ The top cell (spice/ashref.spice) wires the five leaves as the block diagram sho
 
 ## Bias outputs
 
-The bias outputs (spice/ashref_biasout.spice) copy the core branch with a cascoded PMOS made of exactly the fingers of M3 and M3C, so the copy is 1:1 by finger count and sits at the same current density as the core's mirror. The copy feeds an NMOS diode, and the four sinks IB0 to IB3 are 1:1 copies of that diode. The buffer's bias is a second cascoded PMOS copy with half the fingers, so IBUF is half the core branch (2.52 µA at typical), sourced into the buffer's own diode. While EN is low, the core pulls VGP and VCP to VDD and XMOFF holds the diode's gate (NREF) at VSS, so the sinks and IBUF carry nothing. This block is not drawn, so its schematic keeps an estimated 20 fF on NREF.
+The core hands out two copies of its branch current, made in its own PMOS row beside M3 and M4 (core layout notes): IREF from MP and MPC, the fingers of M3 and M3C, so it is 1:1 by finger count at the mirror's current density, and IBUF from MB and MBC with half those fingers, half the core branch (2.52 µA at typical), sourced into the buffer's own diode. The bias outputs (spice/ashref_biasout.spice) take IREF into an NMOS diode, and the four sinks IB0 to IB3 are 1:1 copies of that diode. While EN is low, the core pulls VGP and VCP to VDD and XMOFF holds the diode's gate (IREF) at VSS, so the sinks and IBUF carry nothing. The block also holds the EN inverter pair, whose output ENI is the enable of the core, the buffer and the decoder (EN input levels below), and the pull-down on the pin.
 
 | Device | Type | W / L (fingers) | Reason |
 |---|---|---|---|
-| XMP | lv PMOS | 16 µm / 4 µm (4) | the fingers of M3, a 1:1 copy of the core branch |
-| XMPC | lv PMOS | 80 µm / 0.5 µm (20) | the fingers of M3C, which gives XMP the drain voltage of M3 |
-| XMN | lv NMOS | 2 µm / 8 µm (2) | reference diode, V_GS of 0.55 V at typical |
-| XMS0 to XMS3 | lv NMOS | 2 µm / 8 µm (2) each | sinks, 1:1 with the diode |
-| XMB | lv PMOS | 8 µm / 4 µm (2) | 2 of the 4 fingers of M3, IBUF at half the core branch |
-| XMBC | lv PMOS | 40 µm / 0.5 µm (10) | 10 of the 20 fingers of M3C |
-| XMOFF | lv NMOS | 0.3 µm / 0.13 µm | holds NREF at VSS while EN is low, minimum length to stay off at 85 °C |
-| XMINP, XMINN | lv PMOS, NMOS | 0.3 µm, 0.15 µm / 0.13 µm | EN complement |
+| XMP (core) | lv PMOS | 16 µm / 4 µm (4) | the fingers of M3, a 1:1 copy of the core branch |
+| XMPC (core) | lv PMOS | 80 µm / 0.5 µm (20) | the fingers of M3C, which gives XMP the drain voltage of M3 |
+| XMB (core) | lv PMOS | 8 µm / 4 µm (2) | 2 of the 4 fingers of M3, IBUF at half the core branch |
+| XMBC (core) | lv PMOS | 40 µm / 0.5 µm (10) | 10 of the 20 fingers of M3C |
+| XMNA, XMNB | lv NMOS | 1 µm / 8 µm each | reference diode, V_GS of 0.55 V at typical |
+| XMS0A to XMS3B | lv NMOS | 1 µm / 8 µm each, two a sink | sinks, 1:1 with the diode |
+| XMDL, XMDR | lv NMOS | 1 µm / 8 µm | dummies at the ends of the sink row |
+| XMOFF | lv NMOS | 0.3 µm / 0.13 µm | holds IREF at VSS while EN is low, minimum length to stay off at 85 °C |
+| XMINP, XMINN, XMBUFP, XMBUFN | lv PMOS, NMOS | 1.12 µm, 0.74 µm / 0.13 µm | EN inverter pair, the kit's inv_1 sizes |
 | XMPD1 to XMPD4 | lv NMOS | 0.15 µm / 10 µm each, in series | EN pull-down, gates on VDD (next section) |
 
 Each sink's drain sits where its column load (a diode-connected PMOS in the testbench) puts it, 0.68 V at typical, well above the diode's gate. The diode is therefore built from narrow 1 µm fingers 8 µm long, which run at a high enough current density to put its V_GS close to that drain voltage. Channel-length modulation then adds only about 1.3% to each sink, and no extra diode finger is needed. The table below compares the finger shapes that were tried, each as one diode and one sink fed from an ideal source at the corner's core current (3.9, 5.04 and 6.4 µA), with the testbench's PMOS load on the sink (a raw ngspice operating point, schematic).

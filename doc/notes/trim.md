@@ -52,7 +52,7 @@ Segment k lies between nodes k + 1 and k, and segment 30 hangs from RB. The leng
 | Tap PMOS | w = 0.5 µm, L = 0.13 µm | taps sit within 0.25 V of VSS, where it never conducts |
 | Gate inverter | NMOS 0.5/0.13 µm, PMOS 1/0.13 µm | drives one PMOS gate |
 
-Every switch uses L = 0.13 µm because longer channels leak more when hot. The on-resistance (702 Ω·µm at tt, 1.2 V and 910 Ω·µm at ss, 1.08 V, both at 27 °C) was read from a raw ngspice operating point of sg13_lv_nmos with 5 mV across it. Each ladder node carries an estimated wire load of 2 fF to its switch.
+Every switch uses L = 0.13 µm because longer channels leak more when hot. The on-resistance (702 Ω·µm at tt, 1.2 V and 910 Ω·µm at ss, 1.08 V, both at 27 °C) was read from a raw ngspice operating point of sg13_lv_nmos with 5 mV across it. The drawn ladder carries 3.0 to 3.4 fF of wiring on each node (trim layout notes).
 
 The PMOS half of each tap never conducts, and the taps stay transmission gates only because the specification asks for them. Every ladder node lies below RB, and RB sits at 58.8, 56.9 and 53.4 mV at the codes that slow, typical and fast are trimmed to (8, 16 and 21), and at 49.4 and 13.0 mV at ff_low_hot and ff_wcs_hot (codes 22 and 29). The highest of all is 91.8 mV, at fast with code 0, which no part keeps. A selected tap's PMOS thus sees V_SG below 0.1 V, far under its threshold. The 32 PMOS halves together carry 0.25 nA at fast, 15.5 pA at typical and 2.0 pA at slow, all of it leakage, against 8.2 nA for the open NMOS halves at fast, code 21. These figures come from the leakage design bench on the schematic core, `signoff sim runs/crossings.toml leakage --corner CORNER --samples 0 --schematic --at trimcode=...` (trimmed-drift notes).
 

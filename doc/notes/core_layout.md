@@ -6,7 +6,7 @@ The core (ashref_core) is drawn by one klayout.db script, layout/ashref_core.py,
 
 ## Floorplan
 
-The cell is 137.5 by 51.5 µm (7078 µm² in `signoff run signoff/ashref_core.toml --only drc,lvs,pex`). Rows of devices are stacked from the bottom up, with a routing channel between every two of them.
+The cell is 131.2 by 62.1 µm (8151.4 µm² in `signoff run signoff/ashref_core.toml -j 2 --only lock,drc,lvs,pex,spec`). Rows of devices are stacked from the bottom up, with a routing channel between every two of them.
 
 | Rows, bottom to top | Contents |
 |---|---|
@@ -18,7 +18,8 @@ The cell is 137.5 by 51.5 µm (7078 µm² in `signoff run signoff/ashref_core.to
 | resistor row 1 | R0 segments 3 and 4, then the start-up resistor XRSU |
 | substrate tap | VSS |
 | NWell tap | VDD, in the NWell that holds everything above |
-| PMOS row | M3 M4 M4 M3, M3C M4C M4C M3C, the bias diode XMPB, then XMINP, XMSUE, XMDP, XMDC, XMSPULL |
+| mirror row | M3 M4 MP MB MB MP M4 M3 |
+| cascode row | M3C M4C MPC MBC MBC MPC M4C M3C, the bias diode XMPB, then XMINP, XMSUE, XMDP, XMDC, XMSPULL |
 | NWell tap | VDD |
 
 Every N+ area in the substrate lies within 20 µm of a substrate tap. Every tap is a strip of active the width of the cell, contacted every 0.4 µm, with Metal1 and Metal2 along it. The two taps below and above the NMOS array are closed into a ring by a contacted strip at each side of it.
@@ -36,23 +37,23 @@ D M2 M2 M2 M2 M1 M2 M2 M2 M2 D
 
 The copy row holds the cascode-bias unit on the same column grid, above the middle of the array. Every unit has its source on the left and its drain on the right.
 
-M3 and M4 are interleaved A B B A, each as two PCells of two 4 µm fingers (w = 8 µm, ng = 2, l = 4 µm). M3C and M4C are placed the same way, each as two PCells of ten 4 µm fingers 0.5 µm long. The gates of every PCell MOS are joined by a poly bar and contacted once per finger.
+The mirror and its two copies share one row. MP, the copy for the sinks' diode, has the four 4 µm fingers of M3, and MB, the buffer's copy, has two. Each device is split into two halves, placed in the order M3 M4 MP MB and then in reverse, so that every device's centroid lies in the middle of the row and each copy sees the same gradient as M3. The cascodes M3C, M4C, MPC (20 fingers of 4 µm, 0.5 µm long) and MBC (10 fingers) follow the same order in the row above. A copy drawn in another block, 100 µm from M3, would lose the matching that the sinks and the buffer's bias rely on. The gates of every PCell MOS are joined by a poly bar and contacted once per finger.
 
 ## Routing
 
-Routing follows one pattern everywhere. Each pin (a source or drain strip, a gate contact, a resistor end) gets a vertical Metal1 stub into the channel above or below its row, with a Via1 onto a horizontal Metal2 track of its net. A unit's source and gate leave downward and its drain upward, and every array row uses the same column grid, so a drain stub from below never meets a source or gate stub from above. In the other rows the sources, drains and resistor ends leave on one side and the gates on the other, and no channel takes stubs from both of its rows at the same place. A net that has tracks in more than one channel gets a vertical Metal3 spine at the left edge, with a Via2 on each of its tracks. VDD's spine lies between the bias nodes (VSS, rtop, VGN, VGP, VCP) and the enable and start-up nets (sua, sub, startgate, enb, EN).
+Routing follows one pattern everywhere. Each pin (a source or drain strip, a gate contact, a resistor end) gets a vertical Metal1 stub into the channel above or below its row, with a Via1 onto a horizontal Metal2 track of its net. A unit's source and gate leave downward and its drain upward, and every array row uses the same column grid, so a drain stub from below never meets a source or gate stub from above. In the other rows the sources, drains and resistor ends leave on one side and the gates on the other. Between the mirror row and the cascode row, the mirror's gates come up into the channel that the cascodes' sources and drains come down into, so their net (VGP) takes the lowest track there and no stub from below crosses one from above. Two stubs of one net that land closer than the via spacing share one via, their pads joined on Metal1. A net that has tracks in more than one channel gets a vertical Metal3 spine at the left edge, with a Via2 on each of its tracks. VDD's spine lies between the bias nodes (VSS, rtop, VGN, VGP, VCP) and the enable and start-up nets (sua, sub, startgate, enb, EN).
 
 Labels are text on the metal of the top cell: on the net's spine (Metal3, 30/25) where it has one, otherwise at the start of its track (Metal2, 10/25).
 
 | Net | Kind | Label on |
 |---|---|---|
-| VDD, VSS, EN, VGN, VGP, VCP | port | Metal3 spine |
+| VDD, VSS, EN, VGN, IREF, IBUF | port | Metal3 spine or Metal2 track |
 | RB | port | Metal2 track |
-| rtop, sua, sub | probed by benches | Metal3 spine |
+| rtop, sua, sub, VGP, VCP | probed or given nodesets by benches | Metal3 spine |
 
 ## Schematic that LVS matches
 
-spice/ashref_core.spice is written in the structure that is drawn: a subcircuit ashref_unit of 17 series sg13_lv_nmos (w = 1.1 µm, l = 0.19 µm, ng = 1), M1 as P = 2 units, M2 as K·P = 16 units, the copy as one unit, R0 as four rppd segments of 19.5 µm in series, M3 and M4 as w = 16 µm, l = 4 µm, ng = 4, M3C and M4C as w = 80 µm, l = 0.5 µm, ng = 20, and no wire-load capacitors. It also holds one dummy unit per drawn dummy, every terminal on VSS (six today). The script prints the count it drew (`units: 2 of M1, 16 of M2, 1 copy, 6 dummies`), and the schematic must be kept to it.
+spice/ashref_core.spice is written in the structure that is drawn: a subcircuit ashref_unit of 17 series sg13_lv_nmos (w = 1.1 µm, l = 0.19 µm, ng = 1), M1 as P = 2 units, M2 as K·P = 16 units, the copy as one unit, R0 as four rppd segments of 19.5 µm in series, M3, M4 and MP as w = 16 µm, l = 4 µm, ng = 4, MB as w = 8 µm, ng = 2, M3C, M4C and MPC as w = 80 µm, l = 0.5 µm, ng = 20, MBC as w = 40 µm, ng = 10, and no wire-load capacitors. LVS merges the two halves of each drawn device, because they share all four nets. It also holds one dummy unit per drawn dummy, every terminal on VSS (six today). The script prints the count it drew (`units: 2 of M1, 16 of M2, 1 copy, 6 dummies`), and the schematic must be kept to it.
 
 ## Checks
 
@@ -70,18 +71,19 @@ The planted fault is tests/faults/open_m2_drain.patch. It leaves the drain of th
 
 ## Wiring capacitance of the extracted core
 
-From the netlist that `signoff run signoff/ashref_core.toml --only drc,lvs,pex` extracts (build/signoff/ashref_core/netlists/ashref_core.spice, capacitance only), summed over every capacitor on each net:
+From the netlist that `signoff run signoff/ashref_core.toml -j 2 --only lock,drc,lvs,pex,spec` extracts with the copies in the core (build/signoff/ashref_core/netlists/ashref_core.spice, capacitance only), summed over every capacitor on each net:
 
-| Net | Extracted (fF) | Estimate it replaced (fF) |
+| Net | Extracted (fF) | Largest parts (fF) |
 |---|---|---|
-| VGN | 154.4 | 15 |
-| VGP | 113.0 | 10 |
-| VCP | 97.4 | 10 |
-| rtop | 58.4 | |
-| sua, sub | 41.2, 25.5 | |
-| startgate, enb | 68.3, 106.7 | |
+| VGN | 155.1 | 48.9 to VSS, 26.7 to rtop, 26.1 to VGP |
+| VGP | 111.8 | 53.1 to VDD, 26.1 to VGN |
+| VCP | 96.8 | 35.4 to VDD, 13.3 to VGN |
+| IREF, IBUF | 19.1, 9.6 | |
+| rtop | 58.4 | 29.9 to VSS, 26.7 to VGN |
+| sua, sub | 42.0, 25.5 | |
+| startgate, enb | 67.8, 97.2 | 33.9 between them |
 
-The largest couplings are VGN to VSS (48.7 fF), VGN to VGP (37.3 fF) and enb to startgate (33.8 fF). The bias nodes carry about ten times the first schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling are judged on the extracted core. The whole cell has 543 fF of wiring capacitance.
+The bias nodes carry about ten times the first schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling are judged on the extracted core. The whole cell has 659.6 fF of wiring capacitance. The same run gives core_drift 53.96, 50.37 and 124.51 ppm/°C at typical, slow and fast, against 54.0, 50.4 and 124.5 in the clean-clone CI run at b7916ad, before the copies moved in.
 
 ## Extracted core against its schematic
 
