@@ -159,7 +159,7 @@ def vref_temperature():
         temperature, vref = columns(folder("drift", corner) / "drift.txt", 2)[:2]
         axes.plot(temperature, [value * 1e3 for value in vref], color=COLOURS[corner], label=LABELS[corner])
     axes.set(xlabel="temperature (°C)", ylabel="VREF (mV)", title="VREF against temperature, midscale")
-    finish(figure, [axes], "extracted core", "drift", "vref_temperature.png")
+    finish(figure, [axes], "extracted blocks", "drift", "vref_temperature.png")
 
 
 def vref_supply():
@@ -168,7 +168,7 @@ def vref_supply():
         supply, vref = columns(folder("line", corner) / "line.txt", 2)[:2]
         axes.plot(supply, [value * 1e3 for value in vref], color=COLOURS[corner], label=corner)
     axes.set(xlabel="VDD (V)", ylabel="VREF (mV)", title="VREF against supply, midscale, corner temperature")
-    finish(figure, [axes], "extracted core", "line", "vref_supply.png")
+    finish(figure, [axes], "extracted blocks", "line", "vref_supply.png")
 
 
 def trim_codes(corner):
@@ -189,7 +189,7 @@ def vref_trim():
                   color=COLOURS[corner], label=corner)
     axes.axhline(647, color="0.4", linestyle="--", linewidth=0.8, label="nominal, 647 mV")
     axes.set(xlabel="TRIM code", ylabel="VREF (mV)", title="VREF against trim code, 27 °C")
-    finish(figure, [axes], "extracted core", "trim", "vref_trim.png")
+    finish(figure, [axes], "extracted blocks", "trim", "vref_trim.png")
 
 
 def startup():
@@ -199,7 +199,7 @@ def startup():
     axes.plot([moment * 1e6 for moment in time], supply, color="0.5", label="VDD, 10 µs ramp")
     axes.plot([moment * 1e6 for moment in time], vref, color=COLOURS["slow"], label="VREF, midscale")
     axes.set(xlabel="time (µs)", ylabel="V", title="Start-up at slow, -20 °C, EN tied to VDD", xlim=(0, 30))
-    finish(figure, [axes], "extracted core", "startup", "startup_slow.png")
+    finish(figure, [axes], "extracted blocks", "startup", "startup_slow.png")
 
 
 def loop_gain():
@@ -220,7 +220,7 @@ def loop_gain():
     phase_axes.axhline(-180, color="0.4", linewidth=0.8)
     gain_axes.set(ylabel="loop gain (dB)", title="Buffer loop gain at typical, ramp input load", ylim=(-80, 80))
     phase_axes.set(xlabel="frequency (Hz)", ylabel="phase (°)", ylim=(-360, 0))
-    finish(figure, [gain_axes, phase_axes], "schematics", "stability", "loop_gain.png")
+    finish(figure, [gain_axes, phase_axes], "extracted blocks", "stability", "loop_gain.png")
 
 
 def rejection():
@@ -232,7 +232,7 @@ def rejection():
             axes.semilogx(frequency, [-20 * math.log10(math.hypot(x, y)) for x, y in zip(real, imaginary)],
                           color=COLOURS[corner], linestyle=style, label=f"{corner}, code {code}")
     axes.set(xlabel="frequency (Hz)", ylabel="rejection (dB)", title="Supply rejection at VREF, 20 pF")
-    finish(figure, [axes], "extracted core", "rejection", "rejection.png")
+    finish(figure, [axes], "extracted blocks", "rejection", "rejection.png")
 
 
 def kick():
@@ -246,7 +246,7 @@ def kick():
         axes.set(xlabel="time after the switch closes (ns)")
     panels[0].set(ylabel="VREF (V)")
     figure.suptitle("2 pF switched onto VREF at typical, code 16", fontsize=9)
-    finish(figure, list(panels), "extracted core", "kick", "kick.png")
+    finish(figure, list(panels), "extracted blocks", "kick", "kick.png")
 
 
 def mismatch():
@@ -264,7 +264,7 @@ def mismatch():
     axes.title.set_fontsize(9)
     axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    stamp(figure, "extracted core", "mismatch")
+    stamp(figure, "extracted blocks", "mismatch")
     save(figure, "mismatch_slow.png")
     print(f"mismatch at slow: mean {mean:.2f} mV, sigma {sigma:.3f} mV ({sigma / 647 * 100:.3f}% of 647 mV)")
 
@@ -296,7 +296,7 @@ def en_levels():
                        color=COLOURS[corner], label=f"{corner}, EN {way}")
     upper.set(ylabel="VREF (V)", title="EN swept over 1 ms each way after power-up, midscale")
     lower.set(xlabel="EN (V)", ylabel="IP supply current (µA)", yscale="log", ylim=(1e-3, 1000))
-    finish(figure, [upper, lower], "extracted core", "en_levels", "en_levels.png")
+    finish(figure, [upper, lower], "extracted blocks", "en_levels", "en_levels.png")
     print(f"en_levels, commit {made_at('en_levels')}")
     print("| Corner | Ramp | " + " | ".join(EN_FIGURES) + " |")
     print("|---|---|" + "---|" * len(EN_FIGURES))
