@@ -11,7 +11,7 @@ EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
 KLAYOUT_TMPDIR := build/tmp
 KLAYOUT_BUILD := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) scripts/klayout_build.py --tmp-root $(KLAYOUT_TMPDIR)
 
-.PHONY: all build sim unit generated kit-rules layout picture test clean crossings mismatch crossings-table core-curves FORCE
+.PHONY: all build extracted sim unit generated kit-rules layout picture test clean crossings mismatch crossings-table core-curves FORCE
 
 all: build
 
@@ -33,6 +33,8 @@ build/layout/%.gds: layout/%.py layout/parts.py scripts/klayout_build.py
 # whole IP take the other drawn blocks from these netlists (benches/common/command_deck.py).
 build/extracted/%.spice: build/layout/%.gds spice/%.spice
 	$(SIGNOFF) extract signoff/ashref.toml $*
+
+extracted: $(EXTRACTED)
 
 # redraw every block whatever its date, one KLayout run after another
 layout:

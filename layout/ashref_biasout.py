@@ -9,8 +9,8 @@ import klayout.db as db
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import parts  # noqa: E402
-from parts import (METAL1, METAL2, METAL3, NWELL, TRACK_PITCH, TRACK_WIDTH, VIA1, VIA2,  # noqa: E402
-                   VIA_PAD, VIA_SIZE, box, place_mos, tap_strip)
+from parts import (METAL2, METAL3, NWELL, TRACK_PITCH, TRACK_WIDTH, box, metal2_track, metal3_spine,  # noqa: E402
+                   order_key, place_mos, stub, tap_strip, Track, via_pad)
 
 OUTPUT = "build/layout/ashref_biasout.gds"
 
@@ -96,19 +96,7 @@ stack = [
 ORDER = ["VSS", "VDD", "IREF", "IB0", "IB1", "IB2", "IB3", "EN", "pd1", "pd2", "pd3", "enb", "ENI"]
 
 
-def net_key(net):
-    return (ORDER.index(net), net) if net in ORDER else (len(ORDER), net)
-
-
-# Metal2 track of one net in one channel, or the Metal2 strip of a tap
-class Track:
-    def __init__(self, y, left=None, right=None, height=TRACK_WIDTH):
-        self.y, self.left, self.right, self.height = y, left, right, height
-
-    def reach(self, x):
-        self.left = x if self.left is None else min(self.left, x)
-        self.right = x if self.right is None else max(self.right, x)
-
+net_key = order_key(ORDER)
 
 # collect the nets of each channel; channel k lies below item k of the stack
 channel_nets = [[] for _ in range(len(stack) + 1)]
@@ -164,26 +152,15 @@ for index in range(len(stack) + 1):
 # stubs from each pin to its track, with a via at the track
 for pin, channel in stubs:
     track = channels[channel][pin.net]
-    low, high = sorted((pin.y, track.y))
-    if pin.direction == "up":
-        high = track.y + VIA_PAD / 2
-    else:
-        low = track.y - VIA_PAD / 2
-    box(top, METAL1, pin.x - pin.width / 2, low, pin.x + pin.width / 2, high)
-    box(top, METAL1, pin.x - VIA_PAD / 2, track.y - VIA_PAD / 2, pin.x + VIA_PAD / 2,
-        track.y + VIA_PAD / 2)
-    box(top, VIA1, pin.x - VIA_SIZE / 2, track.y - VIA_SIZE / 2, pin.x + VIA_SIZE / 2,
-        track.y + VIA_SIZE / 2)
-    track.reach(pin.x)
+    stub(top, pin, track)
+    via_pad(top, pin.x, track.y)
 
 # Spines on Metal3 at the left for every net that spans channels, IREF next to the block and
 # EN outermost, with VDD and VSS between the mirror and the enable nets.
 SPINE_ORDER = ["IREF", "VSS", "VDD", "ENI", "enb", "EN"]
 
 
-def spine_key(net):
-    return (SPINE_ORDER.index(net), net) if net in SPINE_ORDER else (len(SPINE_ORDER), net)
-
+spine_key = order_key(SPINE_ORDER)
 
 spine_nets = sorted((net for net, rows in tracks.items() if len(rows) > 1), key=spine_key)
 spines = {net: tap_left - 1.0 - k * TRACK_PITCH for k, net in enumerate(spine_nets)}
@@ -192,22 +169,9 @@ spines = {net: tap_left - 1.0 - k * TRACK_PITCH for k, net in enumerate(spine_ne
 # The sink outputs run on to the right edge, where the level above picks them up.
 for net, rows in tracks.items():
     for track in rows:
-        left, right = track.left, track.right
-        if right - left < 0.3:
-            left, right = left - 0.15, right + 0.15
-        if net in EDGE_PORTS:
-            right = tap_right - TRACK_WIDTH / 2
-        if net in spines:
-            left = spines[net]
-            box(top, VIA2, left - VIA_SIZE / 2, track.y - VIA_SIZE / 2, left + VIA_SIZE / 2,
-                track.y + VIA_SIZE / 2)
-        box(top, METAL2, left - TRACK_WIDTH / 2, track.y - track.height / 2,
-            right + TRACK_WIDTH / 2, track.y + track.height / 2)
+        metal2_track(top, track, spines.get(net), tap_right - TRACK_WIDTH / 2 if net in EDGE_PORTS else None)
     if net in spines:
-        ys = [track.y for track in rows]
-        x = spines[net]
-        box(top, METAL3, x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
-            max(ys) + TRACK_WIDTH / 2)
+        metal3_spine(top, spines[net], rows)
 
 # NWell over the PMOS section
 box(top, NWELL, tap_left - 0.6, well_bottom, well_right + 0.6, well_top)

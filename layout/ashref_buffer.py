@@ -9,8 +9,9 @@ import klayout.db as db
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import parts  # noqa: E402
-from parts import (CONT_SIZE, METAL1, METAL2, METAL3, METAL4, NWELL, TRACK_PITCH,  # noqa: E402
-                   TRACK_WIDTH, VIA1, VIA2, VIA3, VIA_PAD, VIA_SIZE, box, place_mos, tap_strip)
+from parts import (CONT_SIZE, METAL1, METAL2, METAL3, METAL4, NWELL, TRACK_PITCH, TRACK_WIDTH, VIA1,  # noqa: E402
+                   VIA2, VIA3, VIA_PAD, VIA_SIZE, box, metal2_track, metal3_spine, order_key,
+                   place_mos, tap_strip, Track, via_pad)
 
 OUTPUT = "build/layout/ashref_buffer.gds"
 
@@ -66,11 +67,6 @@ def alternate(source, drain, fingers):
 
 
 # Via1 on a Metal1 strip, with its pad
-def via1_on_strip(cell, x, y):
-    box(cell, METAL1, x - VIA_PAD / 2, y - VIA_PAD / 2, x + VIA_PAD / 2, y + VIA_PAD / 2)
-    box(cell, VIA1, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
-
-
 # unit array: 2u/2u units of the bias diode
 def unit_plan(kind):
     if kind == "dummy":
@@ -148,7 +144,7 @@ def pair_row():
     right = max(max(xs) for xs in splits.values())
     for net, y in (("SPLITN", 1.5), ("SPLITP", 3.5)):
         for strip_x in splits[net]:
-            via1_on_strip(row, strip_x, y)
+            via_pad(row, strip_x, y)
         box(row, METAL2, left - VIA_PAD / 2, y - TRACK_WIDTH / 2, right + VIA_PAD / 2,
             y + TRACK_WIDTH / 2)
     return row, [pin for pin in pins if pin.net not in splits], x - UNIT_GAP, splits
@@ -237,19 +233,6 @@ EDGE_PORTS = ["INP", "INN"]
 LEFT_ORDER = ["VSS", "IBUF", "TAIL", "COMPN", "MIRROR", "STAGE1", "VDD", "ENB", "EN", "INN", "INP"]
 
 
-def order_key(order, net):
-    return (order.index(net), net) if net in order else (len(order), net)
-
-
-class Track:
-    def __init__(self, y, left=None, right=None, height=TRACK_WIDTH):
-        self.y, self.left, self.right, self.height = y, left, right, height
-
-    def reach(self, x):
-        self.left = x if self.left is None else min(self.left, x)
-        self.right = x if self.right is None else max(self.right, x)
-
-
 # collect the nets of each channel; channel k lies below item k of the stack
 below = [set() for _ in range(len(stack) + 1)]
 above = [set() for _ in range(len(stack) + 1)]
@@ -268,7 +251,7 @@ def channel_order(index):
     group = {net: 0 for net in below[index] - above[index]}
     group.update({net: 1 for net in below[index] & above[index]})
     group.update({net: 2 for net in above[index] - below[index]})
-    return sorted(group, key=lambda net: (group[net],) + order_key(ORDER, net))
+    return sorted(group, key=lambda net: (group[net],) + order_key(ORDER)(net))
 
 
 stack_right = max(item[3] + item[1].dbbox().right for item in stack if item[0] == "row")
@@ -350,7 +333,7 @@ for first in range(len(stub_shapes)):
 
 # spines on Metal3, left for most nets and right for the capacitor nets
 multi = {net for net, rows in tracks.items() if len(rows) > 1}
-left_nets = sorted(multi - set(RIGHT_SPINES), key=lambda n: order_key(LEFT_ORDER, n))
+left_nets = sorted(multi - set(RIGHT_SPINES), key=order_key(LEFT_ORDER))
 spines = {net: tap_left - 1.0 - k * TRACK_PITCH for k, net in enumerate(left_nets)}
 left_edge = tap_left - 1.0 - len(left_nets) * TRACK_PITCH
 for net in EDGE_PORTS:
@@ -445,20 +428,9 @@ for net, rows in tracks.items():
         if track.height == TRACK_WIDTH and track.left == track.right and net in spines \
                 and track.left == spines[net]:
             continue
-        left, right = track.left, track.right
-        if right - left < 0.3:
-            left, right = left - 0.15, right + 0.15
-        if net in spines:
-            spine = spines[net]
-            via(VIA2, spine, track.y)
-            left, right = min(left, spine), max(right, spine)
-        box(top, METAL2, left - TRACK_WIDTH / 2, track.y - track.height / 2,
-            right + TRACK_WIDTH / 2, track.y + track.height / 2)
+        metal2_track(top, track, spines.get(net))
     if net in spines:
-        ys = [track.y for track in rows]
-        x = spines[net]
-        box(top, METAL3, x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
-            max(ys) + TRACK_WIDTH / 2)
+        metal3_spine(top, spines[net], rows)
 
 # NWell over the PMOS section
 box(top, NWELL, tap_left - 0.6, well_bottom, tap_right + 0.6, well_top)

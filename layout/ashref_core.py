@@ -12,8 +12,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import parts  # noqa: E402
 from parts import (ACTIV, ACTIV_OVER_CONT, CONT, CONT_PITCH, CONT_SIZE, CONT_TO_GATE,  # noqa: E402
                    GATE_EXTENSION, GATE_SPACE, GATPOLY, METAL1, METAL2, METAL3, NWELL,
-                   POLY_OVER_CONT, PSD, TRACK_PITCH, TRACK_WIDTH, VIA1, VIA2, VIA_PAD, VIA_SIZE, Pin,
-                   box, place_mos, tap_strip, um)
+                   POLY_OVER_CONT, PSD, TRACK_PITCH, VIA_PAD, VIA_SIZE, box, metal2_track,
+                   metal3_spine, order_key, Pin, place_mos, stub, tap_strip, Track, um, via_pad)
 
 OUTPUT = "build/layout/ashref_core.gds"
 
@@ -282,19 +282,7 @@ ORDER = ["VSS", "VDD", "rtop", "VGN", "VGP", "VCP", "IREF", "IBUF", "EN", "enb",
          "cascode1", "cascode2"]
 
 
-def net_key(net):
-    return (ORDER.index(net), net) if net in ORDER else (len(ORDER), net)
-
-
-# Metal2 track of one net in one channel, or the Metal2 strip of a tap
-class Track:
-    def __init__(self, y, left=None, right=None, height=TRACK_WIDTH):
-        self.y, self.left, self.right, self.height = y, left, right, height
-
-    def reach(self, x):
-        self.left = x if self.left is None else min(self.left, x)
-        self.right = x if self.right is None else max(self.right, x)
-
+net_key = order_key(ORDER)
 
 # collect the nets of each channel; channel k lies below item k of the stack
 channel_nets = [[] for _ in range(len(stack) + 1)]
@@ -365,33 +353,22 @@ VIA_SPACE = 0.22
 vias = {}
 for pin, channel in stubs:
     track = channels[channel][pin.net]
-    low, high = sorted((pin.y, track.y))
-    if pin.direction == "up":
-        high = track.y + VIA_PAD / 2
-    else:
-        low = track.y - VIA_PAD / 2
-    box(top, METAL1, pin.x - pin.width / 2, low, pin.x + pin.width / 2, high)
+    stub(top, pin, track)
     placed = vias.setdefault(id(track), [])
     near = [x for x in placed if abs(x - pin.x) < VIA_SIZE + VIA_SPACE]
     if near:
         box(top, METAL1, min(near[0], pin.x) - VIA_PAD / 2, track.y - VIA_PAD / 2,
             max(near[0], pin.x) + VIA_PAD / 2, track.y + VIA_PAD / 2)
     else:
-        box(top, METAL1, pin.x - VIA_PAD / 2, track.y - VIA_PAD / 2, pin.x + VIA_PAD / 2,
-            track.y + VIA_PAD / 2)
-        box(top, VIA1, pin.x - VIA_SIZE / 2, track.y - VIA_SIZE / 2, pin.x + VIA_SIZE / 2,
-            track.y + VIA_SIZE / 2)
+        via_pad(top, pin.x, track.y)
         placed.append(pin.x)
-    track.reach(pin.x)
 
 # Spines on Metal3 at the left for every net that spans channels, VDD between the bias
 # nodes and the enable logic so that EN edges do not couple into VCP and VGP.
 SPINE_ORDER = ["VSS", "rtop", "VGN", "VGP", "VCP", "VDD", "sua", "sub", "startgate", "enb", "EN"]
 
 
-def spine_key(net):
-    return (SPINE_ORDER.index(net), net) if net in SPINE_ORDER else (len(SPINE_ORDER), net)
-
+spine_key = order_key(SPINE_ORDER)
 
 spine_nets = sorted((net for net, rows in tracks.items() if len(rows) > 1), key=spine_key)
 spines = {net: tap_left - 1.0 - k * TRACK_PITCH for k, net in enumerate(spine_nets)}
@@ -399,20 +376,9 @@ spines = {net: tap_left - 1.0 - k * TRACK_PITCH for k, net in enumerate(spine_ne
 # draw the tracks, at least 0.6 um long for the Metal2 area rule
 for net, rows in tracks.items():
     for track in rows:
-        left, right = track.left, track.right
-        if right - left < 0.3:
-            left, right = left - 0.15, right + 0.15
-        if net in spines:
-            left = spines[net]
-            box(top, VIA2, left - VIA_SIZE / 2, track.y - VIA_SIZE / 2, left + VIA_SIZE / 2,
-                track.y + VIA_SIZE / 2)
-        box(top, METAL2, left - TRACK_WIDTH / 2, track.y - track.height / 2,
-            right + TRACK_WIDTH / 2, track.y + track.height / 2)
+        metal2_track(top, track, spines.get(net))
     if net in spines:
-        ys = [track.y for track in rows]
-        x = spines[net]
-        box(top, METAL3, x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
-            max(ys) + TRACK_WIDTH / 2)
+        metal3_spine(top, spines[net], rows)
 
 # Close the first two substrate taps into a ring around the NMOS array with a contacted
 # strip at each side, the left one well clear of the dummies' active.

@@ -10,8 +10,8 @@ import klayout.db as db
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import parts  # noqa: E402
-from parts import (METAL1, METAL2, METAL3, NWELL, PSD, TRACK_PITCH, TRACK_WIDTH, VIA1, VIA2,  # noqa: E402
-                   VIA_PAD, VIA_SIZE, box, place_mos, place_resistor, tap_strip)
+from parts import (METAL1, METAL2, METAL3, NWELL, PSD, TRACK_PITCH, TRACK_WIDTH, VIA2,  # noqa: E402
+                   VIA_SIZE, Track, box, place_mos, place_resistor, tap_strip, via_pad)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "spice", "ashref_trim.spice")
@@ -222,16 +222,6 @@ box(top, NWELL, tap_left - WELL_MARGIN, pmos_bottom - WELL_MARGIN, tap_right + W
     strips["VDD"][1] + WELL_MARGIN)
 
 
-# Metal2 track, from its leftmost to its rightmost point
-class Track:
-    def __init__(self, y):
-        self.y, self.left, self.right = y, None, None
-
-    def reach(self, x):
-        self.left = x if self.left is None else min(self.left, x)
-        self.right = x if self.right is None else max(self.right, x)
-
-
 def net_of(role, code):
     return {"N": taps[code], "SEL": f"SEL{code}", "SELB": f"SELB{code}"}.get(role, role)
 
@@ -258,17 +248,8 @@ def stub(pin, channel):
         box(top, METAL1, pin.x - pin.width / 2, low, pin.x + pin.width / 2, high)
         return
     target = track(channel, pin.net)
-    low, high = sorted((pin.y, target.y))
-    if pin.direction == "up":
-        high = target.y + VIA_PAD / 2
-    else:
-        low = target.y - VIA_PAD / 2
-    box(top, METAL1, pin.x - pin.width / 2, low, pin.x + pin.width / 2, high)
-    box(top, METAL1, pin.x - VIA_PAD / 2, target.y - VIA_PAD / 2, pin.x + VIA_PAD / 2,
-        target.y + VIA_PAD / 2)
-    box(top, VIA1, pin.x - VIA_SIZE / 2, target.y - VIA_SIZE / 2, pin.x + VIA_SIZE / 2,
-        target.y + VIA_SIZE / 2)
-    target.reach(pin.x)
+    parts.stub(top, pin, target)
+    via_pad(top, pin.x, target.y)
 
 
 # channels 0 to 3 lie above the VSS tap, the NMOS row, the PMOS row and the resistor row

@@ -150,6 +150,65 @@ def mim_cell(width, length):
     return layout.create_cell("cmim", "SG13_dev", {"w": um(width), "l": um(length)})
 
 
+def order_key(order):
+    """Sort key that puts the named nets first, in the given order, and the rest by name."""
+    def key(net):
+        return (order.index(net), net) if net in order else (len(order), net)
+    return key
+
+
+class Track:
+    """A Metal2 track of one net in one channel, or the Metal2 strip of a tap, as far as its
+    pins reach."""
+
+    def __init__(self, y, left=None, right=None, height=TRACK_WIDTH):
+        self.y, self.left, self.right, self.height = y, left, right, height
+
+    def reach(self, x):
+        self.left = x if self.left is None else min(self.left, x)
+        self.right = x if self.right is None else max(self.right, x)
+
+
+def stub(cell, pin, track):
+    """Metal1 from a pin up or down to the middle of its track's via pad."""
+    low, high = sorted((pin.y, track.y))
+    if pin.direction == "up":
+        high = track.y + VIA_PAD / 2
+    else:
+        low = track.y - VIA_PAD / 2
+    box(cell, METAL1, pin.x - pin.width / 2, low, pin.x + pin.width / 2, high)
+    track.reach(pin.x)
+
+
+def via_pad(cell, x, y):
+    """A Metal1 pad and a Via1 onto the Metal2 track at y."""
+    box(cell, METAL1, x - VIA_PAD / 2, y - VIA_PAD / 2, x + VIA_PAD / 2, y + VIA_PAD / 2)
+    box(cell, VIA1, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+
+
+def metal2_track(cell, track, spine=None, right=None):
+    """A track on Metal2 over the pins it reaches, at least 0.6 um long for the area rule, on to
+    right where given, and on to its spine with a Via2 there."""
+    left, end = track.left, track.right
+    if end - left < 0.3:
+        left, end = left - 0.15, end + 0.15
+    if right is not None:
+        end = right
+    if spine is not None:
+        box(cell, VIA2, spine - VIA_SIZE / 2, track.y - VIA_SIZE / 2, spine + VIA_SIZE / 2,
+            track.y + VIA_SIZE / 2)
+        left, end = min(left, spine), max(end, spine)
+    box(cell, METAL2, left - TRACK_WIDTH / 2, track.y - track.height / 2, end + TRACK_WIDTH / 2,
+        track.y + track.height / 2)
+
+
+def metal3_spine(cell, x, tracks):
+    """A vertical Metal3 spine at x across the given tracks of one net."""
+    ys = [track.y for track in tracks]
+    box(cell, METAL3, x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
+        max(ys) + TRACK_WIDTH / 2)
+
+
 def tap_strip(name, left, right, well):
     """A tap strip: active with a row of contacts, Metal1 and Metal2 along it; a substrate tie
     under pSD, or a well tie inside NWell."""
