@@ -76,7 +76,8 @@ def record(name, status, seconds, command, sample_counts):
     lines = [f"# written by scripts/crossings.py record for make runs/results/{name}.txt",
              f"case {name}", f"set {group}", f"bench {bench}", f"corner {corner}",
              f"rows {' '.join(rows) if rows else 'none'}", f"command {command}",
-             f"status {status}", f"seconds {seconds}", "", "# signoff"]
+             f"status {status}", f"seconds {seconds}",
+             f"netlists {netlists_used(RUNS / name, log.splitlines())}", "", "# signoff"]
     lines += [line for line in log.splitlines() if line.strip()]
     lines += ["", "# runs"]
     for run, printed in run_figures(RUNS / name):
@@ -149,19 +150,34 @@ def spread(runs, name):
     return ", ".join(text)
 
 
+ANALOG = {"ashref_core", "ashref_buffer", "ashref_biasout", "ashref_trim"}
+
+
 def netlist_source(signoff):
-    """Which netlist of the core a case simulated, from signoff's closing line."""
+    """Which netlists a case simulated, from signoff's closing line."""
     for line in signoff:
         if not line.startswith("Not a sign-off."):
             continue
         if "Schematic of" in line:
-            # a command bench of the buffer alone takes every other block from its schematic
-            listed = line.split("Schematic of", 1)[1].split(";", 1)[0].replace(",", " ").split()
-            return "schematic" if "ashref_core" in listed or listed == ["ashref_buffer"] else "extracted core"
+            listed = set(line.split("Schematic of", 1)[1].split(";", 1)[0].replace(",", " ").split())
+            if not listed & ANALOG:
+                return "extracted blocks"
+            # a command bench of the buffer alone took every other block from its schematic
+            return "schematic" if "ashref_core" in listed or listed == {"ashref_buffer"} else "extracted core"
         if "xtracted" in line or "Configured netlists" in line:
             return "extracted core"
         return line
     return "unknown"
+
+
+def netlists_used(folder, signoff):
+    """The netlists of a case as it ran: a command bench that included the extracted blocks
+    of make extracted ran on every drawn block."""
+    source = netlist_source(signoff)
+    if source == "extracted core" and any("/build/extracted/" in deck.read_text(errors="replace")
+                                          for deck in folder.rglob("*.sp")):
+        return "extracted blocks"
+    return source
 
 
 def table():
@@ -172,7 +188,7 @@ def table():
         state, note = verdict(fields, signoff)
         names = sorted({key for _, printed in runs for key in printed})
         shown = "<br>".join(f"{key}: {spread(runs, key)}" for key in names) or "none"
-        source = netlist_source(signoff)
+        source = fields.get("netlists") or netlist_source(signoff)
         rows.setdefault(fields["set"], []).append(
             f"| {fields['case']} | {len(runs)} | {shown} | {state}: {note} | {source} | {fields['seconds']} | "
             f"`{fields['command']}` |")

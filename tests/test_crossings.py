@@ -69,3 +69,25 @@ def test_every_case_names_a_configured_corner():
     text = (ROOT / "runs/crossings.toml").read_text() + (ROOT / "signoff/ashref.limits.toml").read_text()
     for name, (_, _, corner, _, _) in crossings.cases().items():
         assert f'name = "{corner}"' in text, name
+
+
+def test_netlists_from_the_closing_line():
+    print("the blocks that signoff names as schematics decide the netlist column")
+    drawn = "Not a sign-off. Schematic of ashref_trimdec, sg13g2_buf_1; runs in build/crossings/x/spec"
+    assert crossings.netlist_source([drawn]) == "extracted blocks"
+    core = ("Not a sign-off. Schematic of ashref_trim, ashref_trimdec, ashref_buffer, ashref_biasout, "
+            "sg13g2_buf_1; runs in build/crossings/x/spec")
+    assert crossings.netlist_source([core]) == "extracted core"
+    schematic = "Not a sign-off. Schematic of ashref_core, ashref_trim; runs in build/crossings/x/spec"
+    assert crossings.netlist_source([schematic]) == "schematic"
+
+
+def test_command_bench_with_extracted_blocks(tmp_path):
+    print("a command bench whose decks include the extracted blocks ran on every drawn block")
+    closing = ["Not a sign-off. Configured netlists; runs in build/crossings/x/spec"]
+    (tmp_path / "run").mkdir()
+    deck = tmp_path / "run" / "trim0.sp"
+    deck.write_text('.include "/work/spice/ashref_trim.spice"\n')
+    assert crossings.netlists_used(tmp_path, closing) == "extracted core"
+    deck.write_text('.include "/work/build/extracted/ashref_trim.spice"\n')
+    assert crossings.netlists_used(tmp_path, closing) == "extracted blocks"

@@ -93,14 +93,15 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder and draws the core (build/layout/ashref_core.gds, from layout/ashref_core.py). `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit c75d8ce, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 816 s (13.6 minutes) on this machine's 8 cores (`nproc` is 8), 813 s of it in `make test`, of which signoff/ashref.toml took 763 s for its spec rows and 22 s for its faults. At b63fe3d, just after the benches were sorted, it took 771 s, 717 s of it for the spec rows. At b7916ad, before the benches were sorted, it took 764 s (12.7 minutes), 760 s of it in `make test`. Of that, signoff/ashref.toml took 711 s for its spec rows and 21 s for its four planted faults, and the build, the unit tests, the kit rules and signoff/ashref_core.toml took the rest. The stability bench now runs at codes 0 and 31 as well and the supply rejection at code 0, and every whole-IP transient takes about a fifth more time points with the buffer's compensation branch, which took the run from about 710 s to 852 s at bbfa5bc and 901 s at bbe9b3e. The start-up and vref decks then let their steps grow past the 100 ns print step, which brought it to 784 s at add8f9c and 764 s at b7916ad with the same figures. The faults are aimed at short rows, so each reruns one bench at typical.
+`make build` synthesises the trim decoder, draws the four analog blocks (build/layout/BLOCK.gds, from layout/BLOCK.py, each KLayout run with its own temporary folder) and extracts each of them with `signoff extract` into build/extracted/BLOCK.spice, which also matches it to its schematic. signoff hands a command bench (trim, stability, psrr, kick, noise, model) its one cell, so those benches of signoff/ashref.toml, run with `--drawn`, take every other drawn block from these netlists and refuse one older than its layout or schematic. `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit c75d8ce, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 816 s (13.6 minutes) on this machine's 8 cores (`nproc` is 8), 813 s of it in `make test`, of which signoff/ashref.toml took 763 s for its spec rows and 22 s for its faults. At b63fe3d, just after the benches were sorted, it took 771 s, 717 s of it for the spec rows. At b7916ad, before the benches were sorted, it took 764 s (12.7 minutes), 760 s of it in `make test`. Of that, signoff/ashref.toml took 711 s for its spec rows and 21 s for its four planted faults, and the build, the unit tests, the kit rules and signoff/ashref_core.toml took the rest. The stability bench now runs at codes 0 and 31 as well and the supply rejection at code 0, and every whole-IP transient takes about a fifth more time points with the buffer's compensation branch, which took the run from about 710 s to 852 s at bbfa5bc and 901 s at bbe9b3e. The start-up and vref decks then let their steps grow past the 100 ns print step, which brought it to 784 s at add8f9c and 764 s at b7916ad with the same figures. The faults are aimed at short rows, so each reruns one bench at typical.
 
 These targets are not part of CI:
 
 | Target | What it does |
 |---|---|
-| `make layout`, `make picture` | redraw the core, and write doc/ashref_core.png |
-| `make kit-rules` | the kit's latch-up rule LU.b and the wide-metal spacing rules, measured on the drawn core by scripts/kit_rules.py (also part of `make test`) |
+| `make layout`, `make picture` | redraw every block, and write doc/BLOCK.png for each |
+| `make extracted` | extract every drawn block with `signoff extract` (also part of `make build`) |
+| `make kit-rules` | the kit's latch-up rule LU.b and the wide-metal spacing rules, measured on every drawn block by scripts/kit_rules.py (also part of `make test`) |
 | `make core-curves JOBS=N` | VGN of the drawn core against the ladder length at every corner and crossing, into runs/core_curves.txt, which the ladder generator reads |
 | `make generated` | checks that spice/ashref_trim.spice is what scripts/gen_trim.py writes from that file (also part of `make test`) |
 | `make crossings JOBS=N` | each block's shortest bench at the five crossings of process, passives, supply and temperature (runs/crossings.toml) |
@@ -115,7 +116,7 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 |---|---|
 | signoff | the project's sign-off command (required). Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, through signoff |
-| KLayout 0.30 with its Python module | the core's layout script, its picture and the kit-rule script |
+| KLayout 0.30 with its Python module | the blocks' layout scripts, their pictures and the kit-rule script |
 | Yosys with read_slang | synthesis of the trim decoder to the kit's standard cells |
 | Verilator 5 | the real-number model in the model and logic benches |
 | Icarus Verilog 13 | the reset test of the trim decoder |
@@ -129,7 +130,7 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block, and the top cell ashref.spice |
-| layout/ | the core's layout script |
+| layout/ | one layout script for each drawn block, and the layer table, kit PCell calls and tap strip that they share (parts.py) |
 | rtl/ | the trim decoder in SystemVerilog, and its testbenches in rtl/tb/ |
 | model/ | the real-number SystemVerilog model of VREF and its guide, and its testbench in model/tb/ |
 | flow/ | the decoder's configuration and constraints for the stock OpenROAD flow |
@@ -142,4 +143,4 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 | tests/ | tests of the measurement code and the scripts, with their inputs in tests/cases/ or written at run time by tests/traces.py, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | runs/ | the configuration of the crossings and mismatch runs, their results, the core's curves for the ladder generator (runs/core_curves.txt) and the model's records (runs/model) |
-| doc/ | the datasheet and its plots, the design review, the design notes of each block and the picture of the core's layout |
+| doc/ | the datasheet and its plots, the design review, the design and layout notes of each block and the pictures of the drawn blocks |

@@ -172,7 +172,16 @@ Each sink stays within 5% of its current at the column load down to an IB voltag
 
 ## Area
 
-The core (beta-multiplier, its mirror, the start-up device and R0) is drawn in a common-centroid array with dummy units, 7078 µm², and passes the kit's DRC and LVS. The trim ladder, the decoder, the buffer and the bias outputs are not drawn yet, so their area is not given. The decoder through the stock digital flow has 777 µm² of cells.
+Every analog block is drawn and passes the kit's DRC and LVS, each on its own. The areas are the signoff figures CELL.area_um2 of each block's configuration, the drawn bounding box.
+
+| Block | Size | Area |
+|---|---|---|
+| ashref_core (beta-multiplier, its mirror and copies, the start-up device and R0) | 131.2 × 62.1 µm | 8151 µm² |
+| ashref_buffer (with its two MIM capacitors) | 159.4 × 92.0 µm | 14660 µm² |
+| ashref_biasout (sinks, EN inverters and pull-down) | 121.5 × 29.5 µm | 3582 µm² |
+| ashref_trim (31 segments and 32 tap switches) | 195.0 × 15.7 µm | 3061 µm² |
+
+The four blocks hold 29454 µm² together. The decoder through the stock digital flow has 777 µm² of cells. The blocks are not yet placed together in one macro, so the whole IP's area is not given.
 
 ## Curves
 
@@ -197,6 +206,12 @@ Every plot is made by scripts/datasheet.py from the runs it names in its footer 
 ![EN swept slowly up and down at each corner](plots/en_levels.png)
 
 ![Layout of the core](ashref_core.png)
+
+![Layout of the buffer](ashref_buffer.png)
+
+![Layout of the bias outputs](ashref_biasout.png)
+
+![Layout of the trim ladder](ashref_trim.png)
 
 ## Model
 

@@ -53,6 +53,8 @@ The loop falls at 20 dB a decade through unity, near g_m1/(2π·C_c). Above the 
 
 In the whole IP the stability bench gives the figures of the README's table at every corner, and at codes 0 and 31 as well. In the CI run of the README (schematics) the loop crosses unity at 0.51 to 2.75 MHz, and, read from the loop_gain.txt files of the same runs, the local peak above the crossing lies 11.1 to 13.6 dB below unity, between 9 and 100 MHz. The highest is −11.1 dB at 9.1 MHz (slow, 20 pF, code 0). The crossings (doc/notes/crossings.md) give at least 88.96° of phase margin, 19.13 dB of gain margin and a peak of 1.212 at every crossing, load and code.
 
+The drawn buffer keeps these margins. Its extraction adds 2.4 fF on each split node, 76.6 fF on STAGE1 (34.9 fF of it to MIRROR), 56.6 fF on COMP and 50.9 fF on OUT, and its own configuration (`signoff run signoff/ashref_buffer.toml -j 2`, extracted buffer, other blocks from their schematics) gives a phase margin of 91.3 to 95.9°, a gain margin of 21.5 to 23.9 dB and a peak of 1/|1+T| of at most 1.184 over the three corners and loads. The floorplan, the matching and the extracted capacitance of every sensitive net are in the buffer layout notes.
+
 ## Compensation
 
 The split-pair buffer that this one replaces returned the capacitor to the node between the halves of the pair on the STAGE1 side (SPLITP), with 2.05 µA more through each upper half from two 4 µm by 8 µm sinks. Its phase margin was 97.7°, but above its first unity crossing (3.2 MHz at typical, 20 pF) the loop gain levelled off between −2.3 and −4 dB from 5 to 15 MHz, while its phase fell through −180° at 18 MHz: a gain margin of 6.7 dB and a peak of 1/|1+T| of 1.99.

@@ -87,31 +87,31 @@ The crossings were last run at commit 2021363, on the buffer with its common-gat
 
 | Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
 |---|---|---|---|---|---|---|
-| line-ff_low_hot | 1 | dv_mv: 1.84 | pass: 1.84 mV (at most 8) at ff_low_hot | extracted core | 6 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
-| line-ff_wcs_hot | 1 | dv_mv: 1.327 | pass: 1.327 mV (at most 8) at ff_wcs_hot | extracted core | 9 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
-| line-fs_cold | 1 | dv_mv: 1.321 | pass: 1.321 mV (at most 8) at fs_cold | extracted core | 9 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
-| line-sf_cold | 1 | dv_mv: 1.359 | pass: 1.359 mV (at most 8) at sf_cold | extracted core | 10 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
-| line-ss_bcs_cold | 1 | dv_mv: 1.875 | pass: 1.875 mV (at most 8) at ss_bcs_cold | extracted core | 8 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
-| stability-ff_low_hot | 6 | gain_margin_db: 20.38 to 25.75<br>gain_margin_hz: 1.903e+07 to 1.294e+08<br>loop_peaking: 1.128 to 1.169<br>loop_peaking_hz: 1.445e+07 to 1.096e+08<br>pm_deg: 88.96 to 95.39 | pass: 91.41 deg (at least 55) at ff_low_hot cload=20p; 2 values from 91.41 to 93.22; 21.02 dB (at least 10) at ff_low_hot cload=2p; 2 values from 21.02 to 24.35; 1.15 (at most 1.5) at ff_low_hot cload=2p; 2 values from 1.148 to 1.15; 20.38 dB (at least 10) at ff_low_hot cload=2p trimcode=0; 4 values from 20.38 to 25.75; 1.169 (at most 1.5) at ff_low_hot cload=20p trimcode=0; 4 values from 1.128 to 1.169 | schematic | 99 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
-| stability-ff_wcs_hot | 6 | gain_margin_db: 19.14 to 23.47<br>gain_margin_hz: 1.368e+07 to 9.963e+07<br>loop_peaking: 1.166 to 1.212<br>loop_peaking_hz: 1.047e+07 to 8.71e+07<br>pm_deg: 92.66 to 97.51 | pass: 94.51 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 94.51 to 95.84; 19.71 dB (at least 10) at ff_wcs_hot cload=2p; 2 values from 19.71 to 22.25; 1.188 (at most 1.5) at ff_wcs_hot cload=2p; 2 values from 1.186 to 1.188; 19.14 dB (at least 10) at ff_wcs_hot cload=2p trimcode=0; 4 values from 19.14 to 23.47; 1.212 (at most 1.5) at ff_wcs_hot cload=20p trimcode=0; 4 values from 1.166 to 1.212 | schematic | 95 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
-| stability-fs_cold | 6 | gain_margin_db: 19.38 to 24.17<br>gain_margin_hz: 1.681e+07 to 1.19e+08<br>loop_peaking: 1.149 to 1.202<br>loop_peaking_hz: 1.318e+07 to 1.047e+08<br>pm_deg: 90.86 to 96.89 | pass: 93.26 deg (at least 55) at fs_cold cload=20p; 2 values from 93.26 to 94.74; 20.18 dB (at least 10) at fs_cold cload=2p; 2 values from 20.18 to 22.89; 1.171 (at most 1.5) at fs_cold cload=20p; 2 values from 1.17 to 1.171; 19.38 dB (at least 10) at fs_cold cload=2p trimcode=0; 4 values from 19.38 to 24.17; 1.202 (at most 1.5) at fs_cold cload=20p trimcode=0; 4 values from 1.149 to 1.202 | schematic | 137 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
-| stability-sf_cold | 6 | gain_margin_db: 19.13 to 23.97<br>gain_margin_hz: 1.649e+07 to 1.175e+08<br>loop_peaking: 1.153 to 1.206<br>loop_peaking_hz: 1.259e+07 to 1e+08<br>pm_deg: 90.79 to 96.88 | pass: 93.21 deg (at least 55) at sf_cold cload=20p; 2 values from 93.21 to 94.68; 19.93 dB (at least 10) at sf_cold cload=2p; 2 values from 19.93 to 22.66; 1.175 (at most 1.5) at sf_cold cload=20p; 2 values from 1.174 to 1.175; 19.13 dB (at least 10) at sf_cold cload=2p trimcode=0; 4 values from 19.13 to 23.97; 1.206 (at most 1.5) at sf_cold cload=20p trimcode=0; 4 values from 1.153 to 1.206 | schematic | 153 | `signoff sim runs/crossings.toml stability --corner sf_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-sf_cold` |
-| stability-ss_bcs_cold | 6 | gain_margin_db: 19.33 to 24.38<br>gain_margin_hz: 1.959e+07 to 1.343e+08<br>loop_peaking: 1.141 to 1.191<br>loop_peaking_hz: 1.514e+07 to 1.148e+08<br>pm_deg: 89.22 to 95.86 | pass: 91.76 deg (at least 55) at ss_bcs_cold cload=20p; 2 values from 91.76 to 93.43; 20.16 dB (at least 10) at ss_bcs_cold cload=2p; 2 values from 20.16 to 23.21; 1.162 (at most 1.5) at ss_bcs_cold cload=2p; 2 values from 1.161 to 1.162; 19.33 dB (at least 10) at ss_bcs_cold cload=2p trimcode=0; 4 values from 19.33 to 24.38; 1.191 (at most 1.5) at ss_bcs_cold cload=20p trimcode=0; 4 values from 1.141 to 1.191 | schematic | 130 | `signoff sim runs/crossings.toml stability --corner ss_bcs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ss_bcs_cold` |
-| startup-ff_low_hot | 1 | kick_pct: 6.817e-05<br>settle_us: 8.464<br>vr0_end_mv: 86.49 | pass: 8.464 us (at most 20) at ff_low_hot; 6.817e-05 % (at most 1) at ff_low_hot | extracted core | 31 | `signoff sim runs/crossings.toml startup --corner ff_low_hot --samples 0 -j 1 --out build/crossings/startup-ff_low_hot` |
-| startup-ff_wcs_hot | 1 | kick_pct: 0.0001373<br>settle_us: 7.839<br>vr0_end_mv: 79.79 | pass: 7.839 us (at most 20) at ff_wcs_hot; 0.0001373 % (at most 1) at ff_wcs_hot | extracted core | 30 | `signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/startup-ff_wcs_hot` |
-| startup-fs_cold | 1 | kick_pct: 7.424e-05<br>settle_us: 11.06<br>vr0_end_mv: 64.12 | pass: 11.06 us (at most 20) at fs_cold; 7.424e-05 % (at most 1) at fs_cold | extracted core | 52 | `signoff sim runs/crossings.toml startup --corner fs_cold --samples 0 -j 1 --out build/crossings/startup-fs_cold` |
-| startup-sf_cold | 1 | kick_pct: 7e-05<br>settle_us: 11.71<br>vr0_end_mv: 64.01 | pass: 11.71 us (at most 20) at sf_cold; 7e-05 % (at most 1) at sf_cold | extracted core | 65 | `signoff sim runs/crossings.toml startup --corner sf_cold --samples 0 -j 1 --out build/crossings/startup-sf_cold` |
-| startup-ss_bcs_cold | 1 | kick_pct: 6.004e-05<br>settle_us: 12.69<br>vr0_end_mv: 66.56 | pass: 12.69 us (at most 20) at ss_bcs_cold; 6.004e-05 % (at most 1) at ss_bcs_cold | extracted core | 56 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
-| trim-ff_low_hot | 1 | code: 22<br>drift_curvature_ppm: 2.778<br>drift_linear_ppm: 255.3<br>drift_ppm: 284.5<br>error_pct: 0.2472<br>trimmed_code: 22 | pass: 0.2472 % (at most 0.6) at ff_low_hot temp=27; outside this case: trimmed_drift not met | extracted core | 239 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
-| trim-ff_wcs_hot | 1 | code: 29<br>drift_curvature_ppm: 2.817<br>drift_linear_ppm: 255.5<br>drift_ppm: 285.6<br>error_pct: 0.4343<br>trimmed_code: 29 | pass: 0.4343 % (at most 0.6) at ff_wcs_hot temp=27; outside this case: trimmed_drift not met | extracted core | 267 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
-| trim-fs_cold | 1 | code: 21<br>drift_curvature_ppm: 2.345<br>drift_linear_ppm: 117.8<br>drift_ppm: 154<br>error_pct: 0.1828<br>trimmed_code: 21 | pass: 0.1828 % (at most 0.6) at fs_cold temp=27 | extracted core | 249 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
-| trim-sf_cold | 1 | code: 11<br>drift_curvature_ppm: 1.518<br>drift_linear_ppm: -94.23<br>drift_ppm: 88.25<br>error_pct: 0.2474<br>trimmed_code: 11 | pass: 0.2474 % (at most 0.6) at sf_cold temp=27 | extracted core | 262 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
-| trim-ss_bcs_cold | 1 | code: 2<br>drift_curvature_ppm: 1.062<br>drift_linear_ppm: -196.6<br>drift_ppm: 185.2<br>error_pct: 0.3655<br>trimmed_code: 2 | pass: 0.3655 % (at most 0.6) at ss_bcs_cold temp=27 | extracted core | 255 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
-| vref-ff_low_hot | 1 | dev_pct: -5.227<br>ibias_err_pct: 34.42<br>idd_ua: 122.8<br>isink_ua: 6.721<br>vref: 0.6132 | pass: 0.6131812 V (at least 0.55, at most 0.75) at ff_low_hot; outside this case: bias_typical, supply_current not met | extracted core | 19 | `signoff sim runs/crossings.toml vref --corner ff_low_hot --samples 0 -j 1 --out build/crossings/vref-ff_low_hot` |
-| vref-ff_wcs_hot | 1 | dev_pct: -11.77<br>ibias_err_pct: 3.522<br>idd_ua: 93.51<br>isink_ua: 5.176<br>vref: 0.5708 | pass: 0.5708197 V (at least 0.55, at most 0.75) at ff_wcs_hot | extracted core | 21 | `signoff sim runs/crossings.toml vref --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/vref-ff_wcs_hot` |
-| vref-fs_cold | 1 | dev_pct: -4.337<br>ibias_err_pct: 9.019<br>idd_ua: 84.2<br>isink_ua: 4.549<br>vref: 0.6189 | pass: 0.6189373 V (at least 0.55, at most 0.75) at fs_cold | extracted core | 30 | `signoff sim runs/crossings.toml vref --corner fs_cold --samples 0 -j 1 --out build/crossings/vref-fs_cold` |
-| vref-sf_cold | 1 | dev_pct: 4.596<br>ibias_err_pct: 8.926<br>idd_ua: 84.32<br>isink_ua: 4.554<br>vref: 0.6767 | pass: 0.6767372 V (at least 0.55, at most 0.75) at sf_cold | extracted core | 22 | `signoff sim runs/crossings.toml vref --corner sf_cold --samples 0 -j 1 --out build/crossings/vref-sf_cold` |
-| vref-ss_bcs_cold | 1 | dev_pct: 11.56<br>ibias_err_pct: 4.056<br>idd_ua: 97.09<br>isink_ua: 5.203<br>vref: 0.7218 | pass: 0.7217742 V (at least 0.55, at most 0.75) at ss_bcs_cold | extracted core | 30 | `signoff sim runs/crossings.toml vref --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/vref-ss_bcs_cold` |
+| line-ff_low_hot | 1 | dv_mv: 1.847 | pass: 1.847 mV (at most 8) at ff_low_hot | extracted blocks | 24 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
+| line-ff_wcs_hot | 1 | dv_mv: 1.335 | pass: 1.335 mV (at most 8) at ff_wcs_hot | extracted blocks | 30 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
+| line-fs_cold | 1 | dv_mv: 1.321 | pass: 1.321 mV (at most 8) at fs_cold | extracted blocks | 11 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
+| line-sf_cold | 1 | dv_mv: 1.359 | pass: 1.359 mV (at most 8) at sf_cold | extracted blocks | 13 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
+| line-ss_bcs_cold | 1 | dv_mv: 1.875 | pass: 1.875 mV (at most 8) at ss_bcs_cold | extracted blocks | 11 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
+| stability-ff_low_hot | 6 | gain_margin_db: 22.09 to 26.62<br>gain_margin_hz: 1.84e+07 to 1.25e+08<br>loop_peaking: 1.118 to 1.16<br>loop_peaking_hz: 1.318e+07 to 1.047e+08<br>pm_deg: 88.61 to 95.25 | pass: 91.08 deg (at least 55) at ff_low_hot cload=20p; 2 values from 91.08 to 93.08; 22.63 dB (at least 10) at ff_low_hot cload=2p; 2 values from 22.63 to 25.27; 1.141 (at most 1.5) at ff_low_hot cload=20p; 2 values from 1.13 to 1.141; 22.09 dB (at least 10) at ff_low_hot cload=2p trimcode=0; 4 values from 22.09 to 26.62; 1.16 (at most 1.5) at ff_low_hot cload=20p trimcode=0; 4 values from 1.118 to 1.16 | extracted blocks | 146 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
+| stability-ff_wcs_hot | 6 | gain_margin_db: 20.96 to 24.38<br>gain_margin_hz: 1.315e+07 to 9.647e+07<br>loop_peaking: 1.157 to 1.195<br>loop_peaking_hz: 1e+07 to 7.943e+07<br>pm_deg: 92.35 to 97.39 | pass: 94.22 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 94.22 to 95.72; 21.43 dB (at least 10) at ff_wcs_hot cload=2p; 2 values from 21.43 to 23.27; 1.172 (at most 1.5) at ff_wcs_hot cload=20p; 2 values from 1.161 to 1.172; 20.96 dB (at least 10) at ff_wcs_hot cload=2p trimcode=0; 4 values from 20.96 to 24.38; 1.195 (at most 1.5) at ff_wcs_hot cload=20p trimcode=0; 4 values from 1.157 to 1.195 | extracted blocks | 155 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
+| stability-fs_cold | 6 | gain_margin_db: 21.16 to 25.1<br>gain_margin_hz: 1.623e+07 to 1.151e+08<br>loop_peaking: 1.136 to 1.187<br>loop_peaking_hz: 1.202e+07 to 9.55e+07<br>pm_deg: 90.53 to 96.76 | pass: 92.95 deg (at least 55) at fs_cold cload=20p; 2 values from 92.95 to 94.6; 21.88 dB (at least 10) at fs_cold cload=2p; 2 values from 21.88 to 23.87; 1.161 (at most 1.5) at fs_cold cload=20p; 2 values from 1.148 to 1.161; 21.16 dB (at least 10) at fs_cold cload=2p trimcode=0; 4 values from 21.16 to 25.1; 1.187 (at most 1.5) at fs_cold cload=20p trimcode=0; 4 values from 1.136 to 1.187 | extracted blocks | 181 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
+| stability-sf_cold | 6 | gain_margin_db: 20.86 to 24.88<br>gain_margin_hz: 1.594e+07 to 1.138e+08<br>loop_peaking: 1.14 to 1.192<br>loop_peaking_hz: 1.202e+07 to 9.55e+07<br>pm_deg: 90.47 to 96.76 | pass: 92.91 deg (at least 55) at sf_cold cload=20p; 2 values from 92.91 to 94.55; 21.6 dB (at least 10) at sf_cold cload=2p; 2 values from 21.6 to 23.65; 1.164 (at most 1.5) at sf_cold cload=20p; 2 values from 1.15 to 1.164; 20.86 dB (at least 10) at sf_cold cload=2p trimcode=0; 4 values from 20.86 to 24.88; 1.192 (at most 1.5) at sf_cold cload=20p trimcode=0; 4 values from 1.14 to 1.192 | extracted blocks | 178 | `signoff sim runs/crossings.toml stability --corner sf_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-sf_cold` |
+| stability-ss_bcs_cold | 6 | gain_margin_db: 21.11 to 25.32<br>gain_margin_hz: 1.891e+07 to 1.295e+08<br>loop_peaking: 1.127 to 1.176<br>loop_peaking_hz: 1.38e+07 to 1.096e+08<br>pm_deg: 88.84 to 95.72 | pass: 91.42 deg (at least 55) at ss_bcs_cold cload=20p; 2 values from 91.42 to 93.28; 21.86 dB (at least 10) at ss_bcs_cold cload=2p; 2 values from 21.86 to 24.22; 1.153 (at most 1.5) at ss_bcs_cold cload=20p; 2 values from 1.141 to 1.153; 21.11 dB (at least 10) at ss_bcs_cold cload=2p trimcode=0; 4 values from 21.11 to 25.32; 1.176 (at most 1.5) at ss_bcs_cold cload=20p trimcode=0; 4 values from 1.127 to 1.176 | extracted blocks | 185 | `signoff sim runs/crossings.toml stability --corner ss_bcs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ss_bcs_cold` |
+| startup-ff_low_hot | 1 | kick_pct: 6.817e-05<br>overshoot_pct: 0.3438<br>settle_us: 8.579<br>vr0_end_mv: 86.49 | pass: 8.579 us (at most 20) at ff_low_hot; 6.817e-05 % (at most 1) at ff_low_hot | extracted blocks | 22 | `signoff sim runs/crossings.toml startup --corner ff_low_hot --samples 0 -j 1 --out build/crossings/startup-ff_low_hot` |
+| startup-ff_wcs_hot | 1 | kick_pct: 0.0001373<br>overshoot_pct: 0.5143<br>settle_us: 7.951<br>vr0_end_mv: 79.79 | pass: 7.951 us (at most 20) at ff_wcs_hot; 0.0001373 % (at most 1) at ff_wcs_hot | extracted blocks | 28 | `signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/startup-ff_wcs_hot` |
+| startup-fs_cold | 1 | kick_pct: 7.424e-05<br>overshoot_pct: 32.03<br>settle_us: 11.35<br>vr0_end_mv: 64.12 | pass: 11.35 us (at most 20) at fs_cold; 7.424e-05 % (at most 1) at fs_cold | extracted blocks | 47 | `signoff sim runs/crossings.toml startup --corner fs_cold --samples 0 -j 1 --out build/crossings/startup-fs_cold` |
+| startup-sf_cold | 1 | kick_pct: 7e-05<br>overshoot_pct: 21.82<br>settle_us: 12<br>vr0_end_mv: 64.01 | pass: 12 us (at most 20) at sf_cold; 7e-05 % (at most 1) at sf_cold | extracted blocks | 50 | `signoff sim runs/crossings.toml startup --corner sf_cold --samples 0 -j 1 --out build/crossings/startup-sf_cold` |
+| startup-ss_bcs_cold | 1 | kick_pct: 6.004e-05<br>overshoot_pct: 25<br>settle_us: 13.24<br>vr0_end_mv: 66.56 | pass: 13.24 us (at most 20) at ss_bcs_cold; 6.004e-05 % (at most 1) at ss_bcs_cold | extracted blocks | 57 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
+| trim-ff_low_hot | 1 | code: 22<br>drift_curvature_ppm: 2.778<br>drift_linear_ppm: 255.3<br>drift_ppm: 284.6<br>error_pct: 0.2477<br>trimmed_code: 22 | pass: 0.2477 % (at most 0.6) at ff_low_hot temp=27; outside this case: trimmed_drift not met | extracted blocks | 288 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
+| trim-ff_wcs_hot | 1 | code: 29<br>drift_curvature_ppm: 2.817<br>drift_linear_ppm: 255.5<br>drift_ppm: 285.7<br>error_pct: 0.434<br>trimmed_code: 29 | pass: 0.434 % (at most 0.6) at ff_wcs_hot temp=27; outside this case: trimmed_drift not met | extracted blocks | 270 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
+| trim-fs_cold | 1 | code: 21<br>drift_curvature_ppm: 2.345<br>drift_linear_ppm: 117.8<br>drift_ppm: 154<br>error_pct: 0.1832<br>trimmed_code: 21 | pass: 0.1832 % (at most 0.6) at fs_cold temp=27 | extracted blocks | 263 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
+| trim-sf_cold | 1 | code: 11<br>drift_curvature_ppm: 1.518<br>drift_linear_ppm: -94.22<br>drift_ppm: 88.25<br>error_pct: 0.2474<br>trimmed_code: 11 | pass: 0.2474 % (at most 0.6) at sf_cold temp=27 | extracted blocks | 272 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
+| trim-ss_bcs_cold | 1 | code: 2<br>drift_curvature_ppm: 1.062<br>drift_linear_ppm: -196.6<br>drift_ppm: 185.2<br>error_pct: 0.3655<br>trimmed_code: 2 | pass: 0.3655 % (at most 0.6) at ss_bcs_cold temp=27 | extracted blocks | 298 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
+| vref-ff_low_hot | 1 | dev_pct: -5.227<br>ibias_err_pct: 34.42<br>idd_ua: 122.8<br>isink_ua: 6.721<br>vref: 0.6132 | pass: 0.6131821 V (at least 0.55, at most 0.75) at ff_low_hot; outside this case: bias_typical, supply_current not met | extracted blocks | 20 | `signoff sim runs/crossings.toml vref --corner ff_low_hot --samples 0 -j 1 --out build/crossings/vref-ff_low_hot` |
+| vref-ff_wcs_hot | 1 | dev_pct: -11.77<br>ibias_err_pct: 3.524<br>idd_ua: 93.52<br>isink_ua: 5.176<br>vref: 0.5708 | pass: 0.5708203 V (at least 0.55, at most 0.75) at ff_wcs_hot | extracted blocks | 25 | `signoff sim runs/crossings.toml vref --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/vref-ff_wcs_hot` |
+| vref-fs_cold | 1 | dev_pct: -4.337<br>ibias_err_pct: 9.019<br>idd_ua: 84.2<br>isink_ua: 4.549<br>vref: 0.6189 | pass: 0.6189371 V (at least 0.55, at most 0.75) at fs_cold | extracted blocks | 26 | `signoff sim runs/crossings.toml vref --corner fs_cold --samples 0 -j 1 --out build/crossings/vref-fs_cold` |
+| vref-sf_cold | 1 | dev_pct: 4.596<br>ibias_err_pct: 8.925<br>idd_ua: 84.32<br>isink_ua: 4.554<br>vref: 0.6767 | pass: 0.676737 V (at least 0.55, at most 0.75) at sf_cold | extracted blocks | 33 | `signoff sim runs/crossings.toml vref --corner sf_cold --samples 0 -j 1 --out build/crossings/vref-sf_cold` |
+| vref-ss_bcs_cold | 1 | dev_pct: 11.56<br>ibias_err_pct: 4.056<br>idd_ua: 97.09<br>isink_ua: 5.203<br>vref: 0.7218 | pass: 0.721774 V (at least 0.55, at most 0.75) at ss_bcs_cold | extracted blocks | 31 | `signoff sim runs/crossings.toml vref --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/vref-ss_bcs_cold` |
 
 ### Mismatch
 
