@@ -13,7 +13,10 @@ Xbench SUPPLY 0 SUPPLY 0 0 0 0 SUPPLY VREF ashref_testbed cload=6.3p
 * the sweep starts), the post-script rejects a sweep that leaves it. A nodeset on VGN as well
 * kept the operating point from converging at fs, 1.08 V, -20 C. Without the buffer's nodes the
 * split pair's operating point failed at ss with rppd at bcs, -20 C, where the sweep starts at 1.32 V.
+* With the mirror's copies in the drawn core it failed at slow until IREF and IBUF, the drains of
+* the copies between blocks, started near their diodes' gates.
 .nodeset v(xbench.xdut.xip.xcore.vgp)=0.77
+.nodeset v(xbench.xdut.xip.iref)=0.58 v(xbench.xdut.xip.ibuf)=0.48
 .nodeset v(xbench.xdut.xip.xbuffer.stage1)=0.85 v(xbench.xdut.xip.xbuffer.mirror)=0.85
 .nodeset v(xbench.xdut.xip.xbuffer.tail)=0.35 v(xbench.xdut.xip.xbuffer.splitp)=0.36 v(xbench.xdut.xip.xbuffer.splitn)=0.36
 

@@ -54,24 +54,24 @@ The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itsel
 
 **The line bench lost its operating point at ss_bcs_cold with the split pair.** At commit b14e783 the line case at ss with rppd at bcs stopped at its first point (1.32 V) as the fs_cold case once did, because the nodes between the buffer's split pair halves started far from their live values. Nodesets on those nodes, STAGE1 and the mirror mend it (buffer notes), and the three corners give the same dv_mv as before.
 
+**The line bench lost its operating point at slow with every block drawn.** At commit 1dd9571, with the mirror's copies in the core and every block extracted, the line bench at slow failed at its first point (1.32 V): gmin and source stepping failed, then the transient operating point after 3 minutes, while the five crossings had passed. IREF and IBUF, the drains of the copies that now run between the core and the bias outputs and the buffer, started far from their diodes' gates. Nodesets on the two (0.58 and 0.48 V) mend it, and a raw ngspice run of the failed deck with them converged by gmin stepping, while one with nodesets on VGN and VCP alone still failed. `signoff sim signoff/ashref.toml line --corner typical,slow,fast --samples 0 -j 3` then gave 1.529, 1.412 and 1.847 mV, and the five line crossings, rerun with the fix, gave the same figures as without it.
+
 **Start-up at the crossings had no judged settling time.** The CI startup row carries samples, so `--samples 0` leaves it out and only the kick was judged. The row startup_crossings judges settle_us at the crossings without samples.
 
 ## Runs on the final circuit
 
-The crossings were last run at commit 2021363, on the buffer with its common-gate compensation branch, its input filter and its 80 µm by 4 µm load, with the EN pull-down in place (`make crossings JOBS=5`, 6 to 30 s for a vref, line or startup case, 95 to 153 s for a stability case, which now runs codes 0 and 31 as well, and 239 to 267 s for a trim case). They ran before at b14e783 on the split-pair buffer, with their line cases again at 3bd38e4. The mismatch sets and the threshold case ran on the circuit before the split pair and the EN pull-down and were not run again, so their figures below are the earlier circuit's. Every case uses the core extracted from its drawn layout, except the threshold case, which shifts M1 by its instance names and so runs on the core's schematic. The earlier runs were made one set after another on the 8 cores of this machine, one simulation per core:
+The crossings were last run at commit 9eb2d02, with every analog block drawn and simulated from its extracted layout (the core with the mirror's copies in its PMOS rows, the buffer, the bias outputs with the EN inverter pair, and the ladder), the decoder from its gate netlist (`make crossings JOBS=4`, 20 to 33 s for a vref case, 11 to 30 s for a line case, 22 to 57 s for a start-up case, 146 to 185 s for a stability case and 263 to 298 s for a trim case). The column Netlist says "extracted blocks" for those cases. VREF on 300 samples at slow and start-up on 40 samples at codes 0 and 31 ran again on the same commit (`make runs/results/mismatch-vref-slow.txt CASE_CORES=4`, then the same for mismatch-startup-slow). The four 40-sample trim searches and the threshold case were not run again: the trim searches ran on the Miller-compensated buffer from its schematic, before the split pair, the common-gate branch, the EN pull-down and the drawn blocks, and the threshold case shifts M1 by its instance names and so runs on the core's schematic. Earlier runs were made at 2021363 (common-gate buffer from its schematic, extracted core) and at b14e783 (split-pair buffer). The earlier runs were made one set after another on the 8 cores of this machine, one simulation per core:
 
 | Step | Command | Wall-clock time |
 |---|---|---|
 | crossings other than trim, and the threshold case | `make -j6 CASE_CORES=1 runs/results/CASE.txt ...` | about 3 minutes |
 | the five crossing trims | `make -j2 CASE_CORES=1 runs/results/trim-CORNER.txt ...` | 177 to 198 s a case |
 | line at the five crossings again, after the bench was mended | `make -j5 CASE_CORES=1 runs/results/line-CORNER.txt ...` | 10 to 17 s a case |
-| start-up on 40 samples at codes 0 and 31 | `make runs/results/mismatch-startup-slow.txt CASE_CORES=6` | 694 s |
 | the four 40-sample trim searches side by side | `make -j4 CASE_CORES=2 runs/results/mismatch-trim-CORNER.txt ...` | 4503 to 4684 s a case |
-| VREF on 300 samples at slow | `make runs/results/mismatch-vref-slow.txt CASE_CORES=7` | 1069 s |
 
-`make crossings JOBS=8` and `make mismatch JOBS=8` run the same cases. Times are from the results files. The 300-sample VREF case ran before the last regrade of the ladder, which took its sigma into the span and changed only the segments below the midscale tap, so the midscale part that it simulates is unchanged. The other cases ran on the final netlists. Two cases failed on the first try on the final circuit and were mended at their cause (see the failures above): the line case at fs_cold and the 40-sample trim searches at slow and at ff with rppd at wcs.
+`make crossings JOBS=8` and `make mismatch JOBS=8` run the same cases. Times are from the results files. Two cases failed on the first try on the common-gate circuit and were mended at their cause (see the failures above): the line case at fs_cold and the 40-sample trim searches at slow and at ff with rppd at wcs.
 
-**Crossings.** Every block works at every crossing and meets its rows (at 2021363). Untrimmed VREF spans 0.5708 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7218 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.32 to 1.88 mV and start-up 7.84 to 12.69 us. The stability cases run 2 and 20 pF at codes 16, 0 and 31: the worst phase margin is 88.96 degrees (ff_low_hot, 20 pF, code 31), the worst gain margin 19.13 dB (sf_cold, 2 pF, code 0) and the largest peak of 1/|1+T| 1.212 (ff_wcs_hot, 20 pF, code 0). On the split-pair buffer at b14e783 the worst phase margin was 92.43 degrees, and its gain margin was not printed. The trim search reaches nominal within 0.18 to 0.43% at every crossing, and the trimmed part drifts 88.3 to 285.6 ppm/°C (ff with rppd at wcs), which misses the 250 ppm/°C aim at both ff crossings (284.5 and 285.6 ppm/°C, notes on trimmed drift). At ff_low_hot the untrimmed part draws 122.8 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets.
+**Crossings.** Every block works at every crossing and meets its rows on the drawn blocks (at 9eb2d02). Untrimmed VREF spans 0.5708 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7218 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.32 to 1.88 mV (rerun with the line bench's nodesets on IREF and IBUF, same figures) and start-up 7.95 to 13.24 us. The stability cases run 2 and 20 pF at codes 16, 0 and 31: the worst phase margin is 88.61 degrees (ff_low_hot), the worst gain margin 20.86 dB (sf_cold, 2 pF, code 0) and the largest peak of 1/|1+T| 1.195 (ff_wcs_hot, 20 pF, code 0). On the common-gate buffer from its schematic at 2021363 they were 88.96 degrees, 19.13 dB and 1.212. The trim search reaches nominal within 0.18 to 0.43% at every crossing, and the trimmed part drifts 88.3 to 285.7 ppm/°C (ff with rppd at wcs), which misses the 250 ppm/°C aim at both ff crossings (284.6 and 285.7 ppm/°C, notes on trimmed drift). At ff_low_hot the untrimmed part draws 122.8 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets. The start-up overshoots by up to 32.0% at the cold crossings (fs_cold), against 0.34 and 0.51% at the hot ones.
 
 **Mismatch of VREF.** On 300 samples at slow, sigma is 0.598% of nominal (3.87 mV), against 1.5%. VREF spans 0.6760 V (sample 135) to 0.6989 V (sample 289) around the nominal part's 0.6891 V. Three sigma, 1.79%, is what the ladder's span adds to the crossings (trim notes).
 
@@ -87,11 +87,11 @@ The crossings were last run at commit 2021363, on the buffer with its common-gat
 
 | Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
 |---|---|---|---|---|---|---|
-| line-ff_low_hot | 1 | dv_mv: 1.847 | pass: 1.847 mV (at most 8) at ff_low_hot | extracted blocks | 24 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
-| line-ff_wcs_hot | 1 | dv_mv: 1.335 | pass: 1.335 mV (at most 8) at ff_wcs_hot | extracted blocks | 30 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
-| line-fs_cold | 1 | dv_mv: 1.321 | pass: 1.321 mV (at most 8) at fs_cold | extracted blocks | 11 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
-| line-sf_cold | 1 | dv_mv: 1.359 | pass: 1.359 mV (at most 8) at sf_cold | extracted blocks | 13 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
-| line-ss_bcs_cold | 1 | dv_mv: 1.875 | pass: 1.875 mV (at most 8) at ss_bcs_cold | extracted blocks | 11 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
+| line-ff_low_hot | 1 | dv_mv: 1.847 | pass: 1.847 mV (at most 8) at ff_low_hot | extracted blocks | 28 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
+| line-ff_wcs_hot | 1 | dv_mv: 1.335 | pass: 1.335 mV (at most 8) at ff_wcs_hot | extracted blocks | 34 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
+| line-fs_cold | 1 | dv_mv: 1.321 | pass: 1.321 mV (at most 8) at fs_cold | extracted blocks | 16 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
+| line-sf_cold | 1 | dv_mv: 1.359 | pass: 1.359 mV (at most 8) at sf_cold | extracted blocks | 12 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
+| line-ss_bcs_cold | 1 | dv_mv: 1.875 | pass: 1.875 mV (at most 8) at ss_bcs_cold | extracted blocks | 15 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
 | stability-ff_low_hot | 6 | gain_margin_db: 22.09 to 26.62<br>gain_margin_hz: 1.84e+07 to 1.25e+08<br>loop_peaking: 1.118 to 1.16<br>loop_peaking_hz: 1.318e+07 to 1.047e+08<br>pm_deg: 88.61 to 95.25 | pass: 91.08 deg (at least 55) at ff_low_hot cload=20p; 2 values from 91.08 to 93.08; 22.63 dB (at least 10) at ff_low_hot cload=2p; 2 values from 22.63 to 25.27; 1.141 (at most 1.5) at ff_low_hot cload=20p; 2 values from 1.13 to 1.141; 22.09 dB (at least 10) at ff_low_hot cload=2p trimcode=0; 4 values from 22.09 to 26.62; 1.16 (at most 1.5) at ff_low_hot cload=20p trimcode=0; 4 values from 1.118 to 1.16 | extracted blocks | 146 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
 | stability-ff_wcs_hot | 6 | gain_margin_db: 20.96 to 24.38<br>gain_margin_hz: 1.315e+07 to 9.647e+07<br>loop_peaking: 1.157 to 1.195<br>loop_peaking_hz: 1e+07 to 7.943e+07<br>pm_deg: 92.35 to 97.39 | pass: 94.22 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 94.22 to 95.72; 21.43 dB (at least 10) at ff_wcs_hot cload=2p; 2 values from 21.43 to 23.27; 1.172 (at most 1.5) at ff_wcs_hot cload=20p; 2 values from 1.161 to 1.172; 20.96 dB (at least 10) at ff_wcs_hot cload=2p trimcode=0; 4 values from 20.96 to 24.38; 1.195 (at most 1.5) at ff_wcs_hot cload=20p trimcode=0; 4 values from 1.157 to 1.195 | extracted blocks | 155 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
 | stability-fs_cold | 6 | gain_margin_db: 21.16 to 25.1<br>gain_margin_hz: 1.623e+07 to 1.151e+08<br>loop_peaking: 1.136 to 1.187<br>loop_peaking_hz: 1.202e+07 to 9.55e+07<br>pm_deg: 90.53 to 96.76 | pass: 92.95 deg (at least 55) at fs_cold cload=20p; 2 values from 92.95 to 94.6; 21.88 dB (at least 10) at fs_cold cload=2p; 2 values from 21.88 to 23.87; 1.161 (at most 1.5) at fs_cold cload=20p; 2 values from 1.148 to 1.161; 21.16 dB (at least 10) at fs_cold cload=2p trimcode=0; 4 values from 21.16 to 25.1; 1.187 (at most 1.5) at fs_cold cload=20p trimcode=0; 4 values from 1.136 to 1.187 | extracted blocks | 181 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
@@ -122,7 +122,7 @@ The crossings were last run at commit 2021363, on the buffer with its common-gat
 | mismatch-trim-ff_wcs_hot | 41 | code: 29, 40 samples 27 (ff_wcs_hot_temp_27_sample_23) to 30 (ff_wcs_hot_temp_27_sample_7)<br>error_pct: 0.4615, 40 samples 0.0066 (ff_wcs_hot_temp_27_sample_29) to 0.4624 (ff_wcs_hot_temp_27_sample_34) | pass: 0.4624 % (at most 0.6) at ff_wcs_hot temp=27 sample 34; 40 values from 0.0066 to 0.4624 | extracted core | 4503 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 40 -j 2 --out build/crossings/mismatch-trim-ff_wcs_hot` |
 | mismatch-trim-slow | 41 | code: 8, 40 samples 7 (slow_temp_27_sample_15) to 10 (slow_temp_27_sample_1)<br>error_pct: 0.0322, 40 samples 0 (slow_temp_27_sample_34) to 0.3708 (slow_temp_27_sample_21) | pass: 0.3708 % (at most 0.6) at slow temp=27 sample 21; 40 values from 0 to 0.3708 | extracted core | 4677 | `signoff sim runs/crossings.toml trim --corner slow --samples 40 -j 2 --out build/crossings/mismatch-trim-slow` |
 | mismatch-trim-ss_bcs_cold | 41 | code: 2, 40 samples 1 (ss_bcs_cold_temp_27_sample_23) to 4 (ss_bcs_cold_temp_27_sample_7)<br>error_pct: 0.3656, 40 samples 0.0199 (ss_bcs_cold_temp_27_sample_1) to 0.417 (ss_bcs_cold_temp_27_sample_10) | pass: 0.417 % (at most 0.6) at ss_bcs_cold temp=27 sample 10; 40 values from 0.0199 to 0.417 | extracted core | 4684 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 40 -j 2 --out build/crossings/mismatch-trim-ss_bcs_cold` |
-| mismatch-vref-slow | 301 | dev_pct: 6.507, 300 samples 4.479 (slow_sample_135) to 8.025 (slow_sample_289)<br>ibias_err_pct: 21.87, 300 samples 18.25 (slow_sample_217) to 27.37 (slow_sample_92)<br>idd_ua: 65.41, 300 samples 60.78 (slow_sample_76) to 69.69 (slow_sample_291)<br>vref: 0.6891, 300 samples 0.676 (slow_sample_135) to 0.6989 (slow_sample_289) | pass: 0.5981996 % (at most 1.5) at slow, sigma of 300 samples; outside this case: bias_typical not met | extracted core | 1069 | `signoff sim runs/crossings.toml vref --corner slow --samples 300 -j 7 --out build/crossings/mismatch-vref-slow` |
+| mismatch-vref-slow | 301 | dev_pct: 6.506, 300 samples 4.363 (slow_sample_121) to 8.755 (slow_sample_157)<br>ibias_err_pct: 21.87, 300 samples 17.44 (slow_sample_157) to 27.64 (slow_sample_54)<br>idd_ua: 72.95, 300 samples 67.23 (slow_sample_74) to 78.07 (slow_sample_105)<br>isink_ua: 3.906, 300 samples 3.667 (slow_sample_54) to 4.163 (slow_sample_157)<br>vref: 0.6891, 300 samples 0.6752 (slow_sample_121) to 0.7036 (slow_sample_157) | pass: 0.6442598 % (at most 1.5) at slow, sigma of 300 samples; outside this case: bias_typical not met | extracted blocks | 2104 | `signoff sim runs/crossings.toml vref --corner slow --samples 300 -j 4 --out build/crossings/mismatch-vref-slow` |
 | threshold-slow | 1 | dvref_mv: 20.07<br>gain: 2.007<br>vref_base: 0.6891<br>vref_shifted: 0.7092 | recorded: no row judges this case | schematic | 28 | `signoff sim runs/crossings.toml threshold --corner slow --samples 0 --schematic --at m1_dvt=0.01 -j 1 --out build/crossings/threshold-slow` |
 
 <!-- end of tables -->
