@@ -73,13 +73,13 @@ The crossings were last run at commit 9eb2d02, with every analog block drawn and
 
 **Crossings.** Every block works at every crossing and meets its rows on the drawn blocks (at 9eb2d02). Untrimmed VREF spans 0.5708 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7218 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.32 to 1.88 mV (rerun with the line bench's nodesets on IREF and IBUF, same figures) and start-up 7.95 to 13.24 us. The stability cases run 2 and 20 pF at codes 16, 0 and 31: the worst phase margin is 88.61 degrees (ff_low_hot), the worst gain margin 20.86 dB (sf_cold, 2 pF, code 0) and the largest peak of 1/|1+T| 1.195 (ff_wcs_hot, 20 pF, code 0). On the common-gate buffer from its schematic at 2021363 they were 88.96 degrees, 19.13 dB and 1.212. The trim search reaches nominal within 0.18 to 0.43% at every crossing, and the trimmed part drifts 88.3 to 285.7 ppm/°C (ff with rppd at wcs), which misses the 250 ppm/°C aim at both ff crossings (284.6 and 285.7 ppm/°C, notes on trimmed drift). At ff_low_hot the untrimmed part draws 122.8 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets. The start-up overshoots by up to 32.0% at the cold crossings (fs_cold), against 0.34 and 0.51% at the hot ones.
 
-**Mismatch of VREF.** On 300 samples at slow, sigma is 0.598% of nominal (3.87 mV), against 1.5%. VREF spans 0.6760 V (sample 135) to 0.6989 V (sample 289) around the nominal part's 0.6891 V. Three sigma, 1.79%, is what the ladder's span adds to the crossings (trim notes).
+**Mismatch of VREF.** On 300 samples at slow on the drawn blocks (9eb2d02), sigma is 0.644% of nominal (4.17 mV), against 1.5%. VREF spans 0.6752 V (sample 121) to 0.7036 V (sample 157) around the nominal part's 0.6891 V. The same set on the extracted core with the Miller-compensated buffer from its schematic gave 0.598% (3.87 mV). The split pair's buffer with its compensation branch adds offset of its own (1.88 mV sigma, buffer notes), which accounts for the rise. Three sigma is now 1.93%, against the 1.79% that the ladder was graded for (trim notes). The nominal parts at the two extreme crossings pick codes 2 (ss with rppd at bcs) and 29 (ff with rppd at wcs), two steps of about 1.2% each from the ends of the ladder, which leaves about 2.4% of reach beyond each against the 1.93% of three sigma. The 40-sample trim searches, which would show it on samples, were not rerun.
 
 **Threshold of M1.** +10 mV of delvto on every unit of M1 at slow moves VREF from 0.6891 to 0.7092 V, a gain of 2.01 (schematic core), against the 2.55 that the plan's mismatch budget assumes for M1's threshold (1.72 on the first circuit). The budget stays pessimistic for M1.
 
-**Start-up on samples.** At slow with the second part at code 0 and at code 31, all 80 sampled parts and the two nominal ones settle in 11.16 to 13.69 us (sample 17 at code 0 is the slowest), against 20 us, and the kick stays below 0.00013%.
+**Start-up on samples.** At slow on the drawn blocks (9eb2d02), with the second part at code 0 and at code 31, all 80 sampled parts and the two nominal ones settle in 12.64 to 17.25 us (sample 7 at code 0 is the slowest), against 20 us, and the kick stays below 0.00013%. On the way up VREF overshoots by 7.5 to 60.2% on the samples (sample 40 at code 0 the most, which takes VREF close to the 1.08 V supply for a moment), and by 25.5 and 45.1% on the nominal parts. The same set on the extracted core with the Miller-compensated buffer from its schematic settled in 11.16 to 13.69 us.
 
-**Trim on samples.** All 160 sampled parts and the four nominal ones reach nominal within 0.6%, so the ladder needs no regrade. The worst sampled parts are 0.3708% at slow (codes 7 to 10 chosen), 0.4768% at fast (codes 21 to 23), 0.4170% at ss with rppd at bcs (codes 1 to 4) and 0.4624% at ff with rppd at wcs (codes 27 to 30). The worst part of all is the nominal one at fast, 0.5381% at code 21. Every dwell settled, the largest movement being 0.303 mV at slow against its limit of 0.473 mV. Steps on the samples span 4.59 to 7.76 mV; the largest, at fast, is 1.20% of nominal, at the edge that the ladder was graded to on the nominal parts.
+**Trim on samples.** These 40-sample searches ran on the Miller-compensated buffer from its schematic with the extracted core, before the split pair, the common-gate branch, the EN pull-down and the drawn blocks, and were not run again. All 160 sampled parts and the four nominal ones reach nominal within 0.6%, so the ladder needs no regrade. The worst sampled parts are 0.3708% at slow (codes 7 to 10 chosen), 0.4768% at fast (codes 21 to 23), 0.4170% at ss with rppd at bcs (codes 1 to 4) and 0.4624% at ff with rppd at wcs (codes 27 to 30). The worst part of all is the nominal one at fast, 0.5381% at code 21. Every dwell settled, the largest movement being 0.303 mV at slow against its limit of 0.473 mV. Steps on the samples span 4.59 to 7.76 mV; the largest, at fast, is 1.20% of nominal, at the edge that the ladder was graded to on the nominal parts.
 
 <!-- tables written by scripts/crossings.py table from runs/results, do not edit -->
 
@@ -117,7 +117,7 @@ The crossings were last run at commit 9eb2d02, with every analog block drawn and
 
 | Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
 |---|---|---|---|---|---|---|
-| mismatch-startup-slow | 82 | kick_pct: 5.61e-05 to 0.0001211, 80 samples 5.505e-05 (slow_trimcode_31.0_sample_23) to 0.0001268 (slow_trimcode_0.0_sample_28)<br>settle_us: 11.67 to 12.28, 80 samples 11.16 (slow_trimcode_31.0_sample_24) to 13.69 (slow_trimcode_0.0_sample_17) | pass: 13.69 us (at most 20) at slow trimcode=0.0 sample 17; 80 values from 11.16 to 13.69; 0.0001211 % (at most 1) at slow trimcode=0.0; 2 values from 5.61e-05 to 0.0001211 | extracted core | 694 | `signoff sim runs/crossings.toml startup --corner slow --samples 40 --at trimcode=0,31 -j 6 --out build/crossings/mismatch-startup-slow` |
+| mismatch-startup-slow | 82 | kick_pct: 5.61e-05 to 0.0001211, 80 samples 5.422e-05 (slow_trimcode_31.0_sample_1) to 0.0001267 (slow_trimcode_0.0_sample_12)<br>overshoot_pct: 25.54 to 45.08, 80 samples 7.536 (slow_trimcode_31.0_sample_27) to 60.22 (slow_trimcode_0.0_sample_40)<br>settle_us: 13.51 to 14.61, 80 samples 12.64 (slow_trimcode_31.0_sample_28) to 17.25 (slow_trimcode_0.0_sample_7)<br>vr0_end_mv: 40.22 to 86.81, 80 samples 38.27 (slow_trimcode_0.0_sample_12) to 90.08 (slow_trimcode_31.0_sample_1) | pass: 17.25 us (at most 20) at slow trimcode=0.0 sample 7; 80 values from 12.64 to 17.25; 0.0001211 % (at most 1) at slow trimcode=0.0; 2 values from 5.61e-05 to 0.0001211 | extracted blocks | 1541 | `signoff sim runs/crossings.toml startup --corner slow --samples 40 --at trimcode=0,31 -j 4 --out build/crossings/mismatch-startup-slow` |
 | mismatch-trim-fast | 41 | code: 21, 40 samples 21 (fast_temp_27_sample_11) to 23 (fast_temp_27_sample_1)<br>error_pct: 0.5381, 40 samples 0.0052 (fast_temp_27_sample_28) to 0.4768 (fast_temp_27_sample_24) | pass: 0.4768 % (at most 0.6) at fast temp=27 sample 24; 40 values from 0.0052 to 0.4768 | extracted core | 4511 | `signoff sim runs/crossings.toml trim --corner fast --samples 40 -j 2 --out build/crossings/mismatch-trim-fast` |
 | mismatch-trim-ff_wcs_hot | 41 | code: 29, 40 samples 27 (ff_wcs_hot_temp_27_sample_23) to 30 (ff_wcs_hot_temp_27_sample_7)<br>error_pct: 0.4615, 40 samples 0.0066 (ff_wcs_hot_temp_27_sample_29) to 0.4624 (ff_wcs_hot_temp_27_sample_34) | pass: 0.4624 % (at most 0.6) at ff_wcs_hot temp=27 sample 34; 40 values from 0.0066 to 0.4624 | extracted core | 4503 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 40 -j 2 --out build/crossings/mismatch-trim-ff_wcs_hot` |
 | mismatch-trim-slow | 41 | code: 8, 40 samples 7 (slow_temp_27_sample_15) to 10 (slow_temp_27_sample_1)<br>error_pct: 0.0322, 40 samples 0 (slow_temp_27_sample_34) to 0.3708 (slow_temp_27_sample_21) | pass: 0.3708 % (at most 0.6) at slow temp=27 sample 21; 40 values from 0 to 0.3708 | extracted core | 4677 | `signoff sim runs/crossings.toml trim --corner slow --samples 40 -j 2 --out build/crossings/mismatch-trim-slow` |

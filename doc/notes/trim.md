@@ -26,7 +26,7 @@ It then reads every corner's curve at the drawn lengths and exits with an error 
 | sf_cold | 0.5922 | 0.6750 | 0.7724 | 1.02 |
 | fs_cold | 0.5339 | 0.6161 | 0.7138 | 1.01 |
 
-These are the generator's reading of the curves at the drawn lengths (extracted core, 27 °C, the curves file made by `make core-curves JOBS=7`). The mismatch sigma in the file is 0.598%, from the 300-sample run at slow (crossings notes), so three sigma is 1.79% of nominal.
+These are the generator's reading of the curves at the drawn lengths (extracted core, 27 °C, the curves file made by `make core-curves JOBS=7`). The mismatch sigma in the file is 0.598%, from the 300-sample run at slow on the extracted core with the Miller-compensated buffer, so three sigma is 1.79% of nominal. The same run on the drawn blocks with the present buffer gives 0.644%, three sigma 1.93% (crossings notes). The ladder was not regraded for it, because the extreme crossings pick codes two steps (about 2.4%) from its ends.
 
 | Segment | Ω | l (µm) | Segment | Ω | l (µm) | Segment | Ω | l (µm) |
 |---|---|---|---|---|---|---|---|---|
