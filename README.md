@@ -34,55 +34,56 @@ Each analog block is one subcircuit in spice/, drawn by one short klayout.db scr
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on both configurations in signoff/) on a clean clone at commit b7916ad, with HOME empty and the system's PATH only (python3 the distribution's 3.13) and the shared lock beside the clone, which writes them to build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv. Later commits move the benches, add a design bench and printed figures that no row judges, and change tests and documents. The same run at b63fe3d, after the benches were sorted into the folders of the layout below and the EN input-levels design bench was added, wrote values.csv files identical to these, and every planted fault failed its row with the same figure as at b7916ad, so the move changed no figure. The run at c75d8ce, whose start-up post-script also prints the overshoot, wrote the same values.csv files again with the same fault figures. The same run at add8f9c wrote identical values.csv files, and at bbfa5bc, before the start-up and vref decks took steps longer than their print step, wrote the same values.csv files to eight digits, except that four of the 40 start-up samples read 0.01 µs higher. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted core" means the core as extracted from its drawn layout (build/layout/ashref_core.gds), with the trim ladder, the decoder, the buffer and the bias outputs from their schematics, which are not drawn yet. "Schematics" means that every block, the core included, comes from its schematic: the stability bench is a command bench of the buffer, and signoff hands it the buffer's netlist alone. signoff prints "met on the schematic" for the rows of deck benches because not every block is extracted. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
+Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on the five configurations in signoff/) on a clean clone at commit c9ff37a, with HOME empty and the system's PATH only (python3 the distribution's 3.13) and the shared lock beside the clone, which writes them to build/signoff/CONFIG/spec/values.csv. Later commits change documents and the wording of one row of signoff/pending only. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted blocks" means that the core, the buffer, the bias outputs and the trim ladder are each simulated from the netlist extracted from its drawn layout, and the decoder from its gate netlist: the deck benches get every drawn block from signoff, and the command benches (trim, stability, psrr, kick, noise, model) get their own cell from signoff and the other drawn blocks from `make extracted`. signoff still prints "met on the schematic" for the rows of deck benches, because the decoder is not drawn. "Block alone" means the block's own configuration, which extracts that block alone and takes the others from their schematics. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
-| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6464 V | 0.6891 V | 0.6150 V | extracted core | vref | met |
-| bias_typical | ≤ 10% | 2.10% | | | extracted core | vref | met |
-| supply_current | ≤ 100 µA | 93.4 µA | | | extracted core | vref | met |
-| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.545% | | extracted core | vref | met |
-| drift | ≤ 250 ppm/°C | 56.1 | 49.4 | 126.9 | extracted core | drift | met |
-| drift_typical (stretch) | ≤ 120 ppm/°C | 56.1 | | | extracted core | drift | met |
-| line_regulation | ≤ 8 mV | 1.54 | 1.41 | 1.84 | extracted core | line | met |
-| trim_accuracy (27 °C) | ≤ 0.6% | 0.093% (code 16) | 0.028% (code 8) | 0.559% (code 22) | extracted core | trim | met |
-| startup (worst of 40 samples) | ≤ 20 µs | | 16.09 µs | | extracted core | startup | met |
-| startup_off | ≤ 1% | 7.5e-5% | 8.0e-5% | 1.0e-4% | extracted core | startup | met |
-| phase_margin (2, 6.3, 20 pF) | ≥ 55° | 93.3° | 94.7° | 91.7° | schematics | stability | met (worst load, 20 pF) |
-| noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 67.2 µV | | | extracted core | noise | met |
-| core_drift (core alone, midscale load) | ≤ 250 ppm/°C | 54.0 | 50.4 | 124.5 | extracted core | core | met |
-| DRC, LVS and extraction of the core | 0 errors, match | pass | | | layout | drc, lvs, pex | met, area 7078 µm² |
-| model_agreement (−20 to 85 °C, midscale) | ≤ 2 mV | 0.091 | 0.066 | 0.199 | model against extracted core | model | met |
+| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6464 V | 0.6891 V | 0.6150 V | extracted blocks | vref | met |
+| bias_typical | ≤ 10% | 2.10% | | | extracted blocks | vref | met |
+| supply_current | ≤ 100 µA | 93.4 µA | | | extracted blocks | vref | met |
+| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.545% | | extracted blocks | vref | met |
+| drift | ≤ 250 ppm/°C | 56.1 | 49.4 | 126.9 | extracted blocks | drift | met |
+| drift_typical (stretch) | ≤ 120 ppm/°C | 56.1 | | | extracted blocks | drift | met |
+| line_regulation | ≤ 8 mV | 1.53 | 1.41 | 1.85 | extracted blocks | line | met |
+| trim_accuracy (27 °C) | ≤ 0.6% | 0.093% (code 16) | 0.028% (code 8) | 0.559% (code 22) | extracted blocks | trim | met |
+| startup (worst of 40 samples) | ≤ 20 µs | | 16.59 µs | | extracted blocks | startup | met |
+| startup_off | ≤ 1% | 7.5e-5% | 8.0e-5% | 1.0e-4% | extracted blocks | startup | met |
+| phase_margin (2, 6.3, 20 pF) | ≥ 55° | 93.0° | 94.4° | 91.3° | extracted blocks | stability | met (worst load, 20 pF) |
+| noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 67.2 µV | | | extracted blocks | noise | met |
+| model_agreement (−20 to 85 °C, midscale) | ≤ 2 mV | 0.098 | 0.069 | 0.217 | model against extracted blocks | model | met |
 | logic_bench (failures) | 0 | 0 | | | decoder RTL and gate netlist, model | logic | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | decoder RTL and gate netlist | logic | met |
 | logic_setup_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 6.80 ns | | | routed decoder | flow | met |
 | logic_hold_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 1.19 ns | | | routed decoder | flow | met |
 | logic_routing (violations) | 0 | 0 | | | routed decoder | flow | met |
+| core_drift (core alone, midscale load) | ≤ 250 ppm/°C | 54.0 | 50.4 | 124.5 | core alone | core | met |
+| buffer_phase_margin (2, 6.3, 20 pF) | ≥ 55° | 93.0° | 94.4° | 91.3° | buffer alone | stability | met (worst load, 20 pF) |
+| sinks_typical (worst sink) | ≤ 10% | 2.09% | | | bias outputs alone | vref | met |
+| ladder_drift | ≤ 250 ppm/°C | 55.95 | 49.35 | 126.9 | ladder alone | drift | met |
+| DRC, LVS and extraction of each block | 0 errors, match | pass | | | layout | drc, lvs, pex | met on all four |
 
 The project's own aims for the IP as an image sensor uses it are stretch rows of signoff/ashref.toml. Every CI run prints them, and none of them gates the verdict. The supply rejection and kick figures are the worst of 2 and 20 pF at codes 16 and 0, and the loop figures the worst of their loads, from the same run.
 
 | Aim (stretch row) | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
-| trimmed_drift (at the code that the trim search picks at 27 °C) | ≤ 250 ppm/°C | 55.95 (code 16) | 176.7 (code 8) | 298.7 (code 22) | extracted core | trim | missed at fast, in signoff/pending |
-| psrr_low (worst from 10 Hz to 10 kHz) | ≥ 40 dB | 44.1 | 40.9 | 45.5 | extracted core | psrr | met |
-| psrr_100k | ≥ 30 dB | 35.1 | 33.5 | 36.5 | extracted core | psrr | met |
-| psrr_1meg | ≥ 20 dB | 21.4 | 21.3 | 21.5 | extracted core | psrr | met |
-| kick_recovery (2 pF from VSS or VDD, back within 0.6 mV) | ≤ 2 µs | 0.645 µs | 1.065 µs | 0.629 µs | extracted core | kick | met |
-| gain_margin (2, 6.3 and 20 pF, midscale) | ≥ 10 dB | 19.92 | 19.71 | 20.04 | schematics | stability | met |
-| loop_peaking (peak of 1/\|1+T\|, 2, 6.3 and 20 pF) | ≤ 1.5 | 1.195 | 1.203 | 1.189 | schematics | stability | met |
-| gain_margin_codes (2 and 20 pF, codes 0 and 31) | ≥ 10 dB | 19.16 | 18.79 | 19.57 | schematics | stability | met |
-| loop_peaking_codes (2 and 20 pF, codes 0 and 31) | ≤ 1.5 | 1.204 | 1.214 | 1.191 | schematics | stability | met |
-| en_open_current (EN unconnected from power-up) | ≤ 1 µA | 0.015 µA | 0.0015 µA | 0.264 µA | extracted core | en_open | met |
-| en_open_vref | ≤ 10 mV | 0.0023 mV | 0.00005 mV | 0.018 mV | extracted core | en_open | met |
-| en_open_sel (decoder outputs high) | 0 | 0 | 0 | 0 | extracted core | en_open | met |
+| trimmed_drift (at the code that the trim search picks at 27 °C) | ≤ 250 ppm/°C | 55.95 (code 16) | 176.7 (code 8) | 298.7 (code 22) | extracted blocks | trim | missed at fast, in signoff/pending |
+| psrr_low (worst from 10 Hz to 10 kHz) | ≥ 40 dB | 44.11 | 40.96 | 45.54 | extracted blocks | psrr | met |
+| psrr_100k | ≥ 30 dB | 36.14 | 34.45 | 37.66 | extracted blocks | psrr | met |
+| psrr_1meg | ≥ 20 dB | 22.45 | 22.23 | 22.63 | extracted blocks | psrr | met |
+| kick_recovery (2 pF from VSS or VDD, back within 0.6 mV) | ≤ 2 µs | 0.766 µs | 1.246 µs | 0.484 µs | extracted blocks | kick | met |
+| gain_margin (2, 6.3 and 20 pF, midscale) | ≥ 10 dB | 21.61 | 21.47 | 21.69 | extracted blocks | stability | met |
+| loop_peaking (peak of 1/\|1+T\|, 2, 6.3 and 20 pF) | ≤ 1.5 | 1.175 | 1.184 | 1.170 | extracted blocks | stability | met |
+| gain_margin_codes (2 and 20 pF, codes 0 and 31) | ≥ 10 dB | 20.96 | 20.60 | 21.34 | extracted blocks | stability | met |
+| loop_peaking_codes (2 and 20 pF, codes 0 and 31) | ≤ 1.5 | 1.187 | 1.198 | 1.176 | extracted blocks | stability | met |
+| en_open_current (EN unconnected from power-up) | ≤ 1 µA | 0.015 µA | 0.0015 µA | 0.2665 µA | extracted blocks | en_open | met |
+| en_open_vref | ≤ 10 mV | 0.0022 mV | 0.00004 mV | 0.017 mV | extracted blocks | en_open | met |
+| en_open_sel (decoder outputs above half the supply) | 0 | 0 | 0 | 0 | extracted blocks | en_open | met |
 
-In that run both configurations ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met and its lock check passed (0 of 6 locked files missing or changed), and signoff/ashref_core.toml with DRC, LVS, extraction, core_drift and its lock check. The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped (tests/faults/buffer_inputs_swapped.patch) fails vref_typical at 1.19 V, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%, the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench with 195 failures, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails bias_typical at 99.99%, because the sinks of a dead core carry nothing. The R0 fault also moves the model's R0: with the patch applied to a copy, the model bench at typical prints r0_kohm = 16.62 in place of 20.32 (model notes, extracted core). In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on the drawn core.
-
-signoff/pending, which `make test` prints before the sign-off runs, lists what is not met or not built yet. The one aim that is missed is the trimmed drift at the fast corner: after trim the drift is set by the corner's threshold, and the notes on trimmed drift record three attempts (measurement and analysis) and why centring alone can't hold 250 ppm/°C. The model's agreement over every code (finding 26 of the design review) is not built yet, and neither are the buffer, the bias outputs, the trim ladder and the macro as drawn blocks, whose locked limits have no configuration yet.
+In that run every configuration ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met and its lock check passed, and each block's own configuration with DRC (zero errors in the kit's deck), LVS, extraction, its row and its lock check. The blocks' areas are 8151.4 µm² (core), 14660 µm² (buffer), 3581.9 µm² (bias outputs) and 3061.2 µm² (ladder). The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped in its layout script and schematic alike (tests/faults/buffer_inputs_swapped.patch) fails vref_typical at 1.19 V on the redrawn buffer, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%, the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench with 195 failures, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails bias_typical at 99.99%, because the sinks of a dead core carry nothing. In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on any of the four drawn blocks.
 
 The datasheet (doc/datasheet.md) gives the same tables with the pins, the operating conditions, the trim procedure and the trimmed drift, the supply rejection to 100 MHz, the kick recovery with its excursions and the output's source and sink limits, the buffer's loop gain to 1 GHz, the disabled current, the unconnected EN and EN's input levels from a slow sweep of the pin (design bench en_levels, outside CI), the sink and supply currents over corners and codes with the sinks' compliance, and the curves in doc/plots.
 
-The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. The crossings were last run at commit 2021363, on the buffer of this run, and every case meets its own rows, with a gain margin of at least 19.13 dB and a peak of 1/|1+T| of at most 1.212 in every stability case, while the trimmed drift misses its aim at both ff crossings (284.5 and 285.6 ppm/°C). The 300-sample VREF set, the 40-sample trim searches and the 40-sample start-up at codes 0 and 31 ran on the Miller-compensated buffer, before the split pair, the common-gate branch and the EN pull-down, and were not run again. The core, the buffer, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
+The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. The crossings, the 300-sample VREF set and the 40-sample start-up at codes 0 and 31 were last run at commit 9eb2d02 on the drawn blocks, the circuit of this run (the line cases again after the line bench's fix, with the same figures). Every case meets its own rows, with a gain margin of at least 20.86 dB and a peak of 1/|1+T| of at most 1.195 in every stability case, while the trimmed drift misses its aim at both ff crossings (284.6 and 285.7 ppm/°C). VREF's sigma on 300 samples at slow is 0.644%, and the sampled parts start in 12.64 to 17.25 µs. The four 40-sample trim searches ran on the Miller-compensated buffer from its schematic with the extracted core, before the split pair, the common-gate branch, the EN pull-down and the drawn blocks, and were not run again. The core, the buffer, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
 
 ## Running it
 
@@ -93,7 +94,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder, draws the four analog blocks (build/layout/BLOCK.gds, from layout/BLOCK.py, each KLayout run with its own temporary folder) and extracts each of them with `signoff extract` into build/extracted/BLOCK.spice, which also matches it to its schematic. signoff hands a command bench (trim, stability, psrr, kick, noise, model) its one cell, so those benches of signoff/ashref.toml, run with `--drawn`, take every other drawn block from these netlists and refuse one older than its layout or schematic. `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit c75d8ce, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 816 s (13.6 minutes) on this machine's 8 cores (`nproc` is 8), 813 s of it in `make test`, of which signoff/ashref.toml took 763 s for its spec rows and 22 s for its faults. At b63fe3d, just after the benches were sorted, it took 771 s, 717 s of it for the spec rows. At b7916ad, before the benches were sorted, it took 764 s (12.7 minutes), 760 s of it in `make test`. Of that, signoff/ashref.toml took 711 s for its spec rows and 21 s for its four planted faults, and the build, the unit tests, the kit rules and signoff/ashref_core.toml took the rest. The stability bench now runs at codes 0 and 31 as well and the supply rejection at code 0, and every whole-IP transient takes about a fifth more time points with the buffer's compensation branch, which took the run from about 710 s to 852 s at bbfa5bc and 901 s at bbe9b3e. The start-up and vref decks then let their steps grow past the 100 ns print step, which brought it to 784 s at add8f9c and 764 s at b7916ad with the same figures. The faults are aimed at short rows, so each reruns one bench at typical.
+`make build` synthesises the trim decoder, draws the four analog blocks (build/layout/BLOCK.gds, from layout/BLOCK.py, each KLayout run with its own temporary folder) and extracts each of them with `signoff extract` into build/extracted/BLOCK.spice, which also matches it to its schematic. signoff hands a command bench (trim, stability, psrr, kick, noise, model) its one cell, so those benches of signoff/ashref.toml, run with `--drawn`, take every other drawn block from these netlists and refuse one older than its layout or schematic. `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit c9ff37a, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 1095 s (18.3 minutes) on this machine's 8 cores (`nproc` is 8), against the budget of 20 minutes on 8 cores, 1091 s of it in `make test`. Of that, signoff/ashref.toml took 908 s for its spec rows and 41 s for its four planted faults, the four block configurations took about 2 minutes together, and the build, the extractions, the unit tests and the kit rules took the rest. Drawing the buffer, the bias outputs and the ladder, with every whole-IP bench on the extracted blocks and three more configurations, took the run from 816 s at c75d8ce, when only the core was drawn. The faults are aimed at short rows, so each reruns one bench at typical.
 
 These targets are not part of CI:
 

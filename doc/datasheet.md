@@ -14,13 +14,13 @@ ASHREF is a sub-1 V voltage reference for the analog core of a CMOS image sensor
 
 EN and TRIM are 1.2 V logic levels, driven by the kit's standard cells. EN may be left unconnected, because a weak pull-down inside the IP (four 0.15 µm by 10 µm NMOS gates in series, gates on VDD) holds it low from power-up. While EN is driven high the pull-down draws 0.61 µA at typical (0.48 µA at slow, 0.69 µA at fast) from the EN driver, read as the vref bench's supply current with and without it (top-level notes, extracted core). TRIM may change while EN is high. After a change of one code, allow VREF the dwell that the trim search uses (1 µs above midscale, 2 µs below it, 3 µs for the first code of a run). By the end of that dwell VREF moves by less than a tenth of the smallest step, which the trim bench checks at every corner.
 
-EN's input levels come from a slow sweep of the pin after power-up, from VSS to VDD and back, at midscale. At or below the low level the IP is off (its supply current at most 1 µA and VREF under 10 mV), and at or above the high level VREF is within 0.1% of its value with EN at VDD. Between them the IP is partly on: it draws current while VREF is still at VSS (30 µA with EN at 0.6 V on the way up at typical), and it starts and stops at different levels (0.83 V up and 0.69 V down at typical). It starts abruptly, with VREF overshooting to 0.75 V at typical, 1.02 V at slow and 0.79 V at fast for well under a microsecond and the IP's current peaking at 521, 317 and 576 µA. The levels lie outside the kit's standard cells' own input levels (those of the kit's inverter on the same pin and supply, where the slope of its transfer is −1), so drive EN from a kit cell on VDD, which takes it to a rail as every figure in this datasheet assumes, and don't leave it between the levels. Each figure is the worse of a 0.25 ms and a 1 ms ramp each way, rounded outward, from the design bench en_levels (`signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 6`, run by `python3 scripts/datasheet.py --only en_levels -j 6` at commit 7c0302f, extracted core, other blocks from schematics; top-level notes, EN input levels).
+EN reaches the IP through an inverter pair in the bias outputs, of the kit's inv_1 sizes, whose output enables the core, the buffer and the decoder together. EN's input levels come from a slow sweep of the pin after power-up, from VSS to VDD and back, at midscale. At or below the low level the IP is off (its supply current at most 1 µA and VREF under 10 mV), and at or above the high level VREF is within 0.1% of its value with EN at VDD. The high level lies inside the kit's standard cells' own input levels (those of the kit's inverter on the same pin and supply, where the slope of its transfer is −1) at every corner, and the IP starts and stops at nearly one EN level: within 2 mV on the 1 ms ramps (0.6062 V up and 0.6052 V down at typical, 0.5434 and 0.5416 V at slow, 0.6629 and 0.6625 V at fast) and within 6 mV on the 0.25 ms ramps. Below that level VREF stays at VSS, but the IP draws current with EN between the rails (7.7 µA at the kit inverter's low level at typical, 0.73 µA at slow and 26 µA at fast), which sets the low level below the inverter's at typical and fast; which devices carry it was not split here. A noisy EN that lingers near the switching level can toggle the IP, because the pair adds no hysteresis. On the way up the IP starts abruptly, with VREF overshooting to as much as 0.93 V at typical and 0.95 V at slow (none at fast) and the IP's current peaking at 232, 337 and 245 µA. Drive EN from a kit cell on VDD, which takes it to a rail as every figure in this datasheet assumes. Each figure is the worse of a 0.25 ms and a 1 ms ramp each way, rounded outward, from the design bench en_levels (`signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 4`, run by `python3 scripts/datasheet.py -j 4` at commit 3a1bdc5, every analog block extracted; top-level notes, EN input levels).
 
 | Corner | EN low level (IP off) | EN high level (VREF within 0.1%) | Kit inverter's input low / high level |
 |---|---|---|---|
-| typical (tt, 1.2 V, 27 °C) | ≤ 0.381 V | ≥ 0.929 V | 0.529 / 0.678 V |
-| slow (ss, 1.08 V, −20 °C) | ≤ 0.496 V | ≥ 0.667 V | 0.497 / 0.589 V |
-| fast (ff, 1.32 V, 85 °C) | ≤ 0.242 V | ≥ 1.209 V | 0.554 / 0.763 V |
+| typical (tt, 1.2 V, 27 °C) | ≤ 0.405 V | ≥ 0.625 V | 0.529 / 0.678 V |
+| slow (ss, 1.08 V, −20 °C) | ≤ 0.508 V | ≥ 0.579 V | 0.497 / 0.589 V |
+| fast (ff, 1.32 V, 85 °C) | ≤ 0.279 V | ≥ 0.676 V | 0.554 / 0.763 V |
 
 ## Operating conditions
 
@@ -36,56 +36,59 @@ The ramp generator's input, which every figure below assumes on VREF, is a MIM c
 
 ## Electrical characteristics
 
-Every row of the specification is below, with its limit and its figure at each corner. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, rppd and MIM at bcs). VREF is untrimmed (TRIM = 10000) unless a row says otherwise. The column Netlist says what was simulated. "Extracted core" means the core extracted from its drawn layout, with the trim ladder, decoder, buffer and bias outputs from their schematics. "Schematics" means every block from its schematic, as the stability bench simulates it. The figures come from one run of `.ci/run` on a clean clone at commit b7916ad (build/signoff/ashref/spec/values.csv and build/signoff/ashref_core/spec/values.csv), in which both configurations ended SIGNOFF PASS.
+Every row of the specification is below, with its limit and its figure at each corner. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, rppd and MIM at bcs). VREF is untrimmed (TRIM = 10000) unless a row says otherwise. The column Netlist says what was simulated. "Extracted blocks" means that the core, the buffer, the bias outputs and the trim ladder are each simulated from the netlist extracted from its drawn layout, and the decoder from its gate netlist. "Alone" means a block's own configuration, with that block extracted and the others from their schematics. The figures come from one run of `.ci/run` on a clean clone at commit c9ff37a (build/signoff/CONFIG/spec/values.csv), in which all five configurations ended SIGNOFF PASS.
 
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
-| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6464 V | 0.6891 V | 0.6150 V | extracted core |
-| bias_typical, worst sink against 5 µA | ≤ 10% | 2.10% | | | extracted core |
-| supply_current, bias outputs loaded | ≤ 100 µA | 93.4 µA | | | extracted core |
-| drift, box method, −20 to 85 °C | ≤ 250 ppm/°C | 56.1 | 49.4 | 126.9 | extracted core |
-| drift_typical (stretch) | ≤ 120 ppm/°C | 56.1 | | | extracted core |
-| line_regulation, 1.08 to 1.32 V | ≤ 8 mV | 1.54 | 1.41 | 1.84 | extracted core |
-| trim_accuracy, after the trim search at 27 °C | ≤ 0.6% | 0.093% (code 16) | 0.028% (code 8) | 0.559% (code 22) | extracted core |
-| mismatch, sigma of 40 samples | ≤ 1.5% | | 0.545% | | extracted core |
-| startup, worst of 40 samples, 10 µs supply ramp | ≤ 20 µs | | 16.09 µs | | extracted core |
-| startup_off, start-up current against the core's | ≤ 1% | 7.5e-5% | 8.0e-5% | 1.0e-4% | extracted core |
-| phase_margin, worst of 2, 6.3 and 20 pF | ≥ 55° | 93.3° | 94.7° | 91.7° | schematics |
-| noise, 10 Hz to 100 kHz (stretch) | ≤ 100 µV rms | 67.2 µV | | | extracted core |
-| model_agreement, −20 to 85 °C at midscale | ≤ 2 mV | 0.091 | 0.066 | 0.199 | model against extracted core |
+| vref_typical, vref_corners | 0.55 to 0.75 V | 0.6464 V | 0.6891 V | 0.6150 V | extracted blocks |
+| bias_typical, worst sink against 5 µA | ≤ 10% | 2.10% | | | extracted blocks |
+| supply_current, bias outputs loaded | ≤ 100 µA | 93.4 µA | | | extracted blocks |
+| drift, box method, −20 to 85 °C | ≤ 250 ppm/°C | 56.1 | 49.4 | 126.9 | extracted blocks |
+| drift_typical (stretch) | ≤ 120 ppm/°C | 56.1 | | | extracted blocks |
+| line_regulation, 1.08 to 1.32 V | ≤ 8 mV | 1.53 | 1.41 | 1.85 | extracted blocks |
+| trim_accuracy, after the trim search at 27 °C | ≤ 0.6% | 0.093% (code 16) | 0.028% (code 8) | 0.559% (code 22) | extracted blocks |
+| mismatch, sigma of 40 samples | ≤ 1.5% | | 0.545% | | extracted blocks |
+| startup, worst of 40 samples, 10 µs supply ramp | ≤ 20 µs | | 16.59 µs | | extracted blocks |
+| startup_off, start-up current against the core's | ≤ 1% | 7.5e-5% | 8.0e-5% | 1.0e-4% | extracted blocks |
+| phase_margin, worst of 2, 6.3 and 20 pF | ≥ 55° | 93.0° | 94.4° | 91.3° | extracted blocks |
+| noise, 10 Hz to 100 kHz (stretch) | ≤ 100 µV rms | 67.2 µV | | | extracted blocks |
+| model_agreement, −20 to 85 °C at midscale | ≤ 2 mV | 0.098 | 0.069 | 0.217 | model against extracted blocks |
 | logic_bench, failures | 0 | 0 | | | decoder RTL and gate netlist, model |
 | logic_reset, unknown outputs | 0 | 0 | | | decoder RTL and gate netlist |
 | logic_setup_slack, worse of slow and fast, 5% derate | ≥ 0 ns | 6.80 ns | | | routed decoder |
 | logic_hold_slack, worse of slow and fast, 5% derate | ≥ 0 ns | 1.19 ns | | | routed decoder |
 | logic_routing, violations | 0 | 0 | | | routed decoder |
-| core_drift, core alone with the midscale ladder | ≤ 250 ppm/°C | 54.0 | 50.4 | 124.5 | extracted core |
+| core_drift, core alone with the midscale ladder | ≤ 250 ppm/°C | 54.0 | 50.4 | 124.5 | core alone |
+| buffer_phase_margin, worst of 2, 6.3 and 20 pF | ≥ 55° | 93.0° | 94.4° | 91.3° | buffer alone |
+| sinks_typical, worst sink against 5 µA | ≤ 10% | 2.09% | | | bias outputs alone |
+| ladder_drift, box method, −20 to 85 °C | ≤ 250 ppm/°C | 55.95 | 49.35 | 126.9 | ladder alone |
 
-The logic rows are measured once, because no process corner bears on an RTL simulation, and the flow times its own slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners of the kit's standard-cell Liberty. The drawn core is also clean in the kit's DRC and matches its schematic in LVS.
+The logic rows are measured once, because no process corner bears on an RTL simulation, and the flow times its own slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners of the kit's standard-cell Liberty. Every drawn block is also clean in the kit's DRC and matches its schematic in LVS.
 
 The same run prints the aims below for the IP in an image sensor (stretch rows, which gate nothing). Supply rejection and kick recovery are the worst of 2 and 20 pF at codes 16 and 0, and the loop's figures the worst of their loads.
 
 | Aim | Target | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
-| trimmed drift, at the code that the trim search picks at 27 °C | ≤ 250 ppm/°C | 55.95 (code 16) | 176.7 (code 8) | 298.7 (code 22), missed | extracted core |
-| supply rejection, worst from 10 Hz to 10 kHz | ≥ 40 dB | 44.1 dB | 40.9 dB | 45.5 dB | extracted core |
-| supply rejection at 100 kHz | ≥ 30 dB | 35.1 dB | 33.5 dB | 36.5 dB | extracted core |
-| supply rejection at 1 MHz | ≥ 20 dB | 21.4 dB | 21.3 dB | 21.5 dB | extracted core |
-| kick recovery, 2 pF from VSS or VDD, back within 0.6 mV | ≤ 2 µs | 0.645 µs | 1.065 µs | 0.629 µs | extracted core |
-| buffer gain margin, 2, 6.3 and 20 pF | ≥ 10 dB | 19.92 dB | 19.71 dB | 20.04 dB | schematics |
-| buffer loop peaking, 1/\|1+T\|, 2, 6.3 and 20 pF | ≤ 1.5 | 1.195 | 1.203 | 1.189 | schematics |
-| buffer gain margin, 2 and 20 pF, codes 0 and 31 | ≥ 10 dB | 19.16 dB | 18.79 dB | 19.57 dB | schematics |
-| buffer loop peaking, 2 and 20 pF, codes 0 and 31 | ≤ 1.5 | 1.204 | 1.214 | 1.191 | schematics |
-| supply current, EN unconnected from power-up | ≤ 1 µA | 0.015 µA | 0.0015 µA | 0.264 µA | extracted core |
-| abs(VREF), EN unconnected | ≤ 10 mV | 0.0023 mV | 0.00005 mV | 0.018 mV | extracted core |
-| decoder outputs high, EN unconnected | 0 | 0 | 0 | 0 | extracted core |
+| trimmed drift, at the code that the trim search picks at 27 °C | ≤ 250 ppm/°C | 55.95 (code 16) | 176.7 (code 8) | 298.7 (code 22), missed | extracted blocks |
+| supply rejection, worst from 10 Hz to 10 kHz | ≥ 40 dB | 44.1 dB | 41.0 dB | 45.5 dB | extracted blocks |
+| supply rejection at 100 kHz | ≥ 30 dB | 36.1 dB | 34.5 dB | 37.7 dB | extracted blocks |
+| supply rejection at 1 MHz | ≥ 20 dB | 22.5 dB | 22.2 dB | 22.6 dB | extracted blocks |
+| kick recovery, 2 pF from VSS or VDD, back within 0.6 mV | ≤ 2 µs | 0.766 µs | 1.246 µs | 0.484 µs | extracted blocks |
+| buffer gain margin, 2, 6.3 and 20 pF | ≥ 10 dB | 21.61 dB | 21.47 dB | 21.69 dB | extracted blocks |
+| buffer loop peaking, 1/\|1+T\|, 2, 6.3 and 20 pF | ≤ 1.5 | 1.175 | 1.184 | 1.170 | extracted blocks |
+| buffer gain margin, 2 and 20 pF, codes 0 and 31 | ≥ 10 dB | 20.96 dB | 20.60 dB | 21.34 dB | extracted blocks |
+| buffer loop peaking, 2 and 20 pF, codes 0 and 31 | ≤ 1.5 | 1.187 | 1.198 | 1.176 | extracted blocks |
+| supply current, EN unconnected from power-up | ≤ 1 µA | 0.015 µA | 0.0015 µA | 0.266 µA | extracted blocks |
+| abs(VREF), EN unconnected | ≤ 10 mV | 0.0022 mV | 0.00004 mV | 0.017 mV | extracted blocks |
+| decoder outputs high, EN unconnected | 0 | 0 | 0 | 0 | extracted blocks |
 
-The buffer's loop falls through unity near 1.2 MHz at typical, midscale, with at least 91.7° of phase margin. Above the crossing it dips and then rises again to a local peak of −11.1 to −13.6 dB between 9 and 100 MHz, the resonance of the loop inside the second stage, before it falls for good, so it stays at least 11.1 dB below unity to 1 GHz (read from the loop gains of the stability runs in the CI run above, schematics, and plotted under Curves).
+The buffer's loop falls through unity near 1.26 MHz at typical, midscale (0.52 to 2.75 MHz over the corners and codes 0 and 31), with at least 91.3° of phase margin. Above the crossing it dips and then rises again to a local peak of −11.5 to −14.0 dB between 8.7 and 91 MHz, the resonance of the loop inside the second stage, before it falls for good, so it stays at least 11.5 dB below unity to 1 GHz (read from the loop gains of the stability runs in the CI run above, every analog block extracted, and plotted under Curves).
 
 ## Enable and start-up
 
-With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until it conducts, and then turns itself off. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 16.1 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to. On the way up VREF overshoots: at slow without mismatch it peaks at 0.791 V (14.8% above its final value) at midscale and at 0.803 V (22.6%) at code 8, near 12 µs, and at midscale it then dips to 0.406 V within 0.1 µs before it settles (`python3 scripts/datasheet.py --only startup`, that is `signoff sim signoff/ashref.toml startup --corner slow --samples 0`, at commit 7c0302f, extracted core; the post-script prints overshoot_pct, and the dip is read from the written waveform; plot under Curves). With mismatch the overshoot at slow is larger: over the 40 samples of the CI run at commit c75d8ce the larger overshoot of the two parts ranges from 7.7 to 41.2% (0.922 V at code 8 in the worst sample), while at typical and fast without mismatch it is 0.30% and 0.43% (startup bench, its post-script's overshoot_pct, extracted core). A slowly rising EN gives a like overshoot (EN input levels above).
+With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until it conducts, and then turns itself off. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 16.6 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to. On the way up VREF overshoots: at slow without mismatch it peaks at 0.862 V (25.0% above its final value) at midscale and at 0.879 V (34.3%) at code 8, near 12.6 µs, and at midscale it then dips to 0.431 V within 0.1 µs before it settles in 13.5 µs (`python3 scripts/datasheet.py -j 4`, which runs `signoff sim signoff/ashref.toml startup --corner slow --samples 0`, at commit 3a1bdc5, every analog block extracted; the post-script prints the peaks and overshoot_pct, and the dip is read from the written waveform; plot under Curves). With mismatch the overshoot at slow is larger: on the 40 samples at codes 0 and 31 it ranges from 7.5 to 60.2% (crossings notes, run at commit 9eb2d02 on the same circuit), so VREF can come close to the 1.08 V supply for a moment, and the ramp generator must not rely on VREF before it has settled. A slowly rising EN gives a like overshoot (EN input levels above).
 
-With EN low the IP draws 11.9 nA at typical, 1.3 nA at slow and 0.259 µA at fast, most of it the leakage of the core and the buffer at 85 °C (`signoff sim signoff/ashref.toml sink_compliance --corner typical,slow,fast --samples 0` at commit bbfa5bc, extracted core). With EN unconnected from power-up the pull-down keeps the IP off: after a 10 µs supply ramp it draws at most 0.27 µA with VREF within 0.02 mV of VSS and no tap selected, at every corner (table above), and at most 0.92 µA while the supply ramps (en_open bench, same run).
+With EN low the IP draws 11.9 nA at typical, 1.4 nA at slow and 0.263 µA at fast, most of it the leakage of the core and the buffer at 85 °C (`signoff sim signoff/ashref.toml sink_compliance --corner typical,slow,fast --samples 0` at commit c9ff37a, every analog block extracted). With EN unconnected from power-up the pull-down keeps the IP off: after a 10 µs supply ramp it draws at most 0.27 µA with VREF within 0.02 mV of VSS and no tap selected, at every corner (table above), and at most 1.0 µA while the supply ramps (0.26, 0.54 and 1.00 µA at typical, slow and fast, idd_peak_ua of the en_open bench in the CI run above).
 
 ## Trim
 
@@ -93,47 +96,47 @@ Each code moves VREF by 0.74 to 1.15% of nominal at 27 °C, where every part is 
 
 To trim a part, hold it at 27 °C and its operating supply with EN high, and measure VREF with the ramp generator's load in place. Start at midscale and step the code one at a time towards 647 mV, letting VREF settle for at least 2 µs after each code change below midscale and 1 µs above it. Stop when the error changes sign and keep whichever of the last two codes is closer. The residual is then at most half a step, within ±0.6% of nominal at every corner. Trim shifts the core away from its zero-TC point, so a trimmed part drifts more than an untrimmed one, and the sink and supply currents follow the code (next section).
 
-After trim the overdrive at 27 °C is the target less the unit's threshold, so a trimmed part's drift depends on its threshold alone. The trim bench sweeps each trimmed part from −20 to 85 °C at its code. It drifts 55.95 ppm/°C at typical (code 16), 176.7 ppm/°C at slow (code 8) and 298.7 ppm/°C at fast (code 22), falling with temperature at slow and rising at fast (CI run above, extracted core). The fast corner's figure exceeds the 250 ppm/°C aim. The fast part sits almost midway between codes 21 and 22 (0.559% from nominal), so its chosen code and drift move with tenths of a millivolt of offset, and four mismatch samples at fast drifted 275.6 to 329.1 ppm/°C with an earlier buffer. The notes on trimmed drift give the figures at the crossings and the analysis.
+After trim the overdrive at 27 °C is the target less the unit's threshold, so a trimmed part's drift depends on its threshold alone. The trim bench sweeps each trimmed part from −20 to 85 °C at its code. It drifts 55.95 ppm/°C at typical (code 16), 176.7 ppm/°C at slow (code 8) and 298.7 ppm/°C at fast (code 22), falling with temperature at slow and rising at fast (CI run above, every analog block extracted). The fast corner's figure exceeds the 250 ppm/°C aim. The fast part sits almost midway between codes 21 and 22 (0.559% from nominal), so its chosen code and drift move with tenths of a millivolt of offset, and four mismatch samples at fast drifted 275.6 to 329.1 ppm/°C with an earlier buffer. The notes on trimmed drift give the figures at the crossings and the analysis.
 
 ## Supply rejection
 
-The table gives the rejection of supply ripple at VREF, 20·log10 of the supply's amplitude over VREF's, with the ramp generator's input on VREF, untrimmed (code 16) and at code 0, where the core current and the core's own rejection are least. The core's reference node (VGN) rejects 0.3 to 5.0 dB more than VREF up to 1 MHz in the same runs, so the core sets most of VREF's rejection there. Above the buffer's bandwidth the rejection falls to its worst: 13 to 15 dB between 10 and 22 MHz with 20 pF, and 5 to 7 dB between 32 and 71 MHz with 2 pF. A supply step of 100 mV in 100 ns (down from 1.2 and 1.32 V, up from 1.08 V) moves VREF by at most 8.05 mV, and VREF is back within 0.6 mV in at most 0.99 µs. Every figure comes from the psrr bench in the CI run above (extracted core), and the rejection to 100 MHz is plotted under Curves.
+The table gives the rejection of supply ripple at VREF, 20·log10 of the supply's amplitude over VREF's, with the ramp generator's input on VREF, untrimmed (code 16) and at code 0, where the core current and the core's own rejection are least. The core's reference node (VGN) rejects 0.3 to 5.6 dB more than VREF up to 1 MHz in the same runs, so the core sets most of VREF's rejection there. Above the buffer's bandwidth the rejection falls to its worst: 13.6 to 15.3 dB between 8.9 and 19.9 MHz with 20 pF, and 6.7 to 8.2 dB between 28 and 63 MHz with 2 pF. A supply step of 100 mV in 100 ns (down from 1.2 and 1.32 V, up from 1.08 V) moves VREF by at most 7.42 mV, and VREF is back within 0.6 mV in at most 0.94 µs. Every figure comes from the psrr bench in the CI run above (every analog block extracted), and the rejection to 100 MHz is plotted under Curves.
 
 | Corner, load, code | 1 kHz | 10 kHz | 100 kHz | 1 MHz | Worst, 10 Hz to 100 MHz | Supply step, excursion | Back within 0.6 mV |
 |---|---|---|---|---|---|---|---|
-| typical, 2 pF, 16 | 44.2 dB | 44.1 dB | 37.9 dB | 22.4 dB | 6.9 dB at 63.1 MHz | 7.17 mV | 0.55 µs |
-| typical, 2 pF, 0 | 49.9 dB | 48.8 dB | 35.1 dB | 21.6 dB | 5.8 dB at 35.5 MHz | 7.90 mV | 0.88 µs |
-| typical, 20 pF, 16 | 44.2 dB | 44.1 dB | 37.9 dB | 22.4 dB | 14.9 dB at 19.9 MHz | 7.34 mV | 0.55 µs |
-| typical, 20 pF, 0 | 49.9 dB | 48.8 dB | 35.1 dB | 21.4 dB | 13.4 dB at 11.2 MHz | 8.05 mV | 0.88 µs |
-| slow, 2 pF, 16 | 41.0 dB | 40.9 dB | 36.1 dB | 22.0 dB | 6.4 dB at 56.2 MHz | 6.77 mV | 0.61 µs |
-| slow, 2 pF, 0 | 46.5 dB | 45.7 dB | 33.5 dB | 21.4 dB | 5.1 dB at 31.6 MHz | 7.46 mV | 0.99 µs |
-| slow, 20 pF, 16 | 41.0 dB | 40.9 dB | 36.1 dB | 21.9 dB | 14.6 dB at 17.8 MHz | 7.00 mV | 0.61 µs |
-| slow, 20 pF, 0 | 46.5 dB | 45.7 dB | 33.5 dB | 21.3 dB | 13.0 dB at 10.0 MHz | 7.66 mV | 0.99 µs |
-| fast, 2 pF, 16 | 45.6 dB | 45.5 dB | 39.0 dB | 22.9 dB | 7.1 dB at 70.8 MHz | 7.16 mV | 0.48 µs |
-| fast, 2 pF, 0 | 51.9 dB | 50.6 dB | 36.5 dB | 21.6 dB | 6.7 dB at 39.8 MHz | 7.81 mV | 0.73 µs |
-| fast, 20 pF, 16 | 45.6 dB | 45.5 dB | 39.0 dB | 22.8 dB | 15.0 dB at 22.4 MHz | 7.33 mV | 0.48 µs |
-| fast, 20 pF, 0 | 51.9 dB | 50.6 dB | 36.5 dB | 21.5 dB | 14.0 dB at 12.6 MHz | 7.94 mV | 0.73 µs |
+| typical, 2 pF, 16 | 44.2 dB | 44.1 dB | 38.6 dB | 23.3 dB | 7.8 dB at 56.2 MHz | 6.64 mV | 0.52 µs |
+| typical, 2 pF, 0 | 49.9 dB | 49.0 dB | 36.1 dB | 22.6 dB | 7.4 dB at 31.6 MHz | 7.33 mV | 0.83 µs |
+| typical, 20 pF, 16 | 44.2 dB | 44.1 dB | 38.6 dB | 23.2 dB | 15.1 dB at 17.8 MHz | 6.83 mV | 0.52 µs |
+| typical, 20 pF, 0 | 49.9 dB | 49.0 dB | 36.1 dB | 22.4 dB | 14.0 dB at 10.0 MHz | 7.42 mV | 0.83 µs |
+| slow, 2 pF, 16 | 41.0 dB | 41.0 dB | 36.7 dB | 22.9 dB | 7.3 dB at 50.1 MHz | 6.29 mV | 0.58 µs |
+| slow, 2 pF, 0 | 46.5 dB | 45.9 dB | 34.5 dB | 22.4 dB | 6.7 dB at 28.2 MHz | 6.98 mV | 0.94 µs |
+| slow, 20 pF, 16 | 41.0 dB | 41.0 dB | 36.7 dB | 22.8 dB | 14.8 dB at 15.8 MHz | 6.48 mV | 0.58 µs |
+| slow, 20 pF, 0 | 46.5 dB | 45.9 dB | 34.5 dB | 22.2 dB | 13.6 dB at 8.9 MHz | 7.09 mV | 0.94 µs |
+| fast, 2 pF, 16 | 45.7 dB | 45.5 dB | 39.8 dB | 23.8 dB | 8.2 dB at 63.1 MHz | 6.58 mV | 0.46 µs |
+| fast, 2 pF, 0 | 51.9 dB | 50.9 dB | 37.7 dB | 22.8 dB | 8.2 dB at 39.8 MHz | 7.21 mV | 0.69 µs |
+| fast, 20 pF, 16 | 45.7 dB | 45.5 dB | 39.8 dB | 23.8 dB | 15.3 dB at 19.9 MHz | 6.70 mV | 0.45 µs |
+| fast, 20 pF, 0 | 51.9 dB | 50.9 dB | 37.7 dB | 22.6 dB | 14.3 dB at 12.6 MHz | 7.28 mV | 0.69 µs |
 
 ## Kick recovery and output limits
 
-The ramp generator switches its sampling capacitor onto VREF. The kick bench switches a 2 pF capacitor, precharged to VSS and then to VDD, onto the settled VREF through about 100 Ω. The table gives the largest excursion above and below VREF, the time until VREF stays within 0.6 mV (one step of a 10-bit ramp of 0.6 V), and how many times VREF leaves a ±10 mV band after each kick. The figures come from the CI run above (extracted core). With 2 pF of load a kick from VSS first pulls VREF down by charge sharing, and the output stage then slews it up past its value, to about 1.17 V at typical within 10 ns, before the loop brings it back (plot under Curves). That overshoot is large-signal slewing. VREF then rings at about 40 MHz, each swing about half the one before, and settles within 0.43 µs at typical (the datasheet's kick run at commit 2021363, extracted core).
+The ramp generator switches its sampling capacitor onto VREF. The kick bench switches a 2 pF capacitor, precharged to VSS and then to VDD, onto the settled VREF through about 100 Ω. The table gives the largest excursion above and below VREF, the time until VREF stays within 0.6 mV (one step of a 10-bit ramp of 0.6 V), and how many times VREF leaves a ±10 mV band after each kick. The figures come from the CI run above (every analog block extracted). With 2 pF of load a kick from VSS first pulls VREF down by charge sharing, to 0.387 V at typical, and the output stage then slews it up past its value, to 1.173 V within 12 ns, before the loop brings it back (plot under Curves). That overshoot is large-signal slewing. VREF then rings at about 40 MHz, each swing about half the one before, and settles within 0.49 µs at typical (the datasheet's kick run at commit 3a1bdc5, read from its written waveform).
 
 | Corner, load, code | Plate from VSS: above / below VREF, back within 0.6 mV | Plate from VDD: above / below VREF, back within 0.6 mV | Exits from ±10 mV, VSS and VDD |
 |---|---|---|---|
-| typical, 2 pF, 16 | +527.9 / −262.5 mV, 0.43 µs | +251.9 / −45.7 mV, 0.36 µs | 5, 4 |
-| typical, 2 pF, 0 | +617.5 / −240.7 mV, 0.35 µs | +294.7 / −41.5 mV, 0.62 µs | 5, 4 |
-| typical, 20 pF, 16 | +46.9 / −56.8 mV, 0.33 µs | +48.5 / −17.0 mV, 0.27 µs | 3, 2 |
-| typical, 20 pF, 0 | +47.0 / −50.9 mV, 0.65 µs | +56.8 / −19.0 mV, 0.63 µs | 3, 2 |
-| slow, 2 pF, 16 | +373.0 / −253.8 mV, 0.61 µs | +177.0 / −40.4 mV, 0.42 µs | 5, 4 |
-| slow, 2 pF, 0 | +452.1 / −245.3 mV, 1.06 µs | +213.0 / −40.4 mV, 0.88 µs | 4, 4 |
-| slow, 20 pF, 16 | +52.4 / −50.3 mV, 0.45 µs | +33.8 / −12.7 mV, 0.25 µs | 3, 2 |
-| slow, 20 pF, 0 | +56.9 / −49.5 mV, 0.94 µs | +40.4 / −14.7 mV, 0.57 µs | 3, 2 |
-| fast, 2 pF, 16 | +623.7 / −258.3 mV, 0.28 µs | +318.6 / −48.9 mV, 0.27 µs | 5, 4 |
-| fast, 2 pF, 0 | +666.3 / −223.5 mV, 0.63 µs | +372.3 / −38.3 mV, 0.21 µs | 5, 4 |
-| fast, 20 pF, 16 | +39.0 / −55.2 mV, 0.22 µs | +62.3 / −19.6 mV, 0.23 µs | 3, 2 |
-| fast, 20 pF, 0 | +36.0 / −46.4 mV, 0.38 µs | +72.7 / −17.7 mV, 0.37 µs | 3, 2 |
+| typical, 2 pF, 16 | +526.2 / −259.8 mV, 0.49 µs | +247.9 / −47.5 mV, 0.40 µs | 6, 4 |
+| typical, 2 pF, 0 | +616.2 / −238.1 mV, 0.60 µs | +290.0 / −44.5 mV, 0.77 µs | 5, 4 |
+| typical, 20 pF, 16 | +44.3 / −56.7 mV, 0.32 µs | +48.4 / −16.7 mV, 0.29 µs | 3, 2 |
+| typical, 20 pF, 0 | +44.2 / −50.8 mV, 0.63 µs | +56.7 / −19.0 mV, 0.65 µs | 3, 2 |
+| slow, 2 pF, 16 | +373.2 / −252.0 mV, 0.66 µs | +174.7 / −39.5 mV, 0.43 µs | 6, 4 |
+| slow, 2 pF, 0 | +451.7 / −243.6 mV, 1.25 µs | +209.8 / −40.3 mV, 0.91 µs | 5, 4 |
+| slow, 20 pF, 16 | +50.2 / −50.5 mV, 0.44 µs | +33.8 / −12.4 mV, 0.27 µs | 3, 2 |
+| slow, 20 pF, 0 | +53.4 / −49.6 mV, 0.93 µs | +40.3 / −14.6 mV, 0.60 µs | 3, 2 |
+| fast, 2 pF, 16 | +608.0 / −254.9 mV, 0.35 µs | +313.0 / −50.9 mV, 0.30 µs | 5, 4 |
+| fast, 2 pF, 0 | +621.2 / −220.3 mV, 0.25 µs | +365.6 / −41.5 mV, 0.42 µs | 5, 4 |
+| fast, 20 pF, 16 | +37.0 / −55.0 mV, 0.21 µs | +62.1 / −20.0 mV, 0.26 µs | 3, 2 |
+| fast, 20 pF, 0 | +34.0 / −46.2 mV, 0.38 µs | +72.5 / −19.4 mV, 0.48 µs | 3, 2 |
 
-The output stage is class A. It sources through its PMOS drive, and its sink is a mirror of the buffer's bias, which follows the core current and so the code and the corner. The table gives the DC current that VREF can source and sink while it stays within 1% and within 0.6 mV of its unloaded value, with 20 pF and the ramp generator's 200 kΩ in place (`python3 benches/design/output_limits.py` on the 20 pF kick runs of the CI run above at codes 16 and 0, extracted core). The sweep stops at 300 µA. Don't draw a DC current into VREF beyond the sink figures, because VREF then rises towards VDD.
+The output stage is class A. It sources through its PMOS drive, and its sink is a mirror of the buffer's bias, which follows the core current and so the code and the corner. The table gives the DC current that VREF can source and sink while it stays within 1% and within 0.6 mV of its unloaded value, with 20 pF and the ramp generator's 200 kΩ in place (`python3 benches/design/output_limits.py` on the 20 pF kick runs of the CI run above at codes 16 and 0, every analog block extracted). The sweep stops at 300 µA. Don't draw a DC current into VREF beyond the sink figures, because VREF then rises towards VDD.
 
 | Corner, code | Source within 1% | Source within 0.6 mV | Sink within 1% | Sink within 0.6 mV |
 |---|---|---|---|---|
@@ -146,7 +149,7 @@ The output stage is class A. It sources through its PMOS drive, and its sink is 
 
 ## Bias sinks and supply current
 
-Each sink copies the core current, so all four and the supply follow the code and the corner. The buffer's bias and its compensation branch follow the core current as well. The table comes from the vref bench at each corner with TRIM at 0, 8, 16, 21 and 31 (`python3 scripts/datasheet.py --only currents`, that is `signoff sim signoff/ashref.toml vref --corner typical,slow,fast --samples 0 --at trimcode=0,8,16,21,31`, at commit 2021363, whose circuit is that of the CI run above, extracted core). Values are read 30 µs after EN rises, at each corner's own supply and temperature.
+Each sink copies the core current, so all four and the supply follow the code and the corner. The buffer's bias and its compensation branch follow the core current as well. The table comes from the vref bench at each corner with TRIM at 0, 8, 16, 21 and 31 (`python3 scripts/datasheet.py --only currents`, that is `signoff sim signoff/ashref.toml vref --corner typical,slow,fast --samples 0 --at trimcode=0,8,16,21,31`, at commit 3a1bdc5, whose circuit is that of the CI run above, every analog block extracted). Values are read 30 µs after EN rises, at each corner's own supply and temperature.
 
 | Corner | TRIM | VREF (V) | Each sink (µA) | Supply (µA) |
 |---|---|---|---|---|
@@ -161,14 +164,14 @@ Each sink copies the core current, so all four and the supply follow the code an
 |  | 21 | 0.7164 | 4.97 | 92.2 |
 |  | 31 | 0.7697 | 7.50 | 137.9 |
 | fast, 1.32 V, 85 °C | 0 | 0.5101 | 3.25 | 59.9 |
-|  | 8 | 0.5620 | 4.86 | 88.5 |
+|  | 8 | 0.5620 | 4.86 | 88.6 |
 |  | 16 | 0.6150 | 6.92 | 125.1 |
 |  | 21 | 0.6582 | 8.89 | 160.3 |
 |  | 31 | 0.7474 | 13.80 | 248.1 |
 
-The trim search at 27 °C picks code 16 at typical, 8 at slow and 22 at fast. At code 22 a fast part draws 168.0 µA at 85 °C and its sinks carry 9.33 µA (`signoff sim signoff/ashref.toml vref --corner fast --samples 0 --at trimcode=22` at commit bbfa5bc, extracted core). Only the supply current at typical, 1.2 V, 27 °C is specified (at most 100 µA). Size the column bias mirrors for sink currents of 1.8 to 14 µA over every code and corner, or 2.8 to 9.3 µA for parts trimmed at 27 °C.
+The trim search at 27 °C picks code 16 at typical, 8 at slow and 22 at fast. At code 22 a fast part draws 168.0 µA at 85 °C and its sinks carry 9.33 µA (`signoff sim signoff/ashref.toml vref --corner fast --samples 0 --at trimcode=22` at commit c9ff37a, every analog block extracted). Only the supply current at typical, 1.2 V, 27 °C is specified (at most 100 µA). Size the column bias mirrors for sink currents of 1.8 to 14 µA over every code and corner, or 2.8 to 9.3 µA for parts trimmed at 27 °C.
 
-Each sink stays within 5% of its current at the column load down to an IB voltage of 0.308 V at typical, 0.246 V at slow and 0.385 V at fast (midscale), against 0.683, 0.527 and 0.841 V at the column load itself (`signoff sim signoff/ashref.toml sink_compliance --corner typical,slow,fast --samples 0` at commit bbfa5bc, extracted core).
+Each sink stays within 5% of its current at the column load down to an IB voltage of 0.308 V at typical, 0.246 V at slow and 0.385 V at fast (midscale), against 0.683, 0.527 and 0.841 V at the column load itself (`signoff sim signoff/ashref.toml sink_compliance --corner typical,slow,fast --samples 0` at commit c9ff37a, every analog block extracted).
 
 ## Area
 
@@ -185,7 +188,7 @@ The four blocks hold 29454 µm² together. The decoder through the stock digital
 
 ## Curves
 
-Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`). The runs were made at commit 2021363, whose circuit is that of the CI run that gives the tables above, and the start-up and EN sweep runs at commit 7c0302f, which has the same circuit. The loop gain comes from the stability bench, which simulates every block from its schematic, and the other plots from the extracted core with the other blocks from their schematics. The histogram's 40 samples give the same sigma as the mismatch row of that CI run, 0.545%.
+Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`). The runs were made at commit 3a1bdc5 with `python3 scripts/datasheet.py -j 4`, with every analog block simulated from its extracted layout and the decoder from its gate netlist, the circuit of the CI run that gives the tables above. The histogram's 40 samples at slow have a sigma of 3.525 mV, 0.545% of the nominal 0.647 V, as the mismatch row reads it.
 
 ![VREF against temperature](plots/vref_temperature.png)
 

@@ -51,7 +51,7 @@ Every row of this section comes from `signoff sim signoff/ashref.toml buffer_ac 
 
 The loop falls at 20 dB a decade through unity, near g_m1/(2π·C_c). Above the crossing it dips and then rises to a local peak well below unity, the resonance of the inner loop through the drive, the load and the capacitor, before it falls for good: the gain margin is at least 18.4 dB and 1/|1+T| never exceeds 1.25 for any bias level or load. The pair's drain-source voltage is 0.32 V at slow (nominal copy, the whole pair from TAIL to STAGE1) and the tail keeps 0.28 V.
 
-In the whole IP the stability bench gives the figures of the README's table at every corner, and at codes 0 and 31 as well. In the CI run of the README (schematics) the loop crosses unity at 0.51 to 2.75 MHz, and, read from the loop_gain.txt files of the same runs, the local peak above the crossing lies 11.1 to 13.6 dB below unity, between 9 and 100 MHz. The highest is −11.1 dB at 9.1 MHz (slow, 20 pF, code 0). The crossings (doc/notes/crossings.md) give at least 88.96° of phase margin, 19.13 dB of gain margin and a peak of 1.212 at every crossing, load and code.
+In the whole IP the stability bench gives the figures of the README's table at every corner, and at codes 0 and 31 as well. In the CI run of the README (every analog block extracted) the loop crosses unity at 0.52 to 2.75 MHz, and, read from the loop_gain.txt files of the same runs, the local peak above the crossing lies 11.5 to 14.0 dB below unity, between 8.7 and 91 MHz. The highest is −11.5 dB at 8.7 MHz (slow, 20 pF, code 0). On the schematics the same figures were 0.51 to 2.75 MHz and 11.1 to 13.6 dB. The crossings on the drawn blocks (doc/notes/crossings.md) give at least 88.61° of phase margin, 20.86 dB of gain margin and a peak of 1.195 at every crossing, load and code.
 
 The drawn buffer keeps these margins. Its extraction adds 2.4 fF on each split node, 76.6 fF on STAGE1 (34.9 fF of it to MIRROR), 56.6 fF on COMP and 50.9 fF on OUT, and its own configuration (`signoff run signoff/ashref_buffer.toml -j 2`, extracted buffer, other blocks from their schematics) gives a phase margin of 91.3 to 95.9°, a gain margin of 21.5 to 23.9 dB and a peak of 1/|1+T| of at most 1.184 over the three corners and loads. The floorplan, the matching and the extracted capacitance of every sensitive net are in the buffer layout notes.
 
@@ -101,7 +101,7 @@ The 40 µm by 4 µm load runs at twice the current per unit of W/L of the other 
 
 While EN is low, XMoffbias shorts the bias diode, so the tail, the sinks and the compensation branch carry nothing, XMoffgate holds the second-stage gate at VDD and XMoffout holds OUT at VSS. EN is inverted inside the cell.
 
-A transient outside signoff at ss, 1.08 V, −20 °C, with IBUF at 1.28 µA (about half of typical) and INP = 0.74 V, showed OUT within 1% of its final value 5.0 µs after EN rises, for 2, 6.3 and 20 pF alike. About 1.7 µs of that is the tail current pulling the second-stage gate down from VDD before the output moves (measured on the Miller-compensated buffer). The start-up allowance for the buffer is 4 µs. With the present buffer the startup row gives 12.51 to 16.09 µs over its 40 samples at slow (CI run of the README), against 13.18 µs at worst with the split pair, so the row keeps 3.9 µs of its 20 µs.
+A transient outside signoff at ss, 1.08 V, −20 °C, with IBUF at 1.28 µA (about half of typical) and INP = 0.74 V, showed OUT within 1% of its final value 5.0 µs after EN rises, for 2, 6.3 and 20 pF alike. About 1.7 µs of that is the tail current pulling the second-stage gate down from VDD before the output moves (measured on the Miller-compensated buffer). The start-up allowance for the buffer is 4 µs. With the present buffer drawn, and every other block drawn too, the startup row gives 13.31 to 16.59 µs over its 40 samples at slow (the README's CI run at c9ff37a), against 12.51 to 16.09 µs on the schematic buffer with the extracted core (CI run at b7916ad) and 13.18 µs at worst with the split pair, so the row keeps 3.4 µs of its 20 µs.
 
 ## Supply rejection
 
@@ -182,7 +182,7 @@ The psrr bench (benches/psrr_run.py, a command bench on the core's netlist) runs
 | fast, 20 pF, 16 | 45.6 | 45.5 | 39.0 | 22.8 | 15.0 at 22.4 MHz | 45.9, 41.6, 26.6 | 7.33 mV | 0.48 µs |
 | fast, 20 pF, 0 | 51.9 | 50.6 | 36.5 | 21.5 | 14.0 at 12.6 MHz | 52.8, 40.3, 25.2 | 7.94 mV | 0.73 µs |
 
-Rejection in dB from the CI run of the README (psrr rows at 2 and 20 pF, codes 16 and 0, extracted core, other blocks from schematics). At 1 MHz every case keeps at least 21.3 dB, where the split pair gave 19.60 dB at slow, 20 pF, code 0. Above the loop's bandwidth the rejection falls to its worst: 13.0 to 15.0 dB between 10 and 22 MHz at 20 pF, and 5.1 to 7.1 dB between 32 and 71 MHz at 2 pF, where the loop has no gain left and the drive's gate-drain capacitance and the compensation capacitor couple VDD to VREF.
+Rejection in dB from the clean-clone CI run at b7916ad (psrr rows at 2 and 20 pF, codes 16 and 0, extracted core, other blocks from schematics). With every block drawn (the README's CI run at c9ff37a) every case keeps at least 22.2 dB at 1 MHz, and the datasheet gives that run's table. At 1 MHz every case keeps at least 21.3 dB, where the split pair gave 19.60 dB at slow, 20 pF, code 0. Above the loop's bandwidth the rejection falls to its worst: 13.0 to 15.0 dB between 10 and 22 MHz at 20 pF, and 5.1 to 7.1 dB between 32 and 71 MHz at 2 pF, where the loop has no gain left and the drive's gate-drain capacitance and the compensation capacitor couple VDD to VREF.
 
 ## Kick recovery and output limits
 
@@ -203,9 +203,9 @@ A ramp generator switches its sampling capacitor onto VREF once a row. The kick 
 | fast, 20 pF, 16 | 39.0 / 55.2 mV, 3, 0.22 µs | 62.3 / 19.6 mV, 2, 0.23 µs |
 | fast, 20 pF, 0 | 36.0 / 46.4 mV, 3, 0.38 µs | 72.7 / 17.7 mV, 2, 0.37 µs |
 
-Figures from the CI run of the README (kick rows, extracted core, other blocks from schematics). The worst recovery is 1.06 µs (slow, 2 pF, code 0, plate from VSS), against 0.54 µs with the split pair, because the loop now falls through unity at its integrator's own frequency, 0.51 MHz at slow, code 0, 20 pF (the stability run of the same CI run, schematics), where the split pair's plateau had pushed its crossing up. At 2 pF a kick from VSS first pulls VREF down by charge sharing (to 0.384 V at typical, 262 mV below), and the drive then slews it up past its value within about 10 ns, to 1.17 V at typical, before the sink brings it back. That overshoot is a large-signal event: the pair is fully steered, STAGE1 is pulled down by the tail and the compensation branch together, and the drive's gate can only be lifted again by those few microamperes. VREF then rings at about 40 MHz, each swing about half the one before (0.662, 0.630, 0.647 and 0.638 V from 87 to 124 ns after the kick, the datasheet's kick run at commit 2021363), leaves the ±10 mV band four or five times in all and settles within 0.43 µs at typical (doc/plots/kick.png). The ring is the same inner-loop resonance that lifts the loop gain to its local peak near 55 MHz at 2 pF. At 20 pF VREF leaves the band three times at most and moves by 73 mV at most.
+Figures from the clean-clone CI run at b7916ad (kick rows, extracted core, other blocks from schematics). With every block drawn (the README's CI run at c9ff37a) the worst recovery is 1.25 µs at the same point, and the datasheet gives that run's table. The worst recovery is 1.06 µs (slow, 2 pF, code 0, plate from VSS), against 0.54 µs with the split pair, because the loop now falls through unity at its integrator's own frequency, 0.51 MHz at slow, code 0, 20 pF (the stability run of the same CI run at b7916ad, schematics), where the split pair's plateau had pushed its crossing up. At 2 pF a kick from VSS first pulls VREF down by charge sharing (to 0.384 V at typical, 262 mV below), and the drive then slews it up past its value within about 10 ns, to 1.17 V at typical, before the sink brings it back. That overshoot is a large-signal event: the pair is fully steered, STAGE1 is pulled down by the tail and the compensation branch together, and the drive's gate can only be lifted again by those few microamperes. VREF then rings at about 40 MHz, each swing about half the one before (0.662, 0.630, 0.647 and 0.638 V from 87 to 124 ns after the kick, the datasheet's kick run at commit 2021363), leaves the ±10 mV band four or five times in all and settles within 0.43 µs at typical (doc/plots/kick.png). The ring is the same inner-loop resonance that lifts the loop gain to its local peak near 55 MHz at 2 pF. At 20 pF VREF leaves the band three times at most and moves by 73 mV at most.
 
-The output stage stays class A. Its sink is 13 units of the buffer's bias and follows the core current, but even at the lowest core current (slow, code 0) it brings VREF back within 0.6 mV in 1.06 µs, inside 2 µs, so no class-AB sink is needed. The DC limits come from `python3 benches/design/output_limits.py FOLDER`, which sweeps a current source on VREF in each direction from the settled state of a kick run (the CI run's 20 pF folders, the ramp input's 200 kΩ included) and reports where VREF leaves 1% and 0.6 mV of its unloaded value. The sweep stops at 300 µA.
+The output stage stays class A. Its sink is 13 units of the buffer's bias and follows the core current, but even at the lowest core current (slow, code 0) it brings VREF back within 0.6 mV in 1.06 µs (1.25 µs with every block drawn), inside 2 µs, so no class-AB sink is needed. The DC limits come from `python3 benches/design/output_limits.py FOLDER`, which sweeps a current source on VREF in each direction from the settled state of a kick run (the CI run's 20 pF folders, the ramp input's 200 kΩ included) and reports where VREF leaves 1% and 0.6 mV of its unloaded value. The sweep stops at 300 µA.
 
 | Corner, code | Source within 1% | Source within 0.6 mV | Sink within 1% | Sink within 0.6 mV |
 |---|---|---|---|---|

@@ -116,9 +116,13 @@ From the netlist that the same `signoff run` extracts (build/signoff/ashref_buff
 
 The split nodes carry less than their estimates. STAGE1 carries almost eight times its estimate. Its largest coupling is to MIRROR, whose tracks and spine run beside STAGE1's in the pair channel, the two PMOS channels and the row of left spines, and the next ones are to VDD and to EN, whose track lies beside it in the PMOS gate channel. COMP runs on a long right spine from the unit array up to XCcomp, and OUT holds XCcomp's bottom plate. The loop margins above hold with these loads.
 
+## Ports for the macro
+
+INP and INN leave as Metal2 tracks at the left edge. OUT's spine lies between the device rows and the MIM column rather than on the block's edge, so the macro must reach OUT inside the block, and the block is wider than its rows need (the rows take about 65 µm of the column's 92 µm height). Both are left for the macro's floorplan.
+
 ## Planted fault
 
-tests/faults/buffer_inputs_swapped.patch swaps the pair's gates (INN and INPF) in layout/ashref_buffer.py (PAIR_GATES) and in spice/ashref_buffer.spice alike, so LVS still matches while the loop latches. In a copy of the work tree, `git apply --check` passed, the patched script drew the GDS, and `signoff extract signoff/ashref_buffer.toml ashref_buffer` matched it to the patched schematic. Against the unpatched schematic the same layout fails ("nets wired differently in the layout: stage1, mirror").
+tests/faults/buffer_inputs_swapped.patch swaps the pair's gates (INN and INPF) in layout/ashref_buffer.py (PAIR_GATES) and in spice/ashref_buffer.spice alike, so LVS still matches while the loop latches. In a copy of the work tree, `git apply --check` passed, the patched script drew the GDS, and `signoff extract signoff/ashref_buffer.toml ashref_buffer` matched it to the patched schematic. Against the unpatched schematic the same layout fails ("nets wired differently in the layout: stage1, mirror"). In the clean-clone CI run at c9ff37a the fault, drawn with `make layout`, failed vref_typical at 1.192576 V.
 
 ## Design failures met
 

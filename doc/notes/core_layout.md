@@ -59,11 +59,10 @@ spice/ashref_core.spice is written in the structure that is drawn: a subcircuit 
 
 | Check | Command | Result |
 |---|---|---|
-| DRC and LVS | `signoff run signoff/ashref_core.toml --only drc,lvs` | drc PASS (0 errors in the kit's deck, density and antenna rules not run), lvs PASS |
-| planted fault | `signoff run signoff/ashref_core.toml --only drc,lvs,faults` | faults PASS: open_m2_drain caught by lvs ("port VGP lacks 1 sg13_lv_nmos source/drain") |
-| whole configuration | `signoff run signoff/ashref_core.toml` | SIGNOFF OPEN: lock, drc, lvs, pex and faults pass; spec is open because the bench core does not exist yet |
+| whole configuration | `signoff run signoff/ashref_core.toml` (clean-clone CI run at c9ff37a) | SIGNOFF PASS: lock, drc (0 errors in the kit's deck, density and antenna rules not run), lvs, pex, core_drift and faults |
+| planted fault | the same run | open_m2_drain caught by lvs ("419 nets in the layout, 418 in the schematic") |
 | kit rules | `make kit-rules` | violations = 0 (LU.b and the wide-metal spacing rules) |
-| quick match | `signoff extract signoff/ashref_core.toml ashref_core` | match, 430 sg13_lv_nmos, 22 sg13_lv_pmos, 5 rppd in build/extracted/ashref_core.spice |
+| quick match | `signoff extract signoff/ashref_core.toml ashref_core` | match, written to build/extracted/ashref_core.spice |
 
 With the sizes changed to GATES = 13, GATE_LENGTH = 0.13, UNIT_WIDTH = 0.9, M1_UNITS = 4, three R0 segments of 30 µm and a 20/2 µm bias diode in two fingers, the script drew a 105 by 66 µm cell with 10 dummies that passed `signoff run ... --only drc` and `kit_rules.py` with no violation. LVS was not run there, since no schematic of those sizes exists.
 

@@ -74,7 +74,7 @@ Before the regraded ladder was merged, the same vref run at typical with the pre
 
 ## EN left unconnected
 
-EN is held at VSS inside the IP by a weak pull-down, so an undriven EN keeps the IP off from power-up. Without it, EN floats to about half the supply (600, 550 and 648 mV at typical, slow and fast in the run below) and half-enables the IP, as the design review found (Design review of the built specification, finding 25). The pull-down is four 0.15 µm by 10 µm NMOS gates in series with their gates on VDD, placed in the bias outputs (XMPD1 to XMPD4). That block already takes EN and is not drawn yet, while the core is drawn and matched, the decoder is synthesised logic and the ladder is generated.
+EN is held at VSS inside the IP by a weak pull-down, so an undriven EN keeps the IP off from power-up. Without it, EN floats to about half the supply (600, 550 and 648 mV at typical, slow and fast in the run below) and half-enables the IP, as the design review found (Design review of the built specification, finding 25). The pull-down is four 0.15 µm by 10 µm NMOS gates in series with their gates on VDD, placed in the bias outputs (XMPD1 to XMPD4). That block takes the pin EN, and its layout puts the stack beside the EN port.
 
 With EN driven high the pull-down draws its current from the EN driver. With EN low it draws only the gate leakage of its stack, which is thin oxide on VDD. The table gives both as the difference between the netlist and a copy with XMPD1 to XMPD4 removed. The currents with EN high are the vref bench's idd_ua (`signoff sim signoff/ashref.toml vref --corner typical,slow,fast --samples 0 -j 2`), and the currents with EN low are the sink_compliance bench's idd_off_a (next section). Both are extracted core, other blocks from schematics.
 
@@ -108,39 +108,28 @@ The rows with the pull-down in place come from the buffer with its common-gate c
 | slow | removed | 9.23 | 261 | 1 | 550 | 13.6 |
 | fast | removed | 101.7 | 0.017 | 0 | 648 | 102.1 |
 
-Without the pull-down every corner misses the current row, and the slow corner also misses the VREF and SEL rows, so the deck sees the half-enabled IP. With the pull-down the settled current equalled that of the same deck with EN tied to VSS at each corner (11.2, 1.39 and 228 nA at typical, slow and fast on an earlier revision of the circuit, raw ngspice runs of the deck with a 0 V source from EN to VSS added). On the way up the IP now draws at most 0.209, 0.448 and 0.919 µA at typical, slow and fast with EN open (idd_peak_ua above). The 4.0, 5.0 and 3.6 µA that these notes gave before came from an earlier revision of the circuit. The highest EN comes while the supply is still between 0.2 and 0.35 V, where the stack is not yet on and the gates on the net divide the ramp between them. Once the supply passes 0.6 V, EN stays below 33 mV at every corner.
+Without the pull-down every corner misses the current row, and the slow corner also misses the VREF and SEL rows, so the deck sees the half-enabled IP. With the pull-down the settled current equalled that of the same deck with EN tied to VSS at each corner (11.2, 1.39 and 228 nA at typical, slow and fast on an earlier revision of the circuit, raw ngspice runs of the deck with a 0 V source from EN to VSS added). On the way up the IP now draws at most 0.258, 0.539 and 1.002 µA at typical, slow and fast with EN open, with the inverter pair and every block drawn (idd_peak_ua of the en_open bench in the clean-clone CI run at c9ff37a), against 0.209, 0.448 and 0.919 µA before the pair. The 4.0, 5.0 and 3.6 µA that these notes gave before came from an earlier revision of the circuit. The highest EN comes while the supply is still between 0.2 and 0.35 V, where the stack is not yet on and the gates on the net divide the ramp between them. Once the supply passes 0.6 V, EN stays below 33 mV at every corner.
 
 ## EN input levels
 
-EN reaches the core's power-down devices, the buffer's and the decoder as the pin itself, so a level between the rails leaves part of the IP on. The design bench en_levels (benches/design/en_levels.sp, with benches/post/en_levels_post.py and measure/levels.py) ramps the supply in 10 µs with EN at VSS, keeps the part off until 30 µs, raises EN to the corner's supply in en_ramp, holds it there 50 µs, lowers it to VSS in en_ramp and holds it 20 µs, at midscale. Its testbed ashref_enbed (benches/common/fixtures.inc) drives the EN pin straight from the bench, keeps every other load of the usual testbed and reads the IP's own supply current. Steps are at most 125 ns, which moves EN by 0.15 mV on a 1 ms ramp. The kit's inverter sg13g2_inv_1 sits on the same pin and the same supply, and the two points where the slope of its transfer is −1 on the way up are a standard cell's own input levels (cell_vil_v, cell_vih_v). Off means an IP supply current of at most 1 µA and |VREF| under 10 mV. The script prints:
+The pin EN reaches only the bias outputs, where an inverter pair of the kit's inv_1 sizes (XMINP and XMINN to enb, XMBUFP and XMBUFN to ENI) drives the power-down gates of the core and the buffer and the decoder's enable, and where the pull-down holds an open pin low. The blocks therefore see EN at a rail and switch together at the first inverter's threshold. Before the pair was added, the pin itself drove those gates, and the IP was partly on over a wide band of EN (off up to 0.38 V and settled only from 0.93 V at typical, with a hysteresis of 0.14 V), outside a standard cell's levels at every corner.
+
+The design bench en_levels (benches/design/en_levels.sp, with benches/post/en_levels_post.py and measure/levels.py) ramps the supply in 10 µs with EN at VSS, keeps the part off until 30 µs, raises EN to the corner's supply in en_ramp, holds it there 50 µs, lowers it to VSS in en_ramp and holds it 20 µs, at midscale. Its testbed ashref_enbed (benches/common/fixtures.inc) drives the EN pin straight from the bench, keeps every other load of the usual testbed and reads the IP's own supply current. Steps are at most 125 ns, which moves EN by 0.15 mV on a 1 ms ramp. The kit's inverter sg13g2_inv_1 sits on the same pin and the same supply, and the two points where the slope of its transfer is −1 on the way up are a standard cell's own input levels (cell_vil_v, cell_vih_v). Off means an IP supply current of at most 1 µA and |VREF| under 10 mV. The script prints:
 
 - en_low_v: the lower of the highest EN at which the part is still off on the way up and the EN from which it stays off on the way down;
 - en_high_v: the higher of the lowest EN from which VREF stays within 0.1% of its value at the end of the hold (EN at VDD) on the way up, and the lowest EN down to which it stays there on the way down;
 - en_start_rise_v and en_stop_fall_v: the EN from which VREF stays above 10 mV on the way up, and below it on the way down, vref_peak_rise_v, VREF's highest value on the way up, and idd_peak_rise_ua and idd_peak_fall_ua, the IP's highest current on each ramp;
 - idd_at_cell_vil_ua and vref_err_at_cell_vih_pct: the IP's current with EN at the inverter's low level, and VREF's distance from its EN-at-VDD value with EN at the inverter's high level, both on the way up.
 
-The table comes from `python3 scripts/datasheet.py --only en_levels -j 6` at commit 7c0302f, which runs `signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 6` into build/datasheet/en_levels (extracted core, other blocks from schematics). Its figures are those of the 1 ms ramps. On the 0.25 ms ramps en_low_v and en_high_v move by at most 0.8 mV, so the sweep is slow enough for the levels. The start and stop points move by up to 25 mV (slow: a start at 0.637 V on the 0.25 ms ramp against 0.612 V on the 1 ms ramp).
+The table comes from `python3 scripts/datasheet.py -j 4` at commit 3a1bdc5, which runs `signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 4` into build/datasheet/en_levels, with every analog block extracted. Its figures are those of the 1 ms ramps, except en_high_v and vref_peak_rise_v, which are the worse of the two ramps.
 
 | Corner | en_low_v | en_high_v | en_start_rise_v | en_stop_fall_v | cell_vil_v | cell_vih_v | IP current at cell_vil_v | VREF at cell_vih_v | vref_peak_rise_v | idd_peak_rise_ua / idd_peak_fall_ua |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical (1.2 V) | 0.3819 V | 0.9274 V | 0.8281 V | 0.6907 V | 0.5291 V | 0.6779 V | 15.77 µA | −99.94% | 0.7547 V | 520.7 / 72.41 µA |
-| slow (1.08 V) | 0.4966 V | 0.6653 V | 0.6121 V | 0.5439 V | 0.4973 V | 0.5886 V | 1.019 µA | −99.89% | 1.0171 V | 317.0 / 56.86 µA |
-| fast (1.32 V) | 0.2431 V | 1.2074 V | 1.0671 V | 0.9093 V | 0.5539 V | 0.7633 V | 61.49 µA | −99.65% | 0.7944 V | 575.9 / 168.3 µA |
+| typical (1.2 V) | 0.4054 V | 0.625 V | 0.6062 V | 0.6052 V | 0.5291 V | 0.6779 V | 7.68 µA | within 0.1% | 0.934 V | 232.1 / 196.0 µA |
+| slow (1.08 V) | 0.5092 V | 0.5785 V | 0.5434 V | 0.5416 V | 0.4973 V | 0.5886 V | 0.735 µA | within 0.1% | 0.949 V | 337.3 / 201.5 µA |
+| fast (1.32 V) | 0.2795 V | 0.6756 V | 0.6629 V | 0.6625 V | 0.5539 V | 0.7633 V | 26.0 µA | within 0.1% | 0.615 V | 244.7 / 247.6 µA |
 
-The waveform (doc/plots/en_levels.png) shows what the figures sum up, and the figures of this paragraph that the script does not print were read from the written waveforms of the 1 ms ramps. On the way up the IP's current rises from about 0.2 V of EN to 30 µA at 0.6 V at typical and 83 µA at fast, with VREF still at VSS; which devices carry it was not split here. The part then starts abruptly, within about 0.1 µs: VREF overshoots to vref_peak_rise_v before it settles, and the IP's current peaks at idd_peak_rise_ua, some seven times its settled current at typical. It stays more than 1% above its final value for 0.02 µs at typical, 0.05 µs at slow and 0.45 µs at fast. At slow, a first start at 0.546 V reaches 53 mV and falls back. On the way down the part stays on to en_stop_fall_v, with VREF low by more and more (2.2% low at 0.8 V at typical, where the IP draws 71.5 µA), so the IP has a hysteresis of 0.14 V at typical, 0.07 V at slow and 0.16 V at fast. On the way down its current never exceeds its settled value at typical and slow. At fast it peaks at 168.3 µA (96.7 µA settled) with EN at 0.67 V, after VREF has stopped, in the half-on state that the way up passes through as well. The start-up bench shows a like overshoot with EN tied to VDD: at slow its post-script prints overshoot_pct = 22.62, the larger of 14.8% at midscale (0.791 V near 12 µs) and 22.6% at code 8 (`signoff sim signoff/ashref.toml startup --corner slow --samples 0` at commit 7c0302f, extracted core, doc/plots/startup_slow.png).
-
-EN's levels fall outside a standard cell's own at every corner. Its high level lies above the inverter's: 0.93 against 0.68 V at typical, 0.67 against 0.59 V at slow and 1.21 against 0.76 V at fast, where it is 91% of the supply. Its low level lies below the inverter's at typical (0.38 against 0.53 V) and fast (0.24 against 0.55 V), and on it at slow (0.497 V). With EN at the inverter's low level the IP draws 15.8 µA at typical and 61.5 µA at fast, and with EN at the inverter's high level VREF has not started at any corner. A kit cell on the IP's own supply drives EN to within millivolts of a rail, as the EN driver of every bench does (sg13g2_buf_1 with a 1 ns edge), so the part works as specified when EN comes from the kit's standard cells on VDD. The levels matter for an EN that comes from another supply, has a slow edge, or carries noise of more than the margins in the table.
-
-What a buffered EN inside the IP (one inverter pair in the bias outputs, between the pin and every power-down gate and the decoder) would change, from these figures and the circuit, without a run of it:
-
-- The power-down gates and the decoder would see EN at a rail and switch together at the first inverter's threshold, so EN's input levels would become that inverter's own, the table's cell_vil_v and cell_vih_v, inside a standard cell's at every corner by construction.
-- The half-on states of the table would go. Between the levels only the first inverter would draw current, its own crossbar current, which this bench does not measure; the IP's blocks would be either off or on.
-- The hysteresis between en_start_rise_v and en_stop_fall_v would shrink to the inverter's single threshold, so an EN that lingers there with noise could toggle the IP, where today it holds its state over 0.07 to 0.16 V.
-- The pull-down stays on the pin, so an open EN still holds the IP off through the inverters, and the en_open rows hold as they stand. The pin's load becomes one inverter's gate beside the pull-down.
-- The inverters add two kit cells on the IP's supply in the bias outputs and a delay of nanoseconds, nothing against a start-up of up to 16 µs.
-- Whether the overshoot at the start changes is not known: on the way up it comes from the core's own start, which the start-up bench shows with EN tied to VDD.
-
-That change is made when the core is reworked for drawing. This revision keeps EN as it is, and the datasheet states its levels.
+VREF is within 0.1% of its final value with EN at the inverter's high level at every corner, and the IP switches between 0.54 and 0.66 V, inside the inverter's levels. The start and stop points lie within 2 mV of each other on the 1 ms ramps and within 6 mV on the 0.25 ms ramps, so the hysteresis of 0.07 to 0.16 V that the pin gave before has gone: an EN that lingers at the switching level with noise can toggle the IP. With EN at the inverter's low level the IP draws 7.68 µA at typical and 26.0 µA at fast while VREF is still at VSS, which puts en_low_v below the inverter's low level there, and which devices carry that current was not split here. The overshoot at the start remains (0.934 V on the 0.25 ms ramp at typical, 0.751 V on the 1 ms one), as with EN tied to VDD in the start-up bench.
 
 ## Sink compliance and disabled current
 
