@@ -109,3 +109,7 @@ The kit's deck, run on its own as signoff runs it (`klayout -b -r $PDK_ROOT/ihp-
 **Wasted area.** R0 first stood upright in a row of its own, which left the cell 104 by 85 µm. Laid on its side in two rows beside the switches and the start-up resistor, with nine columns in the array instead of six, the cell was 105 by 57 µm. The re-centred core's cascodes of 20 fingers widened the PMOS row, and the cell is now 137.5 by 51.5 µm.
 
 **Spaces between two wide lines not found.** KLayout's separation check shields by default, and a wide line's own edges lie on the metal's edges, so every space between two wide lines was hidden. The script checks without shielding and reports each place once.
+
+**Facing stubs shorted the copies' cascode nodes.** The first drawing with the copies moved in put the mirror's gates down and its drains up, into the channel that the cascodes' sources and drains come down into. Stubs from the two rows met wherever a strip of one row lay over a strip of the other, and LVS found VGN, IREF and IBUF each joined to a cascode node. The mirror's gates now come up into that channel instead, on the lowest track, and the mirror's drains go down into a channel of their own, joined to the cascodes' sources by Metal3 spines.
+
+**Two vias of one net too close.** The next drawing failed DRC with three M1.b and two V1.b errors where a gate stub of the mirror and a drain stub of M4C land on the VGP track 0.37 µm apart. Two stubs of one net that land closer than the via spacing now share one via, their pads joined on Metal1.
