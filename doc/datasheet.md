@@ -82,11 +82,11 @@ The same run prints the aims below for the IP in an image sensor (stretch rows, 
 | abs(VREF), EN unconnected | ≤ 10 mV | 0.0022 mV | 0.00004 mV | 0.017 mV | extracted blocks |
 | decoder outputs high, EN unconnected | 0 | 0 | 0 | 0 | extracted blocks |
 
-The buffer's loop falls through unity near 1.26 MHz at typical, midscale (0.52 to 2.75 MHz over the corners and codes 0 and 31), with at least 91.3° of phase margin. Above the crossing it dips and then rises again to a local peak of −11.5 to −14.0 dB between 8.7 and 91 MHz, the resonance of the loop inside the second stage, before it falls for good, so it stays at least 11.5 dB below unity to 1 GHz (read from the loop gains of the stability runs in the CI run above, every analog block extracted, and plotted under Curves).
+The buffer's loop falls through unity near 1.26 MHz at typical, midscale (0.52 to 2.75 MHz over the corners and codes 0 and 31), with at least 91.3° of phase margin. Above the crossing it dips and then rises again to a local peak of −11.5 to −14.0 dB between 8.7 and 91 MHz, the resonance of the loop inside the second stage, and then falls again until it levels off near 150 MHz at about −37, −46 and −56 dB with 2, 6.3 and 20 pF, where it stays to 1 GHz, so it stays at least 11.5 dB below unity to 1 GHz (the level-off from the datasheet's stability run at typical, commit 3a1bdc5) (read from the loop gains of the stability runs in the CI run above, every analog block extracted, and plotted under Curves).
 
 ## Enable and start-up
 
-With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until it conducts, and then turns itself off. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 16.6 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to. On the way up VREF overshoots: at slow without mismatch it peaks at 0.862 V (25.0% above its final value) at midscale and at 0.879 V (34.3%) at code 8, near 12.6 µs, and at midscale it then dips to 0.431 V within 0.1 µs before it settles in 13.5 µs (`python3 scripts/datasheet.py -j 4`, which runs `signoff sim signoff/ashref.toml startup --corner slow --samples 0`, at commit 3a1bdc5, every analog block extracted; the post-script prints the peaks and overshoot_pct, and the dip is read from the written waveform; plot under Curves). With mismatch the overshoot at slow is larger: on the 40 samples at codes 0 and 31 it ranges from 7.5 to 60.2% (crossings notes, run at commit 9eb2d02 on the same circuit), so VREF can come close to the 1.08 V supply for a moment, and the ramp generator must not rely on VREF before it has settled. A slowly rising EN gives a like overshoot (EN input levels above).
+With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until it conducts, and then turns itself off. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 16.6 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to. On the way up VREF overshoots: at slow without mismatch it peaks at 0.862 V (25.0% above its final value) at midscale and at 0.879 V (34.3%) at code 8, near 12.6 µs, and at midscale it then dips to 0.431 V within 0.1 µs before it settles in 13.5 µs. Before that, from the end of the supply ramp to about 12.4 µs, VREF rests near 0.62 to 0.63 V while the core still carries a small part of its final current (R0's drop 7 to 11 mV against 87 mV settled at midscale), and the overshoot comes as the core's current then rises (`python3 scripts/datasheet.py -j 4`, which runs `signoff sim signoff/ashref.toml startup --corner slow --samples 0`, at commit 3a1bdc5, every analog block extracted; the post-script prints the peaks and overshoot_pct, and the dip, the plateau and R0's drop are read from the written waveform; plot under Curves). With mismatch the overshoot at slow is larger: on the 40 samples at codes 0 and 31 it ranges from 7.5 to 60.2% (crossings notes, run at commit 9eb2d02 on the same circuit), so VREF can come close to the 1.08 V supply for a moment, and the ramp generator must not rely on VREF before it has settled. A slowly rising EN gives a like overshoot (EN input levels above).
 
 With EN low the IP draws 11.9 nA at typical, 1.4 nA at slow and 0.263 µA at fast, most of it the leakage of the core and the buffer at 85 °C (`signoff sim signoff/ashref.toml sink_compliance --corner typical,slow,fast --samples 0` at commit c9ff37a, every analog block extracted). With EN unconnected from power-up the pull-down keeps the IP off: after a 10 µs supply ramp it draws at most 0.27 µA with VREF within 0.02 mV of VSS and no tap selected, at every corner (table above), and at most 1.0 µA while the supply ramps (0.26, 0.54 and 1.00 µA at typical, slow and fast, idd_peak_ua of the en_open bench in the CI run above).
 
@@ -175,7 +175,7 @@ Each sink stays within 5% of its current at the column load down to an IB voltag
 
 ## Area
 
-Every analog block is drawn and passes the kit's DRC and LVS, each on its own. The areas are the signoff figures CELL.area_um2 of each block's configuration, the drawn bounding box.
+Every analog block is drawn and passes the kit's DRC and LVS, each on its own. The areas are the figures CELL.area_um2 that each block's configuration printed in the clean-clone CI run at c9ff37a, the drawn bounding box of its layout.
 
 | Block | Size | Area |
 |---|---|---|
