@@ -94,7 +94,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder, draws the four analog blocks (build/layout/BLOCK.gds, from layout/BLOCK.py, each KLayout run with its own temporary folder) and extracts each of them with `signoff extract` into build/extracted/BLOCK.spice, which also matches it to its schematic. signoff hands a command bench (trim, stability, psrr, kick, noise, model) its one cell, so those benches of signoff/ashref.toml, run with `--drawn`, take every other drawn block from these netlists and refuse one older than its layout or schematic. `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit c9ff37a, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 1095 s (18.3 minutes) on this machine's 8 cores (`nproc` is 8), against the budget of 20 minutes on 8 cores, 1091 s of it in `make test`. Of that, signoff/ashref.toml took 908 s for its spec rows and 41 s for its four planted faults, the four block configurations took about 2 minutes together, and the build, the extractions, the unit tests and the kit rules took the rest. Drawing the buffer, the bias outputs and the ladder, with every whole-IP bench on the extracted blocks and three more configurations, took the run from 816 s at c75d8ce, when only the core was drawn. The faults are aimed at short rows, so each reruns one bench at typical.
+`make build` synthesises the trim decoder, draws the four analog blocks (build/layout/BLOCK.gds, from layout/BLOCK.py, each KLayout run with its own temporary folder) and extracts each of them with `signoff extract` into build/extracted/BLOCK.spice, which also matches it to its schematic. signoff hands a command bench (trim, stability, psrr, kick, noise, model) its one cell, so those benches of signoff/ashref.toml, run with `--drawn`, take every other drawn block from these netlists and refuse one older than its layout or schematic. `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit c9ff37a, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 1095 s (18.3 minutes) on this machine's 8 cores (`nproc` is 8), against the budget of 20 minutes on 8 cores, 1091 s of it in `make test`. Of that, signoff/ashref.toml took 908 s for its spec rows and 41 s for its four planted faults, the four block configurations took about 2 minutes together, and the build, the extractions, the unit tests and the kit rules took the rest. Drawing the buffer, the bias outputs and the ladder, with every whole-IP bench on the extracted blocks and three more configurations, took the run from 816 s at c75d8ce, when only the core was drawn. The same run at 87db2ee, after documents only had changed, took 1185 s (19.8 minutes, 1181 s in `make test`), ended SIGNOFF PASS on all five configurations with every fault caught, and wrote values.csv files identical to those of c9ff37a. The faults are aimed at short rows, so each reruns one bench at typical.
 
 These targets are not part of CI:
 
