@@ -124,3 +124,83 @@ def device_paths(text, top, group, model="sg13_lv_nmos", where="ashref_core"):
         raise MeasureError(f"{top} is an instance of {child}, which is not defined")
     walk(child, name.lower(), False)
     return found
+
+
+def subcircuit_ports(text):
+    """Port names of every subcircuit, keyed by its lower-case name."""
+    ports = {}
+    for _, line in logical_lines(text):
+        fields = re.sub(r"\s*=\s*", "=", line).split()
+        if fields[0].lower() == ".subckt":
+            if len(fields) < 2:
+                raise MeasureError(f".subckt without a name: {line!r}")
+            ports[fields[1].lower()] = [field.lower() for field in fields[2:] if "=" not in field]
+    return ports
+
+
+def flat_devices(text, cell, models=KIT_MOS):
+    """Every kit MOS below one cell as (path, model, (d, g, s, b), parameters), nets in lower case.
+
+    Inner nets of a child cell are named by its path, as ngspice names them.
+    """
+    cells = subcircuits(text)
+    ports = subcircuit_ports(text)
+    if cell.lower() not in ports:
+        raise MeasureError(f"no subcircuit {cell}")
+    found = []
+
+    def walk(name, path, nets):
+        for number, line in cells.get(name, []):
+            instance_name, nodes, child, parameters = instance(line)
+            here = f"{path}.{instance_name.lower()}" if path else instance_name.lower()
+            local = [nets.get(node.lower(), f"{path}.{node.lower()}" if path else node.lower())
+                     for node in nodes]
+            if child in models:
+                if len(local) != 4:
+                    raise MeasureError(f"line {number}: {instance_name} has {len(local)} nodes, not 4")
+                found.append((here, child, tuple(local), parameters))
+            elif child in ports:
+                if len(local) != len(ports[child]):
+                    raise MeasureError(f"line {number}: {instance_name} gives {len(local)} nodes to "
+                                       f"{child}, which has {len(ports[child])} ports")
+                walk(child, here, dict(zip(ports[child], local)))
+
+    walk(cell.lower(), "", {port: port for port in ports[cell.lower()]})
+    return found
+
+
+def series_chain(devices, start, end, gate, model="sg13_lv_nmos"):
+    """Devices of one model in series from net start to net end with every gate on net gate.
+
+    The chain must be the only one: a fork, a dead end or no device at all fails.
+    """
+    start, end, gate = start.lower(), end.lower(), gate.lower()
+    candidates = [device for device in devices if device[1] == model and device[2][1] == gate
+                  and device[2][0] != device[2][2]]
+    chain = []
+    visited = {start}
+    net = start
+    while net != end:
+        steps = [device for device in candidates if device not in chain and net in (device[2][0], device[2][2])]
+        if len(steps) != 1:
+            raise MeasureError(f"{len(steps)} {model} devices with their gate on {gate} leave net {net} "
+                               f"on the way from {start} to {end}")
+        chain.append(steps[0])
+        drain, _, source, _ = steps[0][2]
+        net = source if drain == net else drain
+        if net in visited:
+            raise MeasureError(f"the chain from {start} comes back to net {net}")
+        visited.add(net)
+    return chain
+
+
+def gate_area(device):
+    """Drawn gate area of one MOS in square micrometres, w times l over all its fingers."""
+    _, model, _, parameters = device
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise MeasureError(f"{device[0]} gives no {key}")
+    area = spice_number(parameters["w"]) * spice_number(parameters["l"]) * 1e12
+    if area <= 0:
+        raise MeasureError(f"{device[0]} has no gate area")
+    return area

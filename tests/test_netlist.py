@@ -3,7 +3,8 @@ import pathlib
 
 import pytest
 
-from measure.netlist import device_paths, kit_mos, spice_number, wide_fingers
+from measure.netlist import (device_paths, flat_devices, gate_area, kit_mos, series_chain, spice_number,
+                             wide_fingers)
 from measure.sweep import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -128,3 +129,76 @@ def test_m1_found_in_the_schematics():
     print(f"{len(devices)} devices, first {devices[0] if devices else None}")
     assert devices
     assert all(device.startswith("n.xbench.xdut.xip.xcore.xm1") for device in devices)
+
+
+# sense chains for the start-up threshold case
+CHAINS = """
+.subckt ashref_core VDD VSS VGN startgate
+XMSU sub startgate VGN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMSENSE startgate VGN VSS VSS ashref_unit
+XMSOFF startgate enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMCB_1 VCP VGN VSS VSS ashref_unit
+XMSPULL startgate enb VDD VDD sg13_lv_pmos w=0.15u l=30u
+.ends
+.subckt ashref_unit D G S B
+XM1 D G n1 B sg13_lv_nmos w=1.1u l=0.19u
+XM2 n1 G n2 B sg13_lv_nmos w=1.1u l=0.19u
+XM3 n2 G S B sg13_lv_nmos w=1.1u l=0.19u
+.ends
+"""
+
+
+def test_units_flatten_with_their_own_inner_nets():
+    print("two units of three gates, a switch pair and a pull-up")
+    devices = {path: nets for path, _, nets, _ in flat_devices(CHAINS, "ashref_core")}
+    assert len(devices) == 9
+    assert devices["xmsense.xm1"] == ("startgate", "vgn", "xmsense.n1", "vss")
+    assert devices["xmsense.xm3"] == ("xmsense.n2", "vgn", "vss", "vss")
+    assert devices["xmcb_1.xm2"] == ("xmcb_1.n1", "vgn", "xmcb_1.n2", "vss")
+    assert devices["xmspull"] == ("startgate", "enb", "vdd", "vdd")
+
+
+def test_sense_chain_through_a_unit_in_order():
+    print("startgate to VSS through the three gates of XMSENSE, not XMSOFF or XMCB_1")
+    chain = series_chain(flat_devices(CHAINS, "ashref_core"), "startgate", "VSS", "VGN")
+    assert [device[0] for device in chain] == ["xmsense.xm1", "xmsense.xm2", "xmsense.xm3"]
+    assert sum(gate_area(device) for device in chain) == pytest.approx(3 * 1.1 * 0.19)
+
+
+def test_sense_chain_of_one_device_either_way_round():
+    print("one device with drain on startgate, then with drain on VSS")
+    single = CHAINS.replace("XMSENSE startgate VGN VSS VSS ashref_unit",
+                            "XMSENSE startgate VGN VSS VSS sg13_lv_nmos w=0.3u l=0.13u")
+    chain = series_chain(flat_devices(single, "ashref_core"), "startgate", "VSS", "VGN")
+    assert [device[0] for device in chain] == ["xmsense"]
+    assert gate_area(chain[0]) == pytest.approx(0.039)
+    turned = single.replace("XMSENSE startgate VGN VSS VSS sg13_lv_nmos", "XMSENSE VSS VGN startgate VSS sg13_lv_nmos")
+    assert [device[0] for device in series_chain(flat_devices(turned, "ashref_core"), "startgate", "VSS", "VGN")] == ["xmsense"]
+
+
+@pytest.mark.parametrize("change", [
+    ("XMSENSE startgate VGN VSS VSS ashref_unit", "* no sense"),
+    ("XMSENSE startgate VGN VSS VSS ashref_unit", "XMSENSE startgate VGN VSS VSS ashref_unit\nXMSENSE2 startgate VGN VSS VSS ashref_unit"),
+    ("XM3 n2 G S B", "XM3 n2 G n3 B"),
+    ("XMSENSE startgate VGN VSS VSS ashref_unit", "XMSENSE startgate VGN VSS ashref_unit"),
+])
+def test_missing_forked_open_or_garbled_chain_fails(change):
+    print(f"{change[0]!r} becomes {change[1]!r}")
+    with pytest.raises(MeasureError):
+        series_chain(flat_devices(CHAINS.replace(*change), "ashref_core"), "startgate", "VSS", "VGN")
+
+
+def test_missing_cell_or_size_fails():
+    with pytest.raises(MeasureError):
+        flat_devices(CHAINS, "ashref_other")
+    chain = series_chain(flat_devices(CHAINS.replace("l=0.19u", ""), "ashref_core"), "startgate", "VSS", "VGN")
+    with pytest.raises(MeasureError):
+        gate_area(chain[0])
+
+
+def test_sense_chain_found_in_the_core_schematic():
+    print("the sense chain of the present core")
+    text = (ROOT / "spice" / "ashref_core.spice").read_text()
+    chain = series_chain(flat_devices(text, "ashref_core"), "startgate", "VSS", "VGN")
+    print(f"{len(chain)} devices, {sum(gate_area(device) for device in chain):.4g} um2 of gate")
+    assert chain

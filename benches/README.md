@@ -8,6 +8,7 @@ Every file here is a deck or a command bench whose figures a row of signoff/ashr
 | drift.sp | VREF and R0's drop in a DC sweep from 85 to −20 °C (post/sweep_post.py drift) | drift, drift_typical |
 | line.sp | VREF and R0's drop in a DC sweep of the supply from 1.08 to 1.32 V (post/sweep_post.py line) | line_regulation |
 | startup.sp | two parts, at midscale and at code 8, on a 10 µs supply ramp with EN tied high (post/startup_post.py) | startup, startup_off, startup_crossings |
+| startup_sense_run.py | the start-up deck with the start-up sense device's threshold moved by a number of sigma of its own mismatch (sense_sigmas), found in the core by its place between startgate and VSS | startup_sense_low |
 | en_open.sp | the IP's current, VREF and the decoder's outputs with EN connected to nothing from power-up | en_open_current, en_open_vref, en_open_sel (stretch) |
 | core.sp | the drift of VGN of the core alone on the midscale ladder resistance | core_drift (signoff/ashref_core.toml) |
 | trim_search.py | the trim search at 27 °C through every code, and the drift at the code it picks | trim_accuracy, trimmed_drift (stretch), trim_samples |
