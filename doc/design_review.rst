@@ -228,3 +228,9 @@ Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone 
      - The benches are sorted by kind with a README in each folder: those that rows judge in benches/, their post-scripts in benches/post/, the design benches in benches/design/, the shared testbeds and helpers in benches/common/, the SystemVerilog testbenches in rtl/tb/ and model/tb/, and the core's curves in runs/. The design bench en_levels sweeps EN slowly up and down after power-up at every corner, and the datasheet states EN's input levels beside those of the kit's inverter. A buffered EN (one inverter pair in the bias outputs) comes with the core's rework for drawing.
      - the values.csv files and the planted faults' figures of a clean-clone ``.ci/run`` before and after the move; the en_levels bench at every corner (top-level notes)
      - done for the move and the levels. At b63fe3d, after the move, ``.ci/run`` on a clean clone wrote values.csv files identical to those of the run at b7916ad, and every planted fault failed its row with the same figure, in 771 s on 8 cores. EN's levels fall outside a standard cell's own: the IP is off up to 0.381, 0.496 and 0.242 V and VREF within 0.1% from 0.929, 0.667 and 1.209 V at typical, slow and fast, against the kit inverter's 0.529/0.678, 0.497/0.589 and 0.554/0.763 V (en_levels at 7c0302f, extracted core). The buffered EN is open until the core's rework.
+   * - 41
+     - A start-up sense device 3.4 sigma low let go before the core conducted, settling in 20.35 us at slow.
+     - medium
+     - Sense with one unit of M1.
+     - row startup_sense_low
+     - done. 13.91 us (extracted blocks)

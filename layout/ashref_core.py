@@ -25,8 +25,10 @@ UNIT_WIDTH = 1.1
 # beta-multiplier
 M1_UNITS = 2
 RATIO = 8
-COPY_UNITS = 1
 ARRAY_COLUMNS = 9
+
+# the cascode-bias copy and the start-up sense, units of M1 in a short row below the array
+COPY_ROW = ["copy", "sense"]
 
 # resistors (w, l in um)
 RES_WIDTH = 1.0
@@ -50,7 +52,6 @@ BIAS_DIODE = (3.3, 4.0, 1)
 SMALL_NMOS = [
     ("XMINN", 0.15, 0.13, "enb", "EN", "VSS"),
     ("XMSU", 0.3, 0.13, "sub", "startgate", "VGN"),
-    ("XMSENSE", 0.3, 0.13, "startgate", "VGN", "VSS"),
     ("XMSOFF", 0.15, 0.13, "startgate", "enb", "VSS"),
     ("XMDN", 0.3, 0.13, "VGN", "enb", "VSS"),
 ]
@@ -63,7 +64,7 @@ SMALL_PMOS = [
 ]
 
 PORTS = ["VDD", "VSS", "EN", "VGN", "IREF", "IBUF", "RB"]
-PROBED = ["rtop", "sua", "sub", "VGP", "VCP"]
+PROBED = ["rtop", "sua", "sub", "VGP", "VCP", "startgate"]
 
 # spacing of this block's channels and rows (um)
 CHANNEL_MARGIN = 0.5
@@ -162,6 +163,7 @@ UNIT_NETS = {
     "M1": {"D": "VGN", "G": "VGN", "S": "VSS"},
     "M2": {"D": "VGP", "G": "VGN", "S": "rtop"},
     "copy": {"D": "VCP", "G": "VGN", "S": "VSS"},
+    "sense": {"D": "startgate", "G": "VGN", "S": "VSS"},
     "dummy": {"D": "VSS", "G": "VSS", "S": "VSS"},
 }
 
@@ -264,9 +266,9 @@ stack = [("tap", "VSS", False)]
 for index, kinds in enumerate(plan):
     stack.append(("row", *array_row(unit, unit_length, unit_pins, kinds, f"array_row{index}"), 0.0))
 
-# the cascode-bias copy in a short row of its own, on the same column grid
-start = (ARRAY_COLUMNS - COPY_UNITS) // 2
-stack.append(("row", *array_row(unit, unit_length, unit_pins, ["copy"] * COPY_UNITS, "copy_row"),
+# the copies in a short row of their own, on the same column grid
+start = (ARRAY_COLUMNS - len(COPY_ROW)) // 2
+stack.append(("row", *array_row(unit, unit_length, unit_pins, COPY_ROW, "copy_row"),
               start * (unit_length + ROW_GAP)))
 stack.append(("tap", "VSS", False))
 for row, pins in resistor_rows():
@@ -406,7 +408,7 @@ for net in PORTS + PROBED:
 
 # the schematic must hold one dummy unit, every terminal on VSS, for each drawn here
 dummies = sum(row.count("dummy") + 2 for row in plan) + 2
-print(f"units: {M1_UNITS} of M1, {M1_UNITS * RATIO} of M2, {COPY_UNITS} copy, {dummies} dummies")
+print(f"units: {M1_UNITS} of M1, {M1_UNITS * RATIO} of M2, {' and '.join(COPY_ROW)} copies, {dummies} dummies")
 
 parts.write(top, OUTPUT)
 

@@ -8,6 +8,7 @@ No row judges these benches. They give the figures of the design notes and the d
 | core_margins.sp | V_DS − V_DSAT of M3, M4, M3C and M4C at one trim code (runs/crossings.toml) | core notes |
 | buffer_ac.sp | the loop gain of the buffer alone in nine copies, at three bias currents and three ramp loads (post/buffer_ac_post.py) | buffer notes |
 | noise_devices.sp | the output noise of the schematic IP by device (post/noise_post.py, runs/crossings.toml) | core notes |
+| startup_release.sp | M1's current at which the start-up sense unit pulls startgate through half the supply, against the pull-up's current, on the core's unit (schematic only, runs/crossings.toml) | core notes |
 | leakage.sp | the current of each off device of the core and the ladder at one code (runs/crossings.toml) | trimmed-drift notes |
 | sink_compliance.sp | each sink's current at its column load, its compliance knee, and the IP's current with EN low | datasheet, top-level notes |
 | en_levels.sp | EN swept slowly from VSS to VDD and back after power-up, beside the kit's inverter on the same pin (post/en_levels_post.py) | datasheet (EN input levels), top-level notes |

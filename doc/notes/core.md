@@ -18,8 +18,9 @@ Every ratio is set by finger count at one finger width, exactly as layout/ashref
 | M3C, M4C | sg13_lv_pmos, 20 fingers of 4 µm by 0.5 µm | weak inversion, small V_SG |
 | Cascode bias | one unit (XMCB_1) into XMPB, sg13_lv_pmos 3.3 µm by 4 µm | a diode of the mirror's own length at 2.4 times its current density (Cascode headroom) |
 | Start-up resistor | rppd, 1 µm by 20 µm (sua to sub) | |
+| Start-up sense (XMSENSE) | one unit of M1 (startgate to VSS, gate VGN), beside the cascode-bias unit | its threshold follows M1's, so the start-up lets go at a set fraction of M1's current |
 
-The start-up path runs from VDD through a PMOS enabled by the inverted EN, the start-up resistor and an NMOS (gate startgate) into VGN. An NMOS with its gate at VGN pulls startgate low once VGN passes its threshold, against a PMOS pull-up 30 µm long that draws about 0.2 µA. While EN is low, startgate is held low, VGN is pulled to VSS and VGP and VCP are pulled to VDD. The inner nets that benches probe or give nodesets to are rtop (top of R0), sua and sub (ends of the start-up resistor), VGP and VCP, and all five are labelled in the layout. EN here is ENI, the pin through the inverter pair in the bias outputs.
+The start-up path runs from VDD through a PMOS enabled by the inverted EN, the start-up resistor and an NMOS (gate startgate) into VGN. The sense device XMSENSE, one unit of M1 with its gate at VGN, pulls startgate low against a PMOS pull-up 30 µm long. It carries half of M1's current, so startgate falls through half the supply once M1 carries about twice the pull-up's current, and until then the start-up keeps pushing. The design bench startup_release puts that point at 0.361, 0.271 and 0.415 µA of M1's current at typical, slow and fast, with the pull-up at 0.191, 0.138 and 0.235 µA, and at 0.270 to 0.415 µA at the five crossings (`signoff sim runs/crossings.toml startup_release --corner CORNER --samples 0 --schematic`, which feeds M1's two units, the sense unit and the pull-up from a swept current source). That is about a seventh of M1's current at code 0 (2.35, 1.83 and 3.12 µA, Cascode headroom), so the sense holds startgate near VSS while the core runs, and the start-up device stays off (row startup_off). While EN is low, startgate is held low, VGN is pulled to VSS and VGP and VCP are pulled to VDD. The inner nets that benches probe or give nodesets to are rtop (top of R0), sua and sub (ends of the start-up resistor), startgate, VGP and VCP, and all six are labelled in the layout. EN here is ENI, the pin through the inverter pair in the bias outputs.
 
 ## Results
 
@@ -124,6 +125,8 @@ The mirror (M3 and M4) gives 54% of the output noise power and M1's two units 26
 Note that ngspice also prints a sum for each of the kit's OSDI devices (onoise_total_DEVICE), and for these models it isn't the sum of the device's generators (1.3 mV rms for M3 alone). The post script therefore adds the generators only.
 
 ## Design failures met
+
+**Start-up let go on the threshold of one small device.** The sense device was one NMOS of 0.3 by 0.13 µm, whose threshold sigma in the kit's mismatch model is 19.7 mV. Drawn 3.4 sigma (67.1 mV) low, it held startgate near 0.89 V from the end of the supply ramp while the PMOS mirror was still off (at 11 µs VGP 0.80 V and R0's drop 2.2 mV against 86.8 mV settled, midscale part), so the start-up current fell below 20 nA (0.1 mV across the start-up resistor) and the core climbed out on M2's subthreshold current alone. VGP fell from 0.98 V at the end of the ramp to 0.45 V at 18 µs, and the part settled in 20.35 µs at slow against the 20 µs of the startup row (row startup_sense_low, `signoff sim signoff/ashref.toml startup_sense --corner slow --samples 0`, every analog block extracted, at commit bfd389e, read from its written waveforms). The sense is now one unit of M1, whose threshold sigma over its 17 gates is 2.07 mV (Sizes and the start-up paragraph above). With the same 3.4 sigma of its own mismatch (7.04 mV on every gate) the part settles in 13.91 µs, and startgate stays above 0.95 V until R0's drop rises near 12.3 µs. Without the shift the startup bench settles in 13.67 µs, against 13.92 µs before, with VREF peaking 39.9% above its final value at code 8 against 34.3% (same commands at slow, every analog block extracted).
 
 **Mirror short of its headroom at the coldest code.** With XMPB at 3.5 µm, M3 and M4 kept only 29.3 mV at ss_bcs_cold, code 0, which is within two codes of that corner's pick, while M4C kept 44 mV at the hot corners (core_margins bench, same command as above). A 3.3 µm diode takes about 10 mV from M4C at the hot corners and gives the mirror about 4 mV at the cold ones, which brings the lowest figure to 33.6 mV.
 

@@ -12,9 +12,9 @@ The cell is 131.2 by 62.1 µm (8151.4 µm² in `signoff run signoff/ashref_core.
 |---|---|
 | substrate tap | VSS |
 | NMOS array, two rows | M1 and M2 units in common centroid, a dummy unit at each end of every row |
-| copy row | the cascode-bias copy, one unit, with a dummy each side |
+| copy row | the cascode-bias copy and the start-up sense, one unit each, with a dummy each side |
 | substrate tap | VSS |
-| resistor row 0 | R0 segments 1 and 2 lying end to end, then XMINN, XMSU, XMSENSE, XMSOFF, XMDN |
+| resistor row 0 | R0 segments 1 and 2 lying end to end, then XMINN, XMSU, XMSOFF, XMDN |
 | resistor row 1 | R0 segments 3 and 4, then the start-up resistor XRSU |
 | substrate tap | VSS |
 | NWell tap | VDD, in the NWell that holds everything above |
@@ -35,7 +35,7 @@ D M2 M2 M2 M2 M1 M2 M2 M2 M2 D
 D M2 M2 M2 M2 M1 M2 M2 M2 M2 D
 ```
 
-The copy row holds the cascode-bias unit on the same column grid, above the middle of the array. Every unit has its source on the left and its drain on the right.
+The copy row holds the cascode-bias unit (drain VCP) and the start-up sense unit (drain startgate) on the same column grid, above the middle of the array. Every unit has its source on the left and its drain on the right.
 
 The mirror and its two copies share one row. MP, the copy for the sinks' diode, has the four 4 µm fingers of M3, and MB, the buffer's copy, has two. Each device is split into two halves, placed in the order M3 M4 MP MB and then in reverse, so that every device's centroid lies in the middle of the row and each copy sees the same gradient as M3. The cascodes M3C, M4C, MPC (20 fingers of 4 µm, 0.5 µm long) and MBC (10 fingers) follow the same order in the row above. A copy drawn in another block, 100 µm from M3, would lose the matching that the sinks and the buffer's bias rely on. The gates of every PCell MOS are joined by a poly bar and contacted once per finger.
 

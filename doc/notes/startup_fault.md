@@ -1,6 +1,6 @@
 # Start-up fault
 
-The start-up path of the core runs from VDD through XMSUE (gate enb), the start-up resistor XRSU and XMSU into VGN. The gate of XMSU is startgate, which the sense device XMSENSE pulls low once VGN passes its threshold. The planted fault tests/faults/startup_gate_on_enb.patch draws the gate of XMSU on enb instead of startgate, in layout/ashref_core.py and in spice/ashref_core.spice alike. In the device table of the layout script this is a one-word slip, and the gate of XMSOFF two lines below is enb. Because enb is low whenever EN is high, XMSU never conducts and the core is left in its zero-current state.
+The start-up path of the core runs from VDD through XMSUE (gate enb), the start-up resistor XRSU and XMSU into VGN. The gate of XMSU is startgate, which the sense device XMSENSE, one unit of M1 with its gate at VGN, pulls low once M1 carries about twice the current of the pull-up XMSPULL. The planted fault tests/faults/startup_gate_on_enb.patch draws the gate of XMSU on enb instead of startgate, in layout/ashref_core.py and in spice/ashref_core.spice alike. In the device table of the layout script this is a one-word slip, and the gate of XMSOFF two lines below is enb. Because enb is low whenever EN is high, XMSU never conducts and the core is left in its zero-current state.
 
 The faulted core is clean in DRC and LVS (`signoff run signoff/ashref_core.toml --only drc,lvs` on a patched copy), so only a simulation can show the fault. Its entry in signoff/ashref.toml has `build = "make layout"`, so signoff redraws and extracts the core in its copy and then runs the row that the entry names on the extracted core. That row was startup (40 mismatch samples at the slow corner) until the faults check took too long for CI; it is now bias_typical, as the section "Judged by bias_typical" below explains.
 
