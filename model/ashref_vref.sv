@@ -10,29 +10,29 @@ module ashref_vref #(
     parameter real VTN_CURVE = -2.80502e-07,    // V/K^2
 
     // M1's current factor at midscale, 27 C, and its fall with temperature
-    parameter real BETA_27 = 0.000165985,       // A/V^2
-    parameter real MOBILITY_EXP = 0.756499,
-    parameter real MOBILITY_CURVE = 0.716283,   // added to the exponent per unit of ln(T/T0)
+    parameter real BETA_27 = 0.00016599,        // A/V^2
+    parameter real MOBILITY_EXP = 0.756474,
+    parameter real MOBILITY_CURVE = 0.716273,   // added to the exponent per unit of ln(T/T0)
 
     // moderate inversion away from midscale, against x = ln(R at midscale / R)
-    parameter real VTN_INVERSION = 0.0585684,   // V, scaled by T/T0
+    parameter real VTN_INVERSION = 0.0585687,   // V, scaled by T/T0
     parameter real VTN_INVERSION2 = 0.0109459,  // V, scaled by T/T0
-    parameter real BETA_INVERSION = 0.446685,
-    parameter real BETA_INVERSION2 = -0.107275,
+    parameter real BETA_INVERSION = 0.446689,
+    parameter real BETA_INVERSION2 = -0.10727,
 
     // M2 to M1
     parameter real K = 8.0,
 
     // rppd of R0 and the ladder, one width
-    parameter real SHEET_27 = 256.897,          // ohm per square of the drawn width
+    parameter real SHEET_27 = 256.896,          // ohm per square of the drawn width
     parameter real WIDTH_UM = 1.0,              // drawn width
-    parameter real HEAD_27 = 70.3646,           // ohm, both contact heads of one segment
-    parameter real TC1 = 0.000160651,           // 1/K, body
-    parameter real TC2 = 4.35558e-07,           // 1/K^2, body
-    parameter real HEAD_TC = -0.000756364,      // 1/K
-    parameter real SWITCH = 289.004,            // ohm, the closed tap at 27 C
-    parameter real SWITCH_TC = 0.00170306,      // 1/K
-    parameter real R0_UM = 78.0005,
+    parameter real HEAD_27 = 70.365,            // ohm, both contact heads of one segment
+    parameter real TC1 = 0.000160648,           // 1/K, body
+    parameter real TC2 = 4.35553e-07,           // 1/K^2, body
+    parameter real HEAD_TC = -0.000756322,      // 1/K
+    parameter real SWITCH = 289.003,            // ohm, the closed tap at 27 C
+    parameter real SWITCH_TC = 0.00170305,      // 1/K
+    parameter real R0_UM = 78.0006,
     parameter int R0_SEGMENTS = 4,
     parameter real SEGMENT_UM [0:30] = '{
         7.52, 6.94, 6.61, 6.19, 5.75, 5.47, 5.17, 4.82, 4.51, 4.32, 4.09, 3.83, 3.62, 3.48, 3.27, 3.08,
@@ -40,14 +40,14 @@ module ashref_vref #(
     parameter int MIDSCALE = 16,
 
     // buffer offset and supply
-    parameter real OFFSET = -9.4971e-05,        // V, VREF minus VGN at 27 C
-    parameter real OFFSET_TC = 3.80839e-06,     // V/K
-    parameter real LINE = 0.00615286,           // V/V
+    parameter real OFFSET = -0.000204893,       // V, VREF minus VGN at 27 C
+    parameter real OFFSET_TC = 1.96873e-06,     // V/K
+    parameter real LINE = 0.00625717,           // V/V
     parameter real VDD_REF = 1.2,               // V, where OFFSET was taken
     parameter real VDD_FLOOR = 0.85,            // V, the core holds VGN above it
 
     // settling after EN rises or the supply passes its floor
-    parameter real STARTUP_NS = 4564.84
+    parameter real STARTUP_NS = 2675.83
 ) (
     input  real         vdd,        // V
     input  real         temp_c,     // C

@@ -49,7 +49,7 @@ The model bench (benches/model_run.py, the bench named model in signoff/ashref.t
 | VDD_FLOOR | V | core at midscale, DC sweep of the supply from 1.32 V down to 0.6 V |
 | STARTUP_NS | ns | whole IP at midscale, transient from EN rising to VREF within 1% of its final value |
 
-Every block run uses the extracted core and the schematics of the other blocks, as every bench of signoff/ashref.toml does. Each core point is checked to be live (VREF above 0.3 V and a quarter of the typical R0 drop). The parameters of the three corners are in runs/model/params_CORNER.txt.
+Every block run uses the extracted blocks, as every bench of signoff/ashref.toml does: the core from signoff, and the ladder, the buffer and the bias outputs from `make extracted`. Each core point is checked to be live (VREF above 0.3 V and a quarter of the typical R0 drop). The parameters of the three corners are in runs/model/params_CORNER.txt.
 
 ## Running it
 
@@ -75,16 +75,16 @@ To use the model in your own testbench, compile model/ashref_vref.sv with Verila
 | summary_CORNER.txt | VREF and core current at 27 °C and box drift for every code |
 | params_CORNER.txt | the parameters behind the tables |
 
-The table below gives the main figures of the records run. The transistor figures of the model bench come from the same run.
+The table below gives the main figures of the records run, made with `make model-records` on the circuit of commit 936ece4 with every analog block extracted. The transistor figures of the model bench come from the same run.
 
 | Figure | Typical (tt, 1.2 V) | Slow (ss, 1.08 V, rppd wcs) | Fast (ff, 1.32 V, rppd bcs) |
 |---|---|---|---|
-| err_mv, model against the whole IP (mV) | 0.100 | 0.075 | 0.207 |
-| code_err_mv, model against the core runs (mV) | 2.50 | 1.18 | 3.75 |
-| VREF at 27 °C, codes 0, 16, 31 (V) | 0.5634, 0.6465, 0.7456 | 0.6081, 0.6858, 0.7754 | 0.5181, 0.6073, 0.7174 |
+| err_mv, model against the whole IP (mV) | 0.098 | 0.069 | 0.217 |
+| code_err_mv, model against the core runs (mV) | 2.49 | 1.18 | 3.75 |
+| VREF at 27 °C, codes 0, 16, 31 (V) | 0.5633, 0.6464, 0.7455 | 0.6080, 0.6857, 0.7753 | 0.5180, 0.6072, 0.7173 |
 | core current at 27 °C, codes 0, 16, 31 (µA) | 2.33, 5.03, 9.99 | 2.00, 4.31, 8.41 | 2.69, 5.88, 11.92 |
-| box drift, codes 0, 16, 31 (ppm/°C) | 387, 57, 354 | 366, 47, 284 | 349, 128, 498 |
-| LINE (mV/V) | 6.15 | 5.77 | 7.16 |
-| STARTUP_NS (µs) | 4.56 | 9.19 | 2.67 |
+| box drift, codes 0, 16, 31 (ppm/°C) | 390, 55, 351 | 369, 49, 281 | 352, 127, 496 |
+| LINE (mV/V) | 6.26 | 5.79 | 7.41 |
+| STARTUP_NS (µs) | 2.68 | 7.81 | 1.65 |
 
 The midscale drift of the model is within 1.3 ppm/°C of the drift bench on the transistors (57.8, 48.0 and 128.7 ppm/°C). Away from midscale the model carries the code error above. Over temperature that error spreads by up to 1.6 mV at code 0 (slow) and 5.1 mV at code 31 (fast), worth about 26 and 68 ppm/°C of drift, so take the drift of codes 0 and 31 as an estimate. The trimmed part does not sit at its zero-TC point, which is why the drift grows towards both ends of the ladder.

@@ -60,7 +60,7 @@ The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itsel
 
 ## Runs on the final circuit
 
-The crossings were last run at commit 9eb2d02, with every analog block drawn and simulated from its extracted layout (the core with the mirror's copies in its PMOS rows, the buffer, the bias outputs with the EN inverter pair, and the ladder), the decoder from its gate netlist (`make crossings JOBS=4`, 20 to 33 s for a vref case, 11 to 30 s for a line case, 22 to 57 s for a start-up case, 146 to 185 s for a stability case and 263 to 298 s for a trim case). The column Netlist says "extracted blocks" for those cases. VREF on 300 samples at slow and start-up on 40 samples at codes 0 and 31 ran again on the same commit (`make runs/results/mismatch-vref-slow.txt CASE_CORES=4`, then the same for mismatch-startup-slow). The four 40-sample trim searches and the threshold case were not run again: the trim searches ran on the Miller-compensated buffer from its schematic, before the split pair, the common-gate branch, the EN pull-down and the drawn blocks, and the threshold case shifts M1 by its instance names and so runs on the core's schematic. Earlier runs were made at 2021363 (common-gate buffer from its schematic, extracted core) and at b14e783 (split-pair buffer). The earlier runs were made one set after another on the 8 cores of this machine, one simulation per core:
+The crossings were last run on the circuit of commit 936ece4, whose start-up sense is one unit of M1, with every analog block drawn and simulated from its extracted layout (the core with the mirror's copies in its PMOS rows, the buffer, the bias outputs with the EN inverter pair, and the ladder), the decoder from its gate netlist (`make crossings JOBS=3`, 30 to 38 s for a vref case, 11 to 29 s for a line case, 25 to 65 s for a start-up case, 183 to 216 s for a stability case and 315 to 358 s for a trim case, with start-up on samples running beside them). The column Netlist says "extracted blocks" for those cases. Start-up on 40 samples at codes 0 and 31 ran again on the same circuit (`make runs/results/mismatch-startup-slow.txt CASE_CORES=4`). VREF on 300 samples at slow was last run at commit 9eb2d02, whose core had a single 0.3 by 0.13 µm NMOS as its start-up sense and is otherwise the same, and was not run again, because the start-up sense carries none of the core's current once it runs. The four 40-sample trim searches and the threshold case were not run again: the trim searches ran on the Miller-compensated buffer from its schematic, before the split pair, the common-gate branch, the EN pull-down and the drawn blocks, and the threshold case shifts M1 by its instance names and so runs on the core's schematic. Earlier runs were made at 2021363 (common-gate buffer from its schematic, extracted core) and at b14e783 (split-pair buffer). The earlier runs were made one set after another on the 8 cores of this machine, one simulation per core:
 
 | Step | Command | Wall-clock time |
 |---|---|---|
@@ -71,13 +71,13 @@ The crossings were last run at commit 9eb2d02, with every analog block drawn and
 
 `make crossings JOBS=8` and `make mismatch JOBS=8` run the same cases. Times are from the results files. Two cases failed on the first try on the common-gate circuit and were mended at their cause (see the failures above): the line case at fs_cold and the 40-sample trim searches at slow and at ff with rppd at wcs.
 
-**Crossings.** Every block works at every crossing and meets its rows on the drawn blocks (at 9eb2d02). Untrimmed VREF spans 0.5708 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7218 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.32 to 1.88 mV (rerun with the line bench's nodesets on IREF and IBUF, same figures) and start-up 7.95 to 13.24 us. The stability cases run 2 and 20 pF at codes 16, 0 and 31: the worst phase margin is 88.61 degrees (ff_low_hot), the worst gain margin 20.86 dB (sf_cold, 2 pF, code 0) and the largest peak of 1/|1+T| 1.195 (ff_wcs_hot, 20 pF, code 0). On the common-gate buffer from its schematic at 2021363 they were 88.96 degrees, 19.13 dB and 1.212. The trim search reaches nominal within 0.18 to 0.43% at every crossing, and the trimmed part drifts 88.3 to 285.7 ppm/°C (ff with rppd at wcs), which misses the 250 ppm/°C aim at both ff crossings (284.6 and 285.7 ppm/°C, notes on trimmed drift). At ff_low_hot the untrimmed part draws 122.8 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets. The start-up overshoots by up to 32.0% at the cold crossings (fs_cold), against 0.34 and 0.51% at the hot ones.
+**Crossings.** Every block works at every crossing and meets its rows on the drawn blocks (circuit of 936ece4). Untrimmed VREF spans 0.5708 V (ff with rppd at wcs, 1.32 V, 85 C) to 0.7218 V (ss with rppd at bcs, 1.08 V, −20 C), line regulation 1.32 to 1.88 mV and start-up 7.50 to 13.02 us (7.95 to 13.24 us with the single-device sense at 9eb2d02). The stability cases run 2 and 20 pF at codes 16, 0 and 31: the worst phase margin is 88.62 degrees (ff_low_hot), the worst gain margin 20.86 dB (sf_cold, 2 pF, code 0) and the largest peak of 1/|1+T| 1.195 (ff_wcs_hot, 20 pF, code 0). On the common-gate buffer from its schematic at 2021363 they were 88.96 degrees, 19.13 dB and 1.212. The trim search reaches nominal within 0.18 to 0.43% at every crossing, and the trimmed part drifts 88.3 to 285.6 ppm/°C (ff with rppd at wcs), which misses the 250 ppm/°C aim at both ff crossings (284.5 and 285.6 ppm/°C, notes on trimmed drift). At ff_low_hot the untrimmed part draws 122.8 µA and its sinks are 34.4% high. Both rows, supply_current and bias_typical, are specified at typical only, and the sinks follow the core current, which the trim code sets. The start-up overshoots by up to 30.7% at the cold crossings (sf_cold), against 0.33 and 0.50% at the hot ones.
 
 **Mismatch of VREF.** On 300 samples at slow on the drawn blocks (9eb2d02), sigma is 0.644% of nominal (4.17 mV), against 1.5%. VREF spans 0.6752 V (sample 121) to 0.7036 V (sample 157) around the nominal part's 0.6891 V. The same set on the extracted core with the Miller-compensated buffer from its schematic gave 0.598% (3.87 mV). The split pair's buffer with its compensation branch adds offset of its own (1.88 mV sigma, buffer notes), which accounts for the rise. Three sigma is now 1.93%, against the 1.79% that the ladder was graded for (trim notes). The nominal parts at the two extreme crossings pick codes 2 (ss with rppd at bcs) and 29 (ff with rppd at wcs), two steps of about 1.2% each from the ends of the ladder, which leaves about 2.4% of reach beyond each against the 1.93% of three sigma. The 40-sample trim searches, which would show it on samples, were not rerun.
 
 **Threshold of M1.** +10 mV of delvto on every unit of M1 at slow moves VREF from 0.6891 to 0.7092 V, a gain of 2.01 (schematic core), against the 2.55 that the plan's mismatch budget assumes for M1's threshold (1.72 on the first circuit). The budget stays pessimistic for M1.
 
-**Start-up on samples.** At slow on the drawn blocks (9eb2d02), with the second part at code 0 and at code 31, all 80 sampled parts and the two nominal ones settle in 12.64 to 17.25 us (sample 7 at code 0 is the slowest), against 20 us, and the kick stays below 0.00013%. On the way up VREF overshoots by 7.5 to 60.2% on the samples (sample 40 at code 0 the most, which takes VREF close to the 1.08 V supply for a moment), and by 25.5 and 45.1% on the nominal parts. The same set on the extracted core with the Miller-compensated buffer from its schematic settled in 11.16 to 13.69 us.
+**Start-up on samples.** At slow on the drawn blocks (circuit of 936ece4), with the second part at code 0 and at code 31, all 80 sampled parts and the two nominal ones settle in 12.79 to 15.64 us (sample 34 at code 0 is the slowest), against 20 us, and the kick stays below 0.00013%. On the way up VREF overshoots by 19.6 to 58.6% on the samples (sample 38 at code 0 the most, which takes VREF close to the 1.08 V supply for a moment), and by 51.3 and 30.7% on the nominal parts at codes 0 and 31. With the single-device sense at 9eb2d02 the same set settled in 12.64 to 17.25 us and overshot by 7.5 to 60.2%. The same set on the extracted core with the Miller-compensated buffer from its schematic settled in 11.16 to 13.69 us.
 
 **Trim on samples.** These 40-sample searches ran on the Miller-compensated buffer from its schematic with the extracted core, before the split pair, the common-gate branch, the EN pull-down and the drawn blocks, and were not run again. All 160 sampled parts and the four nominal ones reach nominal within 0.6%, so the ladder needs no regrade. The worst sampled parts are 0.3708% at slow (codes 7 to 10 chosen), 0.4768% at fast (codes 21 to 23), 0.4170% at ss with rppd at bcs (codes 1 to 4) and 0.4624% at ff with rppd at wcs (codes 27 to 30). The worst part of all is the nominal one at fast, 0.5381% at code 21. Every dwell settled, the largest movement being 0.303 mV at slow against its limit of 0.473 mV. Steps on the samples span 4.59 to 7.76 mV; the largest, at fast, is 1.20% of nominal, at the edge that the ladder was graded to on the nominal parts.
 
@@ -87,37 +87,37 @@ The crossings were last run at commit 9eb2d02, with every analog block drawn and
 
 | Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
 |---|---|---|---|---|---|---|
-| line-ff_low_hot | 1 | dv_mv: 1.847 | pass: 1.847 mV (at most 8) at ff_low_hot | extracted blocks | 28 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
-| line-ff_wcs_hot | 1 | dv_mv: 1.335 | pass: 1.335 mV (at most 8) at ff_wcs_hot | extracted blocks | 34 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
-| line-fs_cold | 1 | dv_mv: 1.321 | pass: 1.321 mV (at most 8) at fs_cold | extracted blocks | 16 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
-| line-sf_cold | 1 | dv_mv: 1.359 | pass: 1.359 mV (at most 8) at sf_cold | extracted blocks | 12 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
-| line-ss_bcs_cold | 1 | dv_mv: 1.875 | pass: 1.875 mV (at most 8) at ss_bcs_cold | extracted blocks | 15 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
-| stability-ff_low_hot | 6 | gain_margin_db: 22.09 to 26.62<br>gain_margin_hz: 1.84e+07 to 1.25e+08<br>loop_peaking: 1.118 to 1.16<br>loop_peaking_hz: 1.318e+07 to 1.047e+08<br>pm_deg: 88.61 to 95.25 | pass: 91.08 deg (at least 55) at ff_low_hot cload=20p; 2 values from 91.08 to 93.08; 22.63 dB (at least 10) at ff_low_hot cload=2p; 2 values from 22.63 to 25.27; 1.141 (at most 1.5) at ff_low_hot cload=20p; 2 values from 1.13 to 1.141; 22.09 dB (at least 10) at ff_low_hot cload=2p trimcode=0; 4 values from 22.09 to 26.62; 1.16 (at most 1.5) at ff_low_hot cload=20p trimcode=0; 4 values from 1.118 to 1.16 | extracted blocks | 146 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
-| stability-ff_wcs_hot | 6 | gain_margin_db: 20.96 to 24.38<br>gain_margin_hz: 1.315e+07 to 9.647e+07<br>loop_peaking: 1.157 to 1.195<br>loop_peaking_hz: 1e+07 to 7.943e+07<br>pm_deg: 92.35 to 97.39 | pass: 94.22 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 94.22 to 95.72; 21.43 dB (at least 10) at ff_wcs_hot cload=2p; 2 values from 21.43 to 23.27; 1.172 (at most 1.5) at ff_wcs_hot cload=20p; 2 values from 1.161 to 1.172; 20.96 dB (at least 10) at ff_wcs_hot cload=2p trimcode=0; 4 values from 20.96 to 24.38; 1.195 (at most 1.5) at ff_wcs_hot cload=20p trimcode=0; 4 values from 1.157 to 1.195 | extracted blocks | 155 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
-| stability-fs_cold | 6 | gain_margin_db: 21.16 to 25.1<br>gain_margin_hz: 1.623e+07 to 1.151e+08<br>loop_peaking: 1.136 to 1.187<br>loop_peaking_hz: 1.202e+07 to 9.55e+07<br>pm_deg: 90.53 to 96.76 | pass: 92.95 deg (at least 55) at fs_cold cload=20p; 2 values from 92.95 to 94.6; 21.88 dB (at least 10) at fs_cold cload=2p; 2 values from 21.88 to 23.87; 1.161 (at most 1.5) at fs_cold cload=20p; 2 values from 1.148 to 1.161; 21.16 dB (at least 10) at fs_cold cload=2p trimcode=0; 4 values from 21.16 to 25.1; 1.187 (at most 1.5) at fs_cold cload=20p trimcode=0; 4 values from 1.136 to 1.187 | extracted blocks | 181 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
-| stability-sf_cold | 6 | gain_margin_db: 20.86 to 24.88<br>gain_margin_hz: 1.594e+07 to 1.138e+08<br>loop_peaking: 1.14 to 1.192<br>loop_peaking_hz: 1.202e+07 to 9.55e+07<br>pm_deg: 90.47 to 96.76 | pass: 92.91 deg (at least 55) at sf_cold cload=20p; 2 values from 92.91 to 94.55; 21.6 dB (at least 10) at sf_cold cload=2p; 2 values from 21.6 to 23.65; 1.164 (at most 1.5) at sf_cold cload=20p; 2 values from 1.15 to 1.164; 20.86 dB (at least 10) at sf_cold cload=2p trimcode=0; 4 values from 20.86 to 24.88; 1.192 (at most 1.5) at sf_cold cload=20p trimcode=0; 4 values from 1.14 to 1.192 | extracted blocks | 178 | `signoff sim runs/crossings.toml stability --corner sf_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-sf_cold` |
-| stability-ss_bcs_cold | 6 | gain_margin_db: 21.11 to 25.32<br>gain_margin_hz: 1.891e+07 to 1.295e+08<br>loop_peaking: 1.127 to 1.176<br>loop_peaking_hz: 1.38e+07 to 1.096e+08<br>pm_deg: 88.84 to 95.72 | pass: 91.42 deg (at least 55) at ss_bcs_cold cload=20p; 2 values from 91.42 to 93.28; 21.86 dB (at least 10) at ss_bcs_cold cload=2p; 2 values from 21.86 to 24.22; 1.153 (at most 1.5) at ss_bcs_cold cload=20p; 2 values from 1.141 to 1.153; 21.11 dB (at least 10) at ss_bcs_cold cload=2p trimcode=0; 4 values from 21.11 to 25.32; 1.176 (at most 1.5) at ss_bcs_cold cload=20p trimcode=0; 4 values from 1.127 to 1.176 | extracted blocks | 185 | `signoff sim runs/crossings.toml stability --corner ss_bcs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ss_bcs_cold` |
-| startup-ff_low_hot | 1 | kick_pct: 6.817e-05<br>overshoot_pct: 0.3438<br>settle_us: 8.579<br>vr0_end_mv: 86.49 | pass: 8.579 us (at most 20) at ff_low_hot; 6.817e-05 % (at most 1) at ff_low_hot | extracted blocks | 22 | `signoff sim runs/crossings.toml startup --corner ff_low_hot --samples 0 -j 1 --out build/crossings/startup-ff_low_hot` |
-| startup-ff_wcs_hot | 1 | kick_pct: 0.0001373<br>overshoot_pct: 0.5143<br>settle_us: 7.951<br>vr0_end_mv: 79.79 | pass: 7.951 us (at most 20) at ff_wcs_hot; 0.0001373 % (at most 1) at ff_wcs_hot | extracted blocks | 28 | `signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/startup-ff_wcs_hot` |
-| startup-fs_cold | 1 | kick_pct: 7.424e-05<br>overshoot_pct: 32.03<br>settle_us: 11.35<br>vr0_end_mv: 64.12 | pass: 11.35 us (at most 20) at fs_cold; 7.424e-05 % (at most 1) at fs_cold | extracted blocks | 47 | `signoff sim runs/crossings.toml startup --corner fs_cold --samples 0 -j 1 --out build/crossings/startup-fs_cold` |
-| startup-sf_cold | 1 | kick_pct: 7e-05<br>overshoot_pct: 21.82<br>settle_us: 12<br>vr0_end_mv: 64.01 | pass: 12 us (at most 20) at sf_cold; 7e-05 % (at most 1) at sf_cold | extracted blocks | 50 | `signoff sim runs/crossings.toml startup --corner sf_cold --samples 0 -j 1 --out build/crossings/startup-sf_cold` |
-| startup-ss_bcs_cold | 1 | kick_pct: 6.004e-05<br>overshoot_pct: 25<br>settle_us: 13.24<br>vr0_end_mv: 66.56 | pass: 13.24 us (at most 20) at ss_bcs_cold; 6.004e-05 % (at most 1) at ss_bcs_cold | extracted blocks | 57 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
-| trim-ff_low_hot | 1 | code: 22<br>drift_curvature_ppm: 2.778<br>drift_linear_ppm: 255.3<br>drift_ppm: 284.6<br>error_pct: 0.2477<br>trimmed_code: 22 | pass: 0.2477 % (at most 0.6) at ff_low_hot temp=27; outside this case: trimmed_drift not met | extracted blocks | 288 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
-| trim-ff_wcs_hot | 1 | code: 29<br>drift_curvature_ppm: 2.817<br>drift_linear_ppm: 255.5<br>drift_ppm: 285.7<br>error_pct: 0.434<br>trimmed_code: 29 | pass: 0.434 % (at most 0.6) at ff_wcs_hot temp=27; outside this case: trimmed_drift not met | extracted blocks | 270 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
-| trim-fs_cold | 1 | code: 21<br>drift_curvature_ppm: 2.345<br>drift_linear_ppm: 117.8<br>drift_ppm: 154<br>error_pct: 0.1832<br>trimmed_code: 21 | pass: 0.1832 % (at most 0.6) at fs_cold temp=27 | extracted blocks | 263 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
-| trim-sf_cold | 1 | code: 11<br>drift_curvature_ppm: 1.518<br>drift_linear_ppm: -94.22<br>drift_ppm: 88.25<br>error_pct: 0.2474<br>trimmed_code: 11 | pass: 0.2474 % (at most 0.6) at sf_cold temp=27 | extracted blocks | 272 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
-| trim-ss_bcs_cold | 1 | code: 2<br>drift_curvature_ppm: 1.062<br>drift_linear_ppm: -196.6<br>drift_ppm: 185.2<br>error_pct: 0.3655<br>trimmed_code: 2 | pass: 0.3655 % (at most 0.6) at ss_bcs_cold temp=27 | extracted blocks | 298 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
-| vref-ff_low_hot | 1 | dev_pct: -5.227<br>ibias_err_pct: 34.42<br>idd_ua: 122.8<br>isink_ua: 6.721<br>vref: 0.6132 | pass: 0.6131821 V (at least 0.55, at most 0.75) at ff_low_hot; outside this case: bias_typical, supply_current not met | extracted blocks | 20 | `signoff sim runs/crossings.toml vref --corner ff_low_hot --samples 0 -j 1 --out build/crossings/vref-ff_low_hot` |
-| vref-ff_wcs_hot | 1 | dev_pct: -11.77<br>ibias_err_pct: 3.524<br>idd_ua: 93.52<br>isink_ua: 5.176<br>vref: 0.5708 | pass: 0.5708203 V (at least 0.55, at most 0.75) at ff_wcs_hot | extracted blocks | 25 | `signoff sim runs/crossings.toml vref --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/vref-ff_wcs_hot` |
-| vref-fs_cold | 1 | dev_pct: -4.337<br>ibias_err_pct: 9.019<br>idd_ua: 84.2<br>isink_ua: 4.549<br>vref: 0.6189 | pass: 0.6189371 V (at least 0.55, at most 0.75) at fs_cold | extracted blocks | 26 | `signoff sim runs/crossings.toml vref --corner fs_cold --samples 0 -j 1 --out build/crossings/vref-fs_cold` |
-| vref-sf_cold | 1 | dev_pct: 4.596<br>ibias_err_pct: 8.925<br>idd_ua: 84.32<br>isink_ua: 4.554<br>vref: 0.6767 | pass: 0.676737 V (at least 0.55, at most 0.75) at sf_cold | extracted blocks | 33 | `signoff sim runs/crossings.toml vref --corner sf_cold --samples 0 -j 1 --out build/crossings/vref-sf_cold` |
-| vref-ss_bcs_cold | 1 | dev_pct: 11.56<br>ibias_err_pct: 4.056<br>idd_ua: 97.09<br>isink_ua: 5.203<br>vref: 0.7218 | pass: 0.721774 V (at least 0.55, at most 0.75) at ss_bcs_cold | extracted blocks | 31 | `signoff sim runs/crossings.toml vref --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/vref-ss_bcs_cold` |
+| line-ff_low_hot | 1 | dv_mv: 1.848 | pass: 1.848 mV (at most 8) at ff_low_hot | extracted blocks | 29 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
+| line-ff_wcs_hot | 1 | dv_mv: 1.327 | pass: 1.327 mV (at most 8) at ff_wcs_hot | extracted blocks | 12 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
+| line-fs_cold | 1 | dv_mv: 1.321 | pass: 1.321 mV (at most 8) at fs_cold | extracted blocks | 11 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
+| line-sf_cold | 1 | dv_mv: 1.359 | pass: 1.359 mV (at most 8) at sf_cold | extracted blocks | 11 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
+| line-ss_bcs_cold | 1 | dv_mv: 1.875 | pass: 1.875 mV (at most 8) at ss_bcs_cold | extracted blocks | 12 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
+| stability-ff_low_hot | 6 | gain_margin_db: 22.09 to 26.61<br>gain_margin_hz: 1.84e+07 to 1.25e+08<br>loop_peaking: 1.118 to 1.16<br>loop_peaking_hz: 1.318e+07 to 1.047e+08<br>pm_deg: 88.62 to 95.25 | pass: 91.08 deg (at least 55) at ff_low_hot cload=20p; 2 values from 91.08 to 93.08; 22.63 dB (at least 10) at ff_low_hot cload=2p; 2 values from 22.63 to 25.27; 1.141 (at most 1.5) at ff_low_hot cload=20p; 2 values from 1.13 to 1.141; 22.09 dB (at least 10) at ff_low_hot cload=2p trimcode=0; 4 values from 22.09 to 26.61; 1.16 (at most 1.5) at ff_low_hot cload=20p trimcode=0; 4 values from 1.118 to 1.16 | extracted blocks | 183 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
+| stability-ff_wcs_hot | 6 | gain_margin_db: 20.96 to 24.38<br>gain_margin_hz: 1.314e+07 to 9.647e+07<br>loop_peaking: 1.157 to 1.195<br>loop_peaking_hz: 1e+07 to 7.943e+07<br>pm_deg: 92.35 to 97.39 | pass: 94.22 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 94.22 to 95.72; 21.43 dB (at least 10) at ff_wcs_hot cload=2p; 2 values from 21.43 to 23.27; 1.173 (at most 1.5) at ff_wcs_hot cload=20p; 2 values from 1.161 to 1.173; 20.96 dB (at least 10) at ff_wcs_hot cload=2p trimcode=0; 4 values from 20.96 to 24.38; 1.195 (at most 1.5) at ff_wcs_hot cload=20p trimcode=0; 4 values from 1.157 to 1.195 | extracted blocks | 188 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
+| stability-fs_cold | 6 | gain_margin_db: 21.16 to 25.09<br>gain_margin_hz: 1.623e+07 to 1.151e+08<br>loop_peaking: 1.136 to 1.187<br>loop_peaking_hz: 1.202e+07 to 9.55e+07<br>pm_deg: 90.53 to 96.76 | pass: 92.95 deg (at least 55) at fs_cold cload=20p; 2 values from 92.95 to 94.6; 21.88 dB (at least 10) at fs_cold cload=2p; 2 values from 21.88 to 23.87; 1.161 (at most 1.5) at fs_cold cload=20p; 2 values from 1.148 to 1.161; 21.16 dB (at least 10) at fs_cold cload=2p trimcode=0; 4 values from 21.16 to 25.09; 1.187 (at most 1.5) at fs_cold cload=20p trimcode=0; 4 values from 1.136 to 1.187 | extracted blocks | 210 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
+| stability-sf_cold | 6 | gain_margin_db: 20.86 to 24.88<br>gain_margin_hz: 1.594e+07 to 1.138e+08<br>loop_peaking: 1.14 to 1.192<br>loop_peaking_hz: 1.202e+07 to 9.55e+07<br>pm_deg: 90.47 to 96.76 | pass: 92.91 deg (at least 55) at sf_cold cload=20p; 2 values from 92.91 to 94.55; 21.6 dB (at least 10) at sf_cold cload=2p; 2 values from 21.6 to 23.64; 1.164 (at most 1.5) at sf_cold cload=20p; 2 values from 1.151 to 1.164; 20.86 dB (at least 10) at sf_cold cload=2p trimcode=0; 4 values from 20.86 to 24.88; 1.192 (at most 1.5) at sf_cold cload=20p trimcode=0; 4 values from 1.14 to 1.192 | extracted blocks | 208 | `signoff sim runs/crossings.toml stability --corner sf_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-sf_cold` |
+| stability-ss_bcs_cold | 6 | gain_margin_db: 21.1 to 25.31<br>gain_margin_hz: 1.891e+07 to 1.295e+08<br>loop_peaking: 1.127 to 1.177<br>loop_peaking_hz: 1.38e+07 to 1.096e+08<br>pm_deg: 88.85 to 95.72 | pass: 91.42 deg (at least 55) at ss_bcs_cold cload=20p; 2 values from 91.42 to 93.28; 21.86 dB (at least 10) at ss_bcs_cold cload=2p; 2 values from 21.86 to 24.21; 1.153 (at most 1.5) at ss_bcs_cold cload=20p; 2 values from 1.141 to 1.153; 21.1 dB (at least 10) at ss_bcs_cold cload=2p trimcode=0; 4 values from 21.1 to 25.31; 1.177 (at most 1.5) at ss_bcs_cold cload=20p trimcode=0; 4 values from 1.127 to 1.177 | extracted blocks | 216 | `signoff sim runs/crossings.toml stability --corner ss_bcs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ss_bcs_cold` |
+| startup-ff_low_hot | 1 | kick_pct: 6.776e-05<br>overshoot_pct: 0.3312<br>settle_us: 8.162<br>vr0_end_mv: 86.49 | pass: 8.162 us (at most 20) at ff_low_hot; 6.776e-05 % (at most 1) at ff_low_hot | extracted blocks | 25 | `signoff sim runs/crossings.toml startup --corner ff_low_hot --samples 0 -j 1 --out build/crossings/startup-ff_low_hot` |
+| startup-ff_wcs_hot | 1 | kick_pct: 0.0001353<br>overshoot_pct: 0.4974<br>settle_us: 7.503<br>vr0_end_mv: 79.79 | pass: 7.503 us (at most 20) at ff_wcs_hot; 0.0001353 % (at most 1) at ff_wcs_hot | extracted blocks | 27 | `signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/startup-ff_wcs_hot` |
+| startup-fs_cold | 1 | kick_pct: 7.413e-05<br>overshoot_pct: 25.14<br>settle_us: 10.76<br>vr0_end_mv: 64.12 | pass: 10.76 us (at most 20) at fs_cold; 7.413e-05 % (at most 1) at fs_cold | extracted blocks | 53 | `signoff sim runs/crossings.toml startup --corner fs_cold --samples 0 -j 1 --out build/crossings/startup-fs_cold` |
+| startup-sf_cold | 1 | kick_pct: 6.997e-05<br>overshoot_pct: 30.67<br>settle_us: 11.74<br>vr0_end_mv: 64.01 | pass: 11.74 us (at most 20) at sf_cold; 6.997e-05 % (at most 1) at sf_cold | extracted blocks | 54 | `signoff sim runs/crossings.toml startup --corner sf_cold --samples 0 -j 1 --out build/crossings/startup-sf_cold` |
+| startup-ss_bcs_cold | 1 | kick_pct: 6.003e-05<br>overshoot_pct: 30.26<br>settle_us: 13.02<br>vr0_end_mv: 66.56 | pass: 13.02 us (at most 20) at ss_bcs_cold; 6.003e-05 % (at most 1) at ss_bcs_cold | extracted blocks | 65 | `signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/startup-ss_bcs_cold` |
+| trim-ff_low_hot | 1 | code: 22<br>drift_curvature_ppm: 2.777<br>drift_linear_ppm: 255.2<br>drift_ppm: 284.5<br>error_pct: 0.2465<br>trimmed_code: 22 | pass: 0.2465 % (at most 0.6) at ff_low_hot temp=27; outside this case: trimmed_drift not met | extracted blocks | 322 | `signoff sim runs/crossings.toml trim --corner ff_low_hot --samples 0 -j 1 --out build/crossings/trim-ff_low_hot` |
+| trim-ff_wcs_hot | 1 | code: 29<br>drift_curvature_ppm: 2.816<br>drift_linear_ppm: 255.4<br>drift_ppm: 285.6<br>error_pct: 0.4328<br>trimmed_code: 29 | pass: 0.4328 % (at most 0.6) at ff_wcs_hot temp=27; outside this case: trimmed_drift not met | extracted blocks | 335 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/trim-ff_wcs_hot` |
+| trim-fs_cold | 1 | code: 21<br>drift_curvature_ppm: 2.345<br>drift_linear_ppm: 117.7<br>drift_ppm: 154<br>error_pct: 0.1824<br>trimmed_code: 21 | pass: 0.1824 % (at most 0.6) at fs_cold temp=27 | extracted blocks | 315 | `signoff sim runs/crossings.toml trim --corner fs_cold --samples 0 -j 1 --out build/crossings/trim-fs_cold` |
+| trim-sf_cold | 1 | code: 11<br>drift_curvature_ppm: 1.518<br>drift_linear_ppm: -94.23<br>drift_ppm: 88.25<br>error_pct: 0.2472<br>trimmed_code: 11 | pass: 0.2472 % (at most 0.6) at sf_cold temp=27 | extracted blocks | 335 | `signoff sim runs/crossings.toml trim --corner sf_cold --samples 0 -j 1 --out build/crossings/trim-sf_cold` |
+| trim-ss_bcs_cold | 1 | code: 2<br>drift_curvature_ppm: 1.062<br>drift_linear_ppm: -196.6<br>drift_ppm: 185.2<br>error_pct: 0.3657<br>trimmed_code: 2 | pass: 0.3657 % (at most 0.6) at ss_bcs_cold temp=27 | extracted blocks | 358 | `signoff sim runs/crossings.toml trim --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/trim-ss_bcs_cold` |
+| vref-ff_low_hot | 1 | dev_pct: -5.228<br>ibias_err_pct: 34.42<br>idd_ua: 122.8<br>isink_ua: 6.721<br>vref: 0.6132 | pass: 0.6131732 V (at least 0.55, at most 0.75) at ff_low_hot; outside this case: bias_typical, supply_current not met | extracted blocks | 30 | `signoff sim runs/crossings.toml vref --corner ff_low_hot --samples 0 -j 1 --out build/crossings/vref-ff_low_hot` |
+| vref-ff_wcs_hot | 1 | dev_pct: -11.78<br>ibias_err_pct: 3.521<br>idd_ua: 93.52<br>isink_ua: 5.176<br>vref: 0.5708 | pass: 0.5708132 V (at least 0.55, at most 0.75) at ff_wcs_hot | extracted blocks | 32 | `signoff sim runs/crossings.toml vref --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/vref-ff_wcs_hot` |
+| vref-fs_cold | 1 | dev_pct: -4.338<br>ibias_err_pct: 9.02<br>idd_ua: 84.2<br>isink_ua: 4.549<br>vref: 0.6189 | pass: 0.6189342 V (at least 0.55, at most 0.75) at fs_cold | extracted blocks | 32 | `signoff sim runs/crossings.toml vref --corner fs_cold --samples 0 -j 1 --out build/crossings/vref-fs_cold` |
+| vref-sf_cold | 1 | dev_pct: 4.596<br>ibias_err_pct: 8.926<br>idd_ua: 84.32<br>isink_ua: 4.554<br>vref: 0.6767 | pass: 0.6767356 V (at least 0.55, at most 0.75) at sf_cold | extracted blocks | 38 | `signoff sim runs/crossings.toml vref --corner sf_cold --samples 0 -j 1 --out build/crossings/vref-sf_cold` |
+| vref-ss_bcs_cold | 1 | dev_pct: 11.56<br>ibias_err_pct: 4.055<br>idd_ua: 97.09<br>isink_ua: 5.203<br>vref: 0.7218 | pass: 0.7217728 V (at least 0.55, at most 0.75) at ss_bcs_cold | extracted blocks | 34 | `signoff sim runs/crossings.toml vref --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/vref-ss_bcs_cold` |
 
 ### Mismatch
 
 | Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
 |---|---|---|---|---|---|---|
-| mismatch-startup-slow | 82 | kick_pct: 5.61e-05 to 0.0001211, 80 samples 5.422e-05 (slow_trimcode_31.0_sample_1) to 0.0001267 (slow_trimcode_0.0_sample_12)<br>overshoot_pct: 25.54 to 45.08, 80 samples 7.536 (slow_trimcode_31.0_sample_27) to 60.22 (slow_trimcode_0.0_sample_40)<br>settle_us: 13.51 to 14.61, 80 samples 12.64 (slow_trimcode_31.0_sample_28) to 17.25 (slow_trimcode_0.0_sample_7)<br>vr0_end_mv: 40.22 to 86.81, 80 samples 38.27 (slow_trimcode_0.0_sample_12) to 90.08 (slow_trimcode_31.0_sample_1) | pass: 17.25 us (at most 20) at slow trimcode=0.0 sample 7; 80 values from 12.64 to 17.25; 0.0001211 % (at most 1) at slow trimcode=0.0; 2 values from 5.61e-05 to 0.0001211 | extracted blocks | 1541 | `signoff sim runs/crossings.toml startup --corner slow --samples 40 --at trimcode=0,31 -j 4 --out build/crossings/mismatch-startup-slow` |
+| mismatch-startup-slow | 82 | kick_pct: 5.609e-05 to 0.0001211, 80 samples 5.484e-05 (slow_trimcode_31.0_sample_4) to 0.000128 (slow_trimcode_0.0_sample_35)<br>overshoot_pct: 30.74 to 51.28, 80 samples 19.64 (slow_trimcode_31.0_sample_30) to 58.6 (slow_trimcode_0.0_sample_38)<br>settle_us: 13.27 to 14.36, 80 samples 12.79 (slow_trimcode_31.0_sample_10) to 15.64 (slow_trimcode_0.0_sample_34)<br>vr0_end_mv: 40.22 to 86.81, 80 samples 38.23 (slow_trimcode_0.0_sample_35) to 88.74 (slow_trimcode_31.0_sample_21) | pass: 15.64 us (at most 20) at slow trimcode=0.0 sample 34; 80 values from 12.79 to 15.64; 0.0001211 % (at most 1) at slow trimcode=0.0; 2 values from 5.609e-05 to 0.0001211 | extracted blocks | 1635 | `signoff sim runs/crossings.toml startup --corner slow --samples 40 --at trimcode=0,31 -j 4 --out build/crossings/mismatch-startup-slow` |
 | mismatch-trim-fast | 41 | code: 21, 40 samples 21 (fast_temp_27_sample_11) to 23 (fast_temp_27_sample_1)<br>error_pct: 0.5381, 40 samples 0.0052 (fast_temp_27_sample_28) to 0.4768 (fast_temp_27_sample_24) | pass: 0.4768 % (at most 0.6) at fast temp=27 sample 24; 40 values from 0.0052 to 0.4768 | extracted core | 4511 | `signoff sim runs/crossings.toml trim --corner fast --samples 40 -j 2 --out build/crossings/mismatch-trim-fast` |
 | mismatch-trim-ff_wcs_hot | 41 | code: 29, 40 samples 27 (ff_wcs_hot_temp_27_sample_23) to 30 (ff_wcs_hot_temp_27_sample_7)<br>error_pct: 0.4615, 40 samples 0.0066 (ff_wcs_hot_temp_27_sample_29) to 0.4624 (ff_wcs_hot_temp_27_sample_34) | pass: 0.4624 % (at most 0.6) at ff_wcs_hot temp=27 sample 34; 40 values from 0.0066 to 0.4624 | extracted core | 4503 | `signoff sim runs/crossings.toml trim --corner ff_wcs_hot --samples 40 -j 2 --out build/crossings/mismatch-trim-ff_wcs_hot` |
 | mismatch-trim-slow | 41 | code: 8, 40 samples 7 (slow_temp_27_sample_15) to 10 (slow_temp_27_sample_1)<br>error_pct: 0.0322, 40 samples 0 (slow_temp_27_sample_34) to 0.3708 (slow_temp_27_sample_21) | pass: 0.3708 % (at most 0.6) at slow temp=27 sample 21; 40 values from 0 to 0.3708 | extracted core | 4677 | `signoff sim runs/crossings.toml trim --corner slow --samples 40 -j 2 --out build/crossings/mismatch-trim-slow` |
