@@ -56,6 +56,8 @@ The kit's sg13_lv_nmos subcircuit writes the PSP instance parameter delvto itsel
 
 **The line bench lost its operating point at slow with every block drawn.** At commit 1dd9571, with the mirror's copies in the core and every block extracted, the line bench at slow failed at its first point (1.32 V): gmin and source stepping failed, then the transient operating point after 3 minutes, while the five crossings had passed. IREF and IBUF, the drains of the copies that now run between the core and the bias outputs and the buffer, started far from their diodes' gates. Nodesets on the two (0.58 and 0.48 V) mend it, and a raw ngspice run of the failed deck with them converged by gmin stepping, while one with nodesets on VGN and VCP alone still failed. `signoff sim signoff/ashref.toml line --corner typical,slow,fast --samples 0 -j 3` then gave 1.529, 1.412 and 1.847 mV, and the five line crossings, rerun with the fix, gave the same figures as without it.
 
+**The line bench lost its operating point at typical with the matched start-up sense.** On the circuit of commit 936ece4, whose start-up sense is a unit of M1, the line bench at typical failed at its first point (1.32 V): the transient operating point stopped on a timestep too small, while slow, fast and the five crossings had passed. A nodeset of startgate at VSS, where it settles once the core runs, mends it. `signoff sim signoff/ashref.toml line --corner typical,slow,fast --samples 0 -j 3` then gave 1.529, 1.412 and 1.848 mV, and the five line crossings, rerun with the fix, gave the same figures as without it.
+
 **Start-up at the crossings had no judged settling time.** The CI startup row carries samples, so `--samples 0` leaves it out and only the kick was judged. The row startup_crossings judges settle_us at the crossings without samples.
 
 ## Runs on the final circuit
@@ -87,11 +89,11 @@ The crossings were last run on the circuit of commit 936ece4, whose start-up sen
 
 | Case | Runs | Figures | Verdict | Netlist | Time (s) | Command |
 |---|---|---|---|---|---|---|
-| line-ff_low_hot | 1 | dv_mv: 1.848 | pass: 1.848 mV (at most 8) at ff_low_hot | extracted blocks | 29 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
-| line-ff_wcs_hot | 1 | dv_mv: 1.327 | pass: 1.327 mV (at most 8) at ff_wcs_hot | extracted blocks | 12 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
-| line-fs_cold | 1 | dv_mv: 1.321 | pass: 1.321 mV (at most 8) at fs_cold | extracted blocks | 11 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
-| line-sf_cold | 1 | dv_mv: 1.359 | pass: 1.359 mV (at most 8) at sf_cold | extracted blocks | 11 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
-| line-ss_bcs_cold | 1 | dv_mv: 1.875 | pass: 1.875 mV (at most 8) at ss_bcs_cold | extracted blocks | 12 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
+| line-ff_low_hot | 1 | dv_mv: 1.848 | pass: 1.848 mV (at most 8) at ff_low_hot | extracted blocks | 32 | `signoff sim runs/crossings.toml line --corner ff_low_hot --samples 0 -j 1 --out build/crossings/line-ff_low_hot` |
+| line-ff_wcs_hot | 1 | dv_mv: 1.327 | pass: 1.327 mV (at most 8) at ff_wcs_hot | extracted blocks | 20 | `signoff sim runs/crossings.toml line --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/line-ff_wcs_hot` |
+| line-fs_cold | 1 | dv_mv: 1.321 | pass: 1.321 mV (at most 8) at fs_cold | extracted blocks | 14 | `signoff sim runs/crossings.toml line --corner fs_cold --samples 0 -j 1 --out build/crossings/line-fs_cold` |
+| line-sf_cold | 1 | dv_mv: 1.359 | pass: 1.359 mV (at most 8) at sf_cold | extracted blocks | 13 | `signoff sim runs/crossings.toml line --corner sf_cold --samples 0 -j 1 --out build/crossings/line-sf_cold` |
+| line-ss_bcs_cold | 1 | dv_mv: 1.875 | pass: 1.875 mV (at most 8) at ss_bcs_cold | extracted blocks | 13 | `signoff sim runs/crossings.toml line --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/line-ss_bcs_cold` |
 | stability-ff_low_hot | 6 | gain_margin_db: 22.09 to 26.61<br>gain_margin_hz: 1.84e+07 to 1.25e+08<br>loop_peaking: 1.118 to 1.16<br>loop_peaking_hz: 1.318e+07 to 1.047e+08<br>pm_deg: 88.62 to 95.25 | pass: 91.08 deg (at least 55) at ff_low_hot cload=20p; 2 values from 91.08 to 93.08; 22.63 dB (at least 10) at ff_low_hot cload=2p; 2 values from 22.63 to 25.27; 1.141 (at most 1.5) at ff_low_hot cload=20p; 2 values from 1.13 to 1.141; 22.09 dB (at least 10) at ff_low_hot cload=2p trimcode=0; 4 values from 22.09 to 26.61; 1.16 (at most 1.5) at ff_low_hot cload=20p trimcode=0; 4 values from 1.118 to 1.16 | extracted blocks | 183 | `signoff sim runs/crossings.toml stability --corner ff_low_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_low_hot` |
 | stability-ff_wcs_hot | 6 | gain_margin_db: 20.96 to 24.38<br>gain_margin_hz: 1.314e+07 to 9.647e+07<br>loop_peaking: 1.157 to 1.195<br>loop_peaking_hz: 1e+07 to 7.943e+07<br>pm_deg: 92.35 to 97.39 | pass: 94.22 deg (at least 55) at ff_wcs_hot cload=20p; 2 values from 94.22 to 95.72; 21.43 dB (at least 10) at ff_wcs_hot cload=2p; 2 values from 21.43 to 23.27; 1.173 (at most 1.5) at ff_wcs_hot cload=20p; 2 values from 1.161 to 1.173; 20.96 dB (at least 10) at ff_wcs_hot cload=2p trimcode=0; 4 values from 20.96 to 24.38; 1.195 (at most 1.5) at ff_wcs_hot cload=20p trimcode=0; 4 values from 1.157 to 1.195 | extracted blocks | 188 | `signoff sim runs/crossings.toml stability --corner ff_wcs_hot --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-ff_wcs_hot` |
 | stability-fs_cold | 6 | gain_margin_db: 21.16 to 25.09<br>gain_margin_hz: 1.623e+07 to 1.151e+08<br>loop_peaking: 1.136 to 1.187<br>loop_peaking_hz: 1.202e+07 to 9.55e+07<br>pm_deg: 90.53 to 96.76 | pass: 92.95 deg (at least 55) at fs_cold cload=20p; 2 values from 92.95 to 94.6; 21.88 dB (at least 10) at fs_cold cload=2p; 2 values from 21.88 to 23.87; 1.161 (at most 1.5) at fs_cold cload=20p; 2 values from 1.148 to 1.161; 21.16 dB (at least 10) at fs_cold cload=2p trimcode=0; 4 values from 21.16 to 25.09; 1.187 (at most 1.5) at fs_cold cload=20p trimcode=0; 4 values from 1.136 to 1.187 | extracted blocks | 210 | `signoff sim runs/crossings.toml stability --corner fs_cold --samples 0 --at cload=2p,20p -j 1 --out build/crossings/stability-fs_cold` |
