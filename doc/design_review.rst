@@ -12,7 +12,7 @@ Findings 22 to 28 came from a review of the built specification, made as an imag
 Findings 32 to 35 came from a review of the IP in use: the stability bench's own loop gain read to 1 GHz at every corner, the rejection deck rerun at other codes and swept to 1 GHz, the kick waveform of CI's run read, and ``.ci/run`` run with the system's PATH only.
 Row 40 comes from the review of the plan for the buffer's margin and the drawn blocks: its finding 40 and its minor point on EN's raw pin, with the minor point of the review before it that the benches were one folder of five kinds of file.
 The column "Covered by" names the bench, row or run that shows the fault closed, and "State" says whether that has been done.
-Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone at b14e783, on the split-pair buffer, and those in rows 32 to 35 from the run at b7916ad that the results table of the README names, figures given with a make target or a signoff command from that run (the crossings notes hold the crossing and mismatch cases), and the others from the block notes under doc/notes. Each says what was simulated: the schematic, the extracted core (with the other blocks from their schematics) or the buffer's schematic.
+Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone at b14e783, on the split-pair buffer, those in rows 32 to 35 from the run at b7916ad and that in row 41 from the run at f5a6227, figures given with a make target or a signoff command from that run (the crossings notes hold the crossing and mismatch cases), and the others from the block notes under doc/notes. Each says what was simulated: the schematic, the extracted core (with the other blocks from their schematics) or the buffer's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -233,4 +233,4 @@ Figures marked CI in rows 1 to 29 come from the run of .ci/run on a clean clone 
      - medium
      - Sense with one unit of M1.
      - row startup_sense_low
-     - done. 13.91 us (extracted blocks)
+     - done. 13.91 us (CI, extracted blocks)

@@ -34,19 +34,20 @@ Each analog block is one subcircuit in spice/, drawn by one short klayout.db scr
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on the five configurations in signoff/) on a clean clone at commit c9ff37a, with HOME empty and the system's PATH only (python3 the distribution's 3.13) and the shared lock beside the clone, which writes them to build/signoff/CONFIG/spec/values.csv. Later commits change documents and the wording of one row of signoff/pending only. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted blocks" means that the core, the buffer, the bias outputs and the trim ladder are each simulated from the netlist extracted from its drawn layout, and the decoder from its gate netlist: the deck benches get every drawn block from signoff, and the command benches (trim, stability, psrr, kick, noise, model) get their own cell from signoff and the other drawn blocks from `make extracted`. signoff still prints "met on the schematic" for the rows of deck benches, because the decoder is not drawn. "Block alone" means the block's own configuration, which extracts that block alone and takes the others from their schematics. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
+Every figure below comes from one run of `.ci/run` (that is, `make test` with its `signoff run` on the five configurations in signoff/) on a clean clone at commit f5a6227, with HOME empty and the system's PATH only (python3 the distribution's 3.13) and the shared lock beside the clone, which writes them to build/signoff/CONFIG/spec/values.csv. Later commits change documents and signoff/pending only. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 °C, bcs). The column Netlist says what was simulated, and every figure comes from transistors except model_agreement, which compares the model with them. "Extracted blocks" means that the core, the buffer, the bias outputs and the trim ladder are each simulated from the netlist extracted from its drawn layout, and the decoder from its gate netlist: the deck benches get every drawn block from signoff, and the command benches (trim, stability, startup_sense, psrr, kick, noise, model) get their own cell from signoff and the other drawn blocks from `make extracted`. signoff still prints "met on the schematic" for the rows of deck benches, because the decoder is not drawn. "Block alone" means the block's own configuration, which extracts that block alone and takes the others from their schematics. To rerun one row at one corner, use `signoff sim signoff/ashref.toml BENCH --corner CORNER --samples 0`.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
 | vref_typical, vref_corners | 0.55 to 0.75 V | 0.6464 V | 0.6891 V | 0.6150 V | extracted blocks | vref | met |
-| bias_typical | ≤ 10% | 2.10% | | | extracted blocks | vref | met |
+| bias_typical | ≤ 10% | 2.09% | | | extracted blocks | vref | met |
 | supply_current | ≤ 100 µA | 93.4 µA | | | extracted blocks | vref | met |
-| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.545% | | extracted blocks | vref | met |
-| drift | ≤ 250 ppm/°C | 56.1 | 49.4 | 126.9 | extracted blocks | drift | met |
-| drift_typical (stretch) | ≤ 120 ppm/°C | 56.1 | | | extracted blocks | drift | met |
+| mismatch (sigma of 40 samples) | ≤ 1.5% | | 0.446% | | extracted blocks | vref | met |
+| drift | ≤ 250 ppm/°C | 55.9 | 49.4 | 126.9 | extracted blocks | drift | met |
+| drift_typical (stretch) | ≤ 120 ppm/°C | 55.9 | | | extracted blocks | drift | met |
 | line_regulation | ≤ 8 mV | 1.53 | 1.41 | 1.85 | extracted blocks | line | met |
-| trim_accuracy (27 °C) | ≤ 0.6% | 0.093% (code 16) | 0.028% (code 8) | 0.559% (code 22) | extracted blocks | trim | met |
-| startup (worst of 40 samples) | ≤ 20 µs | | 16.59 µs | | extracted blocks | startup | met |
+| trim_accuracy (27 °C) | ≤ 0.6% | 0.093% (code 16) | 0.028% (code 8) | 0.558% (code 22) | extracted blocks | trim | met |
+| startup (worst of 40 samples) | ≤ 20 µs | | 14.95 µs | | extracted blocks | startup | met |
+| startup_sense_low (sense device's threshold 3.4 sigma low, no other mismatch) | ≤ 20 µs | | 13.91 µs | | extracted blocks | startup_sense | met |
 | startup_off | ≤ 1% | 7.5e-5% | 8.0e-5% | 1.0e-4% | extracted blocks | startup | met |
 | phase_margin (2, 6.3, 20 pF) | ≥ 55° | 93.0° | 94.4° | 91.3° | extracted blocks | stability | met (worst load, 20 pF) |
 | noise (stretch, 10 Hz to 100 kHz) | ≤ 100 µV rms | 67.2 µV | | | extracted blocks | noise | met |
@@ -56,22 +57,22 @@ Every figure below comes from one run of `.ci/run` (that is, `make test` with it
 | logic_setup_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 6.80 ns | | | routed decoder | flow | met |
 | logic_hold_slack (worse of slow and fast, 5% derate) | ≥ 0 ns | 1.19 ns | | | routed decoder | flow | met |
 | logic_routing (violations) | 0 | 0 | | | routed decoder | flow | met |
-| core_drift (core alone, midscale load) | ≤ 250 ppm/°C | 54.0 | 50.4 | 124.5 | core alone | core | met |
+| core_drift (core alone, midscale load) | ≤ 250 ppm/°C | 54.1 | 50.4 | 124.5 | core alone | core | met |
 | buffer_phase_margin (2, 6.3, 20 pF) | ≥ 55° | 93.0° | 94.4° | 91.3° | buffer alone | stability | met (worst load, 20 pF) |
 | sinks_typical (worst sink) | ≤ 10% | 2.09% | | | bias outputs alone | vref | met |
-| ladder_drift | ≤ 250 ppm/°C | 55.95 | 49.35 | 126.9 | ladder alone | drift | met |
+| ladder_drift | ≤ 250 ppm/°C | 56.08 | 49.35 | 126.9 | ladder alone | drift | met |
 | DRC, LVS and extraction of each block | 0 errors, match | pass | | | layout | drc, lvs, pex | met on all four |
 
 The project's own aims for the IP as an image sensor uses it are stretch rows of signoff/ashref.toml. Every CI run prints them, and none of them gates the verdict. The supply rejection and kick figures are the worst of 2 and 20 pF at codes 16 and 0, and the loop figures the worst of their loads, from the same run.
 
 | Aim (stretch row) | Limit | Typical | Slow | Fast | Netlist | Bench | State |
 |---|---|---|---|---|---|---|---|
-| trimmed_drift (at the code that the trim search picks at 27 °C) | ≤ 250 ppm/°C | 55.95 (code 16) | 176.7 (code 8) | 298.7 (code 22) | extracted blocks | trim | missed at fast, in signoff/pending |
+| trimmed_drift (at the code that the trim search picks at 27 °C) | ≤ 250 ppm/°C | 55.94 (code 16) | 176.7 (code 8) | 298.6 (code 22) | extracted blocks | trim | missed at fast, in signoff/pending |
 | psrr_low (worst from 10 Hz to 10 kHz) | ≥ 40 dB | 44.11 | 40.96 | 45.54 | extracted blocks | psrr | met |
-| psrr_100k | ≥ 30 dB | 36.14 | 34.45 | 37.66 | extracted blocks | psrr | met |
-| psrr_1meg | ≥ 20 dB | 22.45 | 22.23 | 22.63 | extracted blocks | psrr | met |
+| psrr_100k | ≥ 30 dB | 36.32 | 34.61 | 37.86 | extracted blocks | psrr | met |
+| psrr_1meg | ≥ 20 dB | 22.66 | 22.42 | 22.86 | extracted blocks | psrr | met |
 | kick_recovery (2 pF from VSS or VDD, back within 0.6 mV) | ≤ 2 µs | 0.766 µs | 1.246 µs | 0.484 µs | extracted blocks | kick | met |
-| gain_margin (2, 6.3 and 20 pF, midscale) | ≥ 10 dB | 21.61 | 21.47 | 21.69 | extracted blocks | stability | met |
+| gain_margin (2, 6.3 and 20 pF, midscale) | ≥ 10 dB | 21.61 | 21.46 | 21.69 | extracted blocks | stability | met |
 | loop_peaking (peak of 1/\|1+T\|, 2, 6.3 and 20 pF) | ≤ 1.5 | 1.175 | 1.184 | 1.170 | extracted blocks | stability | met |
 | gain_margin_codes (2 and 20 pF, codes 0 and 31) | ≥ 10 dB | 20.96 | 20.60 | 21.34 | extracted blocks | stability | met |
 | loop_peaking_codes (2 and 20 pF, codes 0 and 31) | ≤ 1.5 | 1.187 | 1.198 | 1.176 | extracted blocks | stability | met |
@@ -79,11 +80,11 @@ The project's own aims for the IP as an image sensor uses it are stretch rows of
 | en_open_vref | ≤ 10 mV | 0.0022 mV | 0.00004 mV | 0.017 mV | extracted blocks | en_open | met |
 | en_open_sel (decoder outputs above half the supply) | 0 | 0 | 0 | 0 | extracted blocks | en_open | met |
 
-In that run every configuration ended SIGNOFF PASS: signoff/ashref.toml with all 17 spec items met and its lock check passed, and each block's own configuration with DRC (zero errors in the kit's deck), LVS, extraction, its row and its lock check. The blocks' areas are 8151.4 µm² (core), 14660 µm² (buffer), 3581.9 µm² (bias outputs) and 3061.2 µm² (ladder). The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped in its layout script and schematic alike (tests/faults/buffer_inputs_swapped.patch) fails vref_typical at 1.19 V on the redrawn buffer, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%, the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench with 195 failures, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails bias_typical at 99.99%, because the sinks of a dead core carry nothing. In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on any of the four drawn blocks.
+In that run every configuration ended SIGNOFF PASS: signoff/ashref.toml with all 18 spec items met and its lock check passed, and each block's own configuration with DRC (zero errors in the kit's deck), LVS, extraction, its row and its lock check. The blocks' areas are 8151.4 µm² (core), 14660 µm² (buffer), 3581.9 µm² (bias outputs) and 3061.2 µm² (ladder). The logic rows are measured once, in column Typical, because no process corner bears on an RTL simulation and the flow times its own slow and fast corners. Every planted fault is caught in the same run. In signoff/ashref.toml the buffer's input pair swapped in its layout script and schematic alike (tests/faults/buffer_inputs_swapped.patch) fails vref_typical at 1.19 V on the redrawn buffer, R0 drawn and written with 15.9 µm segments instead of 19.5 µm (tests/faults/r0_wrong_length.patch) fails bias_typical at 23.3%, the decoder's one-hot index off by one (tests/faults/trim_index_off_by_one.patch) fails logic_bench with 195 failures, and the start-up device's gate drawn on enb (tests/faults/startup_gate_on_enb.patch) fails bias_typical at 99.99%, because the sinks of a dead core carry nothing. In signoff/ashref_core.toml a unit of M2 left with its drain open in the layout script (tests/faults/open_m2_drain.patch) fails LVS. The kit-rule script finds no violation on any of the four drawn blocks.
 
 The datasheet (doc/datasheet.md) gives the same tables with the pins, the operating conditions, the trim procedure and the trimmed drift, the supply rejection to 100 MHz, the kick recovery with its excursions and the output's source and sink limits, the buffer's loop gain to 1 GHz, the disabled current, the unconnected EN and EN's input levels from a slow sweep of the pin (design bench en_levels, outside CI), the sink and supply currents over corners and codes with the sinks' compliance, and the curves in doc/plots.
 
-The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. The crossings, the 300-sample VREF set and the 40-sample start-up at codes 0 and 31 were last run at commit 9eb2d02 on the drawn blocks, the circuit of this run (the line cases again after the line bench's fix, with the same figures). Every case meets its own rows, with a gain margin of at least 20.86 dB and a peak of 1/|1+T| of at most 1.195 in every stability case, while the trimmed drift misses its aim at both ff crossings (284.6 and 285.7 ppm/°C). VREF's sigma on 300 samples at slow is 0.644%, and the sampled parts start in 12.64 to 17.25 µs. The four 40-sample trim searches ran on the Miller-compensated buffer from its schematic with the extracted core, before the split pair, the common-gate branch, the EN pull-down and the drawn blocks, and were not run again. The core, the buffer, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
+The crossings of process, passives, supply and temperature, 300 mismatch samples of VREF, the trim search on 40 samples at four corners and start-up on 40 samples at codes 0 and 31 are run outside CI; doc/notes/crossings.md holds every case with its figure and command. The crossings and the 40-sample start-up at codes 0 and 31 were last run on the drawn blocks of this run's circuit, at commit 936ece4 (the line cases again at 4ec3dd7, after the line bench's nodeset on startgate, with the same figures). The 300-sample VREF set was last run at commit 9eb2d02, whose core differs only in its start-up sense, then a single 0.3 by 0.13 µm NMOS. Every case meets its own rows, with a gain margin of at least 20.86 dB and a peak of 1/|1+T| of at most 1.195 in every stability case, while the trimmed drift misses its aim at both ff crossings (284.5 and 285.6 ppm/°C). VREF's sigma on 300 samples at slow is 0.644%, and the sampled parts start in 12.79 to 15.64 µs. The four 40-sample trim searches ran on the Miller-compensated buffer from its schematic with the extracted core, before the split pair, the common-gate branch, the EN pull-down and the drawn blocks, and were not run again. The core, the buffer, the trim search, the stability bench and the start-up bench are described in doc/notes, with the block-level figures that led to each size.
 
 ## Running it
 
@@ -94,7 +95,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder, draws the four analog blocks (build/layout/BLOCK.gds, from layout/BLOCK.py, each KLayout run with its own temporary folder) and extracts each of them with `signoff extract` into build/extracted/BLOCK.spice, which also matches it to its schematic. signoff hands a command bench (trim, stability, psrr, kick, noise, model) its one cell, so those benches of signoff/ashref.toml, run with `--drawn`, take every other drawn block from these netlists and refuse one older than its layout or schematic. `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit c9ff37a, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 1095 s (18.3 minutes) on this machine's 8 cores (`nproc` is 8), against the budget of 20 minutes on 8 cores, 1091 s of it in `make test`. Of that, signoff/ashref.toml took 908 s for its spec rows and 41 s for its four planted faults, the four block configurations took about 2 minutes together, and the build, the extractions, the unit tests and the kit rules took the rest. Drawing the buffer, the bias outputs and the ladder, with every whole-IP bench on the extracted blocks and three more configurations, took the run from 816 s at c75d8ce, when only the core was drawn. The same run at 87db2ee, after documents only had changed, took 1185 s (19.8 minutes, 1181 s in `make test`), ended SIGNOFF PASS on all five configurations with every fault caught, and wrote values.csv files identical to those of c9ff37a. The faults are aimed at short rows, so each reruns one bench at typical.
+`make build` synthesises the trim decoder, draws the four analog blocks (build/layout/BLOCK.gds, from layout/BLOCK.py, each KLayout run with its own temporary folder) and extracts each of them with `signoff extract` into build/extracted/BLOCK.spice, which also matches it to its schematic. signoff hands a command bench (trim, stability, startup_sense, psrr, kick, noise, model) its one cell, so those benches of signoff/ashref.toml, run with `--drawn`, take every other drawn block from these netlists and refuse one older than its layout or schematic. `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit f5a6227, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 1304 s (21.7 minutes) on this machine's 8 cores (`nproc` is 8), 104 s over the budget of 20 minutes on 8 cores (listed in signoff/pending), 1300 s of it in `make test`. Of that, signoff/ashref.toml took 1118 s for its spec rows and 41 s for its four planted faults, the four block configurations took about 2 minutes together, and the build, the extractions, the unit tests and the kit rules took the rest. The spec rows took 908 s at c9ff37a with the same benches but for startup_sense, which adds one run of about 68 s on one core. How the rest of the rise divides between the benches was not measured. The same circuit took 1095 s at c9ff37a and 1185 s at 87db2ee, so two runs can differ by about 90 s. The faults are aimed at short rows, so each reruns one bench at typical.
 
 These targets are not part of CI:
 
@@ -138,7 +139,7 @@ The crossings and mismatch targets write runs/results/CASE.txt and the tables of
 | scripts/ | decoder synthesis and its pin-order check, the KLayout build that gives each run its own temporary folder, the trim ladder's generator and its curves, the kit-rule script, the crossing cases, the decoder's flow script and the datasheet's plots |
 | benches/ | the decks and command benches that rows judge, a line each in benches/README.md |
 | benches/post/ | the post-scripts that turn a bench's run folder into figures |
-| benches/design/ | the design benches that no row judges, behind the notes and the datasheet's limits (core curves, buffer loop alone, sink compliance, EN input levels, output limits, supply paths, leakage, noise by device, threshold shift) |
+| benches/design/ | the design benches that no row judges, behind the notes and the datasheet's limits (core curves, buffer loop alone, sink compliance, EN input levels, start-up release, output limits, supply paths, leakage, noise by device, threshold shift) |
 | benches/common/ | the testbeds and loads that every bench shares (fixtures.inc), the nominal values (nominal.param) and the command benches' helpers (command_deck.py) |
 | measure/ | the measurement code that turns waveforms and sweeps into figures |
 | tests/ | tests of the measurement code and the scripts, with their inputs in tests/cases/ or written at run time by tests/traces.py, and the planted faults in tests/faults/ |

@@ -87,4 +87,4 @@ The table below gives the main figures of the records run, made with `make model
 | LINE (mV/V) | 6.26 | 5.79 | 7.41 |
 | STARTUP_NS (µs) | 2.68 | 7.81 | 1.65 |
 
-The midscale drift of the model is within 1.3 ppm/°C of the drift bench on the transistors (57.8, 48.0 and 128.7 ppm/°C). Away from midscale the model carries the code error above. Over temperature that error spreads by up to 1.6 mV at code 0 (slow) and 5.1 mV at code 31 (fast), worth about 26 and 68 ppm/°C of drift, so take the drift of codes 0 and 31 as an estimate. The trimmed part does not sit at its zero-TC point, which is why the drift grows towards both ends of the ladder.
+The midscale drift of the model (55.0, 48.9 and 126.5 ppm/°C) is within 1 ppm/°C of the drift bench on the transistors (55.94, 49.35 and 126.9 ppm/°C in the README's CI run). Away from midscale the model carries the code error above. Over temperature that error spreads by up to 1.6 mV at code 0 (slow) and 5.1 mV at code 31 (fast), worth about 26 and 68 ppm/°C of drift, so take the drift of codes 0 and 31 as an estimate. The trimmed part does not sit at its zero-TC point, which is why the drift grows towards both ends of the ladder.

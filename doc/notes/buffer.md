@@ -51,7 +51,7 @@ Every row of this section comes from `signoff sim signoff/ashref.toml buffer_ac 
 
 The loop falls at 20 dB a decade through unity, near g_m1/(2π·C_c). Above the crossing it dips and then rises to a local peak well below unity, the resonance of the inner loop through the drive, the load and the capacitor, before it falls for good: the gain margin is at least 18.4 dB and 1/|1+T| never exceeds 1.25 for any bias level or load. The pair's drain-source voltage is 0.32 V at slow (nominal copy, the whole pair from TAIL to STAGE1) and the tail keeps 0.28 V.
 
-In the whole IP the stability bench gives the figures of the README's table at every corner, and at codes 0 and 31 as well. In the CI run of the README (every analog block extracted) the loop crosses unity at 0.52 to 2.75 MHz, and, read from the loop_gain.txt files of the same runs, the local peak above the crossing lies 11.5 to 14.0 dB below unity, between 8.7 and 91 MHz. The highest is −11.5 dB at 8.7 MHz (slow, 20 pF, code 0). On the schematics the same figures were 0.51 to 2.75 MHz and 11.1 to 13.6 dB. The crossings on the drawn blocks (doc/notes/crossings.md) give at least 88.61° of phase margin, 20.86 dB of gain margin and a peak of 1.195 at every crossing, load and code.
+In the whole IP the stability bench gives the figures of the README's table at every corner, and at codes 0 and 31 as well. In the CI run of the README (every analog block extracted) the loop crosses unity at 0.50 to 2.74 MHz, and, read from the loop_gain.txt files of the same runs, the local peak above the crossing lies 11.5 to 14.0 dB below unity, between 8.7 and 91 MHz. The highest is −11.5 dB at 8.7 MHz (slow, 20 pF, code 0). On the schematics the same figures were 0.51 to 2.75 MHz and 11.1 to 13.6 dB. The crossings on the drawn blocks (doc/notes/crossings.md) give at least 88.62° of phase margin, 20.86 dB of gain margin and a peak of 1.195 at every crossing, load and code.
 
 The drawn buffer keeps these margins. Its extraction adds 2.4 fF on each split node, 76.6 fF on STAGE1 (34.9 fF of it to MIRROR), 56.6 fF on COMP and 50.9 fF on OUT, and its own configuration (`signoff run signoff/ashref_buffer.toml -j 2`, extracted buffer, other blocks from their schematics) gives a phase margin of 91.3 to 95.9°, a gain margin of 21.5 to 23.9 dB and a peak of 1/|1+T| of at most 1.184 over the three corners and loads. The floorplan, the matching and the extracted capacitance of every sensitive net are in the buffer layout notes.
 
@@ -95,13 +95,13 @@ The 40 µm by 4 µm load runs at twice the current per unit of W/L of the other 
 
 ## Offset from mismatch
 
-`signoff sim signoff/ashref.toml buffer_ac --corner typical --samples 40 -j 2` gives the offset of every copy on 40 samples. The 6.3 pF copy at nominal bias has a sigma of 1.80 mV, against 1.88 mV for the split-pair buffer, 1.97 mV for the Miller-compensated one and 2.23 mV for the split pair with its upper-half bias drawn as one 2 µm × 2 µm unit each. The other two copies at nominal bias give 2.24 and 2.73 mV, and the copies at a quarter of the bias 2.35 to 3.45 mV. Copies of one netlist differ by that much, which shows how loosely 40 samples fix a sigma. The pair alone accounts for about 1.7 mV. The compensation branch's sinks and the mirror load add their current mismatch against the pair's g_m, which is why the sinks are 72 µm² a side and the load 320 µm² a device. The mismatch row gives a sigma of 0.545% of nominal over 40 samples at slow (CI run of the README, extracted core, other blocks from schematics).
+`signoff sim signoff/ashref.toml buffer_ac --corner typical --samples 40 -j 2` gives the offset of every copy on 40 samples. The 6.3 pF copy at nominal bias has a sigma of 1.80 mV, against 1.88 mV for the split-pair buffer, 1.97 mV for the Miller-compensated one and 2.23 mV for the split pair with its upper-half bias drawn as one 2 µm × 2 µm unit each. The other two copies at nominal bias give 2.24 and 2.73 mV, and the copies at a quarter of the bias 2.35 to 3.45 mV. Copies of one netlist differ by that much, which shows how loosely 40 samples fix a sigma. The pair alone accounts for about 1.7 mV. The compensation branch's sinks and the mirror load add their current mismatch against the pair's g_m, which is why the sinks are 72 µm² a side and the load 320 µm² a device. The mismatch row gives a sigma of 0.446% of nominal over 40 samples at slow (CI run of the README at f5a6227, every analog block extracted).
 
 ## Enable and slewing
 
 While EN is low, XMoffbias shorts the bias diode, so the tail, the sinks and the compensation branch carry nothing, XMoffgate holds the second-stage gate at VDD and XMoffout holds OUT at VSS. EN is inverted inside the cell.
 
-A transient outside signoff at ss, 1.08 V, −20 °C, with IBUF at 1.28 µA (about half of typical) and INP = 0.74 V, showed OUT within 1% of its final value 5.0 µs after EN rises, for 2, 6.3 and 20 pF alike. About 1.7 µs of that is the tail current pulling the second-stage gate down from VDD before the output moves (measured on the Miller-compensated buffer). The start-up allowance for the buffer is 4 µs. With the present buffer drawn, and every other block drawn too, the startup row gives 13.31 to 16.59 µs over its 40 samples at slow (the README's CI run at c9ff37a), against 12.51 to 16.09 µs on the schematic buffer with the extracted core (CI run at b7916ad) and 13.18 µs at worst with the split pair, so the row keeps 3.4 µs of its 20 µs.
+A transient outside signoff at ss, 1.08 V, −20 °C, with IBUF at 1.28 µA (about half of typical) and INP = 0.74 V, showed OUT within 1% of its final value 5.0 µs after EN rises, for 2, 6.3 and 20 pF alike. About 1.7 µs of that is the tail current pulling the second-stage gate down from VDD before the output moves (measured on the Miller-compensated buffer). The start-up allowance for the buffer is 4 µs. With the present buffer drawn, every other block drawn too and the start-up sensed by a unit of M1, the startup row gives 13.33 to 14.95 µs over its 40 samples at slow (the README's CI run at f5a6227), against 12.51 to 16.09 µs on the schematic buffer with the extracted core (CI run at b7916ad) and 13.18 µs at worst with the split pair, so the row keeps 3.4 µs of its 20 µs.
 
 ## Supply rejection
 

@@ -20,7 +20,7 @@ Every ratio is set by finger count at one finger width, exactly as layout/ashref
 | Start-up resistor | rppd, 1 µm by 20 µm (sua to sub) | |
 | Start-up sense (XMSENSE) | one unit of M1 (startgate to VSS, gate VGN), beside the cascode-bias unit | its threshold follows M1's, so the start-up lets go at a set fraction of M1's current |
 
-The start-up path runs from VDD through a PMOS enabled by the inverted EN, the start-up resistor and an NMOS (gate startgate) into VGN. The sense device XMSENSE, one unit of M1 with its gate at VGN, pulls startgate low against a PMOS pull-up 30 µm long. It carries half of M1's current, so startgate falls through half the supply once M1 carries about twice the pull-up's current, and until then the start-up keeps pushing. The design bench startup_release puts that point at 0.361, 0.271 and 0.415 µA of M1's current at typical, slow and fast, with the pull-up at 0.191, 0.138 and 0.235 µA, and at 0.270 to 0.415 µA at the five crossings (`signoff sim runs/crossings.toml startup_release --corner CORNER --samples 0 --schematic`, which feeds M1's two units, the sense unit and the pull-up from a swept current source). That is about a seventh of M1's current at code 0 (2.35, 1.83 and 3.12 µA, Cascode headroom), so the sense holds startgate near VSS while the core runs, and the start-up device stays off (row startup_off). While EN is low, startgate is held low, VGN is pulled to VSS and VGP and VCP are pulled to VDD. The inner nets that benches probe or give nodesets to are rtop (top of R0), sua and sub (ends of the start-up resistor), startgate, VGP and VCP, and all six are labelled in the layout. EN here is ENI, the pin through the inverter pair in the bias outputs.
+The start-up path runs from VDD through a PMOS enabled by the inverted EN, the start-up resistor and an NMOS (gate startgate) into VGN. The sense device XMSENSE, one unit of M1 with its gate at VGN, pulls startgate low against a PMOS pull-up 30 µm long. It carries half of M1's current, so startgate falls through half the supply once M1 carries about twice the pull-up's current, and until then the start-up keeps pushing. The design bench startup_release puts that point at 0.361, 0.271 and 0.415 µA of M1's current at typical, slow and fast, with the pull-up at 0.191, 0.138 and 0.235 µA, and at 0.270 to 0.415 µA at the five crossings (`signoff sim runs/crossings.toml startup_release --corner CORNER --samples 0 --schematic` at commit 936ece4, which feeds M1's two units, the sense unit and the pull-up from a swept current source). That is about a seventh of M1's current at code 0 (2.35, 1.83 and 3.12 µA, Cascode headroom), so the sense holds startgate near VSS while the core runs, and the start-up device stays off (row startup_off). While EN is low, startgate is held low, VGN is pulled to VSS and VGP and VCP are pulled to VDD. The inner nets that benches probe or give nodesets to are rtop (top of R0), sua and sub (ends of the start-up resistor), startgate, VGP and VCP, and all six are labelled in the layout. EN here is ENI, the pin through the inverter pair in the bias outputs.
 
 ## Results
 
@@ -38,7 +38,7 @@ The first circuit wrote M1 as one 2 µm finger per gate position, M2 as one 16 �
 
 At the resistor crossings at 27 °C the new core gives 0.7242 V (ss, rppd at bcs, 1.08 V) and 0.5697 V (ff, rppd at wcs, 1.32 V), from the same runs. The untrimmed VREF of the whole IP at typical is 0.6469 V (`signoff sim signoff/ashref.toml vref --corner typical --samples 0`, extracted core), so the nominal stays 0.647 V.
 
-The drift of VGN alone with its own ladder at midscale is the row core_drift of the drawn core. `signoff sim signoff/ashref_core.toml core --corner CORNER` gives 54.1, 50.4 and 124.6 ppm/°C at typical, slow and fast on the extracted core.
+The drift of VGN alone with its own ladder at midscale is the row core_drift of the drawn core. `signoff sim signoff/ashref_core.toml core --corner CORNER` gives 54.1, 50.4 and 124.5 ppm/°C at typical, slow and fast on the extracted core, as in the clean-clone CI run at f5a6227.
 
 The mismatch of VGN alone at slow is 2.58 mV sigma over 40 samples (0.40% of nominal), from `signoff sim signoff/ashref.toml core_ztc --corner slow --samples 40 --schematic`.
 

@@ -6,7 +6,7 @@ The core (ashref_core) is drawn by one klayout.db script, layout/ashref_core.py,
 
 ## Floorplan
 
-The cell is 131.2 by 62.1 µm (8151.4 µm² in `signoff run signoff/ashref_core.toml -j 2 --only lock,drc,lvs,pex,spec`). Rows of devices are stacked from the bottom up, with a routing channel between every two of them.
+The cell is 131.2 by 62.1 µm (8151.4 µm² in `signoff run signoff/ashref_core.toml`, clean-clone CI run at f5a6227). Rows of devices are stacked from the bottom up, with a routing channel between every two of them.
 
 | Rows, bottom to top | Contents |
 |---|---|
@@ -53,14 +53,14 @@ Labels are text on the metal of the top cell: on the net's spine (Metal3, 30/25)
 
 ## Schematic that LVS matches
 
-spice/ashref_core.spice is written in the structure that is drawn: a subcircuit ashref_unit of 17 series sg13_lv_nmos (w = 1.1 µm, l = 0.19 µm, ng = 1), M1 as P = 2 units, M2 as K·P = 16 units, the copy as one unit, R0 as four rppd segments of 19.5 µm in series, M3, M4 and MP as w = 16 µm, l = 4 µm, ng = 4, MB as w = 8 µm, ng = 2, M3C, M4C and MPC as w = 80 µm, l = 0.5 µm, ng = 20, MBC as w = 40 µm, ng = 10, and no wire-load capacitors. LVS merges the two halves of each drawn device, because they share all four nets. It also holds one dummy unit per drawn dummy, every terminal on VSS (six today). The script prints the count it drew (`units: 2 of M1, 16 of M2, 1 copy, 6 dummies`), and the schematic must be kept to it.
+spice/ashref_core.spice is written in the structure that is drawn: a subcircuit ashref_unit of 17 series sg13_lv_nmos (w = 1.1 µm, l = 0.19 µm, ng = 1), M1 as P = 2 units, M2 as K·P = 16 units, the cascode-bias copy and the start-up sense as one unit each, R0 as four rppd segments of 19.5 µm in series, M3, M4 and MP as w = 16 µm, l = 4 µm, ng = 4, MB as w = 8 µm, ng = 2, M3C, M4C and MPC as w = 80 µm, l = 0.5 µm, ng = 20, MBC as w = 40 µm, ng = 10, and no wire-load capacitors. LVS merges the two halves of each drawn device, because they share all four nets. It also holds one dummy unit per drawn dummy, every terminal on VSS (six today). The script prints the count it drew (`units: 2 of M1, 16 of M2, copy and sense copies, 6 dummies`), and the schematic must be kept to it.
 
 ## Checks
 
 | Check | Command | Result |
 |---|---|---|
-| whole configuration | `signoff run signoff/ashref_core.toml` (clean-clone CI run at c9ff37a) | SIGNOFF PASS: lock, drc (0 errors in the kit's deck, density and antenna rules not run), lvs, pex, core_drift and faults |
-| planted fault | the same run | open_m2_drain caught by lvs ("419 nets in the layout, 418 in the schematic") |
+| whole configuration | `signoff run signoff/ashref_core.toml` (clean-clone CI run at f5a6227) | SIGNOFF PASS: lock, drc (0 errors in the kit's deck, density and antenna rules not run), lvs, pex, core_drift and faults |
+| planted fault | the same run | open_m2_drain caught by lvs ("435 nets in the layout, 434 in the schematic") |
 | kit rules | `make kit-rules` | violations = 0 (LU.b and the wide-metal spacing rules) |
 | quick match | `signoff extract signoff/ashref_core.toml ashref_core` | match, written to build/extracted/ashref_core.spice |
 
@@ -70,19 +70,19 @@ The planted fault is tests/faults/open_m2_drain.patch. It leaves the drain of th
 
 ## Wiring capacitance of the extracted core
 
-From the netlist that `signoff run signoff/ashref_core.toml -j 2 --only lock,drc,lvs,pex,spec` extracts with the copies in the core (build/signoff/ashref_core/netlists/ashref_core.spice, capacitance only), summed over every capacitor on each net:
+From the netlist that `signoff run signoff/ashref_core.toml` extracts in the clean-clone CI run at f5a6227, with the copies and the start-up sense unit in the core (build/signoff/ashref_core/netlists/ashref_core.spice, capacitance only), summed over every capacitor on each net:
 
 | Net | Extracted (fF) | Largest parts (fF) |
 |---|---|---|
-| VGN | 155.1 | 48.9 to VSS, 26.7 to rtop, 26.1 to VGP |
-| VGP | 111.8 | 53.1 to VDD, 26.1 to VGN |
-| VCP | 96.8 | 35.4 to VDD, 13.3 to VGN |
+| VGN | 143.9 | 45.5 to VSS, 26.7 to rtop, 26.2 to VGP |
+| VGP | 111.9 | 53.1 to VDD, 26.2 to VGN |
+| VCP | 98.5 | 35.4 to VDD, 13.2 to VGN |
 | IREF, IBUF | 19.1, 9.6 | |
 | rtop | 58.4 | 29.9 to VSS, 26.7 to VGN |
 | sua, sub | 42.0, 25.5 | |
-| startgate, enb | 67.8, 97.2 | 33.9 between them |
+| startgate, enb | 78.7, 97.1 | 34.0 between them |
 
-The bias nodes carry about ten times the first schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling are judged on the extracted core. The whole cell has 659.6 fF of wiring capacitance. The same run gives core_drift 53.96, 50.37 and 124.51 ppm/°C at typical, slow and fast, against 54.0, 50.4 and 124.5 in the clean-clone CI run at b7916ad, before the copies moved in.
+The bias nodes carry about ten times the first schematic's estimates, mostly from the long Metal2 tracks beside each other, so the start-up and the core's settling are judged on the extracted core. The whole cell has 658.3 fF of wiring capacitance. The same run gives core_drift 54.07, 50.38 and 124.46 ppm/°C at typical, slow and fast.
 
 ## Extracted core against its schematic
 

@@ -4,22 +4,22 @@ The real-number model (model/ashref_vref.sv) gives VREF from the beta multiplier
 
 ## Results
 
-Each line comes from the model bench in the clean-clone CI run at commit c9ff37a (`signoff sim signoff/ashref.toml model --corner CORNER --samples 0` runs the same), with every analog block simulated from its extracted layout: the core from signoff, the ladder, the buffer and the bias outputs from `make extracted`, and the decoder from its gate netlist. The effective V_TN and β are read from the closed loop, and R0's length and the ladder's segments from the schematics, which are written as drawn.
+Each line comes from the model bench in the clean-clone CI run at commit f5a6227 (`signoff sim signoff/ashref.toml model --corner CORNER --samples 0` runs the same), with every analog block simulated from its extracted layout: the core from signoff, the ladder, the buffer and the bias outputs from `make extracted`, and the decoder from its gate netlist. The effective V_TN and β are read from the closed loop, and R0's length and the ladder's segments from the schematics, which are written as drawn.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| err_mv (row model_agreement, at most 2 mV) | 0.0978 | 0.0688 | 0.2167 |
+| err_mv (row model_agreement, at most 2 mV) | 0.0979 | 0.0689 | 0.2166 |
 | worst temperature | 85 °C | 85 °C | 85 °C |
 | code_err_mv, VGN at codes 0, 8, 16, 24, 31 against the core runs | 2.49 | 1.18 | 3.75 |
 | r0_kohm | 20.3195 | 22.3235 | 18.3156 |
-| icore_ua (midscale, 27 °C) | 5.037 | 4.314 | 5.891 |
+| icore_ua (midscale, 27 °C) | 5.037 | 4.314 | 5.890 |
 | vtn27_mv | 400.26 | 454.50 | 347.01 |
 | offset_mv | −0.205 | −0.371 | −0.104 |
-| startup_us | 3.586 | 8.418 | 2.221 |
+| startup_us | 2.676 | 7.807 | 1.654 |
 
 On the extracted core with the other blocks from their schematics, the same bench gave err_mv of 0.0997, 0.0753 and 0.2073 mV, offsets of −0.095, −0.278 and 0.013 mV and start-up delays of 4.565, 9.191 and 2.667 µs, in 44 to 51 s a corner. The change was not split between the blocks.
 
-`make model-records` runs the three corners one after another and writes the records (runs/model) in 191 s.
+`make model-records` runs the three corners one after another and writes the records (runs/model). They were last written on the circuit of commit 936ece4 (model/README.md).
 
 ## Planted fault
 

@@ -108,7 +108,7 @@ The rows with the pull-down in place come from the buffer with its common-gate c
 | slow | removed | 9.23 | 261 | 1 | 550 | 13.6 |
 | fast | removed | 101.7 | 0.017 | 0 | 648 | 102.1 |
 
-Without the pull-down every corner misses the current row, and the slow corner also misses the VREF and SEL rows, so the deck sees the half-enabled IP. With the pull-down the settled current equalled that of the same deck with EN tied to VSS at each corner (11.2, 1.39 and 228 nA at typical, slow and fast on an earlier revision of the circuit, raw ngspice runs of the deck with a 0 V source from EN to VSS added). On the way up the IP now draws at most 0.258, 0.539 and 1.002 µA at typical, slow and fast with EN open, with the inverter pair and every block drawn (idd_peak_ua of the en_open bench in the clean-clone CI run at c9ff37a), against 0.209, 0.448 and 0.919 µA before the pair. The 4.0, 5.0 and 3.6 µA that these notes gave before came from an earlier revision of the circuit. The highest EN comes while the supply is still between 0.2 and 0.35 V, where the stack is not yet on and the gates on the net divide the ramp between them. Once the supply passes 0.6 V, EN stays below 33 mV at every corner.
+Without the pull-down every corner misses the current row, and the slow corner also misses the VREF and SEL rows, so the deck sees the half-enabled IP. With the pull-down the settled current equalled that of the same deck with EN tied to VSS at each corner (11.2, 1.39 and 228 nA at typical, slow and fast on an earlier revision of the circuit, raw ngspice runs of the deck with a 0 V source from EN to VSS added). On the way up the IP now draws at most 0.265, 0.539 and 1.004 µA at typical, slow and fast with EN open, with the inverter pair and every block drawn (idd_peak_ua of the en_open bench in the clean-clone CI run at f5a6227), against 0.209, 0.448 and 0.919 µA before the pair. The 4.0, 5.0 and 3.6 µA that these notes gave before came from an earlier revision of the circuit. The highest EN comes while the supply is still between 0.2 and 0.35 V, where the stack is not yet on and the gates on the net divide the ramp between them. Once the supply passes 0.6 V, EN stays below 33 mV at every corner.
 
 ## EN input levels
 
@@ -121,15 +121,15 @@ The design bench en_levels (benches/design/en_levels.sp, with benches/post/en_le
 - en_start_rise_v and en_stop_fall_v: the EN from which VREF stays above 10 mV on the way up, and below it on the way down, vref_peak_rise_v, VREF's highest value on the way up, and idd_peak_rise_ua and idd_peak_fall_ua, the IP's highest current on each ramp;
 - idd_at_cell_vil_ua and vref_err_at_cell_vih_pct: the IP's current with EN at the inverter's low level, and VREF's distance from its EN-at-VDD value with EN at the inverter's high level, both on the way up.
 
-The table comes from `python3 scripts/datasheet.py -j 4` at commit 3a1bdc5, which runs `signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 4` into build/datasheet/en_levels, with every analog block extracted. Its figures are those of the 1 ms ramps, except en_high_v and vref_peak_rise_v, which are the worse of the two ramps.
+The table comes from `python3 scripts/datasheet.py -j 8` at commit 4ec3dd7, which runs `signoff sim signoff/ashref.toml en_levels --corner typical,slow,fast --samples 0 --at en_ramp=0.25m,1m -j 4` into build/datasheet/en_levels, with every analog block extracted. Its figures are those of the 1 ms ramps, except en_high_v and vref_peak_rise_v, which are the worse of the two ramps.
 
 | Corner | en_low_v | en_high_v | en_start_rise_v | en_stop_fall_v | cell_vil_v | cell_vih_v | IP current at cell_vil_v | VREF at cell_vih_v | vref_peak_rise_v | idd_peak_rise_ua / idd_peak_fall_ua |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical (1.2 V) | 0.4054 V | 0.625 V | 0.6062 V | 0.6052 V | 0.5291 V | 0.6779 V | 7.68 µA | within 0.1% | 0.934 V | 232.1 / 196.0 µA |
-| slow (1.08 V) | 0.5092 V | 0.5785 V | 0.5434 V | 0.5416 V | 0.4973 V | 0.5886 V | 0.735 µA | within 0.1% | 0.949 V | 337.3 / 201.5 µA |
-| fast (1.32 V) | 0.2795 V | 0.6756 V | 0.6629 V | 0.6625 V | 0.5539 V | 0.7633 V | 26.0 µA | within 0.1% | 0.615 V | 244.7 / 247.6 µA |
+| typical (1.2 V) | 0.4054 V | 0.6191 V | 0.6063 V | 0.6052 V | 0.5291 V | 0.6779 V | 7.68 µA | within 0.1% | 0.924 V | 188.4 / 196.2 µA |
+| slow (1.08 V) | 0.5092 V | 0.5761 V | 0.5434 V | 0.5416 V | 0.4973 V | 0.5886 V | 0.735 µA | within 0.1% | 0.971 V | 318.2 / 201.5 µA |
+| fast (1.32 V) | 0.2796 V | 0.6731 V | 0.6630 V | 0.6625 V | 0.5539 V | 0.7633 V | 26.0 µA | within 0.1% | 0.671 V | 299.5 / 247.5 µA |
 
-VREF is within 0.1% of its final value with EN at the inverter's high level at every corner, and the IP switches between 0.54 and 0.66 V, inside the inverter's levels. The start and stop points lie within 2 mV of each other on the 1 ms ramps and within 6 mV on the 0.25 ms ramps, so the hysteresis of 0.07 to 0.16 V that the pin gave before has gone: an EN that lingers at the switching level with noise can toggle the IP. With EN at the inverter's low level the IP draws 7.68 µA at typical and 26.0 µA at fast while VREF is still at VSS, which puts en_low_v below the inverter's low level there, and which devices carry that current was not split here. The overshoot at the start remains (0.934 V on the 0.25 ms ramp at typical, 0.751 V on the 1 ms one), as with EN tied to VDD in the start-up bench.
+VREF is within 0.1% of its final value with EN at the inverter's high level at every corner, and the IP switches between 0.54 and 0.66 V, inside the inverter's levels. The start and stop points lie within 2 mV of each other on the 1 ms ramps and within 6 mV on the 0.25 ms ramps, so the hysteresis of 0.07 to 0.16 V that the pin gave before has gone: an EN that lingers at the switching level with noise can toggle the IP. With EN at the inverter's low level the IP draws 7.68 µA at typical and 26.0 µA at fast while VREF is still at VSS, which puts en_low_v below the inverter's low level there, and which devices carry that current was not split here. The overshoot at the start remains (0.924 V on the 0.25 ms ramp at typical, 0.847 V on the 1 ms one, and 0.671 V on the 1 ms ramp at fast against 0.615 V settled), as with EN tied to VDD in the start-up bench.
 
 ## Sink compliance and disabled current
 
