@@ -189,7 +189,7 @@ The four blocks hold 29454 µm² together. The decoder through the stock digital
 
 ## Curves
 
-Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`). The runs were made at commit 4ec3dd7 with `python3 scripts/datasheet.py -j 8`, with every analog block simulated from its extracted layout and the decoder from its gate netlist, the circuit of the CI run that gives the tables above. The histogram's 40 samples at slow have a sigma of 2.884 mV, 0.446% of the nominal 0.647 V, as the mismatch row reads it. They are other parts than the 40 of earlier runs with the same seeds, because the start-up sense's 17 gates changed the sequence in which the devices draw their mismatch: `signoff sim signoff/ashref.toml vref --corner slow --samples 2` gives 0.6915 and 0.6919 V for samples 1 and 2 at commit 2fd73aa against 0.6993 and 0.6917 V at a61d998, with the single-device sense, while the part without mismatch gives 0.68909 V at both.
+Every plot is made by scripts/datasheet.py from the runs it names in its footer (`make datasheet`). The runs were made at commit 4ec3dd7 with `python3 scripts/datasheet.py -j 8`, with every analog block simulated from its extracted layout and the decoder from its gate netlist, the circuit of the CI run that gives the tables above. The histogram's 40 samples at slow have a sigma of 2.884 mV, 0.446% of the nominal 0.647 V, as the mismatch row reads it. They are other parts than the 40 of earlier runs with the same seeds, because the start-up sense's 17 gates changed the sequence in which the devices draw their mismatch: `signoff sim signoff/ashref.toml vref --corner slow --samples 2` gives 0.6915 and 0.6919 V for samples 1 and 2 at commit 2fd73aa against 0.6993 and 0.6917 V at bfd389e, with the single-device sense, while the part without mismatch gives 0.68909 V at both.
 
 ![VREF against temperature](plots/vref_temperature.png)
 
