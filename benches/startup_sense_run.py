@@ -8,7 +8,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common.command_deck import preamble, signoff_paths, simulate, spiceinit  # noqa: E402
+from benches.common.command_deck import (check_shift, delvto_shift, preamble, signoff_paths, simulate,  # noqa: E402
+                                         spiceinit)
 from benches.post import startup_post  # noqa: E402
 from measure.netlist import flat_devices, gate_area, series_chain  # noqa: E402
 from measure.sweep import MeasureError  # noqa: E402
@@ -52,13 +53,8 @@ def sense_deck(lines, devices, shift):
     except StopIteration:
         raise MeasureError(f"{DECK} runs no transient") from None
 
-    # shift each sense device on top of its own value, and print the first one back
-    alters = []
-    for index, device in enumerate(devices):
-        alters += [f"let base{index} = @{device}[delvto]",
-                   f"alter @{device}[delvto] = base{index} + {shift:.6g}"]
-    alters += [f"let first = @{devices[0]}[delvto] - base0",
-               "echo first sense device shifted by $&first V"]
+    # shift each sense device on top of its own value, and save startgate and VGP
+    alters = delvto_shift(devices, shift)
     nodes = " ".join(f"v({part}.{CORE}.startgate) v({part}.{CORE}.vgp)" for part in PARTS)
     alters.append(f"save {nodes}")
     written = [f"wrdata startup_sense_nodes.txt {nodes}"]
@@ -83,9 +79,7 @@ def main():
     spiceinit(folder)
     lines = preamble("ASHREF start-up with a low sense threshold", header, netlist)
     log = simulate(folder, "startup", sense_deck(lines, devices, shift))
-    applied = [line for line in log.splitlines() if line.startswith("first sense device shifted by")]
-    if len(applied) != 1 or abs(float(applied[0].split()[5]) - shift) > 1e-6:
-        raise MeasureError(f"the shift did not reach the sense devices: {applied}")
+    check_shift(log, shift)
     print(f"sense_shift_mv = {shift * 1e3:.4g}")
 
     # settling time and leftover start-up current, as the startup row reads them

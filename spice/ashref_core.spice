@@ -100,7 +100,7 @@ XMSU sub startgate VGN VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * start-up sense, one unit of M1 beside the cascode-bias copy
 * It carries half of M1's current, so startgate falls once M1 carries about twice the pull-up's
-* 0.1 to 0.33 uA, and its threshold follows M1's instead of that of one small device.
+* current, and its threshold follows M1's instead of that of one small device.
 XMSENSE startgate VGN VSS VSS ashref_unit
 XMSPULL startgate enb VDD VDD sg13_lv_pmos w=0.15u l=30u
 XMSOFF startgate enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u

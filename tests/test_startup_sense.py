@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import startup_sense_run
+from benches.common import command_deck
+from measure.netlist import instance, subcircuits
 from measure.sweep import MeasureError
 
 SINGLE = [("xmsense", "sg13_lv_nmos", ("startgate", "vgn", "vss", "vss"), {"w": "0.3u", "l": "0.13u"})]
@@ -59,3 +61,32 @@ def test_deck_without_a_transient_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(startup_sense_run, "DECK", broken)
     with pytest.raises(MeasureError):
         startup_sense_run.sense_deck(["title"], ["n.x.nsg13_lv_nmos"], -0.01)
+
+
+def test_shift_lines_and_their_check():
+    print("two devices moved by -7.035 mV, the run's echo read back")
+    lines = command_deck.delvto_shift(["n.a.nsg13_lv_nmos", "n.b.nsg13_lv_nmos"], -0.007035)
+    assert lines[1] == "alter @n.a.nsg13_lv_nmos[delvto] = base0 + -0.007035"
+    assert lines[-1].startswith(f"echo {command_deck.SHIFT_ECHO}")
+    command_deck.check_shift(f"x\n{command_deck.SHIFT_ECHO} -0.007035 V\n", -0.007035)
+    with pytest.raises(MeasureError):
+        command_deck.delvto_shift([], -0.007)
+
+
+@pytest.mark.parametrize("log", ["no echo", "{echo} -0.0035 V", "{echo} 0.007035 V", "{echo} V",
+                                 "{echo} -0.007035 V\n{echo} -0.007035 V"])
+def test_missing_wrong_or_doubled_shift_fails(log):
+    print(f"run log {log!r} against -7.035 mV")
+    with pytest.raises(MeasureError):
+        command_deck.check_shift(log.format(echo=command_deck.SHIFT_ECHO), -0.007035)
+
+
+def test_release_bench_holds_the_core_devices():
+    print("M1's units, the sense unit and the pull-up of the release bench against the core's schematic")
+    core = {name.lower(): (cell, parameters) for name, _, cell, parameters in
+            (instance(line) for _, line in subcircuits((ROOT / "spice/ashref_core.spice").read_text())["ashref_core"])}
+    bench = {name.lower(): (cell, parameters) for name, _, cell, parameters in
+             (instance(line) for _, line in subcircuits((ROOT / "benches/design/startup_release.sp").read_text())[""])}
+    for name in ("xm1_1", "xm1_2", "xmsense", "xmspull"):
+        assert bench[name] == core[name], name
+    assert sorted(name for name in core if name.startswith("xm1_")) == ["xm1_1", "xm1_2"]

@@ -103,6 +103,32 @@ def simulate(folder, name, text):
     return log
 
 
+# threshold shifts on named devices, for the threshold and start-up sense benches
+SHIFT_ECHO = "first device shifted by"
+
+
+def delvto_shift(devices, shift):
+    """Control lines that move every device's delvto by shift on top of its own, and print the first."""
+    if not devices:
+        raise MeasureError("no device to shift")
+    lines = []
+    for index, device in enumerate(devices):
+        lines += [f"let base{index} = @{device}[delvto]",
+                  f"alter @{device}[delvto] = base{index} + {shift:.6g}"]
+    return lines + [f"let first = @{devices[0]}[delvto] - base0", f"echo {SHIFT_ECHO} $&first V"]
+
+
+def check_shift(log, shift):
+    """Raise unless the run printed the first device's shift once, within 1 uV of shift."""
+    applied = [line for line in log.splitlines() if line.startswith(SHIFT_ECHO)]
+    try:
+        value = float(applied[0][len(SHIFT_ECHO):].split()[0]) if len(applied) == 1 else None
+    except (IndexError, ValueError):
+        value = None
+    if value is None or abs(value - shift) > 1e-6:
+        raise MeasureError(f"the shift of {shift:g} V did not reach the devices: {applied}")
+
+
 # settled start, for analyses that the whole IP can't solve from scratch at the slow corner
 SETTLE = 20e-6              # s, EN rises at 1 us
 GAP_MAX = 5e-3              # V, operating point against the transient's end

@@ -7,7 +7,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.common.command_deck import leaf_cells, preamble, signoff_paths, simulate, spiceinit  # noqa: E402
+from benches.common.command_deck import (check_shift, delvto_shift, leaf_cells, preamble, signoff_paths,  # noqa: E402
+                                         simulate, spiceinit)
 from measure.netlist import device_paths  # noqa: E402
 from measure.params import param, read_params  # noqa: E402
 from measure.sweep import MeasureError, read_columns  # noqa: E402
@@ -32,13 +33,8 @@ def circuit(header, netlist):
 
 def deck(lines, devices, shift, name):
     """One transient from EN, with every M1 device's delvto raised by shift on top of its own."""
-    control = [".control", "set num_threads=1"]
-    for index, device in enumerate(devices):
-        control += [f"let base{index} = @{device}[delvto]",
-                    f"alter @{device}[delvto] = base{index} + {shift:.6g}"]
+    control = [".control", "set num_threads=1", *delvto_shift(devices, shift)]
     control += [
-        f"let first = @{devices[0]}[delvto] - base0",
-        "echo first device shifted by $&first V",
         f"save v(vref) v({CORE}.xcore.rtop) v({CORE}.rb)",
         f"tran 100n {END:g}",
         f"wrdata {name}.txt v(vref) v({CORE}.xcore.rtop)-v({CORE}.rb)",
@@ -76,9 +72,7 @@ def main():
     spiceinit(folder)
     simulate(folder, "base", deck(lines, devices, 0.0, "base"))
     log = simulate(folder, "shifted", deck(lines, devices, shift, "shifted"))
-    applied = [line for line in log.splitlines() if line.startswith("first device shifted by")]
-    if len(applied) != 1 or abs(float(applied[0].split()[4]) - shift) > 1e-9:
-        raise MeasureError(f"the shift did not reach the devices: {applied}")
+    check_shift(log, shift)
 
     # compare the two
     base = settled(folder, "base", vr0_typ)

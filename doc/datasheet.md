@@ -87,7 +87,7 @@ The buffer's loop falls through unity near 1.24 MHz at typical, midscale (0.50 t
 
 ## Enable and start-up
 
-With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until M1 carries about twice the current of the sense's pull-up (0.27 µA at slow, a seventh of the least that M1 carries at any code), and then turns itself off. Its release is set by a unit of M1 that senses the core, so it follows M1's own threshold. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 15.0 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to. A part whose sense device draws its threshold 3.4 sigma of its own mismatch low settles in 13.91 µs (row startup_sense_low, no other mismatch). On the way up VREF overshoots: at slow without mismatch it peaks at 0.897 V (30.2% above its final value) at midscale and at 0.916 V (39.9%) at code 8, near 12.4 µs, and at midscale it then dips to 0.437 V within 0.1 µs before it settles in 13.3 µs. Before that, from the end of the supply ramp to about 11.9 µs, VREF rests near 0.61 to 0.63 V while the core still carries a small part of its final current (R0's drop 8.6 to 13 mV against 86.8 mV settled at midscale), and the overshoot comes as the core's current then rises (`python3 scripts/datasheet.py -j 8`, which runs `signoff sim signoff/ashref.toml startup --corner slow --samples 0`, at commit 4ec3dd7, every analog block extracted; the post-script prints the peaks and overshoot_pct, and the dip, the plateau and R0's drop are read from the written waveform; plot under Curves). With mismatch the overshoot at slow is larger: on the 40 samples at codes 0 and 31 it ranges from 19.6 to 58.6% (crossings notes, run on the circuit of commit 936ece4, the same as that of the CI run), so VREF can come close to the 1.08 V supply for a moment, and the ramp generator must not rely on VREF before it has settled. A slowly rising EN gives a like overshoot (EN input levels above).
+With EN low, the decoder opens every tap of the ladder, the core's gates are pulled to their rails, the buffer's bias is cut and VREF is pulled to VSS. When EN rises, or the supply ramps up with EN high, a start-up device pushes current into the core until M1 carries about twice the current of the sense's pull-up (0.27 µA at slow, a seventh of the least that M1 carries at any code, from the design bench startup_release on the schematic core, core notes), and then turns itself off. Its release is set by a unit of M1 that senses the core, so it follows M1's own threshold. Its residual current is below 1% of the core current at every corner. VREF settles within 1% in at most 15.0 µs from the start of a 10 µs supply ramp at the slow corner, 1.08 V and −20 °C, for every one of 40 mismatch samples, at midscale and at the codes that the slow corner is trimmed to. A part whose sense device draws its threshold 3.4 sigma of its own mismatch low settles in 13.91 µs (row startup_sense_low, no other mismatch, CI run above, every analog block extracted). On the way up VREF overshoots: at slow without mismatch it peaks at 0.897 V (30.2% above its final value) at midscale and at 0.916 V (39.9%) at code 8, near 12.4 µs, and at midscale it then dips to 0.437 V within 0.1 µs before it settles in 13.3 µs. Before that, from the end of the supply ramp to about 11.9 µs, VREF rests near 0.61 to 0.63 V while the core still carries a small part of its final current (R0's drop 8.6 to 13 mV against 86.8 mV settled at midscale), and the overshoot comes as the core's current then rises (`python3 scripts/datasheet.py -j 8`, which runs `signoff sim signoff/ashref.toml startup --corner slow --samples 0`, at commit 4ec3dd7, every analog block extracted; the post-script prints the peaks and overshoot_pct, and the dip, the plateau and R0's drop are read from the written waveform; plot under Curves). With mismatch the overshoot at slow is larger: on the 40 samples at codes 0 and 31 it ranges from 19.6 to 58.6% (crossings notes, run on the circuit of commit 936ece4, the same as that of the CI run), so VREF can come close to the 1.08 V supply for a moment, and the ramp generator must not rely on VREF before it has settled. A slowly rising EN gives a like overshoot (EN input levels above).
 
 With EN low the IP draws 11.9 nA at typical, 1.4 nA at slow and 0.263 µA at fast, most of it the leakage of the core and the buffer at 85 °C (`signoff sim signoff/ashref.toml sink_compliance --corner typical,slow,fast --samples 0` at commit c9ff37a, every analog block extracted). With EN unconnected from power-up the pull-down keeps the IP off: after a 10 µs supply ramp it draws at most 0.27 µA with VREF within 0.02 mV of VSS and no tap selected, at every corner (table above), and at most 1.0 µA while the supply ramps (0.26, 0.54 and 1.00 µA at typical, slow and fast, idd_peak_ua of the en_open bench in the CI run above).
 
