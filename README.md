@@ -95,7 +95,7 @@ make sim         # build, then VREF, its drift and the supply current at typical
 make test        # build, unit tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make build` synthesises the trim decoder, draws the four analog blocks (build/layout/BLOCK.gds, from layout/BLOCK.py, each KLayout run with its own temporary folder) and extracts each of them with `signoff extract` into build/extracted/BLOCK.spice, which also matches it to its schematic. signoff hands a command bench (trim, stability, startup_sense, psrr, kick, noise, model) its one cell, so those benches of signoff/ashref.toml, run with `--drawn`, take every other drawn block from these netlists and refuse one older than its layout or schematic. `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit f5a6227, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 1304 s (21.7 minutes) on this machine's 8 cores (`nproc` is 8), 104 s over the budget of 20 minutes on 8 cores (listed in signoff/pending), 1300 s of it in `make test`. Of that, signoff/ashref.toml took 1118 s for its spec rows and 41 s for its four planted faults, the four block configurations took about 2 minutes together, and the build, the extractions, the unit tests and the kit rules took the rest. The spec rows took 908 s at c9ff37a with the same benches but for startup_sense, which adds one run of about 68 s on one core. How the rest of the rise divides between the benches was not measured. The same circuit took 1095 s at c9ff37a and 1185 s at 87db2ee, so two runs can differ by about 90 s. The faults are aimed at short rows, so each reruns one bench at typical.
+`make build` synthesises the trim decoder, draws the four analog blocks (build/layout/BLOCK.gds, from layout/BLOCK.py, each KLayout run with its own temporary folder) and extracts each of them with `signoff extract` into build/extracted/BLOCK.spice, which also matches it to its schematic. signoff hands a command bench (trim, stability, startup_sense, psrr, kick, noise, model) its one cell, so those benches of signoff/ashref.toml, run with `--drawn`, take every other drawn block from these netlists and refuse one older than its layout or schematic. `make sim` then runs the vref and drift benches at typical, printing VREF after EN rises, the drift in ppm/°C and the supply current. `make test` is the command that CI runs. `.ci/run` makes a virtual environment in build/venv with the system's site packages (the kit-rule script imports klayout), installs pytest into it and puts it first on PATH, so the same python3 runs the tests, the benches and the scripts even where the distribution's python3 refuses pip (PEP 668). It installs make and python3-venv from the distribution when they are missing, checks the tools and calls `make test`. It fails when a configuration's last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a clean clone at commit f5a6227, with HOME empty and PATH=/usr/local/bin:/usr/bin:/bin, `.ci/run` took 1304 s (21.7 minutes) on this machine's 8 cores (`nproc` is 8), 104 s over the budget of 20 minutes on 8 cores (listed in signoff/pending), 1300 s of it in `make test`. Of that, signoff/ashref.toml took 1118 s for its spec rows and 41 s for its four planted faults, the four block configurations took about 2 minutes together, and the build, the extractions, the unit tests and the kit rules took the rest. The spec rows took 908 s at c9ff37a with the same benches but for startup_sense, which adds one run of about 68 s on one core. How the rest of the rise divides between the benches was not measured. The same circuit took 1095 s at c9ff37a and 1185 s at 87db2ee, so two runs can differ by about 90 s. A second clean-clone run at ab3f25e, after the threshold-shift lines of two benches were shared and a comment and documents changed, took 1345 s (1130 s for the spec rows, 44 s for the faults), ended SIGNOFF PASS on all five configurations with every fault caught, and printed the same figures as the run at f5a6227. The faults are aimed at short rows, so each reruns one bench at typical.
 
 These targets are not part of CI:
 
